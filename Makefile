@@ -1,0 +1,26 @@
+PYTHON ?= python3
+BUILD ?= build
+VENV ?= .venv
+RUN = $(VENV)/bin/python
+
+.PHONY: all cells test signoff clean
+
+all: cells
+
+# klayout and numpy come from the system Python where it has them
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(RUN) -m pip install -q -e ".[test]"
+	touch $@
+
+cells: $(VENV)/ready
+	$(RUN) -m bhiko.build $(BUILD)
+
+test: $(VENV)/ready
+	$(RUN) -m pytest -q
+
+signoff: cells
+	signoff run signoff/rld_integrator.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,18 @@
+"""Writes every cell's GDS and SPICE netlist: python3 -m bhiko.build [OUT]."""
+
+import sys
+from pathlib import Path
+
+from bhiko.cells import build_all
+
+
+def main(argv):
+    out = Path(argv[1] if len(argv) > 1 else "build")
+    for device in build_all():
+        gds, spice = device.write(out / "gds", out / "spice")
+        print(f"{device.name}: {gds} {spice}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

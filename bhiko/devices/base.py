@@ -1,0 +1,141 @@
+"""Shared pieces of the device generators: units, range checks, drawing and the result."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from bhiko import tech as techmod
+
+
+class RangeError(ValueError):
+    """A request outside a generator's range table, named by the rule it would break."""
+
+    def __init__(self, rule, message):
+        super().__init__(f"{rule}: {message}")
+        self.rule = rule
+
+
+class RequestError(ValueError):
+    """A request that is missing, of the wrong type or not a length."""
+
+
+def to_nm(value, name, grid):
+    """A length in um as whole nm, refused off the grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RequestError(f"{name} must be a length in um, got {value!r}")
+    if value != value or value <= 0:
+        raise RequestError(f"{name} must be a positive length in um, got {value!r}")
+    nm = round(value * 1000)
+    if abs(value * 1000 - nm) > 1e-6 or nm % grid:
+        raise RangeError("grid", f"{name} = {value} um is off the {grid} nm grid ({techmod.section('grid')})")
+    return nm
+
+
+def to_count(value, name, least):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise RequestError(f"{name} must be a whole number, got {value!r}")
+    if value < least:
+        raise RangeError(name, f"{name} = {value} is below {least}")
+    return value
+
+
+@dataclass
+class Limit:
+    """One row of a range table, in nm or as a count."""
+
+    parameter: str
+    least: int | None
+    most: int | None
+    rule_least: str
+    rule_most: str
+
+    def check(self, value, shown):
+        if self.least is not None and value < self.least:
+            raise RangeError(self.rule_least, f"{self.parameter} = {shown} is below the minimum of {_show(self.least, self.parameter)}")
+        if self.most is not None and value > self.most:
+            raise RangeError(self.rule_most, f"{self.parameter} = {shown} is above the maximum of {_show(self.most, self.parameter)}")
+
+
+def _show(value, parameter):
+    return str(value) if parameter == "fingers" else f"{value / 1000:g} um"
+
+
+def um(nm):
+    """nm as a SPICE length in um, exact to the nm."""
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def tag(nm):
+    """nm as a name-safe um figure, 0.13 um as 0p13."""
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+class Canvas:
+    """One flat cell drawn in nm."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self._index = {}
+
+    def layer(self, name):
+        if name not in self._index:
+            number, datatype = techmod.LAYERS[name]
+            self._index[name] = self.layout.layer(number, datatype)
+        return self._index[name]
+
+    def box(self, layer, x1, y1, x2, y2):
+        assert x2 > x1 and y2 > y1, (layer, x1, y1, x2, y2)
+        self.cell.shapes(self.layer(layer)).insert(db.Box(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def pin(self, metal, net, rect):
+        x1, y1, x2, y2 = rect
+        self.box(metal + ".pin", *rect)
+        text = db.Text(net, db.Trans((x1 + x2) // 2, (y1 + y2) // 2))
+        self.cell.shapes(self.layer(metal + ".text")).insert(text)
+
+    def bbox(self, layers):
+        box = db.Box()
+        for name in layers:
+            box += self.cell.bbox(self.layer(name))
+        return box
+
+
+def spaced(first, last, size, space, grid):
+    """Left edges of as many cuts of `size` as fit in [first, last], centred on the grid."""
+    count = (last - first + space) // (size + space)
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    start = first + ((last - first - used) // 2) // grid * grid
+    return [start + index * (size + space) for index in range(count)]
+
+
+@dataclass
+class Device:
+    """A generated cell with its netlist."""
+
+    name: str
+    layout: db.Layout
+    cell: db.Cell
+    ports: list
+    devices: list = field(default_factory=list)
+
+    @property
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [line for line in self.devices]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def write(self, gds_dir, spice_dir):
+        gds = Path(gds_dir) / f"{self.name}.gds"
+        spice = Path(spice_dir) / f"{self.name}.spice"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        spice.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(gds))
+        spice.write_text(f"* {self.name}, written by bhiko\n" + self.spice)
+        return gds, spice

@@ -1,0 +1,245 @@
+"""Thin-oxide MOS transistors, sg13_lv_nmos and sg13_lv_pmos.
+
+Fingers share diffusion. Sources and drains alternate from the left, the
+sources join on a Metal1 bus under the device and the drains on a Metal2 bus
+over it, and the gates join on a GatPoly bar above it. Dummy fingers at the
+ends have gate and both diffusions on the net of the outer column, so they
+carry no current, and a tap ring gives the cell its own bulk tie.
+"""
+
+from bhiko import tech as techmod
+from bhiko.devices.base import Canvas, Device, Limit, RangeError, RequestError, spaced, tag, to_count, to_nm, um
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+PORTS = ["D", "G", "S", "B"]
+
+# Spacings of our own, above the deck's minima
+BAR_GAP = 240        # Activ to gate bar, keeps Metal1 at M1.e from the columns
+BUS_GAP = 300        # Activ to the source bus
+RING_GAP = 450       # device shapes to the tap ring's Activ
+RING_WIDTH = 300
+PSD_OVER = 50        # pSD beyond a ptap ring
+NWELL_OVER = 350     # NWell beyond an ntap ring
+PSD_DEVICE = 200     # pSD beyond a PMOS device's shapes
+
+
+def range_table(kind, t=None):
+    t = t or techmod.tech()
+    contact_width = t["Cnt.a"] + 2 * t["Cnt.c"]
+    gate_rule = "Gat.a1" if kind == "nmos" else "Gat.a2"
+    return {
+        "l": Limit("l", max(t[gate_rule], t.device[f"{kind}_minL"]), t.device[f"{kind}_maxL"],
+                   gate_rule, f"{kind}_maxL"),
+        "finger_w": Limit("finger_w", max(contact_width, t.device[f"{kind}_minW"]), t.device[f"{kind}_maxW"],
+                          "Cnt.c", f"{kind}_maxW"),
+        "fingers": Limit("fingers", 1, t.device[f"{kind}_maxNG"], "fingers", f"{kind}_maxNG"),
+    }
+
+
+def nmos(w, l, fingers=1, dummies=0, tie=True, name=None, **extra):
+    return _mos("nmos", w, l, fingers, dummies, tie, name, extra)
+
+
+def pmos(w, l, fingers=1, dummies=0, tie=True, name=None, **extra):
+    return _mos("pmos", w, l, fingers, dummies, tie, name, extra)
+
+
+def _mos(kind, w, l, fingers, dummies, tie, name, extra):
+    if extra:
+        raise RequestError(f"{kind}: unknown parameter(s) {', '.join(sorted(extra))}")
+    t = techmod.tech()
+    w_nm = to_nm(w, "w", t.grid)
+    l_nm = to_nm(l, "l", t.grid)
+    fingers = to_count(fingers, "fingers", 1)
+    dummies = to_count(dummies, "dummies", 0)
+    if not isinstance(tie, bool):
+        raise RequestError(f"tie must be True or False, got {tie!r}")
+    if w_nm % fingers:
+        raise RangeError("grid", f"w = {w} um does not split into {fingers} equal fingers")
+    finger_nm = w_nm // fingers
+    if finger_nm % t.grid:
+        raise RangeError("grid", f"a finger of w/fingers = {finger_nm / 1000} um is off the {t.grid} nm grid")
+
+    table = range_table(kind, t)
+    table["l"].check(l_nm, f"{l} um")
+    table["finger_w"].check(finger_nm, f"{finger_nm / 1000:g} um")
+    table["fingers"].check(fingers, str(fingers))
+
+    if name is None:
+        name = f"{kind}_w{tag(w_nm)}_l{tag(l_nm)}_f{fingers}"
+        if dummies:
+            name += f"_d{dummies}"
+        if not tie:
+            name += "_notie"
+    if not name.isidentifier():
+        raise RequestError(f"cell name {name!r} is not a plain identifier")
+
+    canvas = Canvas(name)
+    _draw(canvas, t, kind, finger_nm, l_nm, fingers, dummies, tie)
+    line = f"XM1 D G S B {MODELS[kind]} w={um(w_nm)} l={um(l_nm)} ng={fingers}"
+    return Device(name, canvas.layout, canvas.cell, list(PORTS), [line])
+
+
+def _draw(canvas, t, kind, width, length, fingers, dummies, tie):
+    grid = t.grid
+    cont = t["Cnt.a"]
+    cont_space = t["Cnt.b"]
+    cont_gate = t["Cnt.f"]
+    cont_activ = t["Cnt.c"]
+    poly_cont = t["Cnt.d"]
+    pad = cont + 2 * poly_cont
+    via = t["V1.a"]
+    column_w = max(cont, via + 2 * t["V1.c"])
+    sd = 2 * cont_gate + cont
+    pitch = length + sd
+
+    first = -dummies
+    last = fingers + dummies
+    centre = {k: k * pitch for k in range(first, last + 1)}
+
+    def net_of(k):
+        if k < 0:
+            return "S"
+        if k > fingers:
+            return "S" if fingers % 2 == 0 else "D"
+        return "S" if k % 2 == 0 else "D"
+
+    def gate_x(i):
+        x1 = centre[i] + sd // 2
+        return x1, x1 + length
+
+    # diffusion and its contacts
+    activ = canvas.box("Activ", centre[first] - cont // 2 - cont_activ, 0,
+                       centre[last] + cont // 2 + cont_activ, width)
+    rows = spaced(cont_activ, width - cont_activ, cont, cont_space, grid)
+
+    # a narrow drain column reaches down past the diffusion to meet M1.d
+    shortest = -(-t["M1.d"] // column_w // grid) * grid
+    drain_bottom = min(0, width - shortest)
+    bus_top = min(-BUS_GAP, drain_bottom - t["M1.e"])
+    bus_bottom = bus_top - (cont + 2 * t["M1.c1"])
+    for k in range(first, last + 1):
+        x = centre[k]
+        for y in rows:
+            canvas.box("Cont", x - cont // 2, y, x + cont // 2, y + cont)
+        outer_drain = k >= fingers and net_of(k) == "D" and dummies
+        reaches_bus = net_of(k) == "S" or k < 0 or k > fingers or outer_drain
+        canvas.box("Metal1", x - column_w // 2, bus_bottom if reaches_bus else drain_bottom, x + column_w // 2, width)
+
+    # main gates and the bar that joins them
+    bar_y1 = width + BAR_GAP
+    bar_y2 = bar_y1 + pad
+    for i in range(fingers):
+        x1, x2 = gate_x(i)
+        canvas.box("GatPoly", x1, -t["Gat.c"], x2, bar_y1)
+    bar_x1, bar_x2 = gate_x(0)[0], gate_x(fingers - 1)[1]
+    if bar_x2 - bar_x1 < pad:
+        grow = -(-(pad - (bar_x2 - bar_x1)) // 2 // grid) * grid
+        bar_x1, bar_x2 = bar_x1 - grow, bar_x2 + grow
+    canvas.box("GatPoly", bar_x1, bar_y1, bar_x2, bar_y2)
+    for x in spaced(bar_x1 + poly_cont, bar_x2 - poly_cont, cont, cont_space, grid):
+        canvas.box("Cont", x, bar_y1 + poly_cont, x + cont, bar_y1 + poly_cont + cont)
+    gate_strap = canvas.box("Metal1", bar_x1, bar_y1, bar_x2, bar_y2)
+
+    # dummy gates, contacted under the device on the bus of their side
+    pad_y1 = bus_bottom + t["M1.c1"] - poly_cont
+    pad_y2 = pad_y1 + pad
+    for i in list(range(first, 0)) + list(range(fingers, last)):
+        x1, x2 = gate_x(i)
+        canvas.box("GatPoly", x1, pad_y2, x2, width + t["Gat.c"])
+        middle = (x1 + x2) // 2
+        half = max(length, pad) // 2
+        px1 = (middle - half) // grid * grid
+        canvas.box("GatPoly", px1, pad_y1, px1 + max(length, pad), pad_y2)
+        cy = pad_y1 + poly_cont
+        canvas.box("Cont", middle - cont // 2, cy, middle - cont // 2 + cont, cy + cont)
+
+    # source bus, and the drain-side dummy bar when the right end is a drain
+    sources = [k for k in range(first, last + 1) if net_of(k) == "S"]
+    source_bus = canvas.box("Metal1", centre[min(sources)] - column_w // 2, bus_bottom,
+                            centre[max(sources)] + column_w // 2, bus_top)
+    if dummies and net_of(fingers) == "D":
+        canvas.box("Metal1", centre[fingers] - column_w // 2, bus_bottom,
+                   centre[last] + column_w // 2, bus_top)
+
+    # drain bus on Metal2
+    drains = [k for k in range(0, fingers + 1) if net_of(k) == "D"]
+    via_y = width // 2 // grid * grid - via // 2
+    for k in drains:
+        canvas.box("Via1", centre[k] - via // 2, via_y, centre[k] + via // 2, via_y + via)
+    m2_height = via + 2 * 55
+    m2_x1 = centre[drains[0]] - via // 2 - t["M1.c1"]
+    m2_x2 = centre[drains[-1]] + via // 2 + t["M1.c1"]
+    least = -(-t["Mn.d"] // m2_height // grid) * grid
+    if m2_x2 - m2_x1 < least:
+        grow = -(-(least - (m2_x2 - m2_x1)) // 2 // grid) * grid
+        m2_x1, m2_x2 = m2_x1 - grow, m2_x2 + grow
+    drain_bus = canvas.box("Metal2", m2_x1, via_y - 55, m2_x2, via_y + via + 55)
+
+    if kind == "pmos":
+        body = canvas.bbox(["Activ", "GatPoly", "Metal1", "Metal2"])
+        canvas.box("pSD", body.left - PSD_DEVICE, body.bottom - PSD_DEVICE,
+                   body.right + PSD_DEVICE, body.top + PSD_DEVICE)
+
+    canvas.pin("Metal2", "D", drain_bus)
+    canvas.pin("Metal1", "G", gate_strap)
+    canvas.pin("Metal1", "S", source_bus)
+
+    body = canvas.bbox(["Activ", "GatPoly", "Metal1", "Metal2", "pSD"])
+    if tie:
+        ring = _tap_ring(canvas, t, kind, body)
+        _check_latchup(t, kind, activ, ring)
+    elif kind == "pmos":
+        canvas.box("NWell", body.left - t["NW.c"], body.bottom - t["NW.c"],
+                   body.right + t["NW.c"], body.top + t["NW.c"])
+
+
+def _tap_ring(canvas, t, kind, body):
+    grid = t.grid
+    cont = t["Cnt.a"]
+    space = t["Cnt.b"]
+    edge = t["Cnt.c"]
+    x1, y1 = body.left - RING_GAP - RING_WIDTH, body.bottom - RING_GAP - RING_WIDTH
+    x2, y2 = body.right + RING_GAP + RING_WIDTH, body.top + RING_GAP + RING_WIDTH
+    sides = [
+        (x1, y1, x2, y1 + RING_WIDTH),
+        (x1, y2 - RING_WIDTH, x2, y2),
+        (x1, y1 + RING_WIDTH, x1 + RING_WIDTH, y2 - RING_WIDTH),
+        (x2 - RING_WIDTH, y1 + RING_WIDTH, x2, y2 - RING_WIDTH),
+    ]
+    for side in sides:
+        canvas.box("Activ", *side)
+        canvas.box("Metal1", *side)
+    offset = (RING_WIDTH - cont) // 2
+    for side in sides[:2]:
+        for x in spaced(x1 + edge, x2 - edge, cont, space, grid):
+            canvas.box("Cont", x, side[1] + offset, x + cont, side[1] + offset + cont)
+    for side in sides[2:]:
+        low = y1 + offset + cont + space
+        high = y2 - offset - cont - space
+        for y in spaced(low, high, cont, space, grid):
+            canvas.box("Cont", side[0] + offset, y, side[0] + offset + cont, y + cont)
+    if kind == "nmos":
+        for side in [(x1, y1, x2, y1 + RING_WIDTH), (x1, y2 - RING_WIDTH, x2, y2)]:
+            canvas.box("pSD", side[0] - PSD_OVER, side[1] - PSD_OVER, side[2] + PSD_OVER, side[3] + PSD_OVER)
+        for side in sides[2:]:
+            canvas.box("pSD", side[0] - PSD_OVER, side[1] + PSD_OVER, side[2] + PSD_OVER, side[3] - PSD_OVER)
+    else:
+        canvas.box("NWell", x1 - NWELL_OVER, y1 - NWELL_OVER, x2 + NWELL_OVER, y2 + NWELL_OVER)
+    canvas.pin("Metal1", "B", sides[0])
+    return (x1, y1, x2, y2)
+
+
+def _farthest(low, high, inner_low, inner_high):
+    middle = min(max((inner_low + inner_high) / 2, low), high)
+    return min(middle - inner_low, inner_high - middle)
+
+
+def _check_latchup(t, kind, activ, ring):
+    rule = "LU.b" if kind == "nmos" else "LU.a"
+    ax1, ay1, ax2, ay2 = activ
+    rx1, ry1, rx2, ry2 = ring
+    reach = min(_farthest(ax1, ax2, rx1 + RING_WIDTH, rx2 - RING_WIDTH),
+                _farthest(ay1, ay2, ry1 + RING_WIDTH, ry2 - RING_WIDTH))
+    if reach > t[rule]:
+        raise RangeError(rule, f"the middle of the diffusion lies {reach / 1000:g} um from the tap ring")

@@ -1,0 +1,44 @@
+# Bhiko
+
+Bhiko is a Python library of layout primitives for IHP SG13G2 at 1.2 V, aimed at
+ECG and EEG front ends. It draws its own devices with klayout.db and builds
+matched pairs, mirrors, capacitor arrays, resistor strings and guard rings on
+them. The first block laid out whole is the right-leg-drive integrator.
+
+## Set-up
+
+The project needs Python 3.11 with the klayout module, GNU make, ngspice 45,
+Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. It also needs
+`signoff`, the project's sign-off tool, on PATH.
+
+Build every device layout and netlist into build/gds and build/spice (the main job):
+
+    make
+
+Run the tests:
+
+    make test
+
+Both commands make a virtual environment in .venv that sees the system's
+klayout and numpy, and install the package there.
+
+## Sign-off
+
+    signoff run signoff/rld_integrator.toml
+
+Only a last line of `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list in signoff/pending, which
+also holds every part of the plan not built yet. CI runs `.ci/run`, which calls
+`make test`, rebuilds every view from source, runs the whole sign-off and
+prints the pending list.
+
+## Layout
+
+| path | contents |
+|---|---|
+| bhiko/tech.py | SG13G2 layers, grid and rules, read from the kit |
+| bhiko/devices/ | device generators and the shape-to-netlist comparison |
+| bhiko/cells.py | the device cells that `make` builds |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review and the runs behind their figures |
+| tests/ | tests, with their inputs in tests/cases |

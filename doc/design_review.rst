@@ -36,7 +36,7 @@ are given there in full, and the plan carries each fix.
        a 50 pF Cint.
      - Not written yet. The per-device `.noise` comparison comes with step 3,
        the noise bench with the block. The 80/80 um loads need a change of
-       their own (finding 10).
+       their own (finding 11).
    * - 3
      - A passive VCM source of 12.5 MOhm cuts the loop gain from 133 to about 5.
      - high
@@ -66,9 +66,10 @@ are given there in full, and the plan carries each fix.
        rejects.
      - medium
      - Range tables with minima and maxima, each refusal naming its rule.
-     - For the MOS generators, the range cases of the MOS tests (each limit
-       just inside and just past) and DRC in signoff on every device cell.
-       The cmim and rppd tables come with step 2.
+     - For the MOS generators, a device cell for each limit just inside,
+       built by ``make`` and judged by DRC, LVS and pex in signoff, and a
+       MOS test for each limit just past, which must be refused. The cmim
+       and rppd tables come with step 2.
    * - 8
      - A 16-unit Cint with a dummy ring is more than twice the planned area.
      - medium
@@ -138,12 +139,16 @@ Findings of the device steps
        generator refuses any L past 10 um, so the load cannot be drawn as
        planned.
      - medium
-     - Not fixed yet. Each load becomes several 10 um devices in series, or
-       a shorter device of equal gate area. The noise budget must be rerun
-       on whichever is drawn, because series devices do not share one
-       channel's flicker noise.
-     - The range case at 10.005 um in the MOS tests refuses the request.
-       The redesign of the loads comes with step 3.
+     - The MOS generators take a ``stack`` of N gates in series on one
+       diffusion, with the inner diffusions left uncontacted. Each load is
+       80 um wide in eight fingers of 10 um, and each finger is a chain of
+       eight 10 um gates. The netlist lists every gate with its inner
+       nodes, 64 devices in all.
+     - The cell pmos_w80_l10_f8_s8 passes DRC, LVS and pex in signoff, with
+       64 devices on each side of the LVS match. The noise comparison of
+       the stack against one 80/80 um device is the plan's load-stack run.
+       The per-device ``.noise`` comparison on the drawn stack comes with
+       step 3.
 
 Runs
 ----

@@ -74,7 +74,8 @@ def tag(nm):
 class Canvas:
     """One flat cell drawn in nm."""
 
-    def __init__(self, name):
+    def __init__(self, name, grid):
+        self.grid = grid
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
@@ -94,7 +95,9 @@ class Canvas:
     def pin(self, metal, net, rect):
         x1, y1, x2, y2 = rect
         self.box(metal + ".pin", *rect)
-        text = db.Text(net, db.Trans((x1 + x2) // 2, (y1 + y2) // 2))
+        x = (x1 + x2) // 2 // self.grid * self.grid
+        y = (y1 + y2) // 2 // self.grid * self.grid
+        text = db.Text(net, db.Trans(x, y))
         self.cell.shapes(self.layer(metal + ".text")).insert(text)
 
     def bbox(self, layers):

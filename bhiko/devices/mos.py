@@ -2,9 +2,12 @@
 
 Fingers share diffusion. Sources and drains alternate from the left, the
 sources join on a Metal1 bus under the device and the drains on a Metal2 bus
-over it, and the gates join on a GatPoly bar above it. Dummy fingers at the
-ends have gate and both diffusions on the net of the outer column, so they
-carry no current, and a tap ring gives the cell its own bulk tie.
+over it, and the gates join on a GatPoly bar above it. With a stack of N,
+each finger is a chain of N gates whose inner diffusions carry no contact.
+Dummy fingers at the ends have gate and both diffusions on the net of the
+outer column, so they carry no current, and a tap ring gives the cell its
+own bulk tie. An untied device is a part for a larger cell that brings the
+ring, and the deck refuses it as a cell of its own (LU.a, LU.b).
 """
 
 from bhiko import tech as techmod
@@ -27,24 +30,27 @@ def range_table(kind, t=None):
     t = t or techmod.tech()
     contact_width = t["Cnt.a"] + 2 * t["Cnt.c"]
     gate_rule = "Gat.a1" if kind == "nmos" else "Gat.a2"
+    most_gates = t.device[f"{kind}_maxNG"]
     return {
         "l": Limit("l", max(t[gate_rule], t.device[f"{kind}_minL"]), t.device[f"{kind}_maxL"],
                    gate_rule, f"{kind}_maxL"),
         "finger_w": Limit("finger_w", max(contact_width, t.device[f"{kind}_minW"]), t.device[f"{kind}_maxW"],
                           "Cnt.c", f"{kind}_maxW"),
-        "fingers": Limit("fingers", 1, t.device[f"{kind}_maxNG"], "fingers", f"{kind}_maxNG"),
+        "fingers": Limit("fingers", 1, most_gates, "fingers", f"{kind}_maxNG"),
+        # one diffusion strip holds no more gates than the kit's PCell allows fingers
+        "gates": Limit("gates", 1, most_gates, "gates", f"{kind}_maxNG"),
     }
 
 
-def nmos(w, l, fingers=1, dummies=0, tie=True, name=None, **extra):
-    return _mos("nmos", w, l, fingers, dummies, tie, name, extra)
+def nmos(w, l, fingers=1, dummies=0, stack=1, tie=True, name=None, **extra):
+    return _mos("nmos", w, l, fingers, dummies, stack, tie, name, extra)
 
 
-def pmos(w, l, fingers=1, dummies=0, tie=True, name=None, **extra):
-    return _mos("pmos", w, l, fingers, dummies, tie, name, extra)
+def pmos(w, l, fingers=1, dummies=0, stack=1, tie=True, name=None, **extra):
+    return _mos("pmos", w, l, fingers, dummies, stack, tie, name, extra)
 
 
-def _mos(kind, w, l, fingers, dummies, tie, name, extra):
+def _mos(kind, w, l, fingers, dummies, stack, tie, name, extra):
     if extra:
         raise RequestError(f"{kind}: unknown parameter(s) {', '.join(sorted(extra))}")
     t = techmod.tech()
@@ -52,6 +58,7 @@ def _mos(kind, w, l, fingers, dummies, tie, name, extra):
     l_nm = to_nm(l, "l", t.grid)
     fingers = to_count(fingers, "fingers", 1)
     dummies = to_count(dummies, "dummies", 0)
+    stack = to_count(stack, "stack", 1)
     if not isinstance(tie, bool):
         raise RequestError(f"tie must be True or False, got {tie!r}")
     if w_nm % fingers:
@@ -64,9 +71,12 @@ def _mos(kind, w, l, fingers, dummies, tie, name, extra):
     table["l"].check(l_nm, f"{l} um")
     table["finger_w"].check(finger_nm, f"{finger_nm / 1000:g} um")
     table["fingers"].check(fingers, str(fingers))
+    table["gates"].check(fingers * stack, f"{fingers * stack} ({fingers} fingers of {stack} in series)")
 
     if name is None:
         name = f"{kind}_w{tag(w_nm)}_l{tag(l_nm)}_f{fingers}"
+        if stack > 1:
+            name += f"_s{stack}"
         if dummies:
             name += f"_d{dummies}"
         if not tie:
@@ -74,13 +84,49 @@ def _mos(kind, w, l, fingers, dummies, tie, name, extra):
     if not name.isidentifier():
         raise RequestError(f"cell name {name!r} is not a plain identifier")
 
-    canvas = Canvas(name)
-    _draw(canvas, t, kind, finger_nm, l_nm, fingers, dummies, tie)
-    line = f"XM1 D G S B {MODELS[kind]} w={um(w_nm)} l={um(l_nm)} ng={fingers}"
-    return Device(name, canvas.layout, canvas.cell, list(PORTS), [line])
+    canvas = Canvas(name, t.grid)
+    _draw(canvas, t, kind, finger_nm, l_nm, fingers, dummies, stack, tie)
+    lines = _netlist(MODELS[kind], finger_nm, l_nm, fingers, dummies, stack)
+    return Device(name, canvas.layout, canvas.cell, list(PORTS), lines)
 
 
-def _draw(canvas, t, kind, width, length, fingers, dummies, tie):
+def _column_net(k, fingers):
+    """Net of diffusion column k, counted from the first main column at 0."""
+    if k < 0:
+        return "S"
+    if k > fingers:
+        return "S" if fingers % 2 == 0 else "D"
+    return "S" if k % 2 == 0 else "D"
+
+
+def _netlist(model, finger_nm, l_nm, fingers, dummies, stack):
+    size = f"l={um(l_nm)}"
+    outer = _column_net(fingers, fingers)
+    if stack == 1:
+        lines = [f"XM1 D G S B {model} w={um(finger_nm * fingers)} {size} ng={fingers}"]
+        if dummies:
+            lines.append(f"XDL S S S B {model} w={um(finger_nm * dummies)} {size} ng={dummies}")
+            lines.append(f"XDR {outer} {outer} {outer} B {model} w={um(finger_nm * dummies)} {size} ng={dummies}")
+        return lines
+
+    # every finger is its own chain, from its left column to its right one
+    one = f"w={um(finger_nm)} {size} ng=1"
+    chains = []
+    for finger in range(fingers):
+        left, right = _column_net(finger, fingers), _column_net(finger + 1, fingers)
+        chains.append((f"M{finger + 1}", left, "G", right))
+    for index in range(dummies):
+        chains.append((f"DL{index + 1}", "S", "S", "S"))
+        chains.append((f"DR{index + 1}", outer, outer, outer))
+    lines = []
+    for label, left, gate, right in chains:
+        nodes = [left] + [f"{label.lower()}_{j}" for j in range(1, stack)] + [right]
+        for j in range(stack):
+            lines.append(f"X{label}_{j + 1} {nodes[j + 1]} {gate} {nodes[j]} B {model} {one}")
+    return lines
+
+
+def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie):
     grid = t.grid
     cont = t["Cnt.a"]
     cont_space = t["Cnt.b"]
@@ -91,22 +137,24 @@ def _draw(canvas, t, kind, width, length, fingers, dummies, tie):
     via = t["V1.a"]
     column_w = max(cont, via + 2 * t["V1.c"])
     sd = 2 * cont_gate + cont
-    pitch = length + sd
+
+    # Contacts, vias and columns are placed by their centres, so each must span an even
+    # number of grid steps. The deck's values do, and a kit that changes them is refused.
+    for what, size in (("Cnt.a", cont), ("V1.a", via), ("contact column", column_w), ("S/D column", sd)):
+        if size % (2 * grid):
+            raise techmod.KitError(f"{what} of {size} nm has no centre on the {grid} nm grid")
+    inner = t["Gat.b"]
+    chain = stack * length + (stack - 1) * inner
+    pitch = chain + sd
 
     first = -dummies
     last = fingers + dummies
     centre = {k: k * pitch for k in range(first, last + 1)}
 
-    def net_of(k):
-        if k < 0:
-            return "S"
-        if k > fingers:
-            return "S" if fingers % 2 == 0 else "D"
-        return "S" if k % 2 == 0 else "D"
-
-    def gate_x(i):
+    def gates_of(i):
+        """Gate spans of the chain between column i and column i + 1."""
         x1 = centre[i] + sd // 2
-        return x1, x1 + length
+        return [(x1 + j * (length + inner), x1 + j * (length + inner) + length) for j in range(stack)]
 
     # diffusion and its contacts
     activ = canvas.box("Activ", centre[first] - cont // 2 - cont_activ, 0,
@@ -122,58 +170,53 @@ def _draw(canvas, t, kind, width, length, fingers, dummies, tie):
         x = centre[k]
         for y in rows:
             canvas.box("Cont", x - cont // 2, y, x + cont // 2, y + cont)
-        outer_drain = k >= fingers and net_of(k) == "D" and dummies
-        reaches_bus = net_of(k) == "S" or k < 0 or k > fingers or outer_drain
+        net = _column_net(k, fingers)
+        outer_drain = k >= fingers and net == "D" and dummies
+        reaches_bus = net == "S" or k < 0 or k > fingers or outer_drain
         canvas.box("Metal1", x - column_w // 2, bus_bottom if reaches_bus else drain_bottom, x + column_w // 2, width)
 
     # main gates and the bar that joins them
     bar_y1 = width + BAR_GAP
     bar_y2 = bar_y1 + pad
     for i in range(fingers):
-        x1, x2 = gate_x(i)
-        canvas.box("GatPoly", x1, -t["Gat.c"], x2, bar_y1)
-    bar_x1, bar_x2 = gate_x(0)[0], gate_x(fingers - 1)[1]
-    if bar_x2 - bar_x1 < pad:
-        grow = -(-(pad - (bar_x2 - bar_x1)) // 2 // grid) * grid
-        bar_x1, bar_x2 = bar_x1 - grow, bar_x2 + grow
+        for x1, x2 in gates_of(i):
+            canvas.box("GatPoly", x1, -t["Gat.c"], x2, bar_y1)
+    bar_x1, bar_x2 = _widened(gates_of(0)[0][0], gates_of(fingers - 1)[-1][1], pad, grid)
     canvas.box("GatPoly", bar_x1, bar_y1, bar_x2, bar_y2)
     for x in spaced(bar_x1 + poly_cont, bar_x2 - poly_cont, cont, cont_space, grid):
         canvas.box("Cont", x, bar_y1 + poly_cont, x + cont, bar_y1 + poly_cont + cont)
     gate_strap = canvas.box("Metal1", bar_x1, bar_y1, bar_x2, bar_y2)
 
-    # dummy gates, contacted under the device on the bus of their side
+    # Each dummy chain's gates join on a pad under the device, contacted to the bus of their
+    # side. The contacts are spaced along the pad from its edges rather than centred on it,
+    # because the centre of an odd number of grid steps lies off the grid.
     pad_y1 = bus_bottom + t["M1.c1"] - poly_cont
     pad_y2 = pad_y1 + pad
     for i in list(range(first, 0)) + list(range(fingers, last)):
-        x1, x2 = gate_x(i)
-        canvas.box("GatPoly", x1, pad_y2, x2, width + t["Gat.c"])
-        middle = (x1 + x2) // 2
-        half = max(length, pad) // 2
-        px1 = (middle - half) // grid * grid
-        canvas.box("GatPoly", px1, pad_y1, px1 + max(length, pad), pad_y2)
-        cy = pad_y1 + poly_cont
-        canvas.box("Cont", middle - cont // 2, cy, middle - cont // 2 + cont, cy + cont)
+        spans = gates_of(i)
+        for x1, x2 in spans:
+            canvas.box("GatPoly", x1, pad_y2, x2, width + t["Gat.c"])
+        px1, px2 = _widened(spans[0][0], spans[-1][1], pad, grid)
+        canvas.box("GatPoly", px1, pad_y1, px2, pad_y2)
+        for x in spaced(px1 + poly_cont, px2 - poly_cont, cont, cont_space, grid):
+            canvas.box("Cont", x, pad_y1 + poly_cont, x + cont, pad_y1 + poly_cont + cont)
 
     # source bus, and the drain-side dummy bar when the right end is a drain
-    sources = [k for k in range(first, last + 1) if net_of(k) == "S"]
+    sources = [k for k in range(first, last + 1) if _column_net(k, fingers) == "S"]
     source_bus = canvas.box("Metal1", centre[min(sources)] - column_w // 2, bus_bottom,
                             centre[max(sources)] + column_w // 2, bus_top)
-    if dummies and net_of(fingers) == "D":
+    if dummies and _column_net(fingers, fingers) == "D":
         canvas.box("Metal1", centre[fingers] - column_w // 2, bus_bottom,
                    centre[last] + column_w // 2, bus_top)
 
     # drain bus on Metal2
-    drains = [k for k in range(0, fingers + 1) if net_of(k) == "D"]
+    drains = [k for k in range(0, fingers + 1) if _column_net(k, fingers) == "D"]
     via_y = width // 2 // grid * grid - via // 2
     for k in drains:
         canvas.box("Via1", centre[k] - via // 2, via_y, centre[k] + via // 2, via_y + via)
     m2_height = via + 2 * 55
-    m2_x1 = centre[drains[0]] - via // 2 - t["M1.c1"]
-    m2_x2 = centre[drains[-1]] + via // 2 + t["M1.c1"]
-    least = -(-t["Mn.d"] // m2_height // grid) * grid
-    if m2_x2 - m2_x1 < least:
-        grow = -(-(least - (m2_x2 - m2_x1)) // 2 // grid) * grid
-        m2_x1, m2_x2 = m2_x1 - grow, m2_x2 + grow
+    m2_x1, m2_x2 = _widened(centre[drains[0]] - via // 2 - t["M1.c1"], centre[drains[-1]] + via // 2 + t["M1.c1"],
+                            -(-t["Mn.d"] // m2_height // grid) * grid, grid)
     drain_bus = canvas.box("Metal2", m2_x1, via_y - 55, m2_x2, via_y + via + 55)
 
     if kind == "pmos":
@@ -194,6 +237,12 @@ def _draw(canvas, t, kind, width, length, fingers, dummies, tie):
                    body.right + t["NW.c"], body.top + t["NW.c"])
 
 
+def _widened(x1, x2, least, grid):
+    """[x1, x2] grown evenly by whole grid steps on each side to at least `least`."""
+    if x2 - x1 >= least:
+        return x1, x2
+    grow = -(-(least - (x2 - x1)) // 2 // grid) * grid
+    return x1 - grow, x2 + grow
 def _tap_ring(canvas, t, kind, body):
     grid = t.grid
     cont = t["Cnt.a"]

@@ -1,4 +1,0 @@
-* a length that is not one
-.subckt nmos_w3_l0p13_f3_d1 D G S B
-XM1 D G S B sg13_lv_nmos w=3x l=0.13u ng=3
-.ends nmos_w3_l0p13_f3_d1

@@ -1,4 +1,0 @@
-* a model outside the kit's lv set
-.subckt nmos_w3_l0p13_f3_d1 D G S B
-XM1 D G S B nch w=3u l=0.13u ng=3
-.ends nmos_w3_l0p13_f3_d1

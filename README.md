@@ -11,7 +11,7 @@ The project needs Python 3.11 with the klayout module, GNU make, ngspice 45,
 Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. It also needs
 `signoff`, the project's sign-off tool, on PATH.
 
-Build every device layout and netlist into build/gds and build/spice (the main job):
+Build every device cell's layout and netlist into build/gds and build/spice (the main job):
 
     make
 
@@ -37,7 +37,8 @@ prints the pending list.
 | path | contents |
 |---|---|
 | bhiko/tech.py | SG13G2 layers, grid and rules, read from the kit |
-| bhiko/devices/ | device generators and the shape-to-netlist comparison |
+| bhiko/devices/ | device generators |
+| bhiko/cells.py | the device cells that `make` builds and signoff judges |
 | bhiko/cells.py | the device cells that `make` builds |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review and the runs behind their figures |

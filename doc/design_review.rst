@@ -149,6 +149,19 @@ Findings of the device steps
        the stack against one 80/80 um device is the plan's load-stack run.
        The per-device ``.noise`` comparison on the drawn stack comes with
        step 3.
+   * - 12
+     - A random draw of 24 in-range MOS requests failed DRC on four with
+       ``cont_drw_Offgrid``. Each had dummies and an L of an odd number of
+       5 nm steps, and the dummy's gate contact was centred on the gate,
+       which put it between two grid points.
+     - medium
+     - The dummy gates of each chain join on a poly pad, and the contacts
+       are spaced along the pad from its edges. Pin labels are snapped to
+       the grid, and a kit whose contact or via size has no centre on the
+       grid is refused.
+     - The four requests and their partners 5 nm longer are device cells
+       that pass DRC, LVS and pex in ``signoff run``. A MOS test refuses a
+       rule table with a 165 nm contact or a 195 nm via.
 
 Runs
 ----

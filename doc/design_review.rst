@@ -144,14 +144,17 @@ Findings of the device steps
        80 um wide in eight fingers of 10 um, and each finger is a chain of
        eight 10 um gates. The netlist lists every gate with its inner
        nodes, 64 devices in all.
-     - The cell pmos_w80_l10_f8_s8 passes DRC, LVS and pex in signoff, with
-       64 devices on each side of the LVS match. The noise comparison of
+     - The cell pmos_w80_l10_f8_s8 passes DRC, LVS and pex in
+       ``signoff run``, and netgen's summary there counts 64 devices on
+       each side of the match. The noise comparison of
        the stack against one 80/80 um device is the plan's load-stack run.
        The per-device ``.noise`` comparison on the drawn stack comes with
        step 3.
    * - 12
-     - A random draw of 24 in-range MOS requests failed DRC on four with
-       ``cont_drw_Offgrid``. Each had dummies and an L of an odd number of
+     - A random draw of 24 in-range MOS requests on the generators of the
+       first device step, put through ``signoff run --only drc,lvs,pex``,
+       failed DRC on four with ``cont_drw_Offgrid``. The draw itself is not
+       in the repository. Each had dummies and an L of an odd number of
        5 nm steps, and the dummy's gate contact was centred on the gate,
        which put it between two grid points.
      - medium

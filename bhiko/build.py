@@ -10,7 +10,8 @@ def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build")
     for device in build_all():
         gds, spice = device.write(out / "gds", out / "spice")
-        print(f"{device.name}: {gds} {spice}")
+        value = f" ({device.nominal:.4g} {device.unit} typical at 27 C)" if device.nominal is not None else ""
+        print(f"{device.name}: {gds} {spice}{value}")
     return 0
 
 

@@ -1,8 +1,8 @@
 """The device cells that `make` builds and signoff judges."""
 
-from bhiko.devices import nmos, pmos
+from bhiko.devices import cmim, nmos, pmos, rppd
 
-GENERATORS = {"nmos": nmos, "pmos": pmos}
+GENERATORS = {"nmos": nmos, "pmos": pmos, "cmim": cmim, "rppd": rppd}
 
 # first cells of the device step
 BASIC = [
@@ -42,8 +42,26 @@ STACKS = [
     ("pmos", dict(w=1.5, l=0.135, fingers=3, dummies=2, stack=2)),
 ]
 
-REQUESTS = (BASIC + [(kind, request) for request in RANGE for kind in GENERATORS]
-            + ODD_LENGTH + EVEN_LENGTH + STACKS)
+# MIM capacitors: a small unit, the largest MIM the deck allows, and the range's corners
+CAPACITORS = [
+    ("cmim", dict(w=7, l=7)),
+    ("cmim", dict(w=75, l=75)),
+    ("cmim", dict(w=1.14, l=1.145)),
+    ("cmim", dict(w=1.14, l=1000)),
+]
+
+# rppd resistors: a long thin one over the substrate and over an NWell, and the range's corners
+RESISTORS = [
+    ("rppd", dict(w=1, l=20, segments=20)),
+    ("rppd", dict(w=1, l=20, segments=20, well=True)),
+    ("rppd", dict(w=0.5, l=0.5)),
+    ("rppd", dict(w=0.5, l=1000)),
+    ("rppd", dict(w=1000, l=0.5)),
+    ("rppd", dict(w=0.5, l=0.5, segments=101)),
+]
+
+REQUESTS = (BASIC + [(kind, request) for request in RANGE for kind in ("nmos", "pmos")]
+            + ODD_LENGTH + EVEN_LENGTH + STACKS + CAPACITORS + RESISTORS)
 
 
 def build_all():

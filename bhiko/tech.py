@@ -21,6 +21,17 @@ LAYERS = {
     "pSD": (14, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
+    "SalBlock": (28, 0),
+    "MIM": (36, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "EXTBlock": (111, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "PolyRes": (128, 0),
+    "Vmim": (129, 0),
 }
 
 # Sections of the SG13G2 Layout Rules, by rule prefix
@@ -30,11 +41,18 @@ SECTIONS = {
     "Act": "5.5 Activ",
     "Gat": "5.8 GatPoly",
     "pSD": "5.10 pSD",
+    "EXTB": "5.12 EXTBlock",
+    "Sal": "5.13 SalBlock",
     "Cnt": "5.14 Cont",
     "M1": "5.16 Metal1",
     "Mn": "5.17 Metal(n)",
     "V1": "5.19 Via1",
+    "TV1": "5.21 TopVia1",
+    "TM1": "5.22 TopMetal1",
+    "Rppd": "6.3 Rppd",
+    "MIM": "6.11 MIM",
     "LU": "7.2 Latch-up",
+    "Slt": "7.3 Metal Slits",
 }
 
 # Every rule the generators use, under the kit's name
@@ -49,14 +67,29 @@ RULES = [
     "Mn.a", "Mn.b", "Mn.c", "Mn.d",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "LU.a", "LU.b",
+    "EXTB.a", "EXTB.c",
+    "Sal.a", "Sal.b", "Sal.c", "Sal.d", "Sal.e",
+    "TV1.a", "TV1.b", "TV1.c", "TV1.d",
+    "TM1.a", "TM1.b",
+    "Rppd.a", "Rppd.b", "Rppd.c", "Rppd.d", "Rppd.e",
+    "MIM.a", "MIM.b", "MIM.c", "MIM.d", "MIM.e", "MIM.f", "MIM.g",
+    "Slt.c",
 ]
 
 # Areas, held in nm2
-AREA_RULES = {"M1.d", "Mn.d"}
+AREA_RULES = {"M1.d", "Mn.d", "MIM.f", "MIM.g"}
+
+# the deck's table spells a few prefixes its own way
+TABLE_PREFIX = {"MIM": "Mim"}
 
 # Device ranges from the kit's PCell parameter table. The model files carry
 # no range of their own, and we read the width limit as one finger's.
-DEVICE_KEYS = ["minL", "maxL", "minW", "maxW", "maxNG"]
+DEVICE_KEYS = {
+    "nmos": ["minL", "maxL", "minW", "maxW", "maxNG"],
+    "pmos": ["minL", "maxL", "minW", "maxW", "maxNG"],
+    "rppd": ["minL", "maxL", "minW", "maxW", "maxB"],
+    "cmim": ["minLW", "maxLW"],
+}
 
 
 class KitError(RuntimeError):
@@ -106,7 +139,8 @@ class Tech:
             raise KitError(f"the DRC rule table at {rules_file} has no drc_rules section")
         self.rules = {}
         for rule in RULES:
-            key = rule.replace(".", "_")
+            prefix, _, letter = rule.partition(".")
+            key = TABLE_PREFIX.get(prefix, prefix) + ("_" + letter if letter else "")
             value = table.get(key)
             if not isinstance(value, (int, float)) or value < 0:
                 raise KitError(f"rule {rule} is missing or not a length in {rules_file}")
@@ -120,8 +154,8 @@ class Tech:
         if not isinstance(techparams, dict):
             raise KitError(f"the PCell parameter table at {device_file} has no pcells section")
         self.device = {}
-        for kind in ("nmos", "pmos"):
-            for key in DEVICE_KEYS:
+        for kind, keys in DEVICE_KEYS.items():
+            for key in keys:
                 name = f"{kind}_{key}"
                 if name not in techparams:
                     raise KitError(f"{name} is missing from {device_file}")
@@ -135,7 +169,7 @@ class Tech:
 
 
 def _parse_value(text, name, path):
-    scale = {"u": 1000, "n": 1, "": 1}
+    scale = {"m": 1_000_000, "u": 1000, "n": 1, "": 1}
     text = str(text).strip()
     suffix = text[-1] if text and text[-1].isalpha() else ""
     try:
@@ -144,7 +178,7 @@ def _parse_value(text, name, path):
         raise KitError(f"{name} = '{text}' in {path} is not a number") from None
     if suffix not in scale:
         raise KitError(f"{name} = '{text}' in {path} has an unknown unit")
-    if name.endswith("NG"):
+    if name.endswith(("NG", "B")):
         return int(number)
     return round(number * scale[suffix])
 

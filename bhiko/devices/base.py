@@ -117,6 +117,14 @@ def spaced(first, last, size, space, grid):
     return [start + index * (size + space) for index in range(count)]
 
 
+def widened(low, high, least, grid):
+    """[low, high] grown evenly by whole grid steps on each side to at least `least`."""
+    if high - low >= least:
+        return low, high
+    grow = -(-(least - (high - low)) // 2 // grid) * grid
+    return low - grow, high + grow
+
+
 @dataclass
 class Device:
     """A generated cell with its netlist."""
@@ -126,6 +134,8 @@ class Device:
     cell: db.Cell
     ports: list
     devices: list = field(default_factory=list)
+    nominal: float | None = None    # capacitance or resistance at the typical corner and 27 C
+    unit: str = ""
 
     @property
     def spice(self):

@@ -11,7 +11,8 @@ ring, and the deck refuses it as a cell of its own (LU.a, LU.b).
 """
 
 from bhiko import tech as techmod
-from bhiko.devices.base import Canvas, Device, Limit, RangeError, RequestError, spaced, tag, to_count, to_nm, um
+from bhiko.devices.base import Canvas, Device, Limit, RangeError, RequestError, spaced, tag, to_count, to_nm, um, widened
+from bhiko.devices.ring import RING_WIDTH, tap_ring
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PORTS = ["D", "G", "S", "B"]
@@ -19,10 +20,6 @@ PORTS = ["D", "G", "S", "B"]
 # Spacings of our own, above the deck's minima
 BAR_GAP = 240        # Activ to gate bar, keeps Metal1 at M1.e from the columns
 BUS_GAP = 300        # Activ to the source bus
-RING_GAP = 450       # device shapes to the tap ring's Activ
-RING_WIDTH = 300
-PSD_OVER = 50        # pSD beyond a ptap ring
-NWELL_OVER = 350     # NWell beyond an ntap ring
 PSD_DEVICE = 200     # pSD beyond a PMOS device's shapes
 
 
@@ -181,7 +178,7 @@ def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie):
     for i in range(fingers):
         for x1, x2 in gates_of(i):
             canvas.box("GatPoly", x1, -t["Gat.c"], x2, bar_y1)
-    bar_x1, bar_x2 = _widened(gates_of(0)[0][0], gates_of(fingers - 1)[-1][1], pad, grid)
+    bar_x1, bar_x2 = widened(gates_of(0)[0][0], gates_of(fingers - 1)[-1][1], pad, grid)
     canvas.box("GatPoly", bar_x1, bar_y1, bar_x2, bar_y2)
     for x in spaced(bar_x1 + poly_cont, bar_x2 - poly_cont, cont, cont_space, grid):
         canvas.box("Cont", x, bar_y1 + poly_cont, x + cont, bar_y1 + poly_cont + cont)
@@ -196,7 +193,7 @@ def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie):
         spans = gates_of(i)
         for x1, x2 in spans:
             canvas.box("GatPoly", x1, pad_y2, x2, width + t["Gat.c"])
-        px1, px2 = _widened(spans[0][0], spans[-1][1], pad, grid)
+        px1, px2 = widened(spans[0][0], spans[-1][1], pad, grid)
         canvas.box("GatPoly", px1, pad_y1, px2, pad_y2)
         for x in spaced(px1 + poly_cont, px2 - poly_cont, cont, cont_space, grid):
             canvas.box("Cont", x, pad_y1 + poly_cont, x + cont, pad_y1 + poly_cont + cont)
@@ -215,7 +212,7 @@ def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie):
     for k in drains:
         canvas.box("Via1", centre[k] - via // 2, via_y, centre[k] + via // 2, via_y + via)
     m2_height = via + 2 * 55
-    m2_x1, m2_x2 = _widened(centre[drains[0]] - via // 2 - t["M1.c1"], centre[drains[-1]] + via // 2 + t["M1.c1"],
+    m2_x1, m2_x2 = widened(centre[drains[0]] - via // 2 - t["M1.c1"], centre[drains[-1]] + via // 2 + t["M1.c1"],
                             -(-t["Mn.d"] // m2_height // grid) * grid, grid)
     drain_bus = canvas.box("Metal2", m2_x1, via_y - 55, m2_x2, via_y + via + 55)
 
@@ -230,53 +227,11 @@ def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie):
 
     body = canvas.bbox(["Activ", "GatPoly", "Metal1", "Metal2", "pSD"])
     if tie:
-        ring = _tap_ring(canvas, t, kind, body)
+        ring = tap_ring(canvas, t, "ptap" if kind == "nmos" else "ntap", body, "B")
         _check_latchup(t, kind, activ, ring)
     elif kind == "pmos":
         canvas.box("NWell", body.left - t["NW.c"], body.bottom - t["NW.c"],
                    body.right + t["NW.c"], body.top + t["NW.c"])
-
-
-def _widened(x1, x2, least, grid):
-    """[x1, x2] grown evenly by whole grid steps on each side to at least `least`."""
-    if x2 - x1 >= least:
-        return x1, x2
-    grow = -(-(least - (x2 - x1)) // 2 // grid) * grid
-    return x1 - grow, x2 + grow
-def _tap_ring(canvas, t, kind, body):
-    grid = t.grid
-    cont = t["Cnt.a"]
-    space = t["Cnt.b"]
-    edge = t["Cnt.c"]
-    x1, y1 = body.left - RING_GAP - RING_WIDTH, body.bottom - RING_GAP - RING_WIDTH
-    x2, y2 = body.right + RING_GAP + RING_WIDTH, body.top + RING_GAP + RING_WIDTH
-    sides = [
-        (x1, y1, x2, y1 + RING_WIDTH),
-        (x1, y2 - RING_WIDTH, x2, y2),
-        (x1, y1 + RING_WIDTH, x1 + RING_WIDTH, y2 - RING_WIDTH),
-        (x2 - RING_WIDTH, y1 + RING_WIDTH, x2, y2 - RING_WIDTH),
-    ]
-    for side in sides:
-        canvas.box("Activ", *side)
-        canvas.box("Metal1", *side)
-    offset = (RING_WIDTH - cont) // 2
-    for side in sides[:2]:
-        for x in spaced(x1 + edge, x2 - edge, cont, space, grid):
-            canvas.box("Cont", x, side[1] + offset, x + cont, side[1] + offset + cont)
-    for side in sides[2:]:
-        low = y1 + offset + cont + space
-        high = y2 - offset - cont - space
-        for y in spaced(low, high, cont, space, grid):
-            canvas.box("Cont", side[0] + offset, y, side[0] + offset + cont, y + cont)
-    if kind == "nmos":
-        for side in [(x1, y1, x2, y1 + RING_WIDTH), (x1, y2 - RING_WIDTH, x2, y2)]:
-            canvas.box("pSD", side[0] - PSD_OVER, side[1] - PSD_OVER, side[2] + PSD_OVER, side[3] + PSD_OVER)
-        for side in sides[2:]:
-            canvas.box("pSD", side[0] - PSD_OVER, side[1] + PSD_OVER, side[2] + PSD_OVER, side[3] - PSD_OVER)
-    else:
-        canvas.box("NWell", x1 - NWELL_OVER, y1 - NWELL_OVER, x2 + NWELL_OVER, y2 + NWELL_OVER)
-    canvas.pin("Metal1", "B", sides[0])
-    return (x1, y1, x2, y2)
 
 
 def _farthest(low, high, inner_low, inner_high):

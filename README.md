@@ -38,8 +38,8 @@ prints the pending list.
 |---|---|
 | bhiko/tech.py | SG13G2 layers, grid and rules, read from the kit |
 | bhiko/devices/ | device generators |
+| bhiko/models.py | rppd and cap_cmim values, read from the kit's ngspice model files |
 | bhiko/cells.py | the device cells that `make` builds and signoff judges |
-| bhiko/cells.py | the device cells that `make` builds |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and the runs behind their figures |
+| doc/ | datasheet, passive devices, design review and the runs behind their figures |
 | tests/ | tests, with their inputs in tests/cases |

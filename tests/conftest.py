@@ -1,6 +1,9 @@
+import json
 from pathlib import Path
 
 import pytest
+
+from bhiko import tech
 
 CASES = Path(__file__).parent / "cases"
 
@@ -8,3 +11,16 @@ CASES = Path(__file__).parent / "cases"
 @pytest.fixture
 def cases():
     return CASES
+
+
+@pytest.fixture
+def kit_with(monkeypatch, tmp_path):
+    """Makes the generators read the kit's rule table with one rule changed."""
+    def change(rule, value):
+        deck_file = tech.kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+        deck = json.loads(deck_file.read_text())
+        deck["drc_rules"][rule] = value
+        rules = tmp_path / "rules.json"
+        rules.write_text(json.dumps(deck))
+        monkeypatch.setattr(tech, "_default", tech.Tech(rules_file=rules))
+    return change

@@ -1,4 +1,3 @@
-import json
 import tomllib
 from pathlib import Path
 
@@ -159,12 +158,7 @@ def test_signoff_judges_every_built_cell():
 
 
 @pytest.mark.parametrize("rule, value", [("Cnt_a", 0.165), ("V1_a", 0.195)])
-def test_kit_with_an_odd_contact_is_refused(monkeypatch, tmp_path, rule, value):
-    kit = tech.kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-    deck = json.loads(kit.read_text())
-    deck["drc_rules"][rule] = value
-    rules = tmp_path / "rules.json"
-    rules.write_text(json.dumps(deck))
-    monkeypatch.setattr(tech, "_default", tech.Tech(rules_file=rules))
+def test_kit_with_an_odd_contact_is_refused(kit_with, rule, value):
+    kit_with(rule, value)
     with pytest.raises(tech.KitError, match="no centre on the 5 nm grid"):
         nmos(1, 0.13, dummies=1)

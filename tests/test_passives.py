@@ -1,11 +1,9 @@
-import json
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from bhiko import tech
 from bhiko.cells import REQUESTS
 from bhiko.devices import RangeError, RequestError, cmim, rppd
 
@@ -98,22 +96,13 @@ def test_rppd_body_shows_in_the_cell_name():
     assert rppd(1, 20, segments=20, well=True).name == "rppd_w1_l20_s20_nw"
 
 
-def _kit_with(monkeypatch, tmp_path, rule, value):
-    kit = tech.kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-    deck = json.loads(kit.read_text())
-    deck["drc_rules"][rule] = value
-    rules = tmp_path / "rules.json"
-    rules.write_text(json.dumps(deck))
-    monkeypatch.setattr(tech, "_default", tech.Tech(rules_file=rules))
-
-
-def test_bottom_plate_margin_at_the_slit_limit_is_drawn(monkeypatch, tmp_path):
-    _kit_with(monkeypatch, tmp_path, "Mim_c", 30.0)
+def test_bottom_plate_margin_at_the_slit_limit_is_drawn(kit_with):
+    kit_with("Mim_c", 30.0)
     cmim(7, 7)
 
 
-def test_bottom_plate_margin_past_the_slit_limit_is_refused(monkeypatch, tmp_path):
-    _kit_with(monkeypatch, tmp_path, "Mim_c", 30.005)
+def test_bottom_plate_margin_past_the_slit_limit_is_refused(kit_with):
+    kit_with("Mim_c", 30.005)
     with pytest.raises(RangeError, match="Slt.c"):
         cmim(7, 7)
 

@@ -20,6 +20,17 @@ class RequestError(ValueError):
     """A request that is missing, of the wrong type or not a length."""
 
 
+def no_extra(kind, extra):
+    if extra:
+        raise RequestError(f"{kind}: unknown parameter(s) {', '.join(sorted(extra))}")
+
+
+def cell_name(name):
+    if not isinstance(name, str) or not name.isidentifier():
+        raise RequestError(f"cell name {name!r} is not a plain identifier")
+    return name
+
+
 def to_nm(value, name, grid):
     """A length in um as whole nm, refused off the grid."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):

@@ -7,7 +7,7 @@ first in the netlist, as the kit's model and signoff's LVS expect.
 
 from bhiko import models
 from bhiko import tech as techmod
-from bhiko.devices.base import Canvas, Device, Limit, RangeError, RequestError, spaced, tag, to_nm, um, widened
+from bhiko.devices.base import Canvas, Device, Limit, RangeError, cell_name, no_extra, spaced, tag, to_nm, um, widened
 
 MODEL = "cap_cmim"
 PORTS = ["PLUS", "MINUS"]
@@ -29,8 +29,7 @@ def range_table(t=None):
 
 
 def cmim(w, l, name=None, **extra):
-    if extra:
-        raise RequestError(f"cmim: unknown parameter(s) {', '.join(sorted(extra))}")
+    no_extra("cmim", extra)
     t = techmod.tech()
     w_nm = to_nm(w, "w", t.grid)
     l_nm = to_nm(l, "l", t.grid)
@@ -46,8 +45,7 @@ def cmim(w, l, name=None, **extra):
 
     if name is None:
         name = f"cmim_w{tag(w_nm)}_l{tag(l_nm)}"
-    if not name.isidentifier():
-        raise RequestError(f"cell name {name!r} is not a plain identifier")
+    name = cell_name(name)
 
     canvas = Canvas(name, t.grid)
     beside = _draw(canvas, t, w_nm, l_nm)

@@ -11,7 +11,7 @@ ring, and the deck refuses it as a cell of its own (LU.a, LU.b).
 """
 
 from bhiko import tech as techmod
-from bhiko.devices.base import Canvas, Device, Limit, RangeError, RequestError, spaced, tag, to_count, to_nm, um, widened
+from bhiko.devices.base import Canvas, Device, Limit, RangeError, RequestError, cell_name, no_extra, spaced, tag, to_count, to_nm, um, widened
 from bhiko.devices.ring import RING_WIDTH, tap_ring
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -48,8 +48,7 @@ def pmos(w, l, fingers=1, dummies=0, stack=1, tie=True, name=None, **extra):
 
 
 def _mos(kind, w, l, fingers, dummies, stack, tie, name, extra):
-    if extra:
-        raise RequestError(f"{kind}: unknown parameter(s) {', '.join(sorted(extra))}")
+    no_extra(kind, extra)
     t = techmod.tech()
     w_nm = to_nm(w, "w", t.grid)
     l_nm = to_nm(l, "l", t.grid)
@@ -78,8 +77,7 @@ def _mos(kind, w, l, fingers, dummies, stack, tie, name, extra):
             name += f"_d{dummies}"
         if not tie:
             name += "_notie"
-    if not name.isidentifier():
-        raise RequestError(f"cell name {name!r} is not a plain identifier")
+    name = cell_name(name)
 
     canvas = Canvas(name, t.grid)
     _draw(canvas, t, kind, finger_nm, l_nm, fingers, dummies, stack, tie)

@@ -8,7 +8,7 @@ tied through an ntap ring. Either ring is the BN port, the model's bulk node.
 
 from bhiko import models
 from bhiko import tech as techmod
-from bhiko.devices.base import Canvas, Device, Limit, RequestError, spaced, tag, to_count, to_nm, um, widened
+from bhiko.devices.base import Canvas, Device, Limit, RequestError, cell_name, no_extra, spaced, tag, to_count, to_nm, um, widened
 from bhiko.devices.ring import PSD_OVER, RING_GAP, tap_ring
 
 MODEL = "rppd"
@@ -26,8 +26,7 @@ def range_table(t=None):
 
 
 def rppd(w, l, segments=1, well=False, name=None, **extra):
-    if extra:
-        raise RequestError(f"rppd: unknown parameter(s) {', '.join(sorted(extra))}")
+    no_extra("rppd", extra)
     t = techmod.tech()
     w_nm = to_nm(w, "w", t.grid)
     l_nm = to_nm(l, "l", t.grid)
@@ -42,8 +41,7 @@ def rppd(w, l, segments=1, well=False, name=None, **extra):
 
     if name is None:
         name = f"rppd_w{tag(w_nm)}_l{tag(l_nm)}_s{segments}" + ("_nw" if well else "")
-    if not name.isidentifier():
-        raise RequestError(f"cell name {name!r} is not a plain identifier")
+    name = cell_name(name)
 
     canvas = Canvas(name, t.grid)
     _draw(canvas, t, w_nm, l_nm, segments, well)

@@ -64,9 +64,6 @@ def _draw(canvas, t, w, l):
     via = t["TV1.a"]
     space = VIA_SPACE_FACTOR * t["TV1.b"]
     inset = t["MIM.d"]
-    for what, size in (("TV1.a", via),):
-        if size % (2 * grid):
-            raise techmod.KitError(f"{what} of {size} nm has no centre on the {grid} nm grid")
 
     canvas.box("MIM", 0, 0, w, l)
     bottom = t["MIM.c"]

@@ -125,7 +125,7 @@ Cells
 -----
 
 These cells are built by `make` and judged by `signoff run`. The values are
-those printed by `make` at the commit that added them.
+those printed by `make` at commit d223512, which added them.
 
 .. list-table::
    :header-rows: 1

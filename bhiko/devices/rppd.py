@@ -99,5 +99,5 @@ def _draw(canvas, t, w, l, segments, well):
 
     body = canvas.bbox(["GatPoly", "PolyRes", "Metal1", "pSD", "EXTBlock", "SalBlock"])
     # the ring's pSD keeps EXTB.c from the EXTBlock
-    gap = max(RING_GAP, -(-(t["EXTB.c"] + PSD_OVER) // grid) * grid)
-    tap_ring(canvas, t, "ntap" if well else "ptap", body, "BN", gap)
+    ring_gap = max(RING_GAP, -(-(t["EXTB.c"] + PSD_OVER) // grid) * grid)
+    tap_ring(canvas, t, "ntap" if well else "ptap", body, "BN", ring_gap)

@@ -3,7 +3,7 @@ BUILD ?= build
 VENV ?= .venv
 RUN = $(VENV)/bin/python
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells sizing test signoff clean
 
 all: cells
 
@@ -15,6 +15,10 @@ $(VENV)/ready: pyproject.toml
 
 cells: $(VENV)/ready
 	$(RUN) -m bhiko.build $(BUILD)
+
+# the RLD integrator's sizing table and the study's tables, both committed
+sizing: $(VENV)/ready
+	$(RUN) -m bhiko.sizing blocks/rld_integrator/sizing.toml doc/sizing_tables.rst
 
 test: $(VENV)/ready
 	$(RUN) -m pytest -q

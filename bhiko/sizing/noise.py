@@ -1,0 +1,198 @@
+"""Noise budget of the integrator from ngspice .noise runs.
+
+The first stage is run as a cell, and ngspice gives each device's
+input-referred share. Each device is also run alone at the same bias, its
+drain noise current read across a noiseless sense resistor and referred to
+the input through the pair device's transconductance. The two must agree,
+because every drain noise current of a mirror-loaded pair reaches the output
+with unit weight.
+"""
+
+import math
+import re
+from dataclasses import dataclass
+
+from bhiko import models, spice
+from bhiko.devices.mos import nmos, pmos
+
+BOLTZMANN = 1.380649e-23
+BAND_HZ = (0.5, 100.0)
+POINTS_PER_DECADE = 20
+SENSE_OHMS = 1e3
+TAIL_AMPS = 500e-9
+
+PAIR = dict(w=400, l=10, fingers=40, dummies=1)
+LOAD = dict(w=80, l=10, fingers=8, stack=8)
+# plan estimate for the second stage and the mirrors, not a run
+SECOND_STAGE_UVRMS = 0.3
+
+MOS_LIBRARY = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+FIRST_STAGE = ("xn1", "xn2", "xp1", "xp2")
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+def _library(process):
+    if process not in MOS_LIBRARY:
+        raise NoiseError(f"no MOS corner for process {process!r}")
+    return MOS_LIBRARY[process]
+
+
+def _band():
+    return f"dec {POINTS_PER_DECADE} {BAND_HZ[0]} {BAND_HZ[1]} 1"
+
+
+def device_terms(printed, instances, prefix="inoise_total"):
+    """Each top-level instance's share of an integrated noise, root of the sum of its devices' squares."""
+    squares = dict.fromkeys(instances, 0.0)
+    seen = dict.fromkeys(instances, 0)
+    pattern = re.compile(rf"^{prefix}_n\.(\w+)\.\S+\.n(sg13_lv_[np]mos)\s*=\s*(\S+)\s*$", re.MULTILINE)
+    for instance, _, value in pattern.findall(printed):
+        if instance not in squares:
+            continue
+        try:
+            squares[instance] += float(value) ** 2
+        except ValueError:
+            raise NoiseError(f"ngspice printed {value} for a device of {instance}") from None
+        seen[instance] += 1
+    missing = [name for name, count in seen.items() if count == 0]
+    if missing:
+        raise NoiseError(f"ngspice printed no noise for {', '.join(missing)}")
+    return {name: math.sqrt(value) for name, value in squares.items()}
+
+
+@dataclass
+class FirstStage:
+    total_uvrms: float
+    terms_uvrms: dict        # from the cell run, by instance
+    nodes: dict              # operating point
+
+
+def first_stage(corner):
+    pair, load = nmos(**PAIR), pmos(**LOAD)
+    vcm = corner.vdd / 2
+    deck = f"""* first stage of the OTA, input-referred noise
+.lib cornerMOSlv.lib {_library(corner.process)}
+{pair.spice}
+{load.spice}
+vdd vdd 0 {corner.vdd}
+vcm cm 0 {vcm}
+vin inp cm dc 0 ac 1
+xn1 d1 inp tail 0 {pair.name}
+xn2 out cm tail 0 {pair.name}
+itail tail 0 {TAIL_AMPS}
+xp1 d1 d1 vdd vdd {load.name}
+xp2 out d1 vdd vdd {load.name}
+.control
+set num_threads=1
+option temp={corner.temp}
+op
+let v_out = v(out)
+let v_d1 = v(d1)
+let v_tail = v(tail)
+print v_out v_d1 v_tail
+noise v(out) vin {_band()}
+setplot noise2
+print all
+.endc
+.end
+"""
+    printed = spice.run(deck)
+    nodes = spice.values(printed, ["v_out", "v_d1", "v_tail"])
+    total = spice.values(printed, ["inoise_total"])["inoise_total"]
+    terms = device_terms(printed, FIRST_STAGE)
+    return FirstStage(total * 1e6, {name: value * 1e6 for name, value in terms.items()}, nodes)
+
+
+def _single(corner, device, drain, gate, source, bulk):
+    """One device alone: its gate-referred noise, its drain-side output noise and its gain into the sense resistor."""
+    deck = f"""* {device.name} alone at the first stage's bias
+.lib cornerMOSlv.lib {_library(corner.process)}
+{device.spice}
+vs s 0 {source}
+vb b 0 {bulk}
+vg g0 0 {gate}
+vin g g0 dc 0 ac 1
+vd dd 0 {drain}
+rsense dd d {SENSE_OHMS} noisy=0
+x1 d g s b {device.name}
+.control
+set num_threads=1
+option temp={corner.temp}
+op
+ac lin 1 10 10
+let gain = mag(v(d) - v(dd))
+print gain
+noise v(d, dd) vin {_band()}
+setplot noise2
+print inoise_total onoise_total
+.endc
+.end
+"""
+    return spice.values(spice.run(deck), ["gain", "inoise_total", "onoise_total"])
+
+
+def single_device_terms(corner, nodes):
+    """Each first-stage device's input-referred term from runs of the device alone."""
+    pair, load = nmos(**PAIR), pmos(**LOAD)
+    vcm = corner.vdd / 2
+    left = _single(corner, pair, nodes["v_d1"], vcm, nodes["v_tail"], 0)
+    right = _single(corner, pair, nodes["v_out"], vcm, nodes["v_tail"], 0)
+    diode = _single(corner, load, nodes["v_d1"], nodes["v_d1"], corner.vdd, corner.vdd)
+    mirror = _single(corner, load, nodes["v_out"], nodes["v_d1"], corner.vdd, corner.vdd)
+    # the load's drain noise current, referred through the pair's gm into the same sense resistor
+    return {
+        "xn1": left["inoise_total"] * 1e6,
+        "xn2": right["inoise_total"] * 1e6,
+        "xp1": diode["onoise_total"] / left["gain"] * 1e6,
+        "xp2": mirror["onoise_total"] / right["gain"] * 1e6,
+    }
+
+
+def resistor(string, corner, vcm):
+    """Input-referred noise of Rin with no DC current through it, and 4kTR over the band."""
+    device = string.device(name="rin")
+    deck = f"""* Rin noise at {corner.name}
+.lib cornerRES.lib {models.RES_CORNERS[corner.res]}
+{device.spice}
+vref ref 0 {vcm}
+vin a ref dc 0 ac 1
+x1 a sum ref rin
+.control
+set num_threads=1
+option temp={corner.temp}
+op
+noise v(sum) vin {_band()}
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+    simulated = spice.values(spice.run(deck), ["onoise_total"])["onoise_total"]
+    ohms = string.ohms(corner.res, corner.temp)
+    kelvin = corner.temp + 273.15
+    hand = math.sqrt(4 * BOLTZMANN * kelvin * ohms * (BAND_HZ[1] - BAND_HZ[0]))
+    return simulated * 1e6, hand * 1e6, ohms
+
+
+@dataclass
+class Budget:
+    corner: str
+    cell: FirstStage
+    single: dict
+    rin_uvrms: float
+    rin_hand_uvrms: float
+    rin_ohms: float
+    second_uvrms: float
+    total_uvrms: float
+
+
+def budget(corner, rin):
+    vcm = corner.vdd / 2
+    cell = first_stage(corner)
+    single = single_device_terms(corner, cell.nodes)
+    rin_uvrms, hand, ohms = resistor(rin, corner, vcm)
+    total = math.sqrt(cell.total_uvrms ** 2 + rin_uvrms ** 2 + SECOND_STAGE_UVRMS ** 2)
+    return Budget(corner.name, cell, single, rin_uvrms, hand, ohms, SECOND_STAGE_UVRMS, total)

@@ -1,0 +1,93 @@
+"""Corners and limits of a block, read from its sign-off configuration."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff" / "rld_integrator.toml"
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+
+
+class SpecError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    low: float | None
+    high: float | None
+    stretch: bool
+
+
+def _load(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as err:
+        raise SpecError(f"cannot read {path}: {err.strerror}") from None
+    except tomllib.TOMLDecodeError as err:
+        raise SpecError(f"{path} is not valid TOML: {err}") from None
+
+
+def _tables(path):
+    """Every file the configuration includes, then the configuration."""
+    first = _load(path)
+    tables = []
+    include = first.get("include", [])
+    for name in [include] if isinstance(include, str) else include:
+        tables.append(_load(ROOT / name if not Path(name).is_absolute() else name))
+    return tables + [first]
+
+
+def corners(path=CONFIG):
+    found = {}
+    for table in _tables(path):
+        for entry in table.get("corner", []):
+            try:
+                corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                entry.get("res", "typ"), entry.get("cap", "typ"))
+            except (KeyError, TypeError, ValueError) as err:
+                raise SpecError(f"corner {entry.get('name', '?')} in {path} is incomplete or garbled: {err}") from None
+            if corner.res not in PASSIVE_CORNERS or corner.cap not in PASSIVE_CORNERS:
+                raise SpecError(f"corner {corner.name} has res = {corner.res} and cap = {corner.cap}, "
+                                f"and each must be one of {', '.join(PASSIVE_CORNERS)}")
+            if corner.name in found:
+                raise SpecError(f"corner {corner.name} is defined twice in {path}")
+            found[corner.name] = corner
+    if not found:
+        raise SpecError(f"{path} defines no corners")
+    return found
+
+
+def rows(path=CONFIG):
+    found = {}
+    for table in _tables(path):
+        for entry in table.get("spec", []):
+            name = entry.get("name")
+            low, high = entry.get("min"), entry.get("max")
+            if not name or "figure" not in entry or (low is None and high is None):
+                raise SpecError(f"spec row {name or '?'} in {path} has no figure or no limit")
+            found[name] = Row(name, entry["figure"], low, high, bool(entry.get("stretch", False)))
+    return found
+
+
+def limit(name, path=CONFIG):
+    """The one limit of a row, whichever side it bounds."""
+    row = rows(path).get(name)
+    if row is None:
+        raise SpecError(f"no spec row {name} in {path}")
+    if (row.low is None) == (row.high is None):
+        raise SpecError(f"spec row {name} bounds both sides, so it has no single limit")
+    return row.low if row.low is not None else row.high

@@ -1,0 +1,54 @@
+"""ngspice runs against the SG13G2 models, one thread each."""
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from bhiko import tech as techmod
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def run(deck, kit=techmod.KIT):
+    """Runs a deck in a scratch folder beside the kit's .spiceinit and returns what ngspice printed."""
+    if not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", deck, re.MULTILINE):
+        raise SpiceError("the deck must run on one thread (set num_threads=1 in its control block)")
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise SpiceError("ngspice is not on PATH")
+    init = techmod.kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SpiceError(f"the kit has no ngspice set-up at {init}")
+
+    with tempfile.TemporaryDirectory(prefix="bhiko-spice-") as work:
+        shutil.copy(init, Path(work) / ".spiceinit")
+        (Path(work) / "deck.sp").write_text(deck)
+        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=work, capture_output=True, text=True,
+                              env=dict(os.environ, PDK=kit))
+    printed = done.stdout + done.stderr
+    # ngspice can print an error and still exit 0
+    errors = [line for line in printed.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
+    if done.returncode != 0 or errors:
+        tail = "\n".join((errors or printed.splitlines())[-12:])
+        raise SpiceError(f"ngspice failed (exit {done.returncode}):\n{tail}")
+    return done.stdout
+
+
+def values(printed, names):
+    """The scalars that a deck printed as 'name = value', each exactly once."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", printed, re.MULTILINE | re.IGNORECASE)
+        if len(hits) != 1:
+            raise SpiceError(f"ngspice printed {name} {len(hits)} times, expected once")
+        if not re.fullmatch(_NUMBER, hits[0]):
+            raise SpiceError(f"ngspice printed {name} = {hits[0]}, which is not a number")
+        found[name] = float(hits[0])
+    return found

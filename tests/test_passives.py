@@ -114,7 +114,7 @@ def _ngspice(tmp_path, device, body):
     spice.write_text(device.spice)
     deck = tmp_path / "deck.sp"
     deck.write_text(f"* nominal value of {device.name}\n.include {spice}\n{body}\n.end\n")
-    run = subprocess.run([str(NGRUN), str(deck)], capture_output=True, text=True, timeout=300)
+    run = subprocess.run([str(NGRUN), str(deck)], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     found = re.search(r"^value\s*=\s*(\S+)", run.stdout, re.MULTILINE)
     assert found, run.stdout

@@ -45,7 +45,7 @@ def test_gain_at_50hz_against_the_integrator_by_hand():
 # findings 1 and 5, and the halved-Cint fault
 
 def test_loop_gain_at_slow_hot_with_the_ota_at_its_floors(result):
-    assert rld.ota("slow_hot") == Ota(70.0, 150e3, 150e3 * math.tan(math.radians(60)))
+    assert rld.ota("slow_hot") == Ota(70.0, 150e3, 150e3 * math.tan(math.radians(60)), 70e3)
     assert result.sizing.figures["slow_hot"].gain_50hz >= 103
 
 
@@ -89,6 +89,15 @@ def test_ro_from_sheet_resistance_alone_fails():
 
 
 # finding 2: each device's share of the first stage against the device alone
+
+def test_noise_rows_add_in_power(result):
+    budget = result.budget
+    block = budget.cell.total_uvrms ** 2 + budget.rin_uvrms ** 2
+    assert budget.total_uvrms == pytest.approx(math.sqrt(block + 0.3 ** 2))
+    assert budget.vref_source_uvrms == pytest.approx(0.443, abs=0.002)
+    assert budget.total_vref_uvrms == pytest.approx(math.sqrt(block + 0.3 ** 2 + 0.443 ** 2 + 0.5 ** 2), abs=0.002)
+    assert budget.second_allowed_uvrms == pytest.approx(math.sqrt(4 - block - 0.443 ** 2 - 0.5 ** 2), abs=0.002)
+
 
 def test_noise_terms_agree_with_single_device_runs(result):
     budget = result.budget
@@ -216,6 +225,21 @@ def test_loop_without_a_crossover_fails():
         margins(loop)
 
 
+def test_small_output_resistance_meets_the_ideal_output(result):
+    values = result.sizing.figures["fast_cold"].values
+    ideal = rld.corner_loop("fast_cold", values)
+    ideal = ideal.with_(ota=Ota(ideal.ota.a0_db, ideal.ota.gbw_hz, ideal.ota.p2_hz, 0.0))
+    nearly = ideal.with_(ota=Ota(ideal.ota.a0_db, ideal.ota.gbw_hz, ideal.ota.p2_hz, 1e-3))
+    f = np.logspace(0, 6, 61)
+    assert np.allclose(nearly.gain(f), ideal.gain(f), rtol=1e-6)
+    assert margins(rld.corner_loop("fast_cold", values)).pm_deg < margins(ideal).pm_deg
+
+
+def test_negative_output_resistance_is_refused():
+    with pytest.raises(LoopError, match="output resistance"):
+        Loop(rin=435e3, cint=50e-12, rz=87e3, ro=150e3, cbody=200e-12, ota=Ota(70, 150e3, 260e3, -1))
+
+
 @pytest.mark.parametrize("change", [dict(rin=0), dict(cint=-1e-12), dict(rz=-1), dict(electrode_ohms=51e3)])
 def test_garbled_loop_is_refused(change):
     values = dict(rin=435e3, cint=50e-12, rz=87e3, ro=150e3, cbody=200e-12)
@@ -230,7 +254,8 @@ def test_window_is_bounded_by_both_rows(result):
     window = result.sizing.window
     assert window.low < window.pick < window.high
     assert window.pick == pytest.approx(math.sqrt(window.low * window.high), abs=500)
-    assert result.sizing.rz.ohms() == pytest.approx(87e3, rel=2e-4)
+    rz = 1e3 * round(window.pick / rld.ZERO_OVER_FC / 1e3)
+    assert result.sizing.rz.ohms() == pytest.approx(rz, rel=2e-4)
 
 
 def test_no_window_fails(result):

@@ -23,7 +23,8 @@ class LcapyError(RuntimeError):
 
 
 def netlist(loop):
-    """Nodes: 1 sensed body, 2-4 averager, 5 VCM, 6 summing node, 7 Rz to Cint, 8 output, 9-12 OTA poles, 13 electrode, 14 body."""
+    """Nodes: 1 sensed body, 2-4 averager, 5 VCM, 6 summing node, 7 Rz to Cint, 8 output, 9-12 OTA poles,
+    13 electrode, 14 body, 15 behind the OTA's output resistance."""
     if loop.ota is None or loop.source_pole_hz is None or loop.electrode_ohms is None:
         raise LcapyError("the lcapy model needs the OTA, the VCM source pole and the electrode")
     ota = loop.ota
@@ -47,12 +48,14 @@ def netlist(loop):
         "E4 11 0 10 0 1",
         f"R2 11 12 {BUFFER_OHMS}",
         f"C2 12 0 {cap(ota.p2_hz)}",
-        "E5 8 0 12 0 1",
+        "E5 8 0 12 0 1" if ota.output_ohms == 0 else "E5 15 0 12 0 1",
         f"Ro 8 13 {repr(float(loop.ro))}",
         f"Re 13 14 {repr(float(loop.electrode_ohms))}",
         f"Ce 13 14 {repr(float(loop.electrode_farads))}",
         f"Cb 14 0 {repr(float(loop.cbody))}",
     ]
+    if ota.output_ohms:
+        lines.append(f"Rout 15 8 {repr(float(ota.output_ohms))}")
     return "\n".join(lines)
 
 

@@ -24,10 +24,11 @@ class LoopError(RuntimeError):
 
 @dataclass(frozen=True)
 class Ota:
-    """Two-pole OTA: DC gain, gain-bandwidth product and second pole."""
+    """Two-pole OTA: DC gain, gain-bandwidth product, second pole and output resistance."""
     a0_db: float
     gbw_hz: float
     p2_hz: float
+    output_ohms: float = 0.0
 
     def gain(self, s):
         a0 = 10 ** (self.a0_db / 20)
@@ -55,6 +56,8 @@ class Loop:
                 raise LoopError(f"{name} must be positive, got {getattr(self, name)}")
         if self.rz < 0 or self.source_ohms < 0:
             raise LoopError("rz and the source resistance cannot be negative")
+        if self.ota is not None and self.ota.output_ohms < 0:
+            raise LoopError("the OTA's output resistance cannot be negative")
         if (self.electrode_ohms is None) != (self.electrode_farads is None):
             raise LoopError("the electrode needs both its resistance and its capacitance")
 
@@ -65,17 +68,24 @@ class Loop:
         s = 2j * np.pi * np.asarray(f, dtype=float)
         series = self.source_ohms + self.rin
         feedback = self.rz + 1 / (s * self.cint)
-        if self.ota is None:
-            integrator = feedback / series
-        else:
-            a = self.ota.gain(s)
-            integrator = a * feedback / (series + feedback + a * series)
-
         electrode = 0
         if self.electrode_ohms is not None:
             electrode = self.electrode_ohms / (1 + s * self.electrode_ohms * self.electrode_farads)
         body = 1 / (s * self.cbody)
-        divider = body / (body + self.ro + electrode)
+        load = body + self.ro + electrode
+        divider = body / load
+
+        if self.ota is None:
+            integrator = feedback / series
+        elif self.ota.output_ohms == 0:
+            a = self.ota.gain(s)
+            integrator = a * feedback / (series + feedback + a * series)
+        else:
+            # the output resistance sits inside Cint's feedback, and Cint also feeds the summing node forward
+            a = self.ota.gain(s)
+            share_in, share_out = feedback / (series + feedback), series / (series + feedback)
+            rout = self.ota.output_ohms
+            integrator = share_in * (a / rout - 1 / feedback) / ((a * share_out + 1) / rout + (1 - share_out) / feedback + 1 / load)
 
         averager = 1 if self.source_pole_hz is None else 1 / (1 + s / (2 * np.pi * self.source_pole_hz))
         return integrator * divider * averager

@@ -25,6 +25,9 @@ PAIR = dict(w=400, l=10, fingers=40, dummies=1)
 LOAD = dict(w=80, l=10, fingers=8, stack=8)
 # plan estimate for the second stage and the mirrors, not a run
 SECOND_STAGE_UVRMS = 0.3
+# the VREF pin's largest source resistance and its own noise
+VREF_SOURCE_OHMS = 100e3
+VREF_OWN_UVRMS = 0.5
 
 MOS_LIBRARY = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 FIRST_STAGE = ("xn1", "xn2", "xp1", "xp2")
@@ -68,6 +71,7 @@ class FirstStage:
     total_uvrms: float
     terms_uvrms: dict        # from the cell run, by instance
     nodes: dict              # operating point
+    gain: float              # output over input noise, over the band
 
 
 def first_stage(corner):
@@ -101,9 +105,10 @@ print all
 """
     printed = spice.run(deck)
     nodes = spice.values(printed, ["v_out", "v_d1", "v_tail"])
-    total = spice.values(printed, ["inoise_total"])["inoise_total"]
+    totals = spice.values(printed, ["inoise_total", "onoise_total"])
     terms = device_terms(printed, FIRST_STAGE)
-    return FirstStage(total * 1e6, {name: value * 1e6 for name, value in terms.items()}, nodes)
+    return FirstStage(totals["inoise_total"] * 1e6, {name: value * 1e6 for name, value in terms.items()}, nodes,
+                      totals["onoise_total"] / totals["inoise_total"])
 
 
 def _single(corner, device, drain, gate, source, bulk):
@@ -172,9 +177,11 @@ print onoise_total
 """
     simulated = spice.values(spice.run(deck), ["onoise_total"])["onoise_total"]
     ohms = string.ohms(corner.res, corner.temp)
-    kelvin = corner.temp + 273.15
-    hand = math.sqrt(4 * BOLTZMANN * kelvin * ohms * (BAND_HZ[1] - BAND_HZ[0]))
-    return simulated * 1e6, hand * 1e6, ohms
+    return simulated * 1e6, thermal_uvrms(ohms, corner.temp), ohms
+
+
+def thermal_uvrms(ohms, temp):
+    return math.sqrt(4 * BOLTZMANN * (temp + 273.15) * ohms * (BAND_HZ[1] - BAND_HZ[0])) * 1e6
 
 
 @dataclass
@@ -187,12 +194,24 @@ class Budget:
     rin_ohms: float
     second_uvrms: float
     total_uvrms: float
+    vref_source_uvrms: float
+    total_vref_uvrms: float
+    second_allowed_uvrms: float
 
 
-def budget(corner, rin):
+def budget(corner, rin, limit, limit_vref):
+    """Both noise rows, with the second stage at the plan's estimate and the most it may add."""
     vcm = corner.vdd / 2
     cell = first_stage(corner)
     single = single_device_terms(corner, cell.nodes)
     rin_uvrms, hand, ohms = resistor(rin, corner, vcm)
-    total = math.sqrt(cell.total_uvrms ** 2 + rin_uvrms ** 2 + SECOND_STAGE_UVRMS ** 2)
-    return Budget(corner.name, cell, single, rin_uvrms, hand, ohms, SECOND_STAGE_UVRMS, total)
+    vref_source = thermal_uvrms(VREF_SOURCE_OHMS, corner.temp)
+
+    block = cell.total_uvrms ** 2 + rin_uvrms ** 2
+    vref = vref_source ** 2 + VREF_OWN_UVRMS ** 2
+    total = math.sqrt(block + SECOND_STAGE_UVRMS ** 2)
+    total_vref = math.sqrt(block + SECOND_STAGE_UVRMS ** 2 + vref)
+    room = min(limit ** 2 - block, limit_vref ** 2 - block - vref)
+    allowed = math.sqrt(room) if room > 0 else 0.0
+    return Budget(corner.name, cell, single, rin_uvrms, hand, ohms, SECOND_STAGE_UVRMS, total,
+                  vref_source, total_vref, allowed)

@@ -32,6 +32,7 @@ def toml(study):
              f"rin_kohm = {rin / 1e3:.3f}",
              f"rz_kohm = {sizing.rz.ohms() / 1e3:.3f}",
              f"ro_kohm = {sizing.ro.ohms() / 1e3:.3f}",
+             f"ota_output_kohm = {rld.OTA_OUTPUT_OHMS / 1e3:g}",
              f"fc_khz = {1 / (2 * 3.141592653589793 * rin * cint) / 1e3:.3f}",
              f"fz_khz = {1 / (2 * 3.141592653589793 * sizing.rz.ohms() * cint) / 1e3:.3f}",
              "",
@@ -60,10 +61,15 @@ def toml(study):
               f"corner = \"{budget.corner}\"",
               f"band_hz = [{noise.BAND_HZ[0]:g}, {noise.BAND_HZ[1]:g}]",
               f"first_stage_uvrms = {budget.cell.total_uvrms:.3f}",
+              f"first_stage_gain = {budget.cell.gain:.1f}",
               f"rin_uvrms = {budget.rin_uvrms:.3f}",
               f"rin_4ktr_uvrms = {budget.rin_hand_uvrms:.3f}",
               f"second_stage_estimate_uvrms = {budget.second_uvrms:.3f}",
+              f"second_stage_allowed_uvrms = {budget.second_allowed_uvrms:.3f}",
               f"total_uvrms = {budget.total_uvrms:.3f}",
+              f"vref_source_uvrms = {budget.vref_source_uvrms:.3f}",
+              f"vref_own_uvrms = {noise.VREF_OWN_UVRMS:.3f}",
+              f"total_vref_uvrms = {budget.total_vref_uvrms:.3f}",
               ""]
     for name in noise.FIRST_STAGE:
         lines += [f"[noise.{name}]",
@@ -129,10 +135,14 @@ def rst(study):
     labels = {"xn1": "pair, input side", "xn2": "pair, output side", "xp1": "load, diode", "xp2": "load, mirror"}
     rows = [[labels[name], f"{budget.cell.terms_uvrms[name]:.3f}", f"{budget.single[name]:.3f}"]
             for name in noise.FIRST_STAGE]
-    rows.append(["first stage", f"{budget.cell.total_uvrms:.3f}", ""])
+    rows.append(["first stage", f"{budget.cell.total_uvrms:.3f}", f"gain {budget.cell.gain:.1f}"])
     rows.append([f"Rin, {budget.rin_ohms / 1e3:.0f} kOhm", f"{budget.rin_uvrms:.3f}", f"{budget.rin_hand_uvrms:.3f} (4kTR)"])
-    rows.append(["second stage and mirrors", f"{budget.second_uvrms:.3f}", "estimate"])
+    rows.append(["second stage and mirrors", f"{budget.second_uvrms:.3f}",
+                 f"estimate, at most {budget.second_allowed_uvrms:.3f}"])
     rows.append(["total", f"{budget.total_uvrms:.3f}", ""])
+    rows.append([f"VREF source, {noise.VREF_SOURCE_OHMS / 1e3:g} kOhm", f"{budget.vref_source_uvrms:.3f}", "4kTR"])
+    rows.append(["VREF's own noise", f"{noise.VREF_OWN_UVRMS:.3f}", "pin limit"])
+    rows.append(["total with VREF", f"{budget.total_vref_uvrms:.3f}", ""])
     out += _table([f"source, {budget.corner}", "cell run (uVrms)", "alone (uVrms)"], rows)
 
     out += ["lcapy comparison", "~~~~~~~~~~~~~~~~", ""]

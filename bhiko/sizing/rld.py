@@ -28,6 +28,8 @@ OTA_FLOOR = (70.0, 150e3)
 OTA_TYPICAL = {"tt": (80.0, 200e3)}
 # second pole where the OTA alone keeps 60 degrees as a follower
 P2_OVER_GBW = math.tan(math.radians(60))
+# 1/gm2 of a class-AB output at 0.3 uA of quiescent current and 85 C, rounded up
+OTA_OUTPUT_OHMS = 70e3
 
 CINT = 50e-12
 CINT_UNITS = 16
@@ -144,7 +146,7 @@ def unit_side_um(farads):
 
 def ota(corner_name):
     a0_db, gbw = OTA_TYPICAL.get(corner_name, OTA_FLOOR)
-    return Ota(a0_db, gbw, gbw * P2_OVER_GBW)
+    return Ota(a0_db, gbw, gbw * P2_OVER_GBW, OTA_OUTPUT_OHMS)
 
 
 @dataclass(frozen=True)
@@ -248,9 +250,9 @@ def size(config=spec.CONFIG):
     if "tt" not in corners:
         raise SizingError(f"{config} has no tt corner")
     limits = {name: spec.limit(name, config) for name in
-              ("loop_gain_50hz", "phase_margin", "saturated_body_current", "input_noise")}
+              ("loop_gain_50hz", "phase_margin", "saturated_body_current", "input_noise", "input_noise_vref_source")}
 
-    ro, ro_typical = size_through_model(RO)
+    ro, ro_typical = size_through_model(RO, well=True)
     side = unit_side_um(CINT / CINT_UNITS)
     span = window(corners, ro, side, limits["loop_gain_50hz"], limits["phase_margin"])
     rin, rin_typical = size_through_model(span.pick, well=True)

@@ -48,7 +48,8 @@ class Study:
 def run(config=spec.CONFIG):
     sizing = rld.size(config)
     reference = [(ro, cbody, want, margins(reference_loop(ro, cbody)).pm_deg) for ro, cbody, want in REFERENCE]
-    budget = noise.budget(sizing.corners[NOISE_CORNER], sizing.rin)
+    budget = noise.budget(sizing.corners[NOISE_CORNER], sizing.rin, sizing.limits["input_noise"],
+                          sizing.limits["input_noise_vref_source"])
     typical = rld.corner_loop("tt", sizing.figures["tt"].values)
     study = Study(sizing, reference, budget, margins(typical), lcapy_loop.figures(typical), [])
     study.checks = checks(study)
@@ -95,6 +96,10 @@ def checks(study):
                                limits["saturated_body_current"]))
     budget = study.budget
     found.append(ceiling_check("noise budget", {budget.corner: budget.total_uvrms}, limits["input_noise"]))
+    found.append(ceiling_check("noise budget, VREF through 100 kOhm", {budget.corner: budget.total_vref_uvrms},
+                               limits["input_noise_vref_source"]))
+    found.append(floor_check("room left for the second stage", {budget.corner: budget.second_allowed_uvrms},
+                             budget.second_uvrms))
 
     # what the halved-Cint fault needs, printed; a miss here is a finding, never a reason to change the design
     found.append(ceiling_check("halved Cint stays below the phase margin",

@@ -53,3 +53,24 @@ The specification holds from 1.08 to 1.32 V and from -40 to 85 C, with rppd
 and MIM at their bcs and wcs spread. The sign-off runs the corners tt,
 slow_hot and fast_cold of the specification and slow_cold (ss, 1.08 V, -40 C,
 wcs), where the transistors have the least headroom.
+
+Sized values
+------------
+
+These values come from the sizing study (``make sizing`` at commit 818435e),
+not yet from sign-off, because the block is not drawn.
+
+======================== ============ ========================================
+element                  typical      note
+======================== ============ ========================================
+Ro                       150.0 kOhm   134.05 kOhm at fast_cold
+Rin                      455.0 kOhm   sets fc = 7.0 kHz with Cint
+Rz                       91.0 kOhm    lead zero at five times fc
+Cint                     50.0 pF      16 MIM units
+======================== ============ ========================================
+
+With the output at one rail and the body at the other, the body current is
+VDD / Ro. It is largest at fast_cold, 1.32 V over 134.05 kOhm, which is
+9.85 uA against the 10 uA limit. The margin is 1.5%, and we keep it rather
+than raise Ro, because a larger Ro moves the body pole down and costs phase
+margin.

@@ -4,7 +4,8 @@ Design review
 This table follows each finding of the plan's design review, and of later
 reviews, into the design. A finding keeps its row after it is fixed, so the
 covering test or run can be found from here. Where that test does not exist
-yet, the row says so and names the step that adds it.
+yet, the row says so and names the step of the plan's build order that adds
+it.
 
 First review of the plan
 ------------------------
@@ -25,56 +26,73 @@ are given there in full, and the plan carries each fix.
      - A single-pole 300 kHz OTA in the sizing hid a loop gain near 100 at
        slow_hot once the OTA sits at its floors.
      - high
-     - Sizing with a two-pole OTA at its floors, fc raised to 7.0 kHz.
-     - Not written yet. The sizing test at slow_hot comes with step 3, the
-       loop bench with the OTA.
+     - Sizing with a two-pole OTA at its floors (70 dB and 150 kHz), and Rin
+       at the centre of the window between the two binding rows, which puts
+       fc at 7.0 kHz.
+     - The sizing test at slow_hot gives 108.8 against the own floor of 103
+       (``make sizing``, tests/test_sizing.py). The loop bench on the
+       schematic is not written yet. It comes with the integrator's
+       schematic and benches (build order 5).
    * - 2
      - The noise budget used 27 C figures and missed the pair's white noise,
        so it came to 2.10 to 2.26 uVrms at slow_hot.
      - high
-     - Per-device budget from kit runs, a 400/10 um pair, 80/80 um loads and
-       a 50 pF Cint.
-     - Not written yet. The per-device `.noise` comparison comes with step 3,
-       the noise bench with the block. The 80/80 um loads need a change of
-       their own (finding 11).
+     - Per-device budget from kit runs, a 400/10 um pair, 80/80 um loads
+       drawn as stacks (finding 11) and a 50 pF Cint.
+     - ``make sizing`` runs the first stage at slow_hot in ngspice and
+       compares each device's share with the device run alone. They agree
+       within 2.5%, and the budget is 1.72 uVrms with the second stage
+       still an estimate (tests/test_sizing.py). The noise bench is not
+       written yet. It comes with the integrator's schematic and benches
+       (build order 5).
    * - 3
      - A passive VCM source of 12.5 MOhm cuts the loop gain from 133 to about 5.
      - high
      - VCM pin limits (6 kOhm, 200 kHz), and the loop bench models the source.
-     - Not written yet. The loop bench with its source-impedance parameter
-       comes with the block.
+     - The sizing's loop model contains the 6 kOhm source with its 200 kHz
+       pole at every corner. The loop bench with its source-impedance
+       parameter is not written yet. It comes with the integrator's
+       schematic and benches (build order 5).
    * - 4
      - A 0.6 uA class-A sink saturates in the CMRR test.
      - high
      - Class-AB output.
-     - Not written yet. The cmrr bench comes with the block.
+     - Not written yet. The cmrr bench comes with the integrator's schematic
+       and benches (build order 5).
    * - 5
      - Ro drawn from sheet resistance alone passes 10.10 uA at fast_cold.
      - high
      - Ro sized through the kit's rppd model, at least 1 um wide.
-     - Not written yet. The sizing test comes with step 3, the sat bench with
-       the block.
+     - Ro is 150.00 kOhm at res_typ in ngspice on the generator's netlist,
+       and 134.05 kOhm at res_bcs and -40 C, which passes 9.85 uA at 1.32 V.
+       A test draws the same string 5 nm shorter per segment until the
+       current passes 10 uA and requires that case to fail, and another
+       draws the finding's 0.5 um resistor, which gives 10.10 uA and fails
+       (tests/test_sizing.py). The sat bench on the extracted netlist is not
+       written yet. It comes with the integrator's layout (build order 6).
    * - 6
      - The planned guard check fails the clean block on MIM, poly and rppd
        shapes.
      - medium
      - One rule per routing layer, device footprints exempt through a
        printed list.
-     - Not written yet. The guard check and its cases come with step 5.
+     - Not written yet. The guard check and its cases come with the
+       primitives (build order 3).
    * - 7
      - Generators that check only minimum rules accept cells the full deck
        rejects.
      - medium
      - Range tables with minima and maxima, each refusal naming its rule.
-     - For the MOS generators, a device cell for each limit just inside,
-       built by ``make`` and judged by DRC, LVS and pex in signoff, and a
-       MOS test for each limit just past, which must be refused. The cmim
-       and rppd tables come with step 2.
+     - For every generator (nmos, pmos, cmim, rppd), a device cell for each
+       limit just inside, built by ``make`` and judged by DRC, LVS and pex in
+       signoff, and a test for each limit just past, which must be refused
+       (75.00 x 75.00 um of MIM is drawn, 75.05 x 75.05 um is refused).
    * - 8
      - A 16-unit Cint with a dummy ring is more than twice the planned area.
      - medium
      - No dummy ring on an absolute capacitor.
-     - Not written yet. The array test comes with step 5.
+     - Not written yet. The array test comes with the primitives (build
+       order 3).
 
 Second review of the plan
 -------------------------
@@ -148,8 +166,10 @@ Findings of the device steps
        ``signoff run``, and netgen's summary there counts 64 devices on
        each side of the match. The noise comparison of
        the stack against one 80/80 um device is the plan's load-stack run.
-       The per-device ``.noise`` comparison on the drawn stack comes with
-       step 3.
+       The sizing's noise budget uses the drawn stack's netlist, and its
+       share of the first stage agrees with the stack run alone within
+       2.5% (``make sizing``). No run compares the stack with one 80/80 um
+       device, because the generator refuses that device.
    * - 12
      - A random draw of 24 in-range MOS requests on the generators of the
        first device step, put through ``signoff run --only drc,lvs,pex``,
@@ -166,17 +186,117 @@ Findings of the device steps
        that pass DRC, LVS and pex in ``signoff run``. A MOS test refuses a
        rule table with a 165 nm contact or a 195 nm via.
 
+Findings of the sizing step
+---------------------------
+
+A fresh reader received the plan, its review, the specification and the
+sizing of this step, and hunted for faults that it could show with a
+failing case. It ran numpy loop models, a Miller OTA model and ngspice runs
+with the kit's models in a scratch folder, which is not in the repository.
+Findings 13 and 14 are its own. Each figure below comes from a run in the
+runs folder, repeated after the fix. Findings 15 to 17 came up while the
+sizing was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 13
+     - The loop model drove Ro from an ideal OTA output, and the plan caps
+       the class-AB stage's quiescent current at 0.6 uA with no floor.
+       Above the dominant pole the output looks like 1/gm2. At 0.05 uA of
+       quiescent current that is 261 kOhm at -40 C, and the phase margin
+       at fast_cold falls to 42.4 degrees.
+     - medium
+     - The OTA in the loop model has an output resistance of 70 kOhm at
+       every corner, 1/gm2 at 0.3 uA and 85 C, inside Cint's feedback. The
+       output stage needs at least 0.3 uA of quiescent current. The window
+       moved, and Rin is 455 kOhm.
+     - ota_output.py gives the phase margin against the quiescent current.
+       tests/test_sizing.py holds the OTA model at its floors with the
+       output resistance, checks that a vanishing output resistance meets
+       the ideal output, and compares the lcapy model, which carries the
+       same resistance in its own netlist. The ota bench that measures the
+       output resistance is not written yet. It comes with the OTA
+       (build order 4).
+   * - 14
+     - The second stage's 0.3 uVrms was an estimate with no bound, and the
+       row with VREF through 100 kOhm was not budgeted. The first stage's
+       gain is only 34.7 at slow_hot, so a 1/1 um NMOS output device at
+       0.3 uA (36.3 uVrms at its gate) adds about 1.05 uVrms at the input,
+       and that row then exceeds 2 uVrms.
+     - low
+     - The sizing budgets both noise rows and prints the most the second
+       stage may add before either fails, 0.83 uVrms at the input, about
+       29 uVrms at the second stage's own gate.
+     - ``make sizing`` prints both rows (1.72 and 1.84 uVrms) and the room
+       left. second_stage.sp gives the output devices' noise. The second
+       stage's own noise is a run of the OTA (build order 4).
+   * - 15
+     - The plan expects less than one degree between the two binding rows
+       for a plain integrator. With the OTA at its floors, its output
+       resistance and the VCM source, there is no window at all. The phase
+       margin needs Rin above 560 kOhm, and the loop gain allows at most
+       497 kOhm.
+     - low
+     - None beyond the plan's own, the lead zero at five times fc.
+     - zero_ratio.py gives the window for no zero and for zeros at 10, 5, 3
+       and 2 times fc.
+   * - 16
+     - The plan puts the least phase margin where only Cint is low. Across
+       all 27 combinations of the rppd and MIM corners at -40, 27 and 85 C,
+       it lies where both are low at -40 C (47.23 degrees). Only Cint low at
+       typical rppd and 27 C gives 47.91 degrees.
+     - low
+     - None. That case is fast_cold, which the sizing runs, and the least
+       loop gain (108.8, both high at 85 C) is slow_hot.
+     - passive_crossings.py.
+   * - 17
+     - The plan budgets 1.26 uVrms for the first stage. The same stage,
+       with its loads drawn as stacks, gives 1.37 uVrms at slow_hot.
+     - low
+     - None. The budget uses the run, and both noise rows still hold with
+       the second stage at its estimate.
+     - ``make sizing``. The noise bench on the extracted block comes with
+       the integrator (build order 6).
+
+The reader also checked, with runs that are not in the repository: the
+pair's input capacitance (4.6 to 4.8 pF, which costs 0.25 degrees at the
+summing node), a VCM source of 0 Ohm (0.25 degrees), the gain margin (at
+least 28.9 dB), the saturated body current with the rppd body at 0, 0.66 and
+1.32 V (unchanged at 9.85 uA), the noise budget at the other three corners
+and at ff, tt, sf and fs at 85 C and 1.08 V (1.19 to 1.68 uVrms, below
+slow_hot's), and the gate leakage into Rin (at most 69 pA, so the rppd's
+flicker noise stays negligible). It did not check a transistor-level OTA,
+mismatch, the CMRR transient, the 500 pF stretch row, the VREF node's
+capacitance, layout or the tests.
+
 Runs
 ----
 
-The runs above are plain ngspice decks in the runs folder beside this
-document, each run with ``scripts/ngrun DECK`` on ngspice 45 against the
-SG13G2 models under PDK_ROOT.
+The runs above are in the runs folder beside this document. The ngspice
+decks run with ``scripts/ngrun DECK`` on ngspice 45 against the SG13G2
+models under PDK_ROOT, and the Python runs with ``.venv/bin/python RUN``
+from the project's root. The figures of findings 13 to 16 come from the runs
+at commit 818435e.
 
-============== ============================================================
-run            what it gives
-============== ============================================================
-headroom.sp    VGS of the pair device and VSG of the load at 250 nA, ss,
-               85 C and -40 C
-vref_source.sp noise of a VREF source resistance, 0.5 to 100 Hz at 85 C
-============== ============================================================
+===================== =====================================================
+run                   what it gives
+===================== =====================================================
+headroom.sp           VGS of the pair device and VSG of the load at 250 nA,
+                      ss, 85 C and -40 C
+vref_source.sp        noise of a VREF source resistance, 0.5 to 100 Hz at
+                      85 C
+ota_output.py         loop gain and phase margin against the OTA output's
+                      quiescent current, at slow_hot and fast_cold
+second_stage.sp       gate-referred noise of 1/1 and 2/1 um devices at
+                      0.3 uA, ss, 85 C
+zero_ratio.py         Rin window against the place of the lead zero
+passive_crossings.py  loop gain and phase margin at every rppd and MIM
+                      corner from -40 to 85 C
+===================== =====================================================

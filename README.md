@@ -19,8 +19,14 @@ Run the tests:
 
     make test
 
-Both commands make a virtual environment in .venv that sees the system's
-klayout and numpy, and install the package there.
+Regenerate the RLD integrator's sizing table and the sizing study's tables
+(both are committed, and a test fails if they are out of date):
+
+    make sizing
+
+All three commands make a virtual environment in .venv that sees the system's
+klayout and numpy, and install the package there with lcapy and sympy from
+PyPI.
 
 ## Sign-off
 
@@ -40,6 +46,9 @@ prints the pending list.
 | bhiko/devices/ | device generators |
 | bhiko/models.py | rppd and cap_cmim values, read from the kit's ngspice model files |
 | bhiko/cells.py | the device cells that `make` builds and signoff judges |
+| bhiko/sizing/ | loop model, lcapy model, noise budget and sizing of the RLD integrator |
+| bhiko/spice.py | ngspice runs against the kit's models |
+| blocks/rld_integrator/ | the integrator's sizing table |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, passive devices, design review and the runs behind their figures |
+| doc/ | datasheet, passive devices, sizing study, design review and the runs behind their figures |
 | tests/ | tests, with their inputs in tests/cases |

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from bhiko import models, spice
+from bhiko.devices.cmim import cmim
 from bhiko.sizing import lcapy_loop, noise, report, rld, spec, study
 from bhiko.sizing.loop import Crossing, Loop, LoopError, Ota, crossings, least_margin, margins
 from bhiko.sizing.spec import ROOT, SpecError
@@ -88,6 +89,30 @@ def test_ro_from_sheet_resistance_alone_fails():
     assert not study.ceiling_check("sat", {"fast_cold": current}, 10).passed
 
 
+def test_cint_at_slow_hot_agrees_with_ngspice(result):
+    side = result.sizing.cint_side_um
+    unit = cmim(side, side, name="unit")
+    # 100 nA for 10 us charges 3.4 pF to about 0.3 V
+    deck = f"""* one Cint unit at cap_wcs and 85 C
+.lib cornerCAP.lib cap_wcs
+{unit.spice}
+I1 0 top 100n
+X1 top 0 unit
+.control
+set num_threads=1
+option temp=85
+tran 10n 10u uic
+meas tran v1 find v(top) at=2u
+meas tran v2 find v(top) at=10u
+let farads = 100n * 8u / (v2 - v1)
+print farads
+.endc
+.end
+"""
+    farads = spice.values(spice.run(deck), ["farads"])["farads"]
+    assert rld.cint_at(side, result.sizing.corners["slow_hot"]) == pytest.approx(16 * farads, rel=0.005)
+
+
 # finding 2: each device's share of the first stage against the device alone
 
 def test_noise_rows_add_in_power(result):
@@ -148,6 +173,19 @@ def test_lcapy_agrees_at_slow_hot_with_500pf(result):
     numpy_side, lcapy_side = margins(loop), lcapy_loop.figures(loop)
     assert lcapy_side.pm_deg == pytest.approx(numpy_side.pm_deg, abs=0.01)
     assert lcapy_side.crossover_hz == pytest.approx(numpy_side.crossover_hz, rel=1e-4)
+
+
+@pytest.mark.parametrize("found", [[1e3, 1e4], [1e4, 1e3]])
+def test_lcapy_least_margin_in_either_order(found):
+    solved = lcapy_loop.Solved(1e6 + 0j, [], [-10.0, -2e4, -2e5])
+    pm, hz = lcapy_loop.least_margin(solved, found)
+    assert hz == 1e4
+    assert pm < 180 + math.degrees(solved.phase(1e3))
+
+
+def test_lcapy_without_a_crossover_fails():
+    with pytest.raises(lcapy_loop.LcapyError, match="never crosses"):
+        lcapy_loop.least_margin(lcapy_loop.Solved(1 + 0j, [], [-1.0]), [])
 
 
 def test_lcapy_needs_the_ota():

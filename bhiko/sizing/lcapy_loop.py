@@ -133,11 +133,14 @@ class Figures:
     crossover_hz: float
 
 
-def figures(loop, mains_hz=50.0):
-    solved, top, bottom = solve(loop)
-    found = crossovers(top, bottom)
+def least_margin(solved, found):
+    """Phase margin and frequency of the crossover with the least margin."""
     if not found:
         raise LcapyError("the lcapy loop gain never crosses one")
-    margins = [(180 + math.degrees(solved.phase(hz)), hz) for hz in found]
-    pm, hz = min(margins)
+    return min((180 + math.degrees(solved.phase(hz)), hz) for hz in found)
+
+
+def figures(loop, mains_hz=50.0):
+    solved, top, bottom = solve(loop)
+    pm, hz = least_margin(solved, crossovers(top, bottom))
     return Figures(float(abs(solved.at(mains_hz))), pm, hz)

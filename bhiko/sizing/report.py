@@ -1,5 +1,7 @@
 """The sizing table and the study's tables, as text."""
 
+import math
+
 from bhiko.sizing import noise, rld
 
 COMMAND = "make sizing (python -m bhiko.sizing)"
@@ -33,8 +35,8 @@ def toml(study):
              f"rz_kohm = {sizing.rz.ohms() / 1e3:.3f}",
              f"ro_kohm = {sizing.ro.ohms() / 1e3:.3f}",
              f"ota_output_kohm = {rld.OTA_OUTPUT_OHMS / 1e3:g}",
-             f"fc_khz = {1 / (2 * 3.141592653589793 * rin * cint) / 1e3:.3f}",
-             f"fz_khz = {1 / (2 * 3.141592653589793 * sizing.rz.ohms() * cint) / 1e3:.3f}",
+             f"fc_khz = {1 / (2 * math.pi * rin * cint) / 1e3:.3f}",
+             f"fz_khz = {1 / (2 * math.pi * sizing.rz.ohms() * cint) / 1e3:.3f}",
              "",
              "[window]",
              f"rin_low_kohm = {sizing.window.low / 1e3:.1f}",

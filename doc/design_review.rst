@@ -265,16 +265,14 @@ sizing was written.
      - ``make sizing``. The noise bench on the extracted block comes with
        the integrator (build order 6).
 
-The reader also checked, with runs that are not in the repository: the
-pair's input capacitance (4.6 to 4.8 pF, which costs 0.25 degrees at the
-summing node), a VCM source of 0 Ohm (0.25 degrees), the gain margin (at
-least 28.9 dB), the saturated body current with the rppd body at 0, 0.66 and
-1.32 V (unchanged at 9.85 uA), the noise budget at the other three corners
-and at ff, tt, sf and fs at 85 C and 1.08 V (1.19 to 1.68 uVrms, below
-slow_hot's), and the gate leakage into Rin (at most 69 pA, so the rppd's
-flicker noise stays negligible). It did not check a transistor-level OTA,
-mismatch, the CMRR transient, the 500 pF stretch row, the VREF node's
-capacitance, layout or the tests.
+The reader also checked the following and found that each held. Its runs
+for these stayed in its scratch folder and are not in the repository, so no
+figures are given here: the pair's input capacitance at the summing node, a
+VCM source of 0 Ohm, the gain margin, the saturated body current with the
+rppd body at other potentials, the noise budget at the other corners and at
+ff, tt, sf and fs at 85 C and 1.08 V, and the gate leakage into Rin. It did
+not check a transistor-level OTA, mismatch, the CMRR transient, the 500 pF
+stretch row, the VREF node's capacitance, layout or the tests.
 
 Runs
 ----

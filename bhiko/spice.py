@@ -7,6 +7,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from bhiko import models
 from bhiko import tech as techmod
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -52,3 +53,44 @@ def values(printed, names):
             raise SpiceError(f"ngspice printed {name} = {hits[0]}, which is not a number")
         found[name] = float(hits[0])
     return found
+
+
+def ohms(device, corner="typ", temp=models.TNOM):
+    """A resistor cell's resistance at 1 V, from its own netlist, with its body node at 0."""
+    body = " 0" if "BN" in device.ports else ""
+    deck = f"""* resistance of {device.name}
+.lib cornerRES.lib {models.RES_CORNERS[corner]}
+{device.spice}
+V1 a 0 1
+X1 a 0{body} {device.name}
+.control
+set num_threads=1
+option temp={temp}
+op
+let ohms = 1 / (-i(V1))
+print ohms
+.endc
+.end
+"""
+    return values(run(deck), ["ohms"])["ohms"]
+
+
+def farads(device, amps, corner="typ", temp=models.TNOM):
+    """A capacitor cell's capacitance from the slope of its voltage under a constant current, 2 to 10 us."""
+    deck = f"""* capacitance of {device.name}
+.lib cornerCAP.lib {models.CAP_CORNERS[corner]}
+{device.spice}
+I1 0 top {amps}
+X1 top 0 {device.name}
+.control
+set num_threads=1
+option temp={temp}
+tran 10n 10u uic
+meas tran v1 find v(top) at=2u
+meas tran v2 find v(top) at=10u
+let farads = {amps} * 8u / (v2 - v1)
+print farads
+.endc
+.end
+"""
+    return values(run(deck), ["farads"])["farads"]

@@ -1,13 +1,10 @@
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
+from bhiko import spice
 from bhiko.cells import REQUESTS
 from bhiko.devices import RangeError, RequestError, cmim, rppd
-
-NGRUN = Path(__file__).parents[1] / "scripts" / "ngrun"
 
 # Requests just inside each limit are cells that signoff judges (bhiko/cells.py).
 # Here stand the requests just past each limit, which must never be drawn.
@@ -109,50 +106,14 @@ def test_bottom_plate_margin_past_the_slit_limit_is_refused(kit_with):
 
 # nominal values against ngspice on the generator's own netlist, typical corner at 27 C
 
-def _ngspice(tmp_path, device, body):
-    spice = tmp_path / f"{device.name}.spice"
-    spice.write_text(device.spice)
-    deck = tmp_path / "deck.sp"
-    deck.write_text(f"* nominal value of {device.name}\n.include {spice}\n{body}\n.end\n")
-    run = subprocess.run([str(NGRUN), str(deck)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    found = re.search(r"^value\s*=\s*(\S+)", run.stdout, re.MULTILINE)
-    assert found, run.stdout
-    return float(found.group(1))
-
-
-def test_rppd_nominal_agrees_with_ngspice(tmp_path):
+def test_rppd_nominal_agrees_with_ngspice():
     device = rppd(1, 20, segments=20)
-    body = f""".lib cornerRES.lib res_typ
-V1 a 0 1
-X1 a 0 0 {device.name}
-.control
-set num_threads=1
-option temp=27
-op
-let value = 1 / (-i(V1))
-print value
-.endc"""
-    simulated = _ngspice(tmp_path, device, body)
     assert device.unit == "Ohm"
-    assert device.nominal == pytest.approx(simulated, rel=0.005)
+    assert device.nominal == pytest.approx(spice.ohms(device), rel=0.005)
 
 
-def test_cmim_nominal_agrees_with_ngspice(tmp_path):
+def test_cmim_nominal_agrees_with_ngspice():
     device = cmim(7, 7)
     # 1 nA for 10 us charges 74.6 fF to about 134 mV
-    body = f""".lib cornerCAP.lib cap_typ
-I1 0 top 1n
-X1 top 0 {device.name}
-.control
-set num_threads=1
-option temp=27
-tran 10n 10u uic
-meas tran v1 find v(top) at=2u
-meas tran v2 find v(top) at=10u
-let value = 1n * 8u / (v2 - v1)
-print value
-.endc"""
-    simulated = _ngspice(tmp_path, device, body)
     assert device.unit == "F"
-    assert device.nominal == pytest.approx(simulated, rel=0.005)
+    assert device.nominal == pytest.approx(spice.farads(device, 1e-9), rel=0.005)

@@ -1,5 +1,6 @@
 import math
 import shutil
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -91,26 +92,9 @@ def test_ro_from_sheet_resistance_alone_fails():
 
 def test_cint_at_slow_hot_agrees_with_ngspice(result):
     side = result.sizing.cint_side_um
-    unit = cmim(side, side, name="unit")
     # 100 nA for 10 us charges 3.4 pF to about 0.3 V
-    deck = f"""* one Cint unit at cap_wcs and 85 C
-.lib cornerCAP.lib cap_wcs
-{unit.spice}
-I1 0 top 100n
-X1 top 0 unit
-.control
-set num_threads=1
-option temp=85
-tran 10n 10u uic
-meas tran v1 find v(top) at=2u
-meas tran v2 find v(top) at=10u
-let farads = 100n * 8u / (v2 - v1)
-print farads
-.endc
-.end
-"""
-    farads = spice.values(spice.run(deck), ["farads"])["farads"]
-    assert rld.cint_at(side, result.sizing.corners["slow_hot"]) == pytest.approx(16 * farads, rel=0.005)
+    unit = spice.farads(cmim(side, side), 100e-9, "wcs", 85)
+    assert rld.cint_at(side, result.sizing.corners["slow_hot"]) == pytest.approx(16 * unit, rel=0.005)
 
 
 # finding 2: each device's share of the first stage against the device alone
@@ -266,8 +250,8 @@ def test_loop_without_a_crossover_fails():
 def test_small_output_resistance_meets_the_ideal_output(result):
     values = result.sizing.figures["fast_cold"].values
     ideal = rld.corner_loop("fast_cold", values)
-    ideal = ideal.with_(ota=Ota(ideal.ota.a0_db, ideal.ota.gbw_hz, ideal.ota.p2_hz, 0.0))
-    nearly = ideal.with_(ota=Ota(ideal.ota.a0_db, ideal.ota.gbw_hz, ideal.ota.p2_hz, 1e-3))
+    ideal = replace(ideal, ota=Ota(ideal.ota.a0_db, ideal.ota.gbw_hz, ideal.ota.p2_hz, 0.0))
+    nearly = replace(ideal, ota=Ota(ideal.ota.a0_db, ideal.ota.gbw_hz, ideal.ota.p2_hz, 1e-3))
     f = np.logspace(0, 6, 61)
     assert np.allclose(nearly.gain(f), ideal.gain(f), rtol=1e-6)
     assert margins(rld.corner_loop("fast_cold", values)).pm_deg < margins(ideal).pm_deg

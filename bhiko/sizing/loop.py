@@ -8,7 +8,7 @@ at low frequency, so the phase margin is 180 degrees plus its phase at
 crossover.
 """
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -60,9 +60,6 @@ class Loop:
             raise LoopError("the OTA's output resistance cannot be negative")
         if (self.electrode_ohms is None) != (self.electrode_farads is None):
             raise LoopError("the electrode needs both its resistance and its capacitance")
-
-    def with_(self, **changes):
-        return replace(self, **changes)
 
     def gain(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)

@@ -47,11 +47,11 @@ def _band():
     return f"dec {POINTS_PER_DECADE} {BAND_HZ[0]} {BAND_HZ[1]} 1"
 
 
-def device_terms(printed, instances, prefix="inoise_total"):
+def device_terms(printed, instances):
     """Each top-level instance's share of an integrated noise, root of the sum of its devices' squares."""
     squares = dict.fromkeys(instances, 0.0)
     seen = dict.fromkeys(instances, 0)
-    pattern = re.compile(rf"^{prefix}_n\.(\w+)\.\S+\.n(sg13_lv_[np]mos)\s*=\s*(\S+)\s*$", re.MULTILINE)
+    pattern = re.compile(r"^inoise_total_n\.(\w+)\.\S+\.n(sg13_lv_[np]mos)\s*=\s*(\S+)\s*$", re.MULTILINE)
     for instance, _, value in pattern.findall(printed):
         if instance not in squares:
             continue

@@ -103,23 +103,8 @@ def string_for(target, width_um=RESISTOR_WIDTH_UM, segment_um=SEGMENT_UM, well=F
 
 
 def spice_ohms(string, corner="typ", temp=models.TNOM):
-    """The string's resistance in ngspice, from its own netlist, at 1 V."""
-    device = string.device(name="string")
-    deck = f"""* resistance of a {string.segments} segment rppd string
-.lib cornerRES.lib {models.RES_CORNERS[corner]}
-{device.spice}
-V1 a 0 1
-X1 a 0 0 string
-.control
-set num_threads=1
-option temp={temp}
-op
-let ohms = 1 / (-i(V1))
-print ohms
-.endc
-.end
-"""
-    return spice.values(spice.run(deck), ["ohms"])["ohms"]
+    """The string's resistance in ngspice, from its own netlist."""
+    return spice.ohms(string.device(name="string"), corner, temp)
 
 
 def size_through_model(target, well=False):

@@ -193,8 +193,8 @@ A fresh reader received the plan, its review, the specification and the
 sizing of this step, and hunted for faults that it could show with a
 failing case. It ran numpy loop models, a Miller OTA model and ngspice runs
 with the kit's models in a scratch folder, which is not in the repository.
-Findings 13 and 14 are its own. Each figure below comes from a run in the
-runs folder, repeated after the fix. Findings 15 to 17 came up while the
+Findings 13 and 14 are its own. Each figure below comes from ``make sizing``
+or from a run in the runs folder, repeated after the fix. Findings 15 to 17 came up while the
 sizing was written.
 
 .. list-table::

@@ -203,9 +203,11 @@ of its own, with voltage-controlled sources and RC sections for the
 averager's pole and the OTA's two poles. lcapy solves the transfer function
 symbolically. The crossovers are the positive real roots of
 \|N(jw)\|\ :sup:`2` - \|D(jw)\|\ :sup:`2`, and the phase is added up pole by
-pole from DC, so this model shares no code and no method with the numpy one.
-At tt the two agree in loop gain, phase margin and crossover to the digits
-shown. A test repeats the comparison at slow_hot with 500 pF of body.
+pole from DC, so this model shares no solving code and no method with the
+numpy one. It does take its element values from the same place, the
+sizing's corner loop, so the comparison checks the two solutions and not the
+values fed to both. At tt the two agree in loop gain, phase margin and
+crossover to the digits shown. A test repeats the comparison at slow_hot with 500 pF of body.
 
 The plan also compares this model with the loop bench's probe on the
 extracted block. That waits for the loop bench.

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from bhiko.devices import RangeError, RequestError, cmim, nmos, pmos, rppd
+from bhiko.devices.base import Limit
 
 SIZES = {
     "nmos": (nmos, dict(w=1, l=0.13)),
@@ -46,3 +47,8 @@ def test_limit_prints_its_own_unit(make, request_, message):
     with pytest.raises(RangeError) as caught:
         make(**request_)
     assert message in str(caught.value)
+
+
+def test_limit_of_an_unknown_unit_is_refused():
+    with pytest.raises(ValueError, match="unknown unit 'volts'"):
+        Limit("v", 0, 1, "a", "b", "volts")

@@ -1,5 +1,6 @@
 """Shared pieces of the device generators: units, range checks, drawing and the result."""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -35,7 +36,7 @@ def to_nm(value, name, grid):
     """A length in um as whole nm, refused off the grid."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise RequestError(f"{name} must be a length in um, got {value!r}")
-    if value != value or value <= 0:
+    if not math.isfinite(value) or value <= 0:
         raise RequestError(f"{name} must be a positive length in um, got {value!r}")
     nm = round(value * 1000)
     if abs(value * 1000 - nm) > 1e-6 or nm % grid:
@@ -51,25 +52,35 @@ def to_count(value, name, least):
     return value
 
 
+# how a limit's value is held, and how it is printed
+UNITS = {
+    "length": lambda nm: f"{nm / 1000:g} um",
+    "area": lambda nm2: f"{nm2 / 1e6:g} um2",
+    "count": str,
+}
+
+
 @dataclass
 class Limit:
-    """One row of a range table, in nm or as a count."""
+    """One row of a range table: a length in nm, an area in nm2 or a count."""
 
     parameter: str
     least: int | None
     most: int | None
     rule_least: str
     rule_most: str
+    unit: str = "length"
+
+    def __post_init__(self):
+        if self.unit not in UNITS:
+            raise ValueError(f"limit {self.parameter} has an unknown unit {self.unit!r}")
 
     def check(self, value, shown):
+        show = UNITS[self.unit]
         if self.least is not None and value < self.least:
-            raise RangeError(self.rule_least, f"{self.parameter} = {shown} is below the minimum of {_show(self.least, self.parameter)}")
+            raise RangeError(self.rule_least, f"{self.parameter} = {shown} is below the minimum of {show(self.least)}")
         if self.most is not None and value > self.most:
-            raise RangeError(self.rule_most, f"{self.parameter} = {shown} is above the maximum of {_show(self.most, self.parameter)}")
-
-
-def _show(value, parameter):
-    return str(value) if parameter == "fingers" else f"{value / 1000:g} um"
+            raise RangeError(self.rule_most, f"{self.parameter} = {shown} is above the maximum of {show(self.most)}")
 
 
 def um(nm):

@@ -22,7 +22,7 @@ def range_table(t=None):
     return {
         "w": Limit("w", side, t.device["cmim_maxLW"], "MIM.a", "cmim_maxLW"),
         "l": Limit("l", side, t.device["cmim_maxLW"], "MIM.a", "cmim_maxLW"),
-        "area": Limit("area", t["MIM.f"], t["MIM.g"], "MIM.f", "MIM.g"),
+        "area": Limit("area", t["MIM.f"], t["MIM.g"], "MIM.f", "MIM.g", "area"),
         # Slits are not required on MIM (Slt.e1), so Slt.c binds only the plate metal beside it.
         "beside": Limit("beside", None, t["Slt.c"], "", "Slt.c"),
     }
@@ -37,11 +37,7 @@ def cmim(w, l, name=None, **extra):
     table = range_table(t)
     table["w"].check(w_nm, f"{w} um")
     table["l"].check(l_nm, f"{l} um")
-    area = w_nm * l_nm
-    if area < table["area"].least:
-        raise RangeError("MIM.f", f"a MIM of {w} x {l} um is {area / 1e6:g} um2, below {t['MIM.f'] / 1e6:g} um2")
-    if area > table["area"].most:
-        raise RangeError("MIM.g", f"a MIM of {w} x {l} um is {area / 1e6:g} um2, above {t['MIM.g'] / 1e6:g} um2")
+    table["area"].check(w_nm * l_nm, f"{w_nm * l_nm / 1e6:g} um2 ({w} x {l} um)")
 
     if name is None:
         name = f"cmim_w{tag(w_nm)}_l{tag(l_nm)}"

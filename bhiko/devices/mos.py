@@ -33,9 +33,9 @@ def range_table(kind, t=None):
                    gate_rule, f"{kind}_maxL"),
         "finger_w": Limit("finger_w", max(contact_width, t.device[f"{kind}_minW"]), t.device[f"{kind}_maxW"],
                           "Cnt.c", f"{kind}_maxW"),
-        "fingers": Limit("fingers", 1, most_gates, "fingers", f"{kind}_maxNG"),
+        "fingers": Limit("fingers", 1, most_gates, "fingers", f"{kind}_maxNG", "count"),
         # one diffusion strip holds no more gates than the kit's PCell allows fingers
-        "gates": Limit("gates", 1, most_gates, "gates", f"{kind}_maxNG"),
+        "gates": Limit("gates", 1, most_gates, "gates", f"{kind}_maxNG", "count"),
     }
 
 

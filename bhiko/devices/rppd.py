@@ -21,7 +21,7 @@ def range_table(t=None):
         "w": Limit("w", max(t["Rppd.a"], t.device["rppd_minW"]), t.device["rppd_maxW"], "Rppd.a", "rppd_maxW"),
         "l": Limit("l", max(t["Rppd.e"], t.device["rppd_minL"]), t.device["rppd_maxL"], "Rppd.e", "rppd_maxL"),
         # our reading: no more segments than the straight pieces of the kit's most bent rppd
-        "segments": Limit("segments", 1, t.device["rppd_maxB"] + 1, "segments", "rppd_maxB"),
+        "segments": Limit("segments", 1, t.device["rppd_maxB"] + 1, "segments", "rppd_maxB", "count"),
     }
 
 

@@ -1,8 +1,9 @@
-"""The device cells that `make` builds and signoff judges."""
+"""The device and primitive cells that `make` builds and signoff judges."""
 
 from bhiko.devices import cmim, nmos, pmos, rppd
+from bhiko.primitives import cascode_mirror, pair
 
-GENERATORS = {"nmos": nmos, "pmos": pmos, "cmim": cmim, "rppd": rppd}
+GENERATORS = {"nmos": nmos, "pmos": pmos, "cmim": cmim, "rppd": rppd, "pair": pair, "mirror": cascode_mirror}
 
 # first cells of the device step
 BASIC = [
@@ -60,8 +61,34 @@ RESISTORS = [
     ("rppd", dict(w=0.5, l=0.5, segments=101)),
 ]
 
+# dummy devices, which stand at the ends of a row of matched units
+DUMMIES = [
+    ("nmos", dict(w=2, l=0.5, fingers=2, stack=3, dummy=True)),
+    ("pmos", dict(w=1, l=0.5, dummies=1, dummy=True)),
+]
+
+# common-centroid pairs: the OTA's input pair and load pair, a small PMOS pair,
+# a pattern given row by row, and the shortest single gate whose stubs still fit
+PAIRS = [
+    ("pair", dict(kind="nmos", w=100, l=10, units=10, stack=4, rows=4)),
+    ("pair", dict(kind="pmos", w=80, l=10, units=8, stack=8, rows=4, tie_source=True)),
+    ("pair", dict(kind="pmos", w=4, l=1, units=2)),
+    ("pair", dict(kind="nmos", w=4, l=1, units=4, pattern=["ABBA", "BAAB"])),
+    ("pair", dict(kind="nmos", w=1, l=0.635, units=2)),
+]
+
+# cascode mirrors: 1:1 and 1:5 sized like the bias and tail mirrors (100 nA in, 500 nA out),
+# two outputs, a PMOS mirror with an odd count in the middle of its row, and the shortest stub pitch
+MIRRORS = [
+    ("mirror", dict(kind="nmos", w=2, l=10, stack=2, outputs=(1,), units=2)),
+    ("mirror", dict(kind="nmos", w=2, l=10, stack=2, outputs=(5,), units=2)),
+    ("mirror", dict(kind="nmos", w=1, l=2, outputs=(1, 2), units=2)),
+    ("mirror", dict(kind="pmos", w=2, l=2, outputs=(2,), units=1)),
+    ("mirror", dict(kind="nmos", w=1, l=0.635, outputs=(1,), units=2)),
+]
+
 REQUESTS = (BASIC + [(kind, request) for request in RANGE for kind in ("nmos", "pmos")]
-            + ODD_LENGTH + EVEN_LENGTH + STACKS + CAPACITORS + RESISTORS)
+            + ODD_LENGTH + EVEN_LENGTH + STACKS + CAPACITORS + RESISTORS + DUMMIES + PAIRS + MIRRORS)
 
 
 def build_all():

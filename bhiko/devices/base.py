@@ -94,14 +94,16 @@ def tag(nm):
 
 
 class Canvas:
-    """One flat cell drawn in nm."""
+    """One cell drawn in nm, with the cells of the devices placed in it."""
 
     def __init__(self, name, grid):
         self.grid = grid
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
+        self.pins = {}
         self._index = {}
+        self._parts = {}
 
     def layer(self, name):
         if name not in self._index:
@@ -121,12 +123,50 @@ class Canvas:
         y = (y1 + y2) // 2 // self.grid * self.grid
         text = db.Text(net, db.Trans(x, y))
         self.cell.shapes(self.layer(metal + ".text")).insert(text)
+        self.pins[net] = (metal, tuple(rect))
 
     def bbox(self, layers):
         box = db.Box()
         for name in layers:
             box += self.cell.bbox(self.layer(name))
         return box
+
+    def place(self, device, x, y, mirrored=False, label=None):
+        """Places a device's cell as an instance, mirrored about its own y axis if asked.
+
+        The device's pin shapes and labels stay behind, because a label in a sub-cell would
+        name a net of the top cell. `label` goes into the instance's properties (key 1).
+        """
+        part = self._copy(device.layout, device.cell)
+        trans = db.Trans(db.Trans.M90 if mirrored else db.Trans.R0, x, y)
+        array = db.CellInstArray(part.cell_index(), trans)
+        if label is None:
+            return self.cell.insert(array)
+        return self.cell.insert(array, self.layout.properties_id({PLACED_LABEL: label}))
+
+    def _copy(self, layout, cell):
+        if cell.name in self._parts:
+            return self._parts[cell.name]
+        part = self.layout.create_cell(cell.name)
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            if info.datatype in LABEL_DATATYPES:
+                continue
+            target = part.shapes(self.layout.layer(info))
+            for shape in cell.shapes(index).each():
+                target.insert(shape)
+        for instance in cell.each_inst():
+            child = self._copy(layout, layout.cell(instance.cell_index))
+            part.insert(db.CellInstArray(child.cell_index(), instance.trans))
+        self._parts[cell.name] = part
+        return part
+
+
+# pin shapes and text labels
+LABEL_DATATYPES = {2, 25}
+
+# the property key that carries a placed unit's side or branch
+PLACED_LABEL = 1
 
 
 def spaced(first, last, size, space, grid):
@@ -158,13 +198,28 @@ class Device:
     devices: list = field(default_factory=list)
     nominal: float | None = None    # capacitance or resistance at the typical corner and 27 C
     unit: str = ""
+    terminals: dict = field(default_factory=dict)   # port: (metal, rect) of its labelled shape
+    parts: list = field(default_factory=list)       # devices whose subcircuits the netlist calls
 
     @property
     def spice(self):
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [line for line in self.devices]
+        lines = []
+        for part in self._subcircuits({}).values():
+            lines.append(f".subckt {part.name} {' '.join(part.ports)}")
+            lines += part.devices
+            lines.append(f".ends {part.name}")
+            lines.append("")
+        lines.append(f".subckt {self.name} {' '.join(self.ports)}")
+        lines += self.devices
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+    def _subcircuits(self, found):
+        for part in self.parts:
+            part._subcircuits(found)
+            if found.setdefault(part.name, part) is not part and found[part.name].devices != part.devices:
+                raise ValueError(f"two different subcircuits are named {part.name}")
+        return found
 
     def write(self, gds_dir, spice_dir):
         gds = Path(gds_dir) / f"{self.name}.gds"

@@ -48,7 +48,7 @@ def cmim(w, l, name=None, **extra):
     if beside > table["beside"].most:
         raise RangeError("Slt.c", f"{beside / 1000:g} um of plate metal beside the MIM would need slits")
     line = f"XC1 PLUS MINUS {MODEL} w={um(w_nm)} l={um(l_nm)}"
-    device = Device(name, canvas.layout, canvas.cell, list(PORTS), [line])
+    device = Device(name, canvas.layout, canvas.cell, list(PORTS), [line], terminals=dict(canvas.pins))
     device.nominal = models.passives().cmim_farads(w_nm * 1e-9, l_nm * 1e-9)
     device.unit = "F"
     return device

@@ -7,12 +7,14 @@ each finger is a chain of N gates whose inner diffusions carry no contact.
 Dummy fingers at the ends have gate and both diffusions on the net of the
 outer column, so they carry no current, and a tap ring gives the cell its
 own bulk tie. An untied device is a part for a larger cell that brings the
-ring, and the deck refuses it as a cell of its own (LU.a, LU.b).
+ring, and the deck refuses it as a cell of its own (LU.a, LU.b). A dummy
+device (dummy=True) draws its fingers as dummies only, for the ends of a row
+of matched units, and has the ports S and B.
 """
 
 from bhiko import tech as techmod
 from bhiko.devices.base import Canvas, Device, Limit, RangeError, RequestError, cell_name, no_extra, spaced, tag, to_count, to_nm, um, widened
-from bhiko.devices.ring import RING_WIDTH, tap_ring
+from bhiko.devices.ring import check_reach, tap_ring
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PORTS = ["D", "G", "S", "B"]
@@ -39,15 +41,15 @@ def range_table(kind, t=None):
     }
 
 
-def nmos(w, l, fingers=1, dummies=0, stack=1, tie=True, name=None, **extra):
-    return _mos("nmos", w, l, fingers, dummies, stack, tie, name, extra)
+def nmos(w, l, fingers=1, dummies=0, stack=1, tie=True, dummy=False, name=None, **extra):
+    return _mos("nmos", w, l, fingers, dummies, stack, tie, dummy, name, extra)
 
 
-def pmos(w, l, fingers=1, dummies=0, stack=1, tie=True, name=None, **extra):
-    return _mos("pmos", w, l, fingers, dummies, stack, tie, name, extra)
+def pmos(w, l, fingers=1, dummies=0, stack=1, tie=True, dummy=False, name=None, **extra):
+    return _mos("pmos", w, l, fingers, dummies, stack, tie, dummy, name, extra)
 
 
-def _mos(kind, w, l, fingers, dummies, stack, tie, name, extra):
+def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, name, extra):
     no_extra(kind, extra)
     t = techmod.tech()
     w_nm = to_nm(w, "w", t.grid)
@@ -57,6 +59,8 @@ def _mos(kind, w, l, fingers, dummies, stack, tie, name, extra):
     stack = to_count(stack, "stack", 1)
     if not isinstance(tie, bool):
         raise RequestError(f"tie must be True or False, got {tie!r}")
+    if not isinstance(dummy, bool):
+        raise RequestError(f"dummy must be True or False, got {dummy!r}")
     if w_nm % fingers:
         raise RangeError("grid", f"w = {w} um does not split into {fingers} equal fingers")
     finger_nm = w_nm // fingers
@@ -75,33 +79,42 @@ def _mos(kind, w, l, fingers, dummies, stack, tie, name, extra):
             name += f"_s{stack}"
         if dummies:
             name += f"_d{dummies}"
+        if dummy:
+            name += "_dummy"
         if not tie:
             name += "_notie"
     name = cell_name(name)
 
     canvas = Canvas(name, t.grid)
-    _draw(canvas, t, kind, finger_nm, l_nm, fingers, dummies, stack, tie)
-    lines = _netlist(MODELS[kind], finger_nm, l_nm, fingers, dummies, stack)
-    return Device(name, canvas.layout, canvas.cell, list(PORTS), lines)
+    _draw(canvas, t, kind, finger_nm, l_nm, fingers, dummies, stack, tie, dummy)
+    if dummy:
+        lines = _netlist(MODELS[kind], finger_nm, l_nm, 0, fingers + 2 * dummies, stack, right=False)
+        ports = ["S", "B"]
+    else:
+        lines = _netlist(MODELS[kind], finger_nm, l_nm, fingers, dummies, stack)
+        ports = list(PORTS)
+    return Device(name, canvas.layout, canvas.cell, ports, lines, terminals=dict(canvas.pins))
 
 
-def _column_net(k, fingers):
+def _column_net(k, fingers, dummy=False):
     """Net of diffusion column k, counted from the first main column at 0."""
-    if k < 0:
+    if k < 0 or dummy:
         return "S"
     if k > fingers:
         return "S" if fingers % 2 == 0 else "D"
     return "S" if k % 2 == 0 else "D"
 
 
-def _netlist(model, finger_nm, l_nm, fingers, dummies, stack):
+def _netlist(model, finger_nm, l_nm, fingers, dummies, stack, right=True):
+    """Main fingers, then dummies on the left and, unless `right` is off, as many on the right."""
     size = f"l={um(l_nm)}"
     outer = _column_net(fingers, fingers)
     if stack == 1:
-        lines = [f"XM1 D G S B {model} w={um(finger_nm * fingers)} {size} ng={fingers}"]
+        lines = [f"XM1 D G S B {model} w={um(finger_nm * fingers)} {size} ng={fingers}"] if fingers else []
         if dummies:
             lines.append(f"XDL S S S B {model} w={um(finger_nm * dummies)} {size} ng={dummies}")
-            lines.append(f"XDR {outer} {outer} {outer} B {model} w={um(finger_nm * dummies)} {size} ng={dummies}")
+            if right:
+                lines.append(f"XDR {outer} {outer} {outer} B {model} w={um(finger_nm * dummies)} {size} ng={dummies}")
         return lines
 
     # every finger is its own chain, from its left column to its right one
@@ -112,7 +125,8 @@ def _netlist(model, finger_nm, l_nm, fingers, dummies, stack):
         chains.append((f"M{finger + 1}", left, "G", right))
     for index in range(dummies):
         chains.append((f"DL{index + 1}", "S", "S", "S"))
-        chains.append((f"DR{index + 1}", outer, outer, outer))
+        if right:
+            chains.append((f"DR{index + 1}", outer, outer, outer))
     lines = []
     for label, left, gate, right in chains:
         nodes = [left] + [f"{label.lower()}_{j}" for j in range(1, stack)] + [right]
@@ -121,7 +135,7 @@ def _netlist(model, finger_nm, l_nm, fingers, dummies, stack):
     return lines
 
 
-def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie):
+def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie, dummy=False):
     grid = t.grid
     cont = t["Cnt.a"]
     cont_space = t["Cnt.b"]
@@ -165,29 +179,31 @@ def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie):
         x = centre[k]
         for y in rows:
             canvas.box("Cont", x - cont // 2, y, x + cont // 2, y + cont)
-        net = _column_net(k, fingers)
+        net = _column_net(k, fingers, dummy)
         outer_drain = k >= fingers and net == "D" and dummies
         reaches_bus = net == "S" or k < 0 or k > fingers or outer_drain
         canvas.box("Metal1", x - column_w // 2, bus_bottom if reaches_bus else drain_bottom, x + column_w // 2, width)
 
     # main gates and the bar that joins them
-    bar_y1 = width + BAR_GAP
-    bar_y2 = bar_y1 + pad
-    for i in range(fingers):
-        for x1, x2 in gates_of(i):
-            canvas.box("GatPoly", x1, -t["Gat.c"], x2, bar_y1)
-    bar_x1, bar_x2 = widened(gates_of(0)[0][0], gates_of(fingers - 1)[-1][1], pad, grid)
-    canvas.box("GatPoly", bar_x1, bar_y1, bar_x2, bar_y2)
-    for x in spaced(bar_x1 + poly_cont, bar_x2 - poly_cont, cont, cont_space, grid):
-        canvas.box("Cont", x, bar_y1 + poly_cont, x + cont, bar_y1 + poly_cont + cont)
-    gate_strap = canvas.box("Metal1", bar_x1, bar_y1, bar_x2, bar_y2)
+    if not dummy:
+        bar_y1 = width + BAR_GAP
+        bar_y2 = bar_y1 + pad
+        for i in range(fingers):
+            for x1, x2 in gates_of(i):
+                canvas.box("GatPoly", x1, -t["Gat.c"], x2, bar_y1)
+        bar_x1, bar_x2 = widened(gates_of(0)[0][0], gates_of(fingers - 1)[-1][1], pad, grid)
+        canvas.box("GatPoly", bar_x1, bar_y1, bar_x2, bar_y2)
+        for x in spaced(bar_x1 + poly_cont, bar_x2 - poly_cont, cont, cont_space, grid):
+            canvas.box("Cont", x, bar_y1 + poly_cont, x + cont, bar_y1 + poly_cont + cont)
+        gate_strap = canvas.box("Metal1", bar_x1, bar_y1, bar_x2, bar_y2)
 
     # Each dummy chain's gates join on a pad under the device, contacted to the bus of their
     # side. The contacts are spaced along the pad from its edges rather than centred on it,
     # because the centre of an odd number of grid steps lies off the grid.
     pad_y1 = bus_bottom + t["M1.c1"] - poly_cont
     pad_y2 = pad_y1 + pad
-    for i in list(range(first, 0)) + list(range(fingers, last)):
+    dummy_chains = list(range(first, 0)) + (list(range(0, fingers)) if dummy else []) + list(range(fingers, last))
+    for i in dummy_chains:
         spans = gates_of(i)
         for x1, x2 in spans:
             canvas.box("GatPoly", x1, pad_y2, x2, width + t["Gat.c"])
@@ -197,51 +213,39 @@ def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie):
             canvas.box("Cont", x, pad_y1 + poly_cont, x + cont, pad_y1 + poly_cont + cont)
 
     # source bus, and the drain-side dummy bar when the right end is a drain
-    sources = [k for k in range(first, last + 1) if _column_net(k, fingers) == "S"]
+    sources = [k for k in range(first, last + 1) if _column_net(k, fingers, dummy) == "S"]
     source_bus = canvas.box("Metal1", centre[min(sources)] - column_w // 2, bus_bottom,
                             centre[max(sources)] + column_w // 2, bus_top)
-    if dummies and _column_net(fingers, fingers) == "D":
+    if dummies and _column_net(fingers, fingers, dummy) == "D":
         canvas.box("Metal1", centre[fingers] - column_w // 2, bus_bottom,
                    centre[last] + column_w // 2, bus_top)
 
     # drain bus on Metal2
-    drains = [k for k in range(0, fingers + 1) if _column_net(k, fingers) == "D"]
-    via_y = width // 2 // grid * grid - via // 2
-    for k in drains:
-        canvas.box("Via1", centre[k] - via // 2, via_y, centre[k] + via // 2, via_y + via)
-    m2_height = via + 2 * 55
-    m2_x1, m2_x2 = widened(centre[drains[0]] - via // 2 - t["M1.c1"], centre[drains[-1]] + via // 2 + t["M1.c1"],
-                            -(-t["Mn.d"] // m2_height // grid) * grid, grid)
-    drain_bus = canvas.box("Metal2", m2_x1, via_y - 55, m2_x2, via_y + via + 55)
+    if not dummy:
+        drains = [k for k in range(0, fingers + 1) if _column_net(k, fingers) == "D"]
+        via_y = width // 2 // grid * grid - via // 2
+        for k in drains:
+            canvas.box("Via1", centre[k] - via // 2, via_y, centre[k] + via // 2, via_y + via)
+        m2_height = via + 2 * 55
+        m2_x1, m2_x2 = widened(centre[drains[0]] - via // 2 - t["M1.c1"], centre[drains[-1]] + via // 2 + t["M1.c1"],
+                                -(-t["Mn.d"] // m2_height // grid) * grid, grid)
+        drain_bus = canvas.box("Metal2", m2_x1, via_y - 55, m2_x2, via_y + via + 55)
 
     if kind == "pmos":
         body = canvas.bbox(["Activ", "GatPoly", "Metal1", "Metal2"])
         canvas.box("pSD", body.left - PSD_DEVICE, body.bottom - PSD_DEVICE,
                    body.right + PSD_DEVICE, body.top + PSD_DEVICE)
 
-    canvas.pin("Metal2", "D", drain_bus)
-    canvas.pin("Metal1", "G", gate_strap)
+    if not dummy:
+        canvas.pin("Metal2", "D", drain_bus)
+        canvas.pin("Metal1", "G", gate_strap)
     canvas.pin("Metal1", "S", source_bus)
 
     body = canvas.bbox(["Activ", "GatPoly", "Metal1", "Metal2", "pSD"])
     if tie:
         ring = tap_ring(canvas, t, "ptap" if kind == "nmos" else "ntap", body, "B")
-        _check_latchup(t, kind, activ, ring)
+        check_reach(t, ring, [activ])
     elif kind == "pmos":
         canvas.box("NWell", body.left - t["NW.c"], body.bottom - t["NW.c"],
                    body.right + t["NW.c"], body.top + t["NW.c"])
 
-
-def _farthest(low, high, inner_low, inner_high):
-    middle = min(max((inner_low + inner_high) / 2, low), high)
-    return min(middle - inner_low, inner_high - middle)
-
-
-def _check_latchup(t, kind, activ, ring):
-    rule = "LU.b" if kind == "nmos" else "LU.a"
-    ax1, ay1, ax2, ay2 = activ
-    rx1, ry1, rx2, ry2 = ring
-    reach = min(_farthest(ax1, ax2, rx1 + RING_WIDTH, rx2 - RING_WIDTH),
-                _farthest(ay1, ay2, ry1 + RING_WIDTH, ry2 - RING_WIDTH))
-    if reach > t[rule]:
-        raise RangeError(rule, f"the middle of the diffusion lies {reach / 1000:g} um from the tap ring")

@@ -48,7 +48,7 @@ def rppd(w, l, segments=1, well=False, name=None, **extra):
     nodes = ["PLUS"] + [f"r{index}" for index in range(1, segments)] + ["MINUS"]
     lines = [f"XR{index + 1} {nodes[index]} {nodes[index + 1]} BN {MODEL} w={um(w_nm)} l={um(l_nm)}"
              for index in range(segments)]
-    device = Device(name, canvas.layout, canvas.cell, list(PORTS), lines)
+    device = Device(name, canvas.layout, canvas.cell, list(PORTS), lines, terminals=dict(canvas.pins))
     device.nominal = segments * models.passives().rppd_ohms(w_nm * 1e-9, l_nm * 1e-9)
     device.unit = "Ohm"
     return device

@@ -1,0 +1,255 @@
+"""Rows of matched units in one guard ring, with a routing channel above each row.
+
+Units are untied devices from the generators, placed as instances with their
+diffusions right-aligned in columns of equal pitch. A row's sources are joined
+by a Metal1 line, tied to the rail below, or left to each unit. Gates and drains
+rise on Metal2 stubs to the top of the channel above their row, and each stub
+drops a Via2 on its own Metal3 track there, so every stub of a row has the same
+length whatever its net. Tracks run the full width to Metal4 trunks outside the
+ring, which carry the pins. Rows are separated by rails of the ring.
+"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from bhiko.devices.base import PLACED_LABEL, Canvas, Device, RangeError
+from bhiko.devices.ring import RING_GAP, RING_WIDTH, check_closed, check_reach, tap_ring
+from bhiko.primitives.placement import DUMMY
+from bhiko.route import Router
+from bhiko.tech import LAYERS
+
+UNIT_GAP = 1000       # diffusion to diffusion between neighbouring units of a row
+CHANNEL_GAP = 500     # top of the units to the first track
+SIDE_GAP = 1000       # leftmost unit's diffusion to the source stack
+TRUNK_GAP = 1000      # ring to the nearest trunk
+PIN_ROOM = 1000       # trunks reach this far above the ring, and the pin takes that part
+BODY_LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "pSD"]
+
+
+@dataclass
+class Slot:
+    name: str            # instance name in the netlist
+    label: str           # side, branch or DUMMY
+    device: Device
+    nets: dict           # device port: net of the group
+    mirrored: bool = False
+
+
+@dataclass
+class Row:
+    slots: list
+    tracks: list                 # nets of the channel above the row, lowest first
+    source: str = "line"         # "line": sources joined, "rail": joined and tied to the ring, "own": apart
+    link_up: bool = False        # each unit's drain rises to the source of the unit above it
+
+
+@dataclass
+class Group:
+    name: str
+    kind: str                    # "nmos" or "pmos"
+    bulk: str                    # the ring's net
+    rows: list
+    left: list                   # trunks left of the ring, nearest first
+    right: list                  # trunks right of the ring, nearest first
+    ports: list
+    source_port: str | None = None   # a "line" row's sources go to this trunk
+    ring: bool = True
+
+
+def extent(device, layers):
+    """Bounding box of a device's shapes on some layers, in its own coordinates."""
+    box = db.Box()
+    for name in layers:
+        index = device.layout.find_layer(*LAYERS[name])
+        if index is not None:
+            box += device.cell.bbox(index)
+    return box
+
+
+def _moved(rect, x, y, mirrored):
+    x1, y1, x2, y2 = rect
+    if mirrored:
+        x1, x2 = -x2, -x1
+    return (x1 + x, y1 + y, x2 + x, y2 + y)
+
+
+def _centre(rect, grid):
+    x1, y1, x2, y2 = rect
+    return (x1 + x2) // 2 // grid * grid, (y1 + y2) // 2 // grid * grid
+
+
+def draw(group, t):
+    grid = t.grid
+    canvas = Canvas(group.name, grid)
+    router = Router(canvas, t)
+    half = router.half
+    pitch_track = router.pitch
+    ring_kind = "ptap" if group.kind == "nmos" else "ntap"
+
+    # columns: every diffusion ends at the right edge of its column
+    devices = [slot.device for row in group.rows for slot in row.slots]
+    widths = {device.name: extent(device, ["Activ"]) for device in devices}
+    column = max(box.width() for box in widths.values())
+    pitch = column + UNIT_GAP
+    if len({len(row.slots) for row in group.rows}) != 1:
+        raise ValueError("every row of a group holds the same number of units")
+
+    # rows bottom up: band of each row from its lowest shape to its channel's top
+    placed = []        # per row: list of (slot, x, y)
+    bands = []
+    tracks = []        # per row: {net: y}
+    channel_tops = []
+    base = 0
+    for index, row in enumerate(group.rows):
+        bottoms = [extent(slot.device, BODY_LAYERS).bottom for slot in row.slots]
+        tops = [extent(slot.device, BODY_LAYERS).top for slot in row.slots]
+        if index:
+            base = bands[-1][3] + 2 * RING_GAP + RING_WIDTH - min(bottoms)
+        spots = []
+        for position, slot in enumerate(row.slots):
+            activ = widths[slot.device.name]
+            right = position * pitch + column
+            x = right + activ.left if slot.mirrored else right - activ.right
+            spots.append((slot, x, base))
+        placed.append(spots)
+        first = base + max(tops) + CHANNEL_GAP + half
+        ys = {net: first + order * pitch_track for order, net in enumerate(row.tracks)}
+        if len(ys) != len(row.tracks):
+            raise ValueError(f"row {index} names a track twice")
+        tracks.append(ys)
+        top = max(ys.values()) + half if ys else base + max(tops)
+        channel_tops.append(top)
+        bands.append([None, base + min(bottoms), None, top])
+
+    def terminal(slot, x, y, port):
+        if port not in slot.device.terminals:
+            raise ValueError(f"{slot.device.name} has no terminal {port}")
+        metal, rect = slot.device.terminals[port]
+        return metal, _moved(rect, x, y, slot.mirrored)
+
+    def point(slot, x, y, port):
+        """A terminal's centre, snapped in the device's own frame so that mirrored units keep their spacing."""
+        metal, rect = slot.device.terminals[port]
+        cx, cy = _centre(rect, grid)
+        return ((x - cx) if slot.mirrored else (x + cx), y + cy), metal
+
+    for spots in placed:
+        for slot, x, y in spots:
+            canvas.place(slot.device, x, y, slot.mirrored, slot.label)
+
+    # sources
+    source_stacks = []
+    for index, (row, spots) in enumerate(zip(group.rows, placed)):
+        rects = [terminal(slot, x, y, "S")[1] for slot, x, y in spots]
+        if len({(rect[1], rect[3]) for rect in rects}) != 1:
+            raise ValueError(f"the source buses of row {index} do not line up")
+        low, high = rects[0][1], rects[0][3]
+        rail_top = bands[index][1] - RING_GAP
+        if row.source in ("line", "rail"):
+            line = (min(rect[0] for rect in rects), low, max(rect[2] for rect in rects), high)
+            canvas.box("Metal1", *line)
+            if row.source == "rail":
+                canvas.box("Metal1", line[0], rail_top, line[2], low)
+            elif group.source_port:
+                x = line[0] - SIDE_GAP
+                y = (low + high) // 2 // grid * grid
+                canvas.box("Metal1", x - half, low, line[0], high)
+                router.stack("Metal1", "Metal3", x, y)
+                source_stacks.append((x, y))
+        elif row.source == "own":
+            for (slot, x, y), rect in zip(spots, rects):
+                if slot.label == DUMMY:
+                    canvas.box("Metal1", rect[0], rail_top, rect[2], low)
+        else:
+            raise ValueError(f"unknown source style {row.source!r}")
+
+    # stubs from gates and drains to the top of the channel, and drains that rise to the unit above
+    for index, (row, spots) in enumerate(zip(group.rows, placed)):
+        top = channel_tops[index]
+        above = placed[index + 1] if row.link_up else [None] * len(spots)
+        for (slot, x, y), upper in zip(spots, above):
+            rising = {}
+            for port in ("G", "D"):
+                net = slot.nets.get(port)
+                if net in tracks[index]:
+                    centre, metal = point(slot, x, y, port)
+                    rising[port] = (centre, metal, net)
+            if upper is not None and slot.label != DUMMY:
+                upper_slot, ux, uy = upper
+                rising["link"] = (point(slot, x, y, "D")[0], "Metal2", point(upper_slot, ux, uy, "S")[0])
+            columns = sorted(centre[0] for centre, _, _ in rising.values())
+            for left, right in zip(columns, columns[1:]):
+                if right - left < pitch_track:
+                    raise RangeError("stub pitch", f"two Metal2 stubs of {slot.device.name} would stand "
+                                                   f"{(right - left) / 1000:g} um apart, less than {pitch_track / 1000:g} um")
+            for port, ((sx, sy), metal, goal) in rising.items():
+                if port == "link":
+                    if goal[0] != sx:
+                        raise ValueError(f"the drain of {slot.name} and the source above it are not in one column")
+                    router.vwire("Metal2", sx, sy, goal[1])
+                    router.via("Metal1", sx, goal[1])
+                    continue
+                if metal == "Metal1":
+                    router.via("Metal1", sx, sy)
+                router.vwire("Metal2", sx, sy, top - half)
+                router.via("Metal2", sx, tracks[index][goal])
+
+    # the ring around every band, a rail between neighbouring bands
+    body = db.Box()
+    for spots in placed:
+        for slot, x, y in spots:
+            box = extent(slot.device, BODY_LAYERS)
+            body += db.Box(*_moved((box.left, box.bottom, box.right, box.top), x, y, slot.mirrored))
+    for x, y in source_stacks:
+        body += db.Box(x - router.inner_pad // 2, y - router.inner_pad // 2, x + router.inner_pad // 2, y + router.inner_pad // 2)
+    for band in bands:
+        band[0], band[2] = body.left, body.right
+    body = db.Box(body.left, bands[0][1], body.right, bands[-1][3])
+    actives = [shape.bbox() for shape in db.Region(canvas.cell.begin_shapes_rec(canvas.layer("Activ"))).each()]
+    if group.ring:
+        rails = [band[3] + RING_GAP for band in bands[:-1]]
+        ring = tap_ring(canvas, t, ring_kind, body, group.bulk, RING_GAP, rails)
+        check_closed(ring.taps, [tuple(band) for band in bands])
+        check_reach(t, ring, [(box.left, box.bottom, box.right, box.top) for box in actives])
+        outer = ring.outer
+    else:
+        outer = (body.left, body.bottom, body.right, body.top)
+
+    # trunks outside the ring, and the tracks that reach them
+    trunk_x = {}
+    for order, net in enumerate(group.left):
+        trunk_x[net] = outer[0] - TRUNK_GAP - order * pitch_track
+    for order, net in enumerate(group.right):
+        trunk_x[net] = outer[2] + TRUNK_GAP + order * pitch_track
+    if len(trunk_x) != len(group.left) + len(group.right):
+        raise ValueError("a net has two trunks")
+    west = min(trunk_x.values(), default=outer[0])
+    east = max(trunk_x.values(), default=outer[2])
+    level_ys = [y for ys in tracks for y in ys.values()] + [y for _, y in source_stacks]
+    bottom = min(level_ys)
+    summit = outer[3] + PIN_ROOM
+    for index, ys in enumerate(tracks):
+        for net, y in ys.items():
+            router.hwire("Metal3", y, west, east)
+            if net in trunk_x:
+                router.via("Metal3", trunk_x[net], y)
+    for x, y in source_stacks:
+        if group.source_port not in trunk_x:
+            raise ValueError(f"the source port {group.source_port} has no trunk")
+        router.hwire("Metal3", y, trunk_x[group.source_port], x)
+        router.via("Metal3", trunk_x[group.source_port], y)
+    for net, x in trunk_x.items():
+        router.vwire("Metal4", x, bottom, summit - half)
+        canvas.pin("Metal4", net, (x - half, summit - PIN_ROOM, x + half, summit))
+
+    # netlist, one instance a unit
+    lines = []
+    parts = {}
+    for spots in placed:
+        for slot, _, _ in spots:
+            nets = dict(slot.nets, B=group.bulk)
+            lines.append(f"X{slot.name} {' '.join(nets[port] for port in slot.device.ports)} {slot.device.name}")
+            parts.setdefault(slot.device.name, slot.device)
+    return Device(group.name, canvas.layout, canvas.cell, list(group.ports), lines,
+                  terminals=dict(canvas.pins), parts=list(parts.values()))

@@ -1,0 +1,76 @@
+"""Cascode current mirror: a mirror row under a cascode row, ratios by repeated units."""
+
+from bhiko import tech as techmod
+from bhiko.devices import mos
+from bhiko.devices.base import RangeError, RequestError, cell_name, no_extra, tag, to_count, to_nm
+from bhiko.primitives.group import Group, Row, Slot, draw
+from bhiko.primitives.placement import DUMMY, PlacementError, symmetric_row, with_dummies
+
+GENERATORS = {"nmos": mos.nmos, "pmos": mos.pmos}
+BULK = {"nmos": "VSS", "pmos": "VDD"}
+
+
+def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, cascode_l=None, cascode_stack=1,
+                   ring=True, name=None, **extra):
+    """IN sinks (nmos) or sources (pmos) the reference, and each output carries its ratio times that.
+
+    The input takes `units` mirror units and each output its ratio times as many,
+    placed in one row that reads the same from both ends. Every mirror unit has a
+    cascode unit above it in its own column, and the column's middle node joins the
+    two. The mirror gates are tied to IN, the drain of the input's cascodes, and the
+    cascode gates come from VC, so the mirror's units keep a drain voltage of
+    VC less one gate-source voltage.
+    """
+    no_extra("cascode_mirror", extra)
+    if kind not in GENERATORS:
+        raise RequestError(f"cascode_mirror: kind must be nmos or pmos, got {kind!r}")
+    t = techmod.tech()
+    w_nm = to_nm(w, "w", t.grid)
+    l_nm = to_nm(l, "l", t.grid)
+    cascode_w = w if cascode_w is None else cascode_w
+    cascode_l = l if cascode_l is None else cascode_l
+    cw_nm = to_nm(cascode_w, "cascode_w", t.grid)
+    cl_nm = to_nm(cascode_l, "cascode_l", t.grid)
+    units = to_count(units, "units", 1)
+    if not isinstance(outputs, (list, tuple)) or not outputs:
+        raise RequestError(f"outputs must be a non-empty list of ratios, got {outputs!r}")
+    ratios = [to_count(ratio, "output ratio", 1) for ratio in outputs]
+    if not isinstance(ring, bool):
+        raise RequestError(f"ring must be True or False, got {ring!r}")
+
+    outs = ["OUT"] if len(ratios) == 1 else [f"OUT{index + 1}" for index in range(len(ratios))]
+    labels = ["I"] + [f"O{index + 1}" for index in range(len(ratios))]
+    counts = [units] + [ratio * units for ratio in ratios]
+    try:
+        row = symmetric_row(counts, labels)
+        pattern = with_dummies([row], dict(zip(labels, counts)))[0]
+    except PlacementError as err:
+        raise RangeError("common-centroid", str(err)) from None
+
+    make = GENERATORS[kind]
+    lower = make(w, l, stack=stack, tie=False)
+    lower_dummy = make(w, l, stack=stack, tie=False, dummy=True)
+    upper = make(cascode_w, cascode_l, stack=cascode_stack, tie=False)
+    upper_dummy = make(cascode_w, cascode_l, stack=cascode_stack, tie=False, dummy=True)
+
+    bulk = BULK[kind]
+    if name is None:
+        name = (f"mirror_{kind}_w{tag(w_nm)}_l{tag(l_nm)}_s{stack}_cas_w{tag(cw_nm)}_l{tag(cl_nm)}_s{cascode_stack}"
+                f"_1to{'_'.join(str(ratio) for ratio in ratios)}_u{units}" + ("" if ring else "_noring"))
+    name = cell_name(name)
+
+    drains = dict(zip(labels, ["IN"] + outs))
+    mirror_slots, cascode_slots = [], []
+    for position, label in enumerate(pattern):
+        if label == DUMMY:
+            mirror_slots.append(Slot(f"M{position}", DUMMY, lower_dummy, {"S": bulk}))
+            cascode_slots.append(Slot(f"C{position}", DUMMY, upper_dummy, {"S": bulk}, mirrored=True))
+            continue
+        middle = f"x{position}"
+        mirror_slots.append(Slot(f"M{position}", label, lower, {"D": middle, "G": "IN", "S": bulk}))
+        cascode_slots.append(Slot(f"C{position}", label, upper, {"D": drains[label], "G": "VC", "S": middle},
+                                  mirrored=True))
+    rows = [Row(mirror_slots, ["IN"], "rail", link_up=True),
+            Row(cascode_slots, ["VC", "IN"] + outs, "own")]
+    group = Group(name, kind, bulk, rows, left=["IN", "VC"], right=outs, ports=["IN"] + outs + ["VC", bulk], ring=ring)
+    return draw(group, t)

@@ -1,0 +1,76 @@
+"""Common-centroid pair of two equal MOS devices, each split into units, with dummies and a guard ring."""
+
+from bhiko import tech as techmod
+from bhiko.devices import mos
+from bhiko.devices.base import RangeError, RequestError, cell_name, no_extra, tag, to_count, to_nm
+from bhiko.primitives.group import Group, Row, Slot, draw
+from bhiko.primitives.placement import DUMMY, PlacementError, pair_pattern, with_dummies
+
+SIDES = ("A", "B")
+GENERATORS = {"nmos": mos.nmos, "pmos": mos.pmos}
+BULK = {"nmos": "VSS", "pmos": "VDD"}
+
+
+def pair(kind, w, l, units, fingers=1, stack=1, rows=1, pattern=None, ring=True, tie_source=False, name=None, **extra):
+    """Two sides of width w each, as `units` equal units a side, each of `fingers` fingers and `stack` gates in series.
+
+    The pattern is built for `rows` rows, or given as rows of A and B (without dummies).
+    With tie_source the sources join the ring's net, as for a load pair at the rail.
+    """
+    no_extra("pair", extra)
+    if kind not in GENERATORS:
+        raise RequestError(f"pair: kind must be nmos or pmos, got {kind!r}")
+    t = techmod.tech()
+    w_nm = to_nm(w, "w", t.grid)
+    to_nm(l, "l", t.grid)
+    units = to_count(units, "units", 1)
+    rows = to_count(rows, "rows", 1)
+    for flag, value in (("ring", ring), ("tie_source", tie_source)):
+        if not isinstance(value, bool):
+            raise RequestError(f"{flag} must be True or False, got {value!r}")
+    if w_nm % units or (w_nm // units) % t.grid:
+        raise RangeError("grid", f"w = {w} um does not split into {units} units on the {t.grid} nm grid")
+    unit_w = w_nm // units / 1000
+
+    try:
+        if pattern is None:
+            layout = pair_pattern(units, rows, SIDES)
+        else:
+            if not isinstance(pattern, (list, tuple)) or not all(isinstance(row, str) for row in pattern):
+                raise PlacementError(f"a pattern is a list of strings of A and B, got {pattern!r}")
+            if any(set(row) - set(SIDES) for row in pattern):
+                raise PlacementError(f"a pattern holds only A and B, got {pattern!r}")
+            layout = with_dummies([list(row) for row in pattern], {side: units for side in SIDES})
+    except PlacementError as err:
+        raise RangeError("common-centroid", str(err)) from None
+
+    make = GENERATORS[kind]
+    unit = make(unit_w, l, fingers=fingers, stack=stack, tie=False)
+    dummy = make(unit_w, l, fingers=fingers, stack=stack, tie=False, dummy=True)
+
+    bulk = BULK[kind]
+    source = bulk if tie_source else "S"
+    if name is None:
+        shape = f"r{rows}" if pattern is None else "_".join(pattern)
+        name = f"pair_{kind}_w{tag(w_nm)}_l{tag(to_nm(l, 'l', t.grid))}_f{fingers}_s{stack}_u{units}_{shape}"
+        name += "_ts" if tie_source else ""
+        name += "" if ring else "_noring"
+    name = cell_name(name)
+
+    built = []
+    count = {}
+    for labels in layout:
+        slots = []
+        for label in labels:
+            count[label] = count.get(label, 0) + 1
+            if label == DUMMY:
+                slots.append(Slot(f"D{count[label]}", DUMMY, dummy, {"S": source}))
+            else:
+                nets = {"D": "D" + label, "G": "G" + label, "S": source}
+                slots.append(Slot(f"{label}{count[label]}", label, unit, nets))
+        built.append(Row(slots, ["GA", "GB", "DA", "DB"], "rail" if tie_source else "line"))
+
+    ports = ["DA", "DB", "GA", "GB"] + ([] if tie_source else ["S"]) + [bulk]
+    group = Group(name, kind, bulk, built, left=["GA", "DA"] + ([] if tie_source else ["S"]), right=["GB", "DB"],
+                  ports=ports, source_port=None if tie_source else "S", ring=ring)
+    return draw(group, t)

@@ -94,3 +94,38 @@ print farads
 .end
 """
     return values(run(deck), ["farads"])["farads"]
+
+
+MOS_CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+MIRROR_PORTS = ["IN", "OUT", "VC", "VSS"]
+
+
+def mirror_out(device, process="tt", temp=models.TNOM, vc=0.4, vout=0.6, amps=100e-9):
+    """An NMOS mirror cell's output current, input voltage and small-signal output resistance at 1 Hz,
+    with `amps` into IN and VC and OUT held."""
+    if device.ports != MIRROR_PORTS:
+        raise SpiceError(f"{device.name} has the ports {device.ports}, not the NMOS mirror's {MIRROR_PORTS}")
+    if process not in MOS_CORNERS:
+        raise SpiceError(f"unknown MOS corner {process!r}")
+    deck = f"""* output current of {device.name}
+.lib cornerMOSlv.lib {MOS_CORNERS[process]}
+{device.spice}
+VDD vdd 0 1.2
+IIN vdd in {amps}
+VOUT out 0 dc {vout} ac 1
+VC vc 0 {vc}
+X1 in out vc 0 {device.name}
+.control
+set num_threads=1
+option temp={temp}
+op
+let iout = -i(VOUT)
+let vin = v(in)
+print iout vin
+ac lin 1 1 1
+let rout = 1 / mag(i(VOUT))
+print rout
+.endc
+.end
+"""
+    return values(run(deck), ["iout", "vin", "rout"])

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bhiko import tech
+from bhiko import spice, tech
 from bhiko.cells import MIRRORS, PAIRS, REQUESTS
 from bhiko.checks import matching
 from bhiko.devices import RangeError, RequestError, nmos
@@ -170,7 +170,7 @@ def test_input_pair_lists_every_unit_and_dummy_as_its_own_instance(built):
     units = [line for line in instances if line[-1] == "nmos_w10_l10_f1_s4_notie"]
     dummies = [line for line in instances if line[-1] == "nmos_w10_l10_f1_s4_dummy_notie"]
     assert sorted(line[1:5] for line in units) == sorted([["DA", "GA", "S", "VSS"]] * 10 + [["DB", "GB", "S", "VSS"]] * 10)
-    assert [line[1:3] for line in dummies] == [["S", "VSS"]] * 8
+    assert [line[1:3] for line in dummies] == [["VSS", "VSS"]] * 8
     assert len({line[0] for line in instances}) == len(instances)
     unit = next(part for part in device.parts if part.name == "nmos_w10_l10_f1_s4_notie")
     assert len(unit.devices) == 4 and all("w=10u l=10u ng=1" in line for line in unit.devices)
@@ -371,3 +371,48 @@ def test_dummy_device_ties_every_gate_and_diffusion_to_its_source():
     ends = [(line[1], line[2], line[3]) for line in lines]
     assert all(gate == "S" for _, gate, _ in ends)
     assert {"S"} <= {net for drain, _, source in ends for net in (drain, source)}
+
+
+# the mirror in ngspice, each figure of doc/runs/mirror_ratio.py against a hand figure or a second run
+
+@pytest.mark.parametrize("cell, ratio", [("mirror_nmos_w2_l10_s2_cas_w2_l10_s1_1to1_u2", 1),
+                                         (MIRROR_1TO5, 5)])
+def test_mirror_ratio_is_its_unit_count_ratio(built, cell, ratio):
+    device, _ = built[cell]
+    found = spice.mirror_out(device, "tt", 27, vc=0.4, vout=0.6, amps=100e-9)
+    assert found["iout"] / 100e-9 == pytest.approx(ratio, rel=0.02)
+
+
+def test_mirror_input_voltage_is_one_diode_unit_at_half_the_input(built):
+    device, _ = built[MIRROR_1TO5]
+    unit = nmos(2, 10, stack=2, tie=False)
+    deck = f"""* one mirror unit as a diode
+.lib cornerMOSlv.lib mos_tt
+{unit.spice}
+I1 0 g 50n
+X1 g g 0 0 {unit.name}
+.control
+set num_threads=1
+op
+let vgs = v(g)
+print vgs
+.endc
+.end
+"""
+    alone = spice.values(spice.run(deck), ["vgs"])["vgs"]
+    assert spice.mirror_out(device, "tt", 27)["vin"] == pytest.approx(alone, abs=0.002)
+
+
+def test_mirror_output_resistance_agrees_with_the_dc_slope(built):
+    device, _ = built[MIRROR_1TO5]
+    low = spice.mirror_out(device, "tt", 27, vout=0.55)["iout"]
+    high = spice.mirror_out(device, "tt", 27, vout=0.65)["iout"]
+    assert spice.mirror_out(device, "tt", 27, vout=0.6)["rout"] == pytest.approx(0.1 / (high - low), rel=0.1)
+
+
+def test_mirror_measure_refuses_other_cells_and_corners(built):
+    device, _ = built[SMALL_PAIR]
+    with pytest.raises(spice.SpiceError, match="not the NMOS mirror's"):
+        spice.mirror_out(device)
+    with pytest.raises(spice.SpiceError, match="unknown MOS corner 'zz'"):
+        spice.mirror_out(built[MIRROR_1TO5][0], "zz")

@@ -6,7 +6,8 @@ by a Metal1 line, tied to the rail below, or left to each unit. Gates and drains
 rise on Metal2 stubs to the top of the channel above their row, and each stub
 drops a Via2 on its own Metal3 track there, so every stub of a row has the same
 length whatever its net. Tracks run the full width to Metal4 trunks outside the
-ring, which carry the pins. Rows are separated by rails of the ring.
+ring, which carry the pins. Rows are separated by rails of the ring, and
+dummies sit on the ring's net.
 """
 
 from dataclasses import dataclass
@@ -21,7 +22,6 @@ from bhiko.tech import LAYERS
 
 UNIT_GAP = 1000       # diffusion to diffusion between neighbouring units of a row
 CHANNEL_GAP = 500     # top of the units to the first track
-SIDE_GAP = 1000       # leftmost unit's diffusion to the source stack
 TRUNK_GAP = 1000      # ring to the nearest trunk
 PIN_ROOM = 1000       # trunks reach this far above the ring, and the pin takes that part
 BODY_LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "pSD"]
@@ -146,23 +146,24 @@ def draw(group, t):
             raise ValueError(f"the source buses of row {index} do not line up")
         low, high = rects[0][1], rects[0][3]
         rail_top = bands[index][1] - RING_GAP
-        if row.source in ("line", "rail"):
-            line = (min(rect[0] for rect in rects), low, max(rect[2] for rect in rects), high)
-            canvas.box("Metal1", *line)
-            if row.source == "rail":
-                canvas.box("Metal1", line[0], rail_top, line[2], low)
-            elif group.source_port:
-                x = line[0] - SIDE_GAP
-                y = (low + high) // 2 // grid * grid
-                canvas.box("Metal1", x - half, low, line[0], high)
-                router.stack("Metal1", "Metal3", x, y)
-                source_stacks.append((x, y))
-        elif row.source == "own":
-            for (slot, x, y), rect in zip(spots, rects):
-                if slot.label == DUMMY:
-                    canvas.box("Metal1", rect[0], rail_top, rect[2], low)
-        else:
+        if row.source not in ("line", "rail", "own"):
             raise ValueError(f"unknown source style {row.source!r}")
+        joined = [rect for (slot, _, _), rect in zip(spots, rects)
+                  if row.source == "rail" or (row.source == "line" and slot.nets["S"] != group.bulk)]
+        # dummies sit on the ring's net, each tied straight down to the rail below it
+        for (slot, _, _), rect in zip(spots, rects):
+            if rect not in joined and slot.nets["S"] == group.bulk:
+                canvas.box("Metal1", rect[0], rail_top, rect[2], low)
+        if not joined:
+            continue
+        line = (min(rect[0] for rect in joined), low, max(rect[2] for rect in joined), high)
+        canvas.box("Metal1", *line)
+        if row.source == "rail":
+            canvas.box("Metal1", line[0], rail_top, line[2], low)
+        elif group.source_port:
+            x, y = line[0] - half, (low + high) // 2 // grid * grid
+            router.stack("Metal1", "Metal3", x, y)
+            source_stacks.append((x, y))
 
     # stubs from gates and drains to the top of the channel, and drains that rise to the unit above
     for index, (row, spots) in enumerate(zip(group.rows, placed)):

@@ -64,7 +64,7 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=1, pattern=None, ring=True,
         for label in labels:
             count[label] = count.get(label, 0) + 1
             if label == DUMMY:
-                slots.append(Slot(f"D{count[label]}", DUMMY, dummy, {"S": source}))
+                slots.append(Slot(f"D{count[label]}", DUMMY, dummy, {"S": bulk}))
             else:
                 nets = {"D": "D" + label, "G": "G" + label, "S": source}
                 slots.append(Slot(f"{label}{count[label]}", label, unit, nets))

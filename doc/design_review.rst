@@ -274,6 +274,103 @@ ff, tt, sf and fs at 85 C and 1.08 V, and the gate leakage into Rin. It did
 not check a transistor-level OTA, mismatch, the CMRR transient, the 500 pF
 stretch row, the VREF node's capacitance, layout or the tests.
 
+Later findings of the plan's review
+-----------------------------------
+
+The plan's review added two findings after this table was begun. It numbers
+them 12 and 13, and they stand here as 18 and 19, because this table's own
+12 and 13 came first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 18
+     - A single 10 um lv NMOS has a gm/gds of about 45 at ss, 85 C and
+       250 nA (the plan's nmos_stack_gain run), so a two-stage OTA of such
+       devices stays near 66 dB against the 70 dB row.
+     - high
+     - Every NMOS whose output resistance sets a gain is a series stack.
+       Each side of the input pair is 100 um wide with four 10 um gates in
+       series on every finger.
+     - The input pair cell pair_nmos_w100_l10_f1_s4_u10_r4 is drawn that
+       way and passes DRC, LVS and pex in ``signoff run``. The OTA bench's
+       dc_gain_db comes with the OTA (build order 4).
+   * - 19
+     - The four-gate pair has less gm than the single-gate one, so the
+       loads' noise referred to the input grows, and the first stage comes
+       to 1.48 uVrms at slow_hot (the plan's first_stage_noise run). The
+       noise row keeps about 3.5% of margin with VREF at its limits.
+     - medium
+     - The budget carries the four-gate first stage, the OTA's own noise run
+       replaces the second stage's estimate, and PMOS load area is the
+       first lever.
+     - Not written yet. ``make sizing`` still runs the first stage with the
+       single-gate pair, and the OTA's noise run comes with the OTA (build
+       order 4).
+
+Findings of the primitives step
+-------------------------------
+
+Findings 20 and 21 came from a probe of garbled requests on the device
+generators, which is not in the repository. Findings 22 and 23 came up
+while the pair and the mirror were written and characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 20
+     - ``nmos(float("inf"), 0.13)`` raised a bare OverflowError instead of
+       the library's RequestError.
+     - low
+     - A length must be finite as well as positive. Counts were already
+       refused unless whole numbers.
+     - tests/test_requests.py sends inf, -inf and nan to every length and
+       count parameter of nmos, pmos, cmim and rppd, and
+       tests/test_primitives.py does the same for the pair and the mirror.
+   * - 21
+     - ``rppd(1, 20, segments=1000000)`` said the maximum was 0.101 um, and
+       a stack past maxNG printed its gate limit as 0.1 um, because a limit
+       printed every value but a finger count as a length.
+     - low
+     - Each row of a range table carries its unit, a length, an area or a
+       count. The cmim area limit now goes through the same row.
+     - tests/test_requests.py checks the printed limit of a count, a
+       length and an area, and refuses a limit of an unknown unit.
+   * - 22
+     - The cascode mirror's input cascode works at V(IN) less its own
+       source voltage. In the 1:5 cell at tt, V(IN) is 0.218 V, and at
+       VC = 0.45 V the cascode is left with about 20 mV, so the ratio rises
+       to 5.052.
+     - medium
+     - None in the primitive. The block that uses the mirror must make VC
+       track a gate-source voltage, which the OTA step does.
+     - mirror_ratio.py gives the ratio at VC of 0.35, 0.40 and 0.45 V at
+       four corners. At 0.40 V it lies within 0.9% of the unit ratio at
+       each of them.
+   * - 23
+     - The stub positions of a mirrored unit were snapped to the grid after
+       mirroring, so the cascode row lost 5 nm between its stubs, and a
+       mirror of 0.635 um gates was refused where the pair of the same gate
+       was drawn.
+     - low
+     - Stub positions are snapped in the unit's own frame and then
+       placed.
+     - The mirror cell mirror_nmos_w1_l0p635_s1_cas_w1_l0p635_s1_1to1_u2
+       passes DRC, LVS and pex, and 0.63 um gates are refused for both the
+       pair and the mirror (tests/test_primitives.py).
+
 Runs
 ----
 
@@ -281,7 +378,7 @@ The runs above are in the runs folder beside this document. The ngspice
 decks run with ``scripts/ngrun DECK`` on ngspice 45 against the SG13G2
 models under PDK_ROOT, and the Python runs with ``.venv/bin/python RUN``
 from the project's root. The figures of findings 13 to 16 come from the runs
-at commit 818435e.
+at commit 818435e, and those of finding 22 from the run at commit cf0f977.
 
 ===================== =====================================================
 run                   what it gives
@@ -297,4 +394,6 @@ second_stage.sp       gate-referred noise of 1/1 and 2/1 um devices at
 zero_ratio.py         Rin window against the place of the lead zero
 passive_crossings.py  loop gain and phase margin at every rppd and MIM
                       corner from -40 to 85 C
+mirror_ratio.py       ratio, input voltage and output resistance of the 1:1
+                      and 1:5 cascode mirror cells at four corners
 ===================== =====================================================

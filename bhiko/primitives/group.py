@@ -148,11 +148,11 @@ def draw(group, t):
         rail_top = bands[index][1] - RING_GAP
         if row.source not in ("line", "rail", "own"):
             raise ValueError(f"unknown source style {row.source!r}")
-        joined = [rect for (slot, _, _), rect in zip(spots, rects)
-                  if row.source == "rail" or (row.source == "line" and slot.nets["S"] != group.bulk)]
+        joins = [row.source == "rail" or (row.source == "line" and slot.nets["S"] != group.bulk) for slot, _, _ in spots]
+        joined = [rect for rect, join in zip(rects, joins) if join]
         # dummies sit on the ring's net, each tied straight down to the rail below it
-        for (slot, _, _), rect in zip(spots, rects):
-            if rect not in joined and slot.nets["S"] == group.bulk:
+        for (slot, _, _), rect, join in zip(spots, rects, joins):
+            if not join and slot.nets["S"] == group.bulk:
                 canvas.box("Metal1", rect[0], rail_top, rect[2], low)
         if not joined:
             continue
@@ -230,7 +230,7 @@ def draw(group, t):
     level_ys = [y for ys in tracks for y in ys.values()] + [y for _, y in source_stacks]
     bottom = min(level_ys)
     summit = outer[3] + PIN_ROOM
-    for index, ys in enumerate(tracks):
+    for ys in tracks:
         for net, y in ys.items():
             router.hwire("Metal3", y, west, east)
             if net in trunk_x:

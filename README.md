@@ -43,12 +43,15 @@ prints the pending list.
 | path | contents |
 |---|---|
 | bhiko/tech.py | SG13G2 layers, grid and rules, read from the kit |
-| bhiko/devices/ | device generators |
+| bhiko/devices/ | device generators and tap rings |
+| bhiko/primitives/ | common-centroid pair, cascode mirror, their placement patterns |
+| bhiko/route.py | wires, vias and via stacks on Metal1 to Metal4 |
+| bhiko/checks/ | matching measures read back from a built GDS |
 | bhiko/models.py | rppd and cap_cmim values, read from the kit's ngspice model files |
-| bhiko/cells.py | the device cells that `make` builds and signoff judges |
+| bhiko/cells.py | the device and primitive cells that `make` builds and signoff judges |
 | bhiko/sizing/ | loop model, lcapy model, noise budget and sizing of the RLD integrator |
 | bhiko/spice.py | ngspice runs against the kit's models |
 | blocks/rld_integrator/ | the integrator's sizing table |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, passive devices, sizing study, design review and the runs behind their figures |
+| doc/ | datasheet, passive devices, matched primitives, sizing study, design review and the runs behind their figures |
 | tests/ | tests, with their inputs in tests/cases |

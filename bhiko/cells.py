@@ -67,14 +67,15 @@ DUMMIES = [
     ("pmos", dict(w=1, l=0.5, dummies=1, dummy=True)),
 ]
 
-# common-centroid pairs: the OTA's input pair and load pair, a small PMOS pair,
-# a pattern given row by row, and the shortest single gate whose stubs still fit
+# common-centroid pairs: the OTA's input pair and load pair, a small PMOS pair, a pattern
+# given row by row, units of two fingers, and the shortest single gate whose stubs still fit
 PAIRS = [
     ("pair", dict(kind="nmos", w=100, l=10, units=10, stack=4, rows=4)),
     ("pair", dict(kind="pmos", w=80, l=10, units=8, stack=8, rows=4, tie_source=True)),
     ("pair", dict(kind="pmos", w=4, l=1, units=2)),
     ("pair", dict(kind="nmos", w=4, l=1, units=4, pattern=["ABBA", "BAAB"])),
-    ("pair", dict(kind="nmos", w=1, l=0.635, units=2)),
+    ("pair", dict(kind="pmos", w=8, l=0.5, units=2, fingers=2, stack=2)),
+    ("pair", dict(kind="nmos", w=1, l=0.47, units=2)),
 ]
 
 # cascode mirrors: 1:1 and 1:5 sized like the bias and tail mirrors (100 nA in, 500 nA out),
@@ -84,7 +85,7 @@ MIRRORS = [
     ("mirror", dict(kind="nmos", w=2, l=10, stack=2, outputs=(5,), units=2)),
     ("mirror", dict(kind="nmos", w=1, l=2, outputs=(1, 2), units=2)),
     ("mirror", dict(kind="pmos", w=2, l=2, outputs=(2,), units=1)),
-    ("mirror", dict(kind="nmos", w=1, l=0.635, outputs=(1,), units=2)),
+    ("mirror", dict(kind="nmos", w=1, l=0.47, outputs=(1,), units=2)),
 ]
 
 REQUESTS = (BASIC + [(kind, request) for request in RANGE for kind in ("nmos", "pmos")]

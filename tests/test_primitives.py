@@ -88,14 +88,24 @@ def test_pair_patterns_are_built(per_side, rows):
 
 @pytest.mark.parametrize("per_side, rows, message", [
     (3, 1, "only one label may have an odd count"),
-    (5, 2, "holds"),
+    (5, 2, "2 rows of 5 give A 6 units and B 4, not 5 each"),
+    (3, 2, "2 rows of 3 give A 4 units and B 2, not 3 each"),
+    (1, 2, "2 rows of 1 give A 2 units and B 0, not 1 each"),
     (10, 3, "do not fill 3 equal rows"),
     (0, 1, "at least 1"),
     (2, 1.0, "whole number"),
+    (501, 1, "1002 units are more than the 1000"),
 ])
 def test_pair_patterns_out_of_reach_are_refused(per_side, rows, message):
     with pytest.raises(PlacementError, match=message):
         pair_pattern(per_side, rows)
+
+
+def test_most_units_just_inside_is_built_as_a_pattern():
+    assert len(pair_pattern(500, 1)[0]) == 1002
+    assert len(symmetric_row([2, 998], ["I", "O"])) == 1000
+    with pytest.raises(PlacementError, match="1002 units are more than"):
+        symmetric_row([2, 1000], ["I", "O"])
 
 
 def test_symmetric_row_takes_one_odd_count_in_the_middle():
@@ -117,12 +127,19 @@ def test_given_pattern_is_a_built_cell():
 
 # Each limit of the pair with its case just inside (a built cell, or a request that draws) and just past.
 def test_stub_pitch_just_inside_is_a_built_cell_and_just_past_is_refused():
-    assert ("pair", dict(kind="nmos", w=1, l=0.635, units=2)) in REQUESTS
-    assert ("mirror", dict(kind="nmos", w=1, l=0.635, outputs=(1,), units=2)) in REQUESTS
+    assert ("pair", dict(kind="nmos", w=1, l=0.47, units=2)) in REQUESTS
+    assert ("mirror", dict(kind="nmos", w=1, l=0.47, outputs=(1,), units=2)) in REQUESTS
     with pytest.raises(RangeError, match="stub pitch: .* 0.505 um apart, less than 0.51 um"):
-        pair("nmos", 1, 0.63, units=2)
+        pair("nmos", 1, 0.465, units=2)
+    with pytest.raises(RangeError, match="stub pitch: .* 0.505 um apart"):
+        pair("nmos", 2, 0.465, units=2, fingers=2)
     with pytest.raises(RangeError, match="stub pitch"):
-        cascode_mirror("nmos", 1, 0.63, units=2)
+        cascode_mirror("nmos", 1, 0.465, units=2)
+
+
+def test_units_of_two_fingers_are_a_built_cell():
+    # the middle of a two-finger strap lies over the drain column, so the gate leaves from its end
+    assert ("pair", dict(kind="pmos", w=8, l=0.5, units=2, fingers=2, stack=2)) in REQUESTS
 
 
 @pytest.mark.parametrize("request_, rule", [
@@ -157,6 +174,14 @@ def test_pair_limits(request_, rule):
     (dict(kind="nmos", w=4, l=1, units=2, pattern=["ABBA", "AB"]), RangeError, "unequal length"),
     (dict(kind="nmos", w=4, l=1, units=2, m=2), RequestError, "unknown parameter"),
     (dict(kind="nmos", w=4, l=1, units=2, name="a pair"), RequestError, "identifier"),
+    (dict(kind="nmos", w=4, l=1, units=2, name="paar_\u00fc"), RequestError, "not a plain ASCII identifier"),
+    (dict(kind="nmos", w=4, l=1, units=2, name="p" * 101), RequestError, "101 characters is longer than 100"),
+    (dict(kind=["nmos"], w=4, l=1, units=2), RequestError, "kind must be nmos or pmos"),
+    (dict(kind="nmos", w=4, l=1, units=2, rows=2, pattern=["ABBA"]), RequestError, "rows or a pattern, not both"),
+    (dict(kind="nmos", w=1e-300, l=1, units=2), RangeError, "less than one 5 nm grid step"),
+    (dict(kind="pmos", w=40, l=10, units=4, fingers=3), RangeError, "a unit of w/units = 10 um does not split into 3"),
+    (dict(kind="nmos", w=2000, l=1, units=1000), RangeError, "2000 units are more than the 1000"),
+    (dict(kind="nmos", w=4, l=1, units=2, pattern=["AB" * 300, "BA" * 300]), RangeError, "at most 1000 units"),
 ])
 def test_garbled_pair_request_is_refused(request_, error, message):
     with pytest.raises(error, match=message):
@@ -353,10 +378,16 @@ def test_mirror_1to5_has_two_input_and_ten_output_columns(built):
     (dict(kind="nmos", w=2, l=2, units=math.nan), RequestError, "units must be a whole number"),
     (dict(kind="nmos", w=2, l=2, cascode_l=math.inf), RequestError, "cascode_l must be a positive length"),
     (dict(kind="nmos", w=math.nan, l=2), RequestError, "w must be a positive length"),
-    (dict(kind="nmos", w=2, l=2, cascode_stack=math.inf), RequestError, "stack must be a whole number"),
+    (dict(kind="nmos", w=2, l=2, cascode_stack=math.inf), RequestError, "cascode_stack must be a whole number"),
     (dict(kind="xmos", w=2, l=2), RequestError, "kind must be nmos or pmos"),
     (dict(kind="nmos", w=2, l=2, ring=None), RequestError, "ring must be True or False"),
     (dict(kind="nmos", w=2, l=2, ratio=5), RequestError, "unknown parameter"),
+    (dict(kind=["nmos"], w=2, l=2), RequestError, "kind must be nmos or pmos"),
+    (dict(kind="nmos", w=2, l=2, cascode_stack=2.0), RequestError, "cascode_stack must be a whole number"),
+    (dict(kind="nmos", w=2, l=2, cascode_l=10.005), RangeError, "the cascode unit: nmos_maxL"),
+    (dict(kind="nmos", w=2, l=2, outputs=(10 ** 6,)), RangeError, "more than the 1000"),
+    (dict(kind="nmos", w=2, l=2, units=10 ** 18), RangeError, "more than the 1000"),
+    (dict(kind="nmos", w=2, l=2, outputs=(1,) * 200), RequestError, "longer than 100"),
 ])
 def test_garbled_mirror_request_is_refused(request_, error, message):
     with pytest.raises(error, match=message):

@@ -26,9 +26,16 @@ def no_extra(kind, extra):
         raise RequestError(f"{kind}: unknown parameter(s) {', '.join(sorted(extra))}")
 
 
+# longer names than this make file names that some file systems refuse
+MOST_NAME = 100
+
+
 def cell_name(name):
-    if not isinstance(name, str) or not name.isidentifier():
-        raise RequestError(f"cell name {name!r} is not a plain identifier")
+    """A cell name that GDS, SPICE and a file name all keep as it is."""
+    if not isinstance(name, str) or not name.isascii() or not name.isidentifier():
+        raise RequestError(f"cell name {name!r} is not a plain ASCII identifier")
+    if len(name) > MOST_NAME:
+        raise RequestError(f"cell name of {len(name)} characters is longer than {MOST_NAME}, give a shorter name")
     return name
 
 
@@ -39,6 +46,8 @@ def to_nm(value, name, grid):
     if not math.isfinite(value) or value <= 0:
         raise RequestError(f"{name} must be a positive length in um, got {value!r}")
     nm = round(value * 1000)
+    if nm == 0:
+        raise RangeError("grid", f"{name} = {value} um is less than one {grid} nm grid step ({techmod.section('grid')})")
     if abs(value * 1000 - nm) > 1e-6 or nm % grid:
         raise RangeError("grid", f"{name} = {value} um is off the {grid} nm grid ({techmod.section('grid')})")
     return nm

@@ -129,9 +129,16 @@ def draw(group, t):
         return metal, _moved(rect, x, y, slot.mirrored)
 
     def point(slot, x, y, port):
-        """A terminal's centre, snapped in the device's own frame so that mirrored units keep their spacing."""
+        """Where a stub leaves a terminal, found in the device's own frame so that mirrored units keep their spacing.
+
+        A drain leaves from the middle of its bus. A gate leaves from the end of its strap that lies
+        further from the drain, because the middle of the strap can sit right over the drain column.
+        """
         metal, rect = slot.device.terminals[port]
         cx, cy = _centre(rect, grid)
+        if port == "G" and "D" in slot.device.terminals:
+            drain = _centre(slot.device.terminals["D"][1], grid)[0]
+            cx = rect[0] + half if drain >= cx else rect[2] - half
         return ((x - cx) if slot.mirrored else (x + cx), y + cy), metal
 
     for spots in placed:

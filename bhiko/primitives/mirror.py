@@ -22,7 +22,7 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     VC less one gate-source voltage.
     """
     no_extra("cascode_mirror", extra)
-    if kind not in GENERATORS:
+    if not isinstance(kind, str) or kind not in GENERATORS:
         raise RequestError(f"cascode_mirror: kind must be nmos or pmos, got {kind!r}")
     t = techmod.tech()
     w_nm = to_nm(w, "w", t.grid)
@@ -32,6 +32,7 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     cw_nm = to_nm(cascode_w, "cascode_w", t.grid)
     cl_nm = to_nm(cascode_l, "cascode_l", t.grid)
     units = to_count(units, "units", 1)
+    to_count(cascode_stack, "cascode_stack", 1)
     if not isinstance(outputs, (list, tuple)) or not outputs:
         raise RequestError(f"outputs must be a non-empty list of ratios, got {outputs!r}")
     ratios = [to_count(ratio, "output ratio", 1) for ratio in outputs]
@@ -50,8 +51,11 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     make = GENERATORS[kind]
     lower = make(w, l, stack=stack, tie=False)
     lower_dummy = make(w, l, stack=stack, tie=False, dummy=True)
-    upper = make(cascode_w, cascode_l, stack=cascode_stack, tie=False)
-    upper_dummy = make(cascode_w, cascode_l, stack=cascode_stack, tie=False, dummy=True)
+    try:
+        upper = make(cascode_w, cascode_l, stack=cascode_stack, tie=False)
+        upper_dummy = make(cascode_w, cascode_l, stack=cascode_stack, tie=False, dummy=True)
+    except RangeError as err:
+        raise RangeError(err.rule, f"the cascode unit: {err}") from None
 
     bulk = BULK[kind]
     if name is None:

@@ -4,33 +4,42 @@ from bhiko import tech as techmod
 from bhiko.devices import mos
 from bhiko.devices.base import RangeError, RequestError, cell_name, no_extra, tag, to_count, to_nm
 from bhiko.primitives.group import Group, Row, Slot, draw
-from bhiko.primitives.placement import DUMMY, PlacementError, pair_pattern, with_dummies
+from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, pair_pattern, with_dummies
 
 SIDES = ("A", "B")
 GENERATORS = {"nmos": mos.nmos, "pmos": mos.pmos}
 BULK = {"nmos": "VSS", "pmos": "VDD"}
 
 
-def pair(kind, w, l, units, fingers=1, stack=1, rows=1, pattern=None, ring=True, tie_source=False, name=None, **extra):
+def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=True, tie_source=False, name=None,
+         **extra):
     """Two sides of width w each, as `units` equal units a side, each of `fingers` fingers and `stack` gates in series.
 
-    The pattern is built for `rows` rows, or given as rows of A and B (without dummies).
+    The pattern is built for `rows` rows (one if not given), or given as rows of A and B without dummies.
     With tie_source the sources join the ring's net, as for a load pair at the rail.
     """
     no_extra("pair", extra)
-    if kind not in GENERATORS:
+    if not isinstance(kind, str) or kind not in GENERATORS:
         raise RequestError(f"pair: kind must be nmos or pmos, got {kind!r}")
     t = techmod.tech()
     w_nm = to_nm(w, "w", t.grid)
     to_nm(l, "l", t.grid)
     units = to_count(units, "units", 1)
-    rows = to_count(rows, "rows", 1)
+    fingers = to_count(fingers, "fingers", 1)
+    to_count(stack, "stack", 1)
+    if pattern is not None and rows is not None:
+        raise RequestError("pair: give rows or a pattern, not both")
+    rows = to_count(1 if rows is None else rows, "rows", 1)
     for flag, value in (("ring", ring), ("tie_source", tie_source)):
         if not isinstance(value, bool):
             raise RequestError(f"{flag} must be True or False, got {value!r}")
     if w_nm % units or (w_nm // units) % t.grid:
         raise RangeError("grid", f"w = {w} um does not split into {units} units on the {t.grid} nm grid")
-    unit_w = w_nm // units / 1000
+    unit_nm = w_nm // units
+    if unit_nm % fingers or (unit_nm // fingers) % t.grid:
+        raise RangeError("grid", f"a unit of w/units = {unit_nm / 1000:g} um does not split into {fingers} "
+                                 f"fingers on the {t.grid} nm grid")
+    unit_w = unit_nm / 1000
 
     try:
         if pattern is None:
@@ -40,6 +49,8 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=1, pattern=None, ring=True,
                 raise PlacementError(f"a pattern is a list of strings of A and B, got {pattern!r}")
             if any(set(row) - set(SIDES) for row in pattern):
                 raise PlacementError(f"a pattern holds only A and B, got {pattern!r}")
+            if len(pattern) * max(len(row) for row in pattern) > MOST_UNITS:
+                raise PlacementError(f"a pattern may hold at most {MOST_UNITS} units")
             layout = with_dummies([list(row) for row in pattern], {side: units for side in SIDES})
     except PlacementError as err:
         raise RangeError("common-centroid", str(err)) from None

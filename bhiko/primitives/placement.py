@@ -10,6 +10,9 @@ from fractions import Fraction
 
 DUMMY = "D"
 
+# Our own limit, so that a mistyped count is refused at once instead of drawing for minutes.
+MOST_UNITS = 1000
+
 
 class PlacementError(ValueError):
     """A pattern that cannot be built or is not common-centroid."""
@@ -68,6 +71,7 @@ def interleave(counts, labels):
 
 def symmetric_row(counts, labels):
     """A row that reads the same from both ends, so every label's centroid is the middle."""
+    _within(sum(counts))
     odd = [index for index, count in enumerate(counts) if count % 2]
     if len(odd) > 1:
         shown = ", ".join(f"{labels[index]} ({counts[index]})" for index in odd)
@@ -87,6 +91,7 @@ def pair_pattern(per_side, rows, sides=("A", "B")):
     for name, value in (("per_side", per_side), ("rows", rows)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise PlacementError(f"{name} must be a whole number of at least 1, got {value!r}")
+    _within(2 * per_side)
     if 2 * per_side % rows:
         raise PlacementError(f"{2 * per_side} units do not fill {rows} equal rows")
     columns = 2 * per_side // rows
@@ -102,7 +107,16 @@ def pair_pattern(per_side, rows, sides=("A", "B")):
         if rows % 2:
             middle = [symmetric_row([columns // 2, columns - columns // 2], [first, second])]
         body = lower + middle + [row[::-1] for row in lower[::-1]]
+    ones = sum(row.count(first) for row in body)
+    if ones != per_side:
+        raise PlacementError(f"not common-centroid: {rows} rows of {columns} give {first} {ones} units and "
+                             f"{second} {2 * per_side - ones}, not {per_side} each")
     return with_dummies(body, {first: per_side, second: per_side})
+
+
+def _within(total):
+    if total > MOST_UNITS:
+        raise PlacementError(f"{total} units are more than the {MOST_UNITS} that one pattern may hold")
 
 
 def with_dummies(body, counts):

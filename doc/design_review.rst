@@ -319,7 +319,14 @@ Findings of the primitives step
 
 Findings 20 and 21 came from a probe of garbled requests on the device
 generators, which is not in the repository. Findings 22 and 23 came up
-while the pair and the mirror were written and characterised.
+while the pair and the mirror were written and characterised. Findings 24 to
+27 came from a probe of the pair and the mirror by a fresh reader, whose
+scripts stayed in its scratch folder: 50 random in-range requests (seeds 1
+to 3) through ``signoff run --only drc,lvs,pex``, corner requests and 287
+garbled requests. All 50 random cells passed. After the fixes, the same
+draw with up to four fingers a unit drew 50 cells, all of which passed DRC,
+LVS and pex, and refused 28 requests, each as not common-centroid or as
+units that do not fill their rows.
 
 .. list-table::
    :header-rows: 1
@@ -365,11 +372,50 @@ while the pair and the mirror were written and characterised.
        mirror of 0.635 um gates was refused where the pair of the same gate
        was drawn.
      - low
-     - Stub positions are snapped in the unit's own frame and then
-       placed.
-     - The mirror cell mirror_nmos_w1_l0p635_s1_cas_w1_l0p635_s1_1to1_u2
-       passes DRC, LVS and pex, and 0.63 um gates are refused for both the
+     - Stub positions are found in the unit's own frame and then placed.
+     - The mirror cell mirror_nmos_w1_l0p47_s1_cas_w1_l0p47_s1_1to1_u2
+       passes DRC, LVS and pex, and 0.465 um gates are refused for both the
        pair and the mirror (tests/test_primitives.py).
+   * - 24
+     - Every pair of units with an even number of fingers was refused,
+       because the gate stub left from the middle of the strap, which lies
+       right over the middle drain column.
+     - medium
+     - The gate stub leaves from the end of the strap that lies further
+       from the drain. The shortest single gate whose stubs fit fell from
+       0.635 to 0.47 um.
+     - The cell pair_pmos_w8_l0p5_f2_s2_u2_r1, of two-finger units, passes
+       DRC, LVS and pex, and a two-finger request of 0.465 um gates is
+       refused (tests/test_primitives.py).
+   * - 25
+     - A cell name with a non-ASCII letter was accepted, and KLayout wrote
+       it to the GDS as another name, so DRC, LVS and pex failed on it. A
+       name of over about 250 characters, which a mirror of 200 outputs
+       takes by default, could not be written to a file.
+     - low
+     - A cell name is an ASCII identifier of at most 100 characters.
+     - tests/test_primitives.py refuses both.
+   * - 26
+     - A mirror of a million units, or of an output ratio of a million,
+       was still drawing after a minute.
+     - low
+     - One pattern holds at most 1000 units.
+     - tests/test_primitives.py builds patterns of 1000 and 1002 units and
+       refuses 1002, and refuses such pair and mirror requests.
+   * - 27
+     - Refusals that blamed the wrong thing. Three units a side in two rows
+       were refused for a pattern the request never gave, ``kind=["nmos"]``
+       raised a bare TypeError, ``rows`` was ignored beside a ``pattern``, a
+       cascode unit's limits were printed as the mirror's, a unit that did
+       not split into its fingers was printed as ``w``, and a width of
+       1e-300 um was rounded to 0 and refused further on as 0.0.
+     - low
+     - Each refusal names the request's own parameter and value, and a
+       length under one grid step is refused as such. A length of 1e300 um
+       is still refused as off the grid rather than as above the maximum,
+       because the grid is checked first and such a value cannot be held
+       to the nm.
+     - tests/test_primitives.py has a case for each that was fixed.
 
 Runs
 ----
@@ -378,7 +424,7 @@ The runs above are in the runs folder beside this document. The ngspice
 decks run with ``scripts/ngrun DECK`` on ngspice 45 against the SG13G2
 models under PDK_ROOT, and the Python runs with ``.venv/bin/python RUN``
 from the project's root. The figures of findings 13 to 16 come from the runs
-at commit 818435e, and those of finding 22 from the run at commit cf0f977.
+at commit 818435e, and those of finding 22 from the run at commit b436a11.
 
 ===================== =====================================================
 run                   what it gives

@@ -19,9 +19,12 @@ separated by rails of the guard ring, so each unit sees a rail above and
 below it and a unit or dummy on each side.
 
 Above each row lies a routing channel of Metal3 tracks, one for each net that
-the row's gates and drains reach. Every gate rises through a Via1 on its gate
-strap, and every drain from its Metal2 drain bus, on a Metal2 stub to the top
-of the channel, and drops a Via2 on its own track on the way. So every stub of
+the row's gates and drains reach. Every drain rises from the middle of its
+Metal2 drain bus, and every gate through a Via1 at the end of its gate strap
+that lies further from the drain, on a Metal2 stub to the top of the channel.
+Each stub drops a Via2 on its own track on the way. The gate leaves from the
+end of the strap because the middle of a strap of two fingers lies right over
+the drain column. So every stub of
 a row is as long as every other, whichever track it serves. The tracks run
 the full width of the group to Metal4 trunks outside the ring, which carry the
 pins. All routes are 300 nm wide, under the wide-metal widths of M1.e and
@@ -76,7 +79,7 @@ ten units a side in four rows this gives, bottom row first:
 
 A plain checkerboard of four rows of five would leave side A 0.1 rows below
 the middle. A pattern can also be given row by row, for example
-``pattern=["ABBA", "BAAB"]``. Every pattern is checked before it is drawn.
+``pattern=["ABBA", "BAAB"]``, in place of ``rows``. Every pattern is checked before it is drawn.
 The centroids of both sides must coincide, and every unit must have a unit
 or dummy on both sides in its row. AABB is refused as not common-centroid.
 
@@ -133,7 +136,7 @@ must therefore make VC track a gate-source voltage, and the OTA step does
 that. The table gives the ratio of output to input current with 100 nA into
 IN and OUT at 0.6 V, the input voltage and the small-signal output resistance
 at VC = 0.40 V. These are the figures of doc/runs/mirror_ratio.py at commit
-cf0f977, on each cell's own netlist with the kit's models.
+b436a11, on each cell's own netlist with the kit's models.
 
 .. list-table::
    :header-rows: 1
@@ -233,6 +236,12 @@ Range
    * - units, rows, output ratio
      - at least 1, and rows divide the units
      - the request
+   * - units in one pattern
+     - at most 1000
+     - our own, so that a mistyped count is refused at once
+   * - cell name
+     - an ASCII identifier of at most 100 characters
+     - our own, so that GDS, SPICE and the file keep the same name
    * - pattern
      - common-centroid, with every unit beside a unit or dummy
      - the placement check
@@ -242,7 +251,7 @@ Range
    * - Metal2 stubs of one unit
      - at least 0.51 um apart, centre to centre
      - our own, one route width and Mn.b. A single gate of one finger needs
-       an L of at least 0.635 um.
+       an L of at least 0.47 um.
    * - diffusion to the ring
      - at most 20 um
      - LU.a and LU.b
@@ -268,7 +277,7 @@ Cells
 -----
 
 These cells are built by `make` and pass DRC, LVS and pex in ``signoff run``.
-The areas are signoff's figures at commit cf0f977.
+The areas are signoff's figures at commit b436a11.
 
 .. list-table::
    :header-rows: 1
@@ -289,8 +298,11 @@ The areas are signoff's figures at commit cf0f977.
    * - pair_nmos_w4_l1_f1_s1_u4_ABBA_BAAB
      - 258
      - a pattern given row by row
-   * - pair_nmos_w1_l0p635_f1_s1_u2_r1
-     - 118
+   * - pair_pmos_w8_l0p5_f2_s2_u2_r1
+     - 272
+     - units of two fingers, each a stack of two
+   * - pair_nmos_w1_l0p47_f1_s1_u2_r1
+     - 112
      - the shortest single gate whose stubs fit
    * - mirror_nmos_w2_l10_s2_cas_w2_l10_s1_1to1_u2
      - 1696
@@ -304,8 +316,8 @@ The areas are signoff's figures at commit cf0f977.
    * - mirror_pmos_w2_l2_s1_cas_w2_l2_s1_1to2_u1
      - 303
      - PMOS mirror, an odd count in the middle of its row
-   * - mirror_nmos_w1_l0p635_s1_cas_w1_l0p635_s1_1to1_u2
-     - 182
+   * - mirror_nmos_w1_l0p47_s1_cas_w1_l0p47_s1_1to1_u2
+     - 172
      - the shortest single gate whose stubs fit
    * - nmos_w2_l0p5_f2_s3_dummy, pmos_w1_l0p5_f1_d1_dummy
      - 21, 24

@@ -357,12 +357,12 @@ units that do not fill their rows.
        length and an area, and refuses a limit of an unknown unit.
    * - 22
      - The cascode mirror's input cascode works at V(IN) less its own
-       source voltage. In the 1:5 cell at tt, V(IN) is 0.218 V, and at
-       VC = 0.45 V the cascode is left with about 20 mV, so the ratio rises
-       to 5.052.
+       source voltage. In the 1:5 cell at tt, V(IN) is only 0.218 V, and
+       at VC = 0.45 V the cascode is pressed toward triode, so the ratio
+       rises to 5.052.
      - medium
      - None in the primitive. The block that uses the mirror must make VC
-       track a gate-source voltage, which the OTA step does.
+       track a gate-source voltage. That is left to the OTA (build order 4).
      - mirror_ratio.py gives the ratio at VC of 0.35, 0.40 and 0.45 V at
        four corners. At 0.40 V it lies within 0.9% of the unit ratio at
        each of them.

@@ -22,12 +22,11 @@ Above each row lies a routing channel of Metal3 tracks, one for each net that
 the row's gates and drains reach. Every drain rises from the middle of its
 Metal2 drain bus, and every gate through a Via1 at the end of its gate strap
 that lies further from the drain, on a Metal2 stub to the top of the channel.
-Each stub drops a Via2 on its own track on the way. The gate leaves from the
+Each stub drops a Via2 on its own track on the way, so every stub of a row is
+as long as every other, whichever track it serves. The gate leaves from the
 end of the strap because the middle of a strap of two fingers lies right over
-the drain column. So every stub of
-a row is as long as every other, whichever track it serves. The tracks run
-the full width of the group to Metal4 trunks outside the ring, which carry the
-pins. All routes are 300 nm wide, under the wide-metal widths of M1.e and
+the drain column. The tracks run the full width of the group to Metal4 trunks
+outside the ring, which carry the pins. All routes are 300 nm wide, under the wide-metal widths of M1.e and
 Mn.e, so the least spacing holds between any two of them.
 
 The input pair shows the result: four rows of five units and two dummies,
@@ -37,8 +36,8 @@ the left of the ring and those of side B to the right.
 Common-centroid pair
 --------------------
 
-``pair(kind, w, l, units, fingers=1, stack=1, rows=1, pattern=None, ring=True,
-tie_source=False)`` draws two sides of width ``w`` each, split into ``units``
+``pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None,
+ring=True, tie_source=False)`` draws two sides of width ``w`` each, split into ``units``
 equal units. Each unit has ``fingers`` fingers of ``stack`` gates in series,
 so the OTA's input pair, 100 um a side of four 10 um gates in series, is
 ``pair("nmos", 100, 10, units=10, stack=4, rows=4)``.
@@ -78,10 +77,11 @@ ten units a side in four rows this gives, bottom row first:
     D A B A B A D
 
 A plain checkerboard of four rows of five would leave side A 0.1 rows below
-the middle. A pattern can also be given row by row, for example
-``pattern=["ABBA", "BAAB"]``, in place of ``rows``. Every pattern is checked before it is drawn.
-The centroids of both sides must coincide, and every unit must have a unit
-or dummy on both sides in its row. AABB is refused as not common-centroid.
+the middle. A pattern can also be given row by row in place of ``rows``, for
+example ``pattern=["ABBA", "BAAB"]``. Every pattern is checked before it is
+drawn. The centroids of both sides must coincide, and every unit must have a
+unit or dummy on both sides in its row. AABB is refused as not
+common-centroid.
 
 The sources of a row join on a Metal1 line under its units and reach the S
 trunk through a via stack beside the first unit. With ``tie_source`` they
@@ -130,10 +130,10 @@ leaves the input at one gate-source voltage.
 
 VC must sit in a narrow window, because the input's cascode works at a
 drain-source voltage of V(IN) less its own source voltage. The 1:5 test cell
-at tt has V(IN) at 0.218 V, and at VC = 0.45 V the input cascode is left with
-about 20 mV and the ratio rises above 5.05. The block that uses the mirror
-must therefore make VC track a gate-source voltage, and the OTA step does
-that. The table gives the ratio of output to input current with 100 nA into
+at tt has V(IN) at only 0.218 V, and at VC = 0.45 V its input cascode is
+pressed toward triode and the ratio rises to 5.052. The block that uses the mirror
+must therefore make VC track a gate-source voltage, which is left to the
+OTA. The table gives the ratio of output to input current with 100 nA into
 IN and OUT at 0.6 V, the input voltage and the small-signal output resistance
 at VC = 0.40 V. These are the figures of doc/runs/mirror_ratio.py at commit
 b436a11, on each cell's own netlist with the kit's models.

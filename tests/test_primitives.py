@@ -170,6 +170,7 @@ def test_pair_limits(request_, rule):
     (dict(kind="nmos", w=4, l=1, units=2, ring="yes"), RequestError, "ring must be True or False"),
     (dict(kind="nmos", w=4, l=1, units=2, tie_source=1), RequestError, "tie_source must be True or False"),
     (dict(kind="nmos", w=4, l=1, units=2, pattern="ABBA"), RangeError, "list of strings"),
+    (dict(kind="nmos", w=4, l=1, units=2, pattern=[]), RangeError, "list of strings"),
     (dict(kind="nmos", w=4, l=1, units=2, pattern=["AXBA"]), RangeError, "only A and B"),
     (dict(kind="nmos", w=4, l=1, units=2, pattern=["ABBA", "AB"]), RangeError, "unequal length"),
     (dict(kind="nmos", w=4, l=1, units=2, m=2), RequestError, "unknown parameter"),

@@ -23,7 +23,7 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
         raise RequestError(f"pair: kind must be nmos or pmos, got {kind!r}")
     t = techmod.tech()
     w_nm = to_nm(w, "w", t.grid)
-    to_nm(l, "l", t.grid)
+    l_nm = to_nm(l, "l", t.grid)
     units = to_count(units, "units", 1)
     fingers = to_count(fingers, "fingers", 1)
     to_count(stack, "stack", 1)
@@ -45,7 +45,7 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
         if pattern is None:
             layout = pair_pattern(units, rows, SIDES)
         else:
-            if not isinstance(pattern, (list, tuple)) or not all(isinstance(row, str) for row in pattern):
+            if not isinstance(pattern, (list, tuple)) or not pattern or not all(isinstance(row, str) for row in pattern):
                 raise PlacementError(f"a pattern is a list of strings of A and B, got {pattern!r}")
             if any(set(row) - set(SIDES) for row in pattern):
                 raise PlacementError(f"a pattern holds only A and B, got {pattern!r}")
@@ -63,7 +63,7 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
     source = bulk if tie_source else "S"
     if name is None:
         shape = f"r{rows}" if pattern is None else "_".join(pattern)
-        name = f"pair_{kind}_w{tag(w_nm)}_l{tag(to_nm(l, 'l', t.grid))}_f{fingers}_s{stack}_u{units}_{shape}"
+        name = f"pair_{kind}_w{tag(w_nm)}_l{tag(l_nm)}_f{fingers}_s{stack}_u{units}_{shape}"
         name += "_ts" if tie_source else ""
         name += "" if ring else "_noring"
     name = cell_name(name)

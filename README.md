@@ -11,7 +11,8 @@ The project needs Python 3.11 with the klayout module, GNU make, ngspice 45,
 Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. It also needs
 `signoff`, the project's sign-off tool, on PATH.
 
-Build every device cell's layout and netlist into build/gds and build/spice (the main job):
+Build every device and primitive cell's layout and netlist into build/gds and build/spice
+(the main job):
 
     make
 

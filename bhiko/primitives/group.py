@@ -14,7 +14,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from bhiko.devices.base import PLACED_LABEL, Canvas, Device, RangeError
+from bhiko.devices import mos
+from bhiko.devices.base import PLACED_LABEL, Canvas, Device, RangeError, RequestError
 from bhiko.devices.ring import RING_GAP, RING_WIDTH, check_closed, check_reach, tap_ring
 from bhiko.primitives.placement import DUMMY
 from bhiko.route import Router
@@ -25,6 +26,17 @@ CHANNEL_GAP = 500     # top of the units to the first track
 TRUNK_GAP = 1000      # ring to the nearest trunk
 PIN_ROOM = 1000       # trunks reach this far above the ring, and the pin takes that part
 BODY_LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "pSD"]
+
+# the unit generator and the ring's net of each kind
+GENERATORS = {"nmos": mos.nmos, "pmos": mos.pmos}
+BULK = {"nmos": "VSS", "pmos": "VDD"}
+
+
+def unit_kind(primitive, kind):
+    """The generator and ring net for a primitive's kind of unit, or RequestError."""
+    if not isinstance(kind, str) or kind not in GENERATORS:
+        raise RequestError(f"{primitive}: kind must be nmos or pmos, got {kind!r}")
+    return GENERATORS[kind], BULK[kind]
 
 
 @dataclass

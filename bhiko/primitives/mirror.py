@@ -1,13 +1,10 @@
 """Cascode current mirror: a mirror row under a cascode row, ratios by repeated units."""
 
 from bhiko import tech as techmod
-from bhiko.devices import mos
 from bhiko.devices.base import RangeError, RequestError, cell_name, no_extra, tag, to_count, to_nm
-from bhiko.primitives.group import Group, Row, Slot, draw
+from bhiko.primitives.group import Group, Row, Slot, draw, unit_kind
 from bhiko.primitives.placement import DUMMY, PlacementError, symmetric_row, with_dummies
 
-GENERATORS = {"nmos": mos.nmos, "pmos": mos.pmos}
-BULK = {"nmos": "VSS", "pmos": "VDD"}
 
 
 def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, cascode_l=None, cascode_stack=1,
@@ -22,8 +19,7 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     VC less one gate-source voltage.
     """
     no_extra("cascode_mirror", extra)
-    if not isinstance(kind, str) or kind not in GENERATORS:
-        raise RequestError(f"cascode_mirror: kind must be nmos or pmos, got {kind!r}")
+    make, bulk = unit_kind("cascode_mirror", kind)
     t = techmod.tech()
     w_nm = to_nm(w, "w", t.grid)
     l_nm = to_nm(l, "l", t.grid)
@@ -48,7 +44,6 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     except PlacementError as err:
         raise RangeError("common-centroid", str(err)) from None
 
-    make = GENERATORS[kind]
     lower = make(w, l, stack=stack, tie=False)
     lower_dummy = make(w, l, stack=stack, tie=False, dummy=True)
     try:
@@ -57,7 +52,6 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     except RangeError as err:
         raise RangeError(err.rule, f"the cascode unit: {err}") from None
 
-    bulk = BULK[kind]
     if name is None:
         name = (f"mirror_{kind}_w{tag(w_nm)}_l{tag(l_nm)}_s{stack}_cas_w{tag(cw_nm)}_l{tag(cl_nm)}_s{cascode_stack}"
                 f"_1to{'_'.join(str(ratio) for ratio in ratios)}_u{units}" + ("" if ring else "_noring"))

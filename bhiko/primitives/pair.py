@@ -1,14 +1,11 @@
 """Common-centroid pair of two equal MOS devices, each split into units, with dummies and a guard ring."""
 
 from bhiko import tech as techmod
-from bhiko.devices import mos
 from bhiko.devices.base import RangeError, RequestError, cell_name, no_extra, tag, to_count, to_nm
-from bhiko.primitives.group import Group, Row, Slot, draw
+from bhiko.primitives.group import Group, Row, Slot, draw, unit_kind
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, pair_pattern, with_dummies
 
 SIDES = ("A", "B")
-GENERATORS = {"nmos": mos.nmos, "pmos": mos.pmos}
-BULK = {"nmos": "VSS", "pmos": "VDD"}
 
 
 def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=True, tie_source=False, name=None,
@@ -19,8 +16,7 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
     With tie_source the sources join the ring's net, as for a load pair at the rail.
     """
     no_extra("pair", extra)
-    if not isinstance(kind, str) or kind not in GENERATORS:
-        raise RequestError(f"pair: kind must be nmos or pmos, got {kind!r}")
+    make, bulk = unit_kind("pair", kind)
     t = techmod.tech()
     w_nm = to_nm(w, "w", t.grid)
     l_nm = to_nm(l, "l", t.grid)
@@ -55,11 +51,9 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
     except PlacementError as err:
         raise RangeError("common-centroid", str(err)) from None
 
-    make = GENERATORS[kind]
     unit = make(unit_w, l, fingers=fingers, stack=stack, tie=False)
     dummy = make(unit_w, l, fingers=fingers, stack=stack, tie=False, dummy=True)
 
-    bulk = BULK[kind]
     source = bulk if tie_source else "S"
     if name is None:
         shape = f"r{rows}" if pattern is None else "_".join(pattern)

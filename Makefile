@@ -3,7 +3,7 @@ BUILD ?= build
 VENV ?= .venv
 RUN = $(VENV)/bin/python
 
-.PHONY: all cells sizing test signoff clean
+.PHONY: all cells sizing test check-guard signoff clean
 
 all: cells
 
@@ -22,6 +22,10 @@ sizing: $(VENV)/ready
 
 test: $(VENV)/ready
 	$(RUN) -m pytest -q
+
+# the driven guard around the test cell's summing node
+check-guard: cells
+	$(RUN) -m bhiko.checks.guard $(BUILD)/gds/guarded_route.gds guarded_route SUM VREF
 
 signoff: cells
 	signoff run signoff/rld_integrator.toml

@@ -1,9 +1,15 @@
 """The device and primitive cells that `make` builds and signoff judges."""
 
-from bhiko.devices import cmim, nmos, pmos, rppd
-from bhiko.primitives import cascode_mirror, pair
+import tomllib
+from pathlib import Path
 
-GENERATORS = {"nmos": nmos, "pmos": pmos, "cmim": cmim, "rppd": rppd, "pair": pair, "mirror": cascode_mirror}
+from bhiko.devices import cmim, nmos, pmos, rppd
+from bhiko.guarded_route import guarded_route
+from bhiko.primitives import cap_array, cascode_mirror, pair, res_string
+
+GENERATORS = {"nmos": nmos, "pmos": pmos, "cmim": cmim, "rppd": rppd, "pair": pair, "mirror": cascode_mirror,
+              "cap_array": cap_array, "res_string": res_string}
+SIZING = Path(__file__).resolve().parent.parent / "blocks" / "rld_integrator" / "sizing.toml"
 
 # first cells of the device step
 BASIC = [
@@ -88,13 +94,58 @@ MIRRORS = [
     ("mirror", dict(kind="nmos", w=1, l=0.47, outputs=(1,), units=2)),
 ]
 
+
+def _sizing():
+    with open(SIZING, "rb") as file:
+        return tomllib.load(file)
+
+
+# the integrator's Rin, Rz and Ro over an NWell tied to VREF, and its Cint, at the sizing table's values
+SIZED = _sizing()
+BLOCK = [("res_string", dict(w=SIZED["string"][name]["w_um"], l=SIZED["string"][name]["l_um"],
+                             segments=SIZED["string"][name]["segments"], well_net="VREF"))
+         for name in ("rin", "rz", "ro")]
+BLOCK.append(("cap_array", dict(w=SIZED["design"]["cint_unit_um"], l=SIZED["design"]["cint_unit_um"],
+                                units=SIZED["design"]["cint_units"])))
+
+# cap arrays: a 100:1 ratio, one capacitor in a dummy ring, two equal ones, an odd count in the middle,
+# the least unit length that leaves room for both stubs in a channel, and the most units in one array
+ARRAYS = [
+    ("cap_array", dict(w=5, l=5, units=(100, 1))),
+    ("cap_array", dict(w=7, l=7, units=4, ring=True)),
+    ("cap_array", dict(w=4, l=4, units=(2, 2))),
+    ("cap_array", dict(w=3, l=3, units=(3, 4))),
+    ("cap_array", dict(w=1.14, l=1.22, units=(2, 2))),
+    ("cap_array", dict(w=1.14, l=1.145, units=1000)),
+]
+
+# rppd strings: over the substrate, and just inside the limits of dummies and segments
+STRINGS = [
+    ("res_string", dict(w=0.5, l=2, segments=3)),
+    ("res_string", dict(w=1, l=2, segments=2, dummies=4, well_net="VREF")),
+    ("res_string", dict(w=0.5, l=0.5, segments=101)),
+]
+
+# transistors whose gate bar leaves room for a driven guard
+GUARDED = [
+    ("nmos", dict(w=2, l=1, guard_gate=True)),
+    ("pmos", dict(w=4, l=0.5, fingers=2, guard_gate=True)),
+]
+
 REQUESTS = (BASIC + [(kind, request) for request in RANGE for kind in ("nmos", "pmos")]
-            + ODD_LENGTH + EVEN_LENGTH + STACKS + CAPACITORS + RESISTORS + DUMMIES + PAIRS + MIRRORS)
+            + ODD_LENGTH + EVEN_LENGTH + STACKS + CAPACITORS + RESISTORS + DUMMIES + PAIRS + MIRRORS
+            + BLOCK + ARRAYS + STRINGS + GUARDED)
+
+# whole cells built from several primitives
+COMPOSED = [guarded_route]
 
 
 def build_all():
     devices = {}
     for kind, request in REQUESTS:
         device = GENERATORS[kind](**request)
+        devices.setdefault(device.name, device)
+    for make in COMPOSED:
+        device = make()
         devices.setdefault(device.name, device)
     return list(devices.values())

@@ -1,12 +1,12 @@
-"""Wires, vias and via stacks on Metal1 to Metal4."""
+"""Wires, vias and via stacks on Metal1 to TopMetal1."""
 
 from bhiko.devices.base import RangeError
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}   # the cut up from each metal
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}   # the cut up from each metal
 
-# Every route is 300 nm wide, which keeps it under the wide-metal widths of M1.e and Mn.e,
-# so the least spacing holds between any two routes.
+# Every route up to Metal5 is 300 nm wide, which keeps it under the wide-metal widths of M1.e
+# and Mn.e, so the least spacing holds between any two routes. TopMetal1 routes are TM1.a wide.
 WIRE = 300
 
 
@@ -17,6 +17,8 @@ class Router:
         grid = t.grid
         self.half = WIRE // 2
         self.pitch = WIRE + max(t["M1.b"], t["Mn.b"])
+        self.widths = {metal: WIRE for metal in METALS}
+        self.widths["TopMetal1"] = t["TM1.a"]
         # a via stack's inner pad stands alone, so it must hold the Mn.d area by itself
         side = 0
         while side * side < t["Mn.d"]:
@@ -25,30 +27,53 @@ class Router:
         for rule, cut in (("V1.a", t["V1.a"]), ("Vn.a", t["Vn.a"])):
             if cut % (2 * grid) or (WIRE - cut) // 2 < max(t["V1.c1"], t["Vn.c1"]):
                 raise RangeError(rule, f"a cut of {cut} nm does not sit centred in a {WIRE} nm wire")
+        if t["TV1.a"] % (2 * grid):
+            raise RangeError("TV1.a", f"a TopVia1 of {t['TV1.a']} nm has no centre on the {grid} nm grid")
+        # cut size, and the least pad below and above it
+        self.cuts = {}
+        for cut in ("Via1", "Via2", "Via3", "Via4"):
+            size = t["V1.a"] if cut == "Via1" else t["Vn.a"]
+            self.cuts[cut] = (size, WIRE, WIRE)
+        top_pad = max(t["TM1.a"], t["TV1.a"] + 2 * t["TV1.d"])
+        self.cuts["TopVia1"] = (t["TV1.a"], t["TV1.a"] + 2 * t["TV1.c"], top_pad)
+
+    def width(self, metal):
+        return self.widths[metal]
 
     def hwire(self, metal, y, x1, x2):
         x1, x2 = min(x1, x2), max(x1, x2)
-        return self.canvas.box(metal, x1 - self.half, y - self.half, x2 + self.half, y + self.half)
+        half = self.widths[metal] // 2
+        return self.canvas.box(metal, x1 - half, y - half, x2 + half, y + half)
 
     def vwire(self, metal, x, y1, y2):
         y1, y2 = min(y1, y2), max(y1, y2)
-        return self.canvas.box(metal, x - self.half, y1 - self.half, x + self.half, y2 + self.half)
+        half = self.widths[metal] // 2
+        return self.canvas.box(metal, x - half, y1 - half, x + half, y2 + half)
 
     def via(self, lower, x, y, lower_pad=WIRE, upper_pad=WIRE):
-        """One cut from `lower` to the metal above it, centred on (x, y), with a pad on each metal."""
+        """One cut from `lower` to the metal above it, centred on (x, y), with a pad on each metal.
+
+        The pads grow to the cut's enclosure rules where the asked size is too small.
+        """
         cut_layer = CUTS[lower]
         upper = METALS[METALS.index(lower) + 1]
-        cut = self.t["V1.a"] if cut_layer == "Via1" else self.t["Vn.a"]
+        cut, least_lower, least_upper = self.cuts[cut_layer]
         self.canvas.box(cut_layer, x - cut // 2, y - cut // 2, x + cut // 2, y + cut // 2)
-        for metal, pad in ((lower, lower_pad), (upper, upper_pad)):
-            self.canvas.box(metal, x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
+        pads = []
+        for metal, pad in ((lower, max(lower_pad, least_lower)), (upper, max(upper_pad, least_upper))):
+            pads.append(self.canvas.box(metal, x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2))
+        return pads
 
     def stack(self, low, high, x, y):
-        """Cuts from metal `low` up to metal `high` at one point."""
+        """Cuts from metal `low` up to metal `high` at one point, and the pads drawn on each metal."""
         first, last = METALS.index(low), METALS.index(high)
         if last <= first:
             raise ValueError(f"a stack runs up, not from {low} to {high}")
+        pads = {}
         for index in range(first, last):
             lower_pad = WIRE if index == first else self.inner_pad
             upper_pad = WIRE if index + 1 == last else self.inner_pad
-            self.via(METALS[index], x, y, lower_pad, upper_pad)
+            for metal, pad in zip(METALS[index:index + 2], self.via(METALS[index], x, y, lower_pad, upper_pad)):
+                if metal not in pads or pad[2] - pad[0] > pads[metal][2] - pads[metal][0]:
+                    pads[metal] = pad
+        return pads

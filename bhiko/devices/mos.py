@@ -21,6 +21,7 @@ PORTS = ["D", "G", "S", "B"]
 
 # Spacings of our own, above the deck's minima
 BAR_GAP = 240        # Activ to gate bar, keeps Metal1 at M1.e from the columns
+GUARDED_BAR_GAP = 1000   # room between the columns and the bar for a driven guard's Metal1 ring
 BUS_GAP = 300        # Activ to the source bus
 PSD_DEVICE = 200     # pSD beyond a PMOS device's shapes
 
@@ -41,15 +42,15 @@ def range_table(kind, t=None):
     }
 
 
-def nmos(w, l, fingers=1, dummies=0, stack=1, tie=True, dummy=False, name=None, **extra):
-    return _mos("nmos", w, l, fingers, dummies, stack, tie, dummy, name, extra)
+def nmos(w, l, fingers=1, dummies=0, stack=1, tie=True, dummy=False, guard_gate=False, name=None, **extra):
+    return _mos("nmos", w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extra)
 
 
-def pmos(w, l, fingers=1, dummies=0, stack=1, tie=True, dummy=False, name=None, **extra):
-    return _mos("pmos", w, l, fingers, dummies, stack, tie, dummy, name, extra)
+def pmos(w, l, fingers=1, dummies=0, stack=1, tie=True, dummy=False, guard_gate=False, name=None, **extra):
+    return _mos("pmos", w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extra)
 
 
-def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, name, extra):
+def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extra):
     no_extra(kind, extra)
     t = techmod.tech()
     w_nm = to_nm(w, "w", t.grid)
@@ -61,6 +62,10 @@ def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, name, extra):
         raise RequestError(f"tie must be True or False, got {tie!r}")
     if not isinstance(dummy, bool):
         raise RequestError(f"dummy must be True or False, got {dummy!r}")
+    if not isinstance(guard_gate, bool):
+        raise RequestError(f"guard_gate must be True or False, got {guard_gate!r}")
+    if guard_gate and dummy:
+        raise RequestError("a dummy device has no gate to guard")
     if w_nm % fingers:
         raise RangeError("grid", f"w = {w} um does not split into {fingers} equal fingers")
     finger_nm = w_nm // fingers
@@ -81,12 +86,14 @@ def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, name, extra):
             name += f"_d{dummies}"
         if dummy:
             name += "_dummy"
+        if guard_gate:
+            name += "_gg"
         if not tie:
             name += "_notie"
     name = cell_name(name)
 
     canvas = Canvas(name, t.grid)
-    _draw(canvas, t, kind, finger_nm, l_nm, fingers, dummies, stack, tie, dummy)
+    _draw(canvas, t, kind, finger_nm, l_nm, fingers, dummies, stack, tie, dummy, GUARDED_BAR_GAP if guard_gate else BAR_GAP)
     if dummy:
         lines = _netlist(MODELS[kind], finger_nm, l_nm, 0, fingers + 2 * dummies, stack, right=False)
         ports = ["S", "B"]
@@ -135,7 +142,7 @@ def _netlist(model, finger_nm, l_nm, fingers, dummies, stack, right=True):
     return lines
 
 
-def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie, dummy=False):
+def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie, dummy=False, bar_gap=BAR_GAP):
     grid = t.grid
     cont = t["Cnt.a"]
     cont_space = t["Cnt.b"]
@@ -186,7 +193,7 @@ def _draw(canvas, t, kind, width, length, fingers, dummies, stack, tie, dummy=Fa
 
     # main gates and the bar that joins them
     if not dummy:
-        bar_y1 = width + BAR_GAP
+        bar_y1 = width + bar_gap
         bar_y2 = bar_y1 + pad
         for i in range(fingers):
             for x1, x2 in gates_of(i):

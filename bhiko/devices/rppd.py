@@ -9,7 +9,7 @@ tied through an ntap ring. Either ring is the BN port, the model's bulk node.
 from bhiko import models
 from bhiko import tech as techmod
 from bhiko.devices.base import Canvas, Device, Limit, RequestError, cell_name, no_extra, spaced, tag, to_count, to_nm, um, widened
-from bhiko.devices.ring import PSD_OVER, RING_GAP, tap_ring
+from bhiko.devices.ring import PSD_OVER, RING_GAP, RING_WIDTH, tap_ring
 
 MODEL = "rppd"
 PORTS = ["PLUS", "MINUS", "BN"]
@@ -54,7 +54,11 @@ def rppd(w, l, segments=1, well=False, name=None, **extra):
     return device
 
 
-def _draw(canvas, t, w, l, segments, well):
+def _draw(canvas, t, w, l, segments, well, dummies=0, net="BN"):
+    """Draws the segments in series between `dummies` dummy segments at each end, tied to the ring's `net`.
+
+    Returns the Metal1 pads of the live segments' ends as (bottom, top) pairs, and the ring.
+    """
     grid = t.grid
     cont = t["Cnt.a"]
     poly_cont = t["Cnt.d"]
@@ -63,7 +67,8 @@ def _draw(canvas, t, w, l, segments, well):
     # SalBlocks of neighbours meet, and stay Sal.d from the next head's salicided poly
     gap = t["Sal.c"] + t["Sal.d"]
     pitch = w + gap
-    right = segments * pitch - gap
+    count = segments + 2 * dummies
+    right = count * pitch - gap
 
     def contact_row(x0, y):
         cuts = spaced(x0 + poly_cont, x0 + w - poly_cont, cont, t["Cnt.b"], grid)
@@ -74,7 +79,7 @@ def _draw(canvas, t, w, l, segments, well):
         return (x1, y - poly_cont, x2, y + cont + poly_cont)
 
     ends = []
-    for index in range(segments):
+    for index in range(count):
         x0 = index * pitch
         canvas.box("PolyRes", x0, 0, x0 + w, l)
         canvas.box("GatPoly", x0, -head, x0 + w, 0)
@@ -82,22 +87,30 @@ def _draw(canvas, t, w, l, segments, well):
         low = contact_row(x0, -block_cont - cont)
         high = contact_row(x0, l + block_cont)
         ends.append((canvas.box("Metal1", *low), canvas.box("Metal1", *high)))
+    live = ends[dummies:dummies + segments]
 
     # jumpers, alternately over the top and under the bottom
     for index in range(segments - 1):
         side = 1 if index % 2 == 0 else 0
-        first, second = ends[index][side], ends[index + 1][side]
+        first, second = live[index][side], live[index + 1][side]
         canvas.box("Metal1", first[2], first[1], second[0], first[3])
 
     canvas.box("SalBlock", -t["Sal.c"], 0, right + t["Sal.c"], l)
     canvas.box("pSD", -t["Rppd.b"], -head - t["Rppd.b"], right + t["Rppd.b"], l + head + t["Rppd.b"])
     canvas.box("EXTBlock", -t["Sal.c"], -head - t["Rppd.d"], right + t["Sal.c"], l + head + t["Rppd.d"])
 
-    canvas.pin("Metal1", "PLUS", ends[0][0])
-    last = segments - 1
-    canvas.pin("Metal1", "MINUS", ends[last][1] if last % 2 == 0 else ends[last][0])
-
     body = canvas.bbox(["GatPoly", "PolyRes", "Metal1", "pSD", "EXTBlock", "SalBlock"])
     # the ring's pSD keeps EXTB.c from the EXTBlock
     ring_gap = max(RING_GAP, -(-(t["EXTB.c"] + PSD_OVER) // grid) * grid)
-    tap_ring(canvas, t, "ntap" if well else "ptap", body, "BN", ring_gap)
+    ring = tap_ring(canvas, t, "ntap" if well else "ptap", body, net, ring_gap)
+
+    # each dummy's heads run straight out to the ring
+    low_strip, high_strip = ring.taps[0], ring.taps[1]
+    for bottom, top in ends[:dummies] + ends[dummies + segments:]:
+        canvas.box("Metal1", bottom[0], low_strip[3] - RING_WIDTH, bottom[2], bottom[1])
+        canvas.box("Metal1", top[0], top[3], top[2], high_strip[1] + RING_WIDTH)
+
+    canvas.pin("Metal1", "PLUS", live[0][0])
+    last = segments - 1
+    canvas.pin("Metal1", "MINUS", live[last][1] if last % 2 == 0 else live[last][0])
+    return live, ring

@@ -1,4 +1,7 @@
+from bhiko.primitives.cap_array import cap_array
+from bhiko.primitives.guard import driven_guard
 from bhiko.primitives.mirror import cascode_mirror
 from bhiko.primitives.pair import pair
+from bhiko.primitives.res_string import res_string
 
-__all__ = ["cascode_mirror", "pair"]
+__all__ = ["cap_array", "cascode_mirror", "driven_guard", "pair", "res_string"]

@@ -1,0 +1,203 @@
+"""Driven guard: metal rings and shields around a route, tied to a driven net.
+
+On every metal that the route uses, the guard is a closed band around the route's
+shapes there, and it widens into a shield over the route's wires on the metals
+just below and above. Shapes of other nets are cut out with room to spare, and
+the metals of the guard are joined by vias wherever two of them overlap. The
+guard reaches its net by touching the shapes given as `driver`. It never taps
+the substrate: under guarded resistors the driven net has an NWell of its own,
+which res_string draws.
+"""
+
+import klayout.db as db
+
+from bhiko.route import CUTS, METALS
+
+# guard band: space to the route, and width
+SPACE = {metal: 300 for metal in METALS}
+WIDTH = {metal: 300 for metal in METALS}
+# shapes of other nets keep this far, and twice it where they are wider than WIDE (M1.f, Mn.f)
+OBSTACLE = {metal: 300 for metal in METALS}
+WIDE = 10000
+# cuts of a via array between two guard metals, at this pitch
+CUT_PITCH = 820
+
+
+class GuardError(RuntimeError):
+    """A guard that cannot be drawn closed or tied to its net."""
+
+
+def _rules(t):
+    rules = {}
+    for metal in METALS:
+        if metal == "TopMetal1":
+            rules[metal] = dict(space=t["TM1.b"], width=t["TM1.a"], obstacle=t["TM1.b"], wide=t["TM1.b"],
+                                min_width=t["TM1.a"], min_space=t["TM1.b"], area=0)
+        elif metal == "Metal1":
+            rules[metal] = dict(space=SPACE[metal], width=WIDTH[metal], obstacle=OBSTACLE[metal], wide=t["Mn.f"],
+                                min_width=t["M1.a"], min_space=t["M1.b"], area=t["M1.d"])
+        else:
+            rules[metal] = dict(space=SPACE[metal], width=WIDTH[metal], obstacle=OBSTACLE[metal], wide=t["Mn.f"],
+                                min_width=t["Mn.a"], min_space=t["Mn.b"], area=t["Mn.d"])
+    return rules
+
+
+def _cut(t, cut):
+    """Cut size, and its least enclosure by the metal below and above."""
+    if cut == "TopVia1":
+        return t["TV1.a"], t["TV1.c"], t["TV1.d"]
+    if cut == "Via1":
+        return t["V1.a"], t["V1.c1"], t["Vn.c1"]
+    return t["Vn.a"], t["Vn.c1"], t["Vn.c1"]
+
+
+def _cut_space(t, cut):
+    return t["TV1.b"] if cut == "TopVia1" else (t["V1.b"] if cut == "Via1" else t["Vn.b"])
+
+
+def _boxes(rects):
+    region = db.Region()
+    for rect in rects:
+        region.insert(db.Box(*rect))
+    region.merge()
+    return region
+
+
+def driven_guard(canvas, t, route, driver, keepout=None):
+    """Draws the guard into the canvas and returns its shapes as {metal: Region}.
+
+    route:   {metal: [rect]} the guarded route's own wires and pads; every shape of the canvas that
+             touches one of them on that metal is guarded with it
+    driver:  {metal: [rect]} shapes on the driven net that the guard may touch, at least one
+    keepout: {metal: [rect]} where the guard must not be drawn
+    """
+    grid = t.grid
+    keepout = keepout or {}
+    rules = _rules(t)
+    for group, what in ((route, "route"), (driver, "driver"), (keepout, "keepout")):
+        unknown = set(group) - set(METALS)
+        if unknown:
+            raise GuardError(f"{what} names metals that the guard does not draw: {', '.join(sorted(unknown))}")
+    used = [metal for metal in METALS if route.get(metal)]
+    if not used:
+        raise GuardError("the route has no shapes to guard")
+    if not any(driver.values()):
+        raise GuardError("no driver shape to tie the guard to")
+
+    everything = {metal: db.Region(canvas.cell.begin_shapes_rec(canvas.layer(metal))).merged() for metal in METALS}
+    own = {metal: _boxes(route.get(metal, [])) for metal in METALS}
+    guarded = {metal: everything[metal].interacting(own[metal]) + own[metal] for metal in METALS}
+    tied = {metal: _boxes(driver.get(metal, [])) for metal in METALS}
+
+    guard = {}
+    for index, metal in enumerate(METALS):
+        if metal not in used:
+            continue
+        rule = rules[metal]
+        band = guarded[metal].sized(rule["space"] + rule["width"])
+        # Shield over the route's wires on the metals next to this one, out to the wider of the
+        # two guards, so that neighbouring guards overlap where their cuts can join them.
+        for other in METALS[max(index - 1, 0):index + 2]:
+            if other != metal and other in used:
+                reach = max(rule["space"] + rule["width"], rules[other]["space"] + rules[other]["width"])
+                band += own[other].sized(reach)
+        band.merge()
+        shapes = band - guarded[metal].sized(rule["space"])
+
+        others = everything[metal] - everything[metal].interacting(guarded[metal])
+        others = others.not_interacting(tied[metal]) if not tied[metal].is_empty() else others
+        wide = others.with_bbox_min(rule["wide"] if metal == "TopMetal1" else WIDE, None)
+        shapes -= others.sized(rule["obstacle"])
+        shapes -= wide.sized(2 * rule["obstacle"])
+        shapes -= _boxes(keepout.get(metal, []))
+
+        # no sliver narrower than the metal's least width, no gap narrower than its least space
+        # a piece of exactly the least width survives the opening
+        half_width = -(-rule["min_width"] // (2 * grid)) * grid - grid
+        shapes = shapes.sized(-half_width).sized(half_width)
+        half_space = -(-rule["min_space"] // 2 // grid) * grid
+        shapes = shapes.sized(half_space).sized(-half_space)
+        shapes -= guarded[metal].sized(rule["space"])
+        shapes -= others.sized(rule["obstacle"])
+        shapes -= _boxes(keepout.get(metal, []))
+        shapes = shapes.sized(-half_width).sized(half_width)
+        if rule["area"]:
+            shapes = shapes.with_area(rule["area"], None, False)
+        guard[metal] = shapes.merged()
+
+    # vias wherever two guard metals overlap
+    cuts = {}
+    for lower, upper in zip(METALS, METALS[1:]):
+        if lower not in guard or upper not in guard:
+            continue
+        cut_layer = CUTS[lower]
+        size, below, above = _cut(t, cut_layer)
+        half = size // 2
+        room = guard[lower].sized(-(below + half)) & guard[upper].sized(-(above + half))
+        points = _points(room, grid, max(CUT_PITCH, 2 * (size + _cut_space(t, cut_layer))))
+        placed = []
+        for x, y in points:
+            if all(abs(x - px) >= size + _cut_space(t, cut_layer) or abs(y - py) >= size + _cut_space(t, cut_layer)
+                   for px, py in placed):
+                placed.append((x, y))
+                canvas.box(cut_layer, x - half, y - half, x + half, y + half)
+        cuts[cut_layer] = placed
+
+    for metal, shapes in guard.items():
+        for polygon in shapes.each():
+            canvas.cell.shapes(canvas.layer(metal)).insert(polygon)
+
+    _check_tied(guard, tied, cuts, t)
+    return guard
+
+
+def _points(room, grid, pitch):
+    """Cut centres in a region of allowed centres: a lattice of `pitch`, and one point in each piece the lattice misses."""
+    points = []
+    for polygon in room.each():
+        box = polygon.bbox()
+        found = []
+        x = box.left - box.left % pitch + pitch if box.left % pitch else box.left
+        while x <= box.right:
+            y = box.bottom - box.bottom % pitch + pitch if box.bottom % pitch else box.bottom
+            while y <= box.top:
+                if polygon.inside(db.Point(x, y)):
+                    found.append((x, y))
+                y += pitch
+            x += pitch
+        if not found:
+            corner = next(polygon.each_point_hull())
+            found.append((corner.x // grid * grid, corner.y // grid * grid) if polygon.inside(corner) else None)
+            found = [point for point in found if point]
+        points += found
+    return points
+
+
+def _check_tied(guard, tied, cuts, t):
+    """Every piece of the guard must reach a driver shape through the guard's own metals and cuts."""
+    pieces = []
+    for metal, shapes in guard.items():
+        for polygon in shapes.each():
+            pieces.append((metal, db.Region(polygon)))
+    parent = list(range(len(pieces)))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for lower, upper in zip(METALS, METALS[1:]):
+        for x, y in cuts.get(CUTS[lower], []):
+            point = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+            ends = [index for index, (metal, region) in enumerate(pieces)
+                    if metal in (lower, upper) and not (region & point).is_empty()]
+            for index in ends[1:]:
+                parent[find(index)] = find(ends[0])
+    roots = {find(index) for index, (metal, region) in enumerate(pieces)
+             if not tied[metal].is_empty() and region.interacting(tied[metal]).count()}
+    for index, (metal, region) in enumerate(pieces):
+        if find(index) not in roots:
+            box = region.bbox()
+            raise GuardError(f"the guard on {metal} at ({box.left / 1000:g}, {box.bottom / 1000:g}) um "
+                             f"reaches no driver shape")

@@ -1,0 +1,61 @@
+"""rppd string: equal segments in series, dummy segments at both ends, in one tap ring."""
+
+from bhiko import models
+from bhiko import tech as techmod
+from bhiko.devices.rppd import _draw as draw_string
+from bhiko.devices.rppd import range_table as rppd_range
+from bhiko.devices.base import Canvas, Device, Limit, RangeError, RequestError, cell_name, no_extra, tag, to_count, to_nm, um
+
+MOST_DUMMIES = 4
+RESERVED = {"PLUS", "MINUS"}
+
+
+def range_table(t=None):
+    t = t or techmod.tech()
+    table = rppd_range(t)
+    table["dummies"] = Limit("dummies", 1, MOST_DUMMIES, "dummies", "dummies", "count")
+    return table
+
+
+def res_string(w, l, segments, dummies=1, well_net=None, name=None, **extra):
+    """`segments` rppd segments of w x l in series from PLUS to MINUS, with `dummies` more at each end.
+
+    Without well_net the body lies on the substrate in a ptap ring to VSS. With it, the body lies
+    over an NWell that an ntap ring ties to well_net, which is then a port. The dummies sit on the
+    ring's net.
+    """
+    no_extra("res_string", extra)
+    t = techmod.tech()
+    w_nm = to_nm(w, "w", t.grid)
+    l_nm = to_nm(l, "l", t.grid)
+    segments = to_count(segments, "segments", 1)
+    dummies = to_count(dummies, "dummies", 0)
+    if well_net is not None:
+        if not isinstance(well_net, str) or not well_net.isascii() or not well_net.isidentifier():
+            raise RequestError(f"well_net must be a net name, got {well_net!r}")
+        if well_net.upper() in RESERVED or well_net.upper() == "VSS":
+            raise RequestError(f"well_net {well_net} would join the NWell to the string's own ends or to VSS")
+
+    table = range_table(t)
+    table["w"].check(w_nm, f"{w} um")
+    table["l"].check(l_nm, f"{l} um")
+    table["segments"].check(segments, str(segments))
+    table["dummies"].check(dummies, str(dummies))
+
+    body = well_net or "VSS"
+    if name is None:
+        name = f"res_string_w{tag(w_nm)}_l{tag(l_nm)}_s{segments}_d{dummies}" + (f"_nw_{well_net}" if well_net else "")
+    name = cell_name(name)
+
+    canvas = Canvas(name, t.grid)
+    _, ring = draw_string(canvas, t, w_nm, l_nm, segments, well_net is not None, dummies, body)
+
+    size = f"w={um(w_nm)} l={um(l_nm)}"
+    nodes = ["PLUS"] + [f"r{index}" for index in range(1, segments)] + ["MINUS"]
+    lines = [f"XR{index + 1} {nodes[index]} {nodes[index + 1]} {body} rppd {size}" for index in range(segments)]
+    lines += [f"XD{index + 1} {body} {body} {body} rppd {size}" for index in range(2 * dummies)]
+    device = Device(name, canvas.layout, canvas.cell, ["PLUS", "MINUS", body], lines, terminals=dict(canvas.pins))
+    device.nominal = segments * models.passives().rppd_ohms(w_nm * 1e-9, l_nm * 1e-9)
+    device.unit = "Ohm"
+    device.ring = ring
+    return device

@@ -56,13 +56,14 @@ def values(printed, names):
 
 
 def ohms(device, corner="typ", temp=models.TNOM):
-    """A resistor cell's resistance at 1 V, from its own netlist, with its body node at 0."""
-    body = " 0" if "BN" in device.ports else ""
+    """A resistor cell's resistance at 1 V from PLUS to MINUS, from its own netlist, with every other port at 0."""
+    _needs(device, ["PLUS", "MINUS"])
+    nodes = " ".join("a" if port == "PLUS" else "0" for port in device.ports)
     deck = f"""* resistance of {device.name}
 .lib cornerRES.lib {models.RES_CORNERS[corner]}
 {device.spice}
 V1 a 0 1
-X1 a 0{body} {device.name}
+X1 {nodes} {device.name}
 .control
 set num_threads=1
 option temp={temp}
@@ -75,13 +76,22 @@ print ohms
     return values(run(deck), ["ohms"])["ohms"]
 
 
-def farads(device, amps, corner="typ", temp=models.TNOM):
-    """A capacitor cell's capacitance from the slope of its voltage under a constant current, 2 to 10 us."""
+def _needs(device, ports):
+    missing = [port for port in ports if port not in device.ports]
+    if missing:
+        raise SpiceError(f"{device.name} has no port {', '.join(missing)}")
+
+
+def farads(device, amps, corner="typ", temp=models.TNOM, port="PLUS"):
+    """The capacitance at one port of a capacitor cell, from the slope of its voltage under a constant
+    current from 2 to 10 us, with every other port at 0."""
+    _needs(device, [port])
+    nodes = " ".join("top" if name == port else "0" for name in device.ports)
     deck = f"""* capacitance of {device.name}
 .lib cornerCAP.lib {models.CAP_CORNERS[corner]}
 {device.spice}
 I1 0 top {amps}
-X1 top 0 {device.name}
+X1 {nodes} {device.name}
 .control
 set num_threads=1
 option temp={temp}

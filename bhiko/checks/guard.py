@@ -54,6 +54,13 @@ def _where(region):
     return f"({_um(box.left)}, {_um(box.bottom)}) to ({_um(box.right)}, {_um(box.top)}) um"
 
 
+def holes(ring):
+    """The holes of a region's polygons, which a closed ring encloses."""
+    ring = ring.merged()
+    hulls = db.Region([db.Polygon(list(polygon.each_point_hull())) for polygon in ring.each()])
+    return hulls - ring
+
+
 def load(gds, cell_name):
     path = Path(gds)
     if not path.is_file():
@@ -198,10 +205,7 @@ def check(layout, cell, net_label, driver_label):
         if rest.is_empty():
             say(f"{metal}: {own.count()} shapes of {net_label}, all inside exempt footprints{note}")
             continue
-        ring = shapes(driving, metals[metal])
-        hulls = db.Region([db.Polygon(list(polygon.each_point_hull())) for polygon in ring.each()])
-        holes = hulls - ring
-        outside = rest - holes
+        outside = rest - holes(shapes(driving, metals[metal]))
         if outside.is_empty():
             say(f"{metal}: {own.count()} shapes of {net_label} inside closed {driver_label} rings{note}")
         else:

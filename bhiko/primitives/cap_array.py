@@ -27,8 +27,9 @@ BUS_GAP = 1000        # lowest plate to the first bus
 def ratio_pattern(counts):
     """Rows, bottom first, of capacitor labels and DUMMY on the smallest square that holds them point-symmetric.
 
-    At most one capacitor may have an odd count, and it takes the middle cell. The other cells pair
-    off through the middle, nearest first, and each pair goes to the capacitor furthest behind its share.
+    At most one capacitor may have an odd count, and it takes the middle cell, which is otherwise left
+    to a dummy. The other cells pair off through the middle, nearest first, and each pair goes to the
+    capacitor furthest behind its share.
     """
     total = sum(counts)
     if total > MOST_UNITS:
@@ -57,6 +58,8 @@ def ratio_pattern(counts):
         grid[row][column] = LABELS[odd[0]]
         placed[odd[0]] = 1
     for _, row, column, partner in pairs:
+        if (row, column) == partner:
+            continue
         behind = [((count - placed[index]) / count, -index) for index, count in enumerate(counts) if placed[index] < count]
         if not behind:
             break

@@ -11,6 +11,7 @@ which res_string draws.
 
 import klayout.db as db
 
+from bhiko.checks.guard import holes
 from bhiko.route import CUTS, METALS
 
 # guard band: space to the route, and width
@@ -146,6 +147,15 @@ def driven_guard(canvas, t, route, driver, keepout=None):
     for metal, shapes in guard.items():
         for polygon in shapes.each():
             canvas.cell.shapes(canvas.layer(metal)).insert(polygon)
+
+    # every guarded shape outside the keep-outs sits in a hole of the guard
+    for metal in used:
+        rest = guarded[metal] - _boxes(keepout.get(metal, []))
+        outside = rest - holes(guard[metal] + tied[metal])
+        if not outside.is_empty():
+            box = outside.bbox()
+            raise GuardError(f"the guard on {metal} is open around the route at ({box.left / 1000:g}, "
+                             f"{box.bottom / 1000:g}) um, where other shapes or a keep-out cut it")
 
     _check_tied(guard, tied, cuts, t)
     return guard

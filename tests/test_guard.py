@@ -1,0 +1,194 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from bhiko import tech as techmod
+from bhiko.checks import guard as check
+from bhiko.devices.base import Canvas
+from bhiko.guarded_route import NAME, guarded_route
+from bhiko.primitives.guard import GuardError, driven_guard
+from bhiko.route import Router
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import guard_edits as edit  # noqa: E402
+
+GRID = 5
+STRING = "res_string_w1_l5_s5_d1_nw_VREF"
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    out = tmp_path_factory.mktemp("guarded")
+    gds, _ = guarded_route().write(out / "gds", out / "spice")
+    return gds
+
+
+def run(gds, net="SUM", driver="VREF", cell=NAME):
+    layout, top = check.load(gds, cell)
+    return check.check(layout, top, net, driver)
+
+
+def faults_on(result, where):
+    return [fault for fault in result.faults if fault.startswith(where)]
+
+
+def test_clean_cell_passes_and_prints_the_exempt_footprints(clean):
+    result = run(clean)
+    assert result.passed, result.faults
+    text = "\n".join(result.lines)
+    for name, _ in check.EXEMPT:
+        assert f"  {name}: " in text
+    for metal in check.ROUTING:
+        assert f"{metal}: " in text
+    assert "over the VREF NWell" in text
+
+
+@pytest.mark.parametrize("metal", ["Metal2", "Metal3", "TopMetal1"])
+def test_ring_with_a_one_grid_gap_fails(clean, tmp_path, metal):
+    result = run(edit.gap(clean, NAME, metal, GRID, tmp_path / "gap.gds"))
+    assert faults_on(result, metal), result.lines
+
+
+def test_guarded_topmetal1_without_a_ring_fails(clean, tmp_path):
+    result = run(edit.no_rings(clean, NAME, "TopMetal1", tmp_path / "bare.gds"))
+    assert faults_on(result, "TopMetal1: SUM")
+    assert not faults_on(result, "Metal2")
+
+
+def test_guard_cut_off_from_its_net_fails(clean, tmp_path):
+    result = run(edit.untied(clean, NAME, STRING, tmp_path / "untied.gds"))
+    for metal in check.ROUTING:
+        assert faults_on(result, metal + ":"), metal
+
+
+def test_guard_on_another_net_than_the_driver_fails(clean):
+    result = run(clean, driver="VSS")
+    assert faults_on(result, "Metal2: SUM at")
+    assert faults_on(result, "rppd: SUM")
+
+
+def test_guarded_rppd_not_over_the_nwell_fails(clean, tmp_path):
+    result = run(edit.without_layer(clean, NAME, STRING, "NWell", tmp_path / "well.gds"))
+    assert faults_on(result, "rppd: SUM")
+    assert not faults_on(result, "Metal")
+
+
+def test_net_shorted_to_its_guard_fails(clean, tmp_path):
+    layout, top = check.load(clean, NAME)
+    text = next(shape for shape in top.shapes(layout.layer(*techmod.LAYERS["Metal2.text"])).each()
+                if shape.text_string == "SUM")
+    x, y = text.text_pos.x, text.text_pos.y
+    shorted = edit.metal_box(clean, NAME, "Metal2", (x - 150, y - 150, x + 150, y + 700), tmp_path / "short.gds")
+    assert run(shorted).faults == ["SUM and VREF are one net"]
+
+
+def test_string_ring_stands_in_for_the_metal1_guard(clean, tmp_path):
+    head, _ = edit.via_head(clean, NAME)
+    past = edit.metal_box(clean, NAME, "Metal1", (head.left, head.bottom - GRID, head.right, head.top),
+                          tmp_path / "past.gds")
+    assert run(past).passed
+
+
+def test_metal1_inside_the_rppd_head_is_exempt_and_a_grid_past_it_is_not(clean, tmp_path):
+    # with the string's own VREF ring opened, only the exemption spares the head's Metal1
+    opened = edit.gap(clean, NAME, "Metal1", GRID, tmp_path / "open.gds", part=STRING)
+    head, bodies = edit.via_head(opened, NAME)
+    assert not (bodies & db.Region(head.moved(0, -GRID))).is_empty(), "the body must lie under the head"
+    assert run(opened).passed
+    inside = edit.metal_box(opened, NAME, "Metal1", (head.left, head.bottom, head.right, head.top), tmp_path / "in.gds")
+    assert run(inside).passed
+    past = edit.metal_box(opened, NAME, "Metal1", (head.left, head.bottom - GRID, head.right, head.top),
+                          tmp_path / "past.gds")
+    assert faults_on(run(past), "Metal1: SUM")
+
+
+def test_missing_label_fails(clean, tmp_path):
+    with pytest.raises(check.GuardCheckError, match="no label SUM"):
+        run(edit.relabelled(clean, NAME, "SUM", tmp_path / "nolabel.gds"))
+    with pytest.raises(check.GuardCheckError, match="no label VREF"):
+        run(edit.relabelled(clean, NAME, "VREF", tmp_path / "nodriver.gds"))
+
+
+def test_label_with_no_shapes_under_it_fails(clean, tmp_path):
+    moved = edit.relabelled(clean, NAME, "SUM", tmp_path / "moved.gds", to=(-50000, -50000))
+    with pytest.raises(check.GuardCheckError, match="label SUM lies on no shape"):
+        run(moved)
+
+
+def test_same_net_for_both_labels_is_refused(clean):
+    with pytest.raises(check.GuardCheckError, match="both SUM"):
+        run(clean, driver="SUM")
+
+
+def test_missing_and_garbled_gds_fail(tmp_path, clean):
+    with pytest.raises(check.GuardCheckError, match="no GDS file"):
+        check.load(tmp_path / "absent.gds", NAME)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
+    with pytest.raises(check.GuardCheckError, match="cannot read"):
+        check.load(garbled, NAME)
+    with pytest.raises(check.GuardCheckError, match="no cell nocell"):
+        check.load(clean, "nocell")
+
+
+def test_command_exits_by_verdict(clean, tmp_path, capsys):
+    assert check.main(["guard", str(clean), NAME, "SUM", "VREF"]) == 0
+    assert capsys.readouterr().out.rstrip().endswith("GUARD PASS")
+    gap = edit.gap(clean, NAME, "Metal2", GRID, tmp_path / "gap.gds")
+    assert check.main(["guard", str(gap), NAME, "SUM", "VREF"]) == 1
+    assert "GUARD FAIL" in capsys.readouterr().out
+    assert check.main(["guard", str(tmp_path / "absent.gds"), NAME, "SUM", "VREF"]) == 1
+    assert "GUARD ERROR" in capsys.readouterr().out
+    assert check.main(["guard", str(clean)]) == 2
+
+
+# the primitive on its own: a Metal2 wire, and a driver box that the guard's band reaches
+
+def small(driver_box, obstacle=None, keepout=None):
+    t = techmod.tech()
+    canvas = Canvas("small", t.grid)
+    router = Router(canvas, t)
+    wire = router.hwire("Metal2", 0, 0, 20000)
+    if obstacle:
+        canvas.box("Metal2", *obstacle)
+    canvas.box("Metal2", *driver_box)
+    guard = driven_guard(canvas, t, {"Metal2": [wire]}, {"Metal2": [driver_box]}, keepout)
+    canvas.pin("Metal2", "SUM", wire)
+    canvas.pin("Metal2", "VREF", driver_box)
+    return canvas, guard
+
+
+def test_small_guard_passes_the_check(tmp_path):
+    canvas, guard = small((0, 600, 2000, 2000))
+    assert set(guard) == {"Metal2"}
+    gds = tmp_path / "small.gds"
+    canvas.layout.write(str(gds))
+    assert run(gds, cell="small").passed
+
+
+def test_guard_out_of_reach_of_its_driver_is_refused():
+    with pytest.raises(GuardError, match="reaches no driver shape"):
+        small((0, 5000, 2000, 6000))
+
+
+def test_guard_cut_open_by_another_net_is_refused():
+    with pytest.raises(GuardError, match="open around the route"):
+        small((0, 600, 2000, 2000), obstacle=(10000, 400, 10300, 3000))
+
+
+def test_guard_cut_open_by_a_keepout_is_refused():
+    with pytest.raises(GuardError, match="open around the route"):
+        small((0, 600, 2000, 2000), keepout={"Metal2": [(10000, 400, 10300, 3000)]})
+
+
+@pytest.mark.parametrize("route, driver, message", [
+    ({}, {"Metal2": [(0, 0, 1, 1)]}, "no shapes to guard"),
+    ({"Metal2": [(0, 0, 300, 300)]}, {}, "no driver shape"),
+    ({"Metal9": [(0, 0, 300, 300)]}, {"Metal2": [(0, 0, 1, 1)]}, "Metal9"),
+])
+def test_guard_requests_without_a_route_or_driver_are_refused(route, driver, message):
+    t = techmod.tech()
+    with pytest.raises(GuardError, match=message):
+        driven_guard(Canvas("bad", t.grid), t, route, driver)

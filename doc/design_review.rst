@@ -76,8 +76,13 @@ are given there in full, and the plan carries each fix.
      - medium
      - One rule per routing layer, device footprints exempt through a
        printed list.
-     - Not written yet. The guard check and its cases come with the
-       primitives (build order 3).
+     - The guard check (bhiko/checks/guard.py, ``make check-guard``) prints
+       its exempt footprints and passes the guarded test cell in CI.
+       tests/test_guard.py makes it fail on a one-grid gap in the ring on
+       Metal2, Metal3 and TopMetal1, a TopMetal1 ring taken away, a missing
+       label and the other cases of doc/primitives.rst (Guard check). The
+       run on the clean block and on the block's planted patch comes with
+       the block's layout (build order 6).
    * - 7
      - Generators that check only minimum rules accept cells the full deck
        rejects.
@@ -91,8 +96,10 @@ are given there in full, and the plan carries each fix.
      - A 16-unit Cint with a dummy ring is more than twice the planned area.
      - medium
      - No dummy ring on an absolute capacitor.
-     - Not written yet. The array test comes with the primitives (build
-       order 3).
+     - Cint is ``cap_array(45.59, 45.59, 16)``, one mesh without dummies,
+       191.7 by 189.0 um. tests/test_arrays.py requires it within 200 by
+       200 um and each unit within MIM.g, and signoff prints its area
+       (36222 um2 at commit 6a2ed93).
 
 Second review of the plan
 -------------------------

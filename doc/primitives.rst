@@ -322,3 +322,287 @@ The areas are signoff's figures at commit b436a11.
    * - nmos_w2_l0p5_f2_s3_dummy, pmos_w1_l0p5_f1_d1_dummy
      - 21, 24
      - dummy devices with their own tie
+
+Capacitor array
+---------------
+
+``cap_array(w, l, units, ring=None, columns=None, dummy_net="VSS")`` places
+equal ``cmim(w, l)`` units on a grid, each within MIM.g, as instances of one
+cell. Given a count, the units form one capacitor with the ports PLUS (top
+plates) and MINUS (bottom plates). Given a list of counts, they form one
+capacitor for each, with the ports PLUS1, MINUS1, PLUS2 and on. Dummy units
+have both plates on ``dummy_net``, which is then a port too.
+
+One capacitor is an absolute value, so a dummy ring buys it no matching and
+is left out unless ``ring=True``. Its units are joined as a mesh. TopMetal1
+straps of TM1.a join neighbouring top plates, and 2 um Metal5 straps join
+the bottom plates under them. PLUS is a TopMetal1 tab left of the middle row,
+reaching out to where a TopVia1 clears the bottom plate by Mn.f, and MINUS a
+Metal5 tab right of it. The top plates then stay on TopMetal1, which is what
+the integrator's Cint needs. Its top plate is the summing node, and a driven
+guard can close around the whole array on that one metal. Cint, 16 units of
+45.59 um from the sizing table, is ``cap_array(45.59, 45.59, 16)``, 191.7 by
+189.0 um, so it fits the plan's 200 by 200 um.
+
+Several capacitors are placed point-symmetric about the middle of the
+smallest square that holds them. At most one of them may have an odd count,
+and it takes the middle cell. The other cells pair off through the middle,
+nearest pairs first, and each pair goes to the capacitor furthest behind its
+share. A ring of dummies is added round the outside by default. The 100:1
+test cell, ``cap_array(5, 5, (100, 1))``, is placed like this (D is a
+dummy):
+
+::
+
+    D D D D D D D D D D D D D
+    D D D D A A A A A D D D D
+    D D A A A A A A A A A D D
+    D D A A A A A A A A A D D
+    D A A A A A A A A A A A D
+    D A A A A A A A A A A A D
+    D A A A A A B A A A A A D
+    D A A A A A A A A A A A D
+    D A A A A A A A A A A A D
+    D D A A A A A A A A A D D
+    D D A A A A A A A A A D D
+    D D D D A A A A A D D D D
+    D D D D D D D D D D D D D
+
+Such an array is routed through a channel left of each column. Every unit
+sends its top plate on a TopMetal1 stub along its upper edge to a TopVia1,
+and its bottom plate on a Metal5 stub along its lower edge, into the channel
+and down to a Metal4 track of its net. Each channel carries a track of every
+net, at the same place in every channel, so each unit of a capacitor has the
+same stubs. Under the array every track drops a Via3 on a Metal3 bus of its
+net, and the buses carry the pins. A unit must be at least 1.22 um long for
+both stubs to fit beside each other.
+
+.. list-table:: Limits of cap_array
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - parameter
+     - limit
+     - source
+   * - w, l
+     - the range of cmim
+     - MIM.a, MIM.f, MIM.g and the kit's PCell table
+   * - l, with channels
+     - at least 1.22 um
+     - room for both stubs (``array stubs``)
+   * - units
+     - at most 1000 in all
+     - our own limit, as for the pair and the mirror
+   * - counts of a list
+     - at most one odd
+     - common-centroid
+   * - columns
+     - one capacitor without a ring, at most its count
+     - our own
+
+The generator's capacitance comes from the kit's area and perimeter terms.
+On the array's own netlist in ngspice at 27 C and the typical corner, a run
+at commit 6a2ed93 gave 49.9995 pF for Cint against 49.9995 pF from the
+generator, and 3.8300 pF and 38.300 fF against 3.83 pF and 38.3 fF for the
+100:1 cell. tests/test_arrays.py holds each to 0.5%.
+
+Resistor string
+---------------
+
+``res_string(w, l, segments, dummies=1, well_net=None)`` draws ``segments``
+rppd segments of w by l in series from PLUS to MINUS, joined alternately over
+the top and under the bottom by Metal1 jumpers, with ``dummies`` more
+segments at each end. Without ``well_net`` the body lies on the substrate in
+a ptap ring to VSS. With it, the body lies over an NWell that an ntap ring
+ties to ``well_net``, which becomes the third port. The dummies sit on the
+ring's net, each head running straight out to the ring. Each segment is an
+rppd of its own in the netlist, the dummies with all three terminals on the
+ring's net.
+
+The integrator's strings come from the sizing table, each over an NWell tied
+to VREF: Rin of 87 segments of 1 by 20.085 um (455.0 kOhm), Rz of 17 by
+20.565 um (91.0 kOhm) and Ro of 29 by 19.86 um (150.0 kOhm). For Rin the
+same run gave 455.026 kOhm in ngspice at res_typ and 27 C against 455.025
+kOhm from the generator, and tests/test_arrays.py holds it to 0.5%. The
+limits are those of rppd, with 1 to 4 dummies at each end. A well net may
+not be VSS, PLUS or MINUS.
+
+Driven guard
+------------
+
+``driven_guard(canvas, t, route, driver, keepout=None)`` draws the guard of a
+route into a cell being built. ``route`` gives the route's own wires and pads
+by metal, and every shape of the cell that touches one of them on that metal
+is guarded with it, such as a gate strap or a top plate. ``driver`` gives
+shapes on the driven net that the guard may touch, and ``keepout`` places
+where it must not be drawn.
+
+On every metal the route uses, from Metal1 to TopMetal1, the guard is a band
+300 nm wide at 300 nm from the guarded shapes (TM1.a at TM1.b on TopMetal1).
+Over the route's wires on the metals next to it the band widens into a
+shield, out to the wider of the two guards, so that neighbouring guards
+overlap. Shapes of other nets are cut out 300 nm wide, or 600 nm where they
+are wider than 10 um (Mn.f), and slivers under the least width and gaps
+under the least space are closed. Vias join the guard metals wherever two of
+them overlap, on a lattice of 0.82 um. The guard never taps the substrate,
+because a ptap on another net than VSS shorts that net to VSS. Under a
+guarded resistor the driven net has its own NWell, which ``res_string``
+draws with ``well_net``.
+
+After drawing, the guard checks itself. Every guarded shape outside the
+keep-outs must lie in a hole of the guard on its metal, and every piece of
+the guard must reach a driver shape through the guard's own metals and
+cuts. Otherwise it refuses the route with the metal and place.
+
+A transistor whose gate is guarded needs room for the Metal1 ring between
+its diffusion and its gate bar. ``nmos`` and ``pmos`` take ``guard_gate=True``
+for this, which lifts the bar to 1 um above the diffusion.
+
+Guard check
+-----------
+
+The guard check is ``python -m bhiko.checks.guard GDS CELL NET DRIVER``, and
+``make check-guard`` runs it on the test cell below. It extracts the cell's
+connectivity with KLayout, finds the guarded net and the driving net by their
+labels, and then requires on every metal from Metal1 to TopMetal1 that each
+shape of the guarded net lies in a hole of the driving net's shapes on that
+metal. Both nets' rppd heads and bodies must lie over the driving net's
+NWell. The check exits 0 with GUARD PASS, and 1 with GUARD FAIL and the
+faults or GUARD ERROR when it cannot run.
+
+Device bodies are cut out of the connectivity, so that no device joins two
+nets, and some device shapes need no ring. The report prints this list:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - footprint
+     - what it exempts
+   * - gate over Activ
+     - GatPoly over Activ is cut out, so a gate joins nothing
+   * - rppd body
+     - GatPoly under PolyRes is cut out, so an rppd joins nothing
+   * - rppd head
+     - Metal1 over an rppd head (GatPoly inside EXTBlock and off PolyRes)
+       needs no ring
+   * - MIM
+     - TopMetal1 over MIM needs no ring, and MIM is left out of the
+       connectivity, so the plates stay apart
+
+A missing label, a label with no shape under it, two unjoined nets of one
+label, the same net for both labels, and a missing or unreadable GDS all
+fail. An ntap ring on the driving net counts as a ring on Metal1, so the
+string's own ring around a guarded rppd head guards that head on Metal1.
+
+Guarded test cell
+-----------------
+
+``guarded_route`` is a summing node in small. An rppd string of five 1 by
+5 um segments over an NWell on VREF has its MINUS end on the net SUM. SUM
+rises on Metal2, runs to the gate of ``nmos(2, 1, guard_gate=True)`` in its
+own ptap ring, and climbs a via stack to a TopMetal1 wire into the PLUS tab
+of a 2 by 2 mesh of 10 um MIM units. The guard on VREF rings SUM on Metal1
+(at the gate), Metal2 to Metal5 (the route and the stack) and TopMetal1
+(round the whole array), and it is tied to VREF where its Metal1 shield
+meets the string's ntap ring. The string's inside is kept out of the Metal1
+guard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - layer
+     - use
+   * - IN
+     - Metal1
+     - the string's far end
+   * - SUM
+     - Metal2
+     - the guarded node
+   * - OUT
+     - Metal5
+     - the array's bottom plates
+   * - D
+     - Metal2
+     - the transistor's drain
+   * - VREF
+     - Metal1
+     - the string's NWell ring and the guard
+   * - VSS
+     - Metal1
+     - the transistor's ptap ring, its source and bulk
+
+The cell passes DRC, LVS and pex in signoff and the guard check in CI.
+Signoff's fault dropped_guard applies tests/faults/dropped_guard.patch, which
+leaves the guard out, and requires ``make check-guard`` to fail with GUARD
+FAIL on the copy. The block's own missing-guard fault waits for the block's
+layout.
+
+The cases of tests/test_guard.py are edits of the built cell
+(tests/cases/guard_edits.py). Each must fail: a slot of one grid step through
+the ring on Metal2, Metal3 or TopMetal1, the TopMetal1 ring taken away, the
+guard cut loose from VREF, VSS asked for as the driving net, the string's
+NWell taken away, SUM shorted to the guard, a Metal1 shape one grid step past
+an rppd head with the string's ring opened, the SUM or VREF label taken away
+or moved off every shape, and a missing or garbled GDS. The same Metal1 shape
+that ends exactly at the head's edge passes.
+
+New cells
+---------
+
+The areas are signoff's figures at commit 6a2ed93.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 12 46
+
+   * - cell
+     - area, um2
+     - purpose
+   * - cap_array_w45p59_l45p59_u16
+     - 36222
+     - Cint, 50 pF as one mesh
+   * - res_string_w1_l20p085_s87_d1_nw_VREF
+     - 2980
+     - Rin, 455 kOhm over the VREF NWell
+   * - res_string_w1_l20p565_s17_d1_nw_VREF
+     - 691
+     - Rz, 91 kOhm over the VREF NWell
+   * - res_string_w1_l19p86_s29_d1_nw_VREF
+     - 1062
+     - Ro, 150 kOhm over the VREF NWell
+   * - cap_array_w5_l5_u100_1_ring
+     - 11776
+     - a 100:1 ratio
+   * - cap_array_w7_l7_u4_ring
+     - 1650
+     - one capacitor in a dummy ring
+   * - cap_array_w4_l4_u2_2_ring
+     - 910
+     - two equal capacitors
+   * - cap_array_w3_l3_u3_4_ring
+     - 1044
+     - an odd count in the middle
+   * - cap_array_w1p14_l1p22_u2_2_ring
+     - 380
+     - the shortest unit whose stubs fit
+   * - cap_array_w1p14_l1p145_u1000
+     - 11121
+     - the most units
+   * - res_string_w0p5_l2_s3_d1
+     - 29
+     - over the substrate
+   * - res_string_w1_l2_s2_d4_nw_VREF
+     - 88
+     - the most dummies
+   * - res_string_w0p5_l0p5_s101_d1
+     - 313
+     - the most segments
+   * - nmos_w2_l1_f1_gg, pmos_w4_l0p5_f2_gg
+     - 18, 30
+     - gate bars lifted for a guard
+   * - guarded_route
+     - 2411
+     - the guarded summing node

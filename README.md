@@ -20,12 +20,16 @@ Run the tests:
 
     make test
 
+Run the guard check on the guarded test cell, which builds the cells first:
+
+    make check-guard
+
 Regenerate the RLD integrator's sizing table and the sizing study's tables
 (both are committed, and a test fails if they are out of date):
 
     make sizing
 
-All three commands make a virtual environment in .venv that sees the system's
+All these commands make a virtual environment in .venv that sees the system's
 klayout and numpy, and install the package there with lcapy and sympy from
 PyPI.
 
@@ -36,8 +40,8 @@ PyPI.
 Only a last line of `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list in signoff/pending, which
 also holds every part of the plan not built yet. CI runs `.ci/run`, which calls
-`make test`, rebuilds every view from source, runs the whole sign-off and
-prints the pending list.
+`make test`, rebuilds every view from source, runs `make check-guard` and the
+whole sign-off, and prints the pending list.
 
 ## Layout
 
@@ -45,9 +49,10 @@ prints the pending list.
 |---|---|
 | bhiko/tech.py | SG13G2 layers, grid and rules, read from the kit |
 | bhiko/devices/ | device generators and tap rings |
-| bhiko/primitives/ | common-centroid pair, cascode mirror, their placement patterns |
-| bhiko/route.py | wires, vias and via stacks on Metal1 to Metal4 |
-| bhiko/checks/ | matching measures read back from a built GDS |
+| bhiko/primitives/ | common-centroid pair, cascode mirror, cap_cmim array, rppd string, driven guard, placement patterns |
+| bhiko/route.py | wires, vias and via stacks on Metal1 to TopMetal1 |
+| bhiko/checks/ | the guard check, and matching measures read back from a built GDS |
+| bhiko/guarded_route.py | the guarded summing-node test cell |
 | bhiko/models.py | rppd and cap_cmim values, read from the kit's ngspice model files |
 | bhiko/cells.py | the device and primitive cells that `make` builds and signoff judges |
 | bhiko/sizing/ | loop model, lcapy model, noise budget and sizing of the RLD integrator |
@@ -55,4 +60,4 @@ prints the pending list.
 | blocks/rld_integrator/ | the integrator's sizing table |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, passive devices, matched primitives, sizing study, design review and the runs behind their figures |
-| tests/ | tests, with their inputs in tests/cases |
+| tests/ | tests, with their inputs in tests/cases and the planted faults in tests/faults |

@@ -140,12 +140,15 @@ REQUESTS = (BASIC + [(kind, request) for request in RANGE for kind in ("nmos", "
 COMPOSED = [guarded_route]
 
 
+def unique(devices):
+    """The devices in order, each name once. Two requests may draw one cell, but never two cells of one name."""
+    found = {}
+    for device in devices:
+        if device.name in found and found[device.name].spice != device.spice:
+            raise ValueError(f"two different cells are named {device.name}")
+        found.setdefault(device.name, device)
+    return list(found.values())
+
+
 def build_all():
-    devices = {}
-    for kind, request in REQUESTS:
-        device = GENERATORS[kind](**request)
-        devices.setdefault(device.name, device)
-    for make in COMPOSED:
-        device = make()
-        devices.setdefault(device.name, device)
-    return list(devices.values())
+    return unique([GENERATORS[kind](**request) for kind, request in REQUESTS] + [make() for make in COMPOSED])

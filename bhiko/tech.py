@@ -74,7 +74,7 @@ RULES = [
     "Gat.a1", "Gat.a2", "Gat.b", "Gat.c", "Gat.d",
     "pSD.a", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
-    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e",
+    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.f",
     "Mn.a", "Mn.b", "Mn.c", "Mn.d", "Mn.f",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "Vn.a", "Vn.b", "Vn.c", "Vn.c1",

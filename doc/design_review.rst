@@ -424,6 +424,171 @@ units that do not fill their rows.
        to the nm.
      - tests/test_primitives.py has a case for each that was fixed.
 
+Findings of the array, string and guard step
+--------------------------------------------
+
+Findings 28 to 32 came up while the array, the string, the driven guard and
+the guard check were built. Each failing case was seen in a build or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 28
+     - The guard lost its whole TopMetal1 ring. Slivers were removed by
+       shrinking by half the least width and growing back, and a band of
+       exactly TM1.a shrinks to nothing.
+     - high
+     - The opening shrinks by half the least width less one grid step.
+     - The guard check's report of guarded_route names a closed VREF ring on
+       TopMetal1, and a one-grid slot through that ring fails
+       (tests/test_guard.py).
+   * - 29
+     - The TopMetal1 ring lies 1.64 to 3.28 um out from the route, but the
+       Metal5 shield under the TopMetal1 wire reached only 0.6 um out, so
+       no TopVia1 could join them and the ring floated.
+     - high
+     - A shield reaches out to the wider of the two neighbouring guards.
+       The guard refuses any piece that reaches no driver shape.
+     - tests/test_guard.py refuses a guard out of reach of its driver, and
+       the cases that cut the guard loose from VREF fail the check on every
+       metal.
+   * - 30
+     - ``ratio_pattern([2, 6])`` gave A one unit, because on a square of odd
+       side with no odd count the middle cell, its own partner, counted as
+       a pair.
+     - medium
+     - The middle cell goes only to the one capacitor of an odd count, and
+       is otherwise a dummy.
+     - tests/test_arrays.py checks the counts and the point symmetry of
+       (2, 6), (6, 2), (2, 2), (10, 10, 1) and (7, 2), and that the odd
+       count takes the middle in both orders.
+   * - 31
+     - A MOS gate bar sits 240 nm over the diffusion, so no Metal1 ring
+       fits round a guarded gate strap. The plan exempts only the gate over
+       Activ.
+     - medium
+     - ``guard_gate=True`` lifts the bar to 1 um. The gate's Metal1 strap
+       is then ringed like any route.
+     - nmos_w2_l1_f1_gg and pmos_w4_l0p5_f2_gg pass DRC, LVS and pex, and
+       guarded_route rings the gate on Metal1.
+   * - 32
+     - The common-centroid pair cannot carry a guarded gate net. Its GA and
+       GB stubs and tracks stand at the least pitch beside the drains, so
+       no ring fits round the inverting input inside the OTA's input pair.
+     - high
+     - Open. The OTA's layout (build order 4) must route the inverting
+       input out of the pair inside its own guard, for example with
+       guard_gate units and VREF tracks beside the GA track.
+     - Not written yet. The guard check on the OTA and then on the block
+       will hold it.
+
+Findings 33 to 41 came from a fresh probe of the new primitives at commit
+6a2ed93. It drew 93 random and fixed requests of the array and the string
+(seeds 1 to 3) and judged 92 of them with ``signoff run --only drc,lvs,pex``,
+sent 39 edge requests, made 43 driven guards of fixed and random routes, and
+edited copies of guarded_route for the guard check. DRC passed on all 92
+drawn cells, and LVS and pex on all but the five arrays of four capacitors.
+Its scripts stayed in its scratch folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 33
+     - ``cap_array(5, 5, (2, 2, 2, 2))`` wired the fourth capacitor as
+       dummies, because its label D was the dummy's, and LVS refused the
+       cell for a port named twice.
+     - high
+     - Capacitor labels skip the dummy's letter, so one array holds at most
+       25 capacitors.
+     - tests/test_arrays.py draws four capacitors and checks their ports and
+       dummy count.
+   * - 34
+     - The guard check passed the cell with its guard left out and one ring
+       round the whole cell on every metal, which also held D, OUT and VSS.
+     - high
+     - A hole that holds the guarded net may hold no shape of a third net on
+       that metal.
+     - tests/test_guard.py replaces the Metal2 rings with one frame round the
+       cell and requires the check to fail, and shows that the string's own
+       VREF ring does not guard a head's Metal1.
+   * - 35
+     - The check looked for rppd bodies as GatPoly under PolyRes, but our
+       rppd has no GatPoly there, so an NWell cut from under the guarded
+       segment's body passed.
+     - high
+     - The bodies are the PolyRes shapes that touch the net's heads.
+     - tests/test_guard.py cuts the NWell from under that body alone and
+       requires an rppd fault.
+   * - 36
+     - The guard broke M2.f beside wide metal. The wide obstacles were
+       looked for with the wrong form of KLayout's filter, which found none,
+       and a wide pad of the route itself kept only 300 nm to its guard.
+     - high
+     - Wide parts are found as the deck finds them (shrunk and grown by
+       5 um), and the guard keeps 600 nm from any wide part of the route,
+       of another net or of itself.
+     - tests/test_guard.py checks the spacing to a 12 by 12.7 um obstacle and
+       to a 12 um pad of the route. In guarded_route the Metal5 guard stands
+       exactly 600 nm from the capacitor's bottom plates, and signoff's DRC
+       passes it.
+   * - 37
+     - ``res_string(1, 2, 3, well_net="r1")`` was drawn, and LVS failed,
+       because r1 is the node between the first two segments.
+     - medium
+     - A well net may not take the name of a node inside the string.
+     - tests/test_arrays.py refuses r1 and R2.
+   * - 38
+     - A dummy net named plus or minus1 was drawn, and LVS refused the
+       port names as equal without case.
+     - medium
+     - The dummy net is compared with the plates' names without case.
+     - tests/test_arrays.py refuses both.
+   * - 39
+     - Different arrays took one name: ``columns=3`` and the default for 12
+       units, ``units=4`` and ``units=[4]``, and any dummy net. One file
+       overwrote the other.
+     - medium
+     - The name carries a list of counts, a column count other than the
+       default and a dummy net other than VSS. The build refuses two
+       different cells of one name.
+     - tests/test_arrays.py checks that five such requests get five names,
+       and that two different cells of one name are refused.
+   * - 40
+     - A driver shape that touched the route was refused as an open guard.
+     - low
+     - The guard refuses such a driver and says that it touches the route.
+     - tests/test_guard.py.
+   * - 41
+     - The check does not look at GatPoly, Activ or substrate ties. A SUM
+       route of 5 um of GatPoly, a ptap under the VREF shield and a string
+       without its EXTBlock all passed it. LVS caught the last two. Labels
+       only in a sub-cell gave an unclear message, and labels were matched
+       with case.
+     - low
+     - Labels are matched without case. The rest is open. A poly route of
+       the guarded net has no guard on any metal, and the check does not
+       find it.
+     - tests/test_guard.py runs the check with lower-case labels. The poly
+       route stays a listed miss.
+
+The probe also saw that signoff's MIM.gR check adds up the MIM area of every
+listed cell, so 92 probe cells of 333,811 um2 failed it together and passed
+in batches under 170,000 um2. The cells that ``make`` builds hold 47,288 um2
+of MIM at commit 6a2ed93, under the 174,800 um2 of MIM.gR, but the block's
+Cint and more test arrays will bring the sum nearer.
+
 Runs
 ----
 

@@ -330,8 +330,11 @@ Capacitor array
 equal ``cmim(w, l)`` units on a grid, each within MIM.g, as instances of one
 cell. Given a count, the units form one capacitor with the ports PLUS (top
 plates) and MINUS (bottom plates). Given a list of counts, they form one
-capacitor for each, with the ports PLUS1, MINUS1, PLUS2 and on. Dummy units
-have both plates on ``dummy_net``, which is then a port too.
+capacitor for each, with the ports PLUS1, MINUS1, PLUS2 and on, at most 25 of
+them. Dummy units have both plates on ``dummy_net``, which is then a port too
+and may not share a plate's name in any case. The cell's name tells a list
+of counts (``c100_1``) from a single count (``u16``), and carries a column
+count other than the default and a dummy net other than VSS.
 
 One capacitor is an absolute value, so a dummy ring buys it no matching and
 is left out unless ``ring=True``. Its units are joined as a mesh. TopMetal1
@@ -417,7 +420,8 @@ a ptap ring to VSS. With it, the body lies over an NWell that an ntap ring
 ties to ``well_net``, which becomes the third port. The dummies sit on the
 ring's net, each head running straight out to the ring. Each segment is an
 rppd of its own in the netlist, the dummies with all three terminals on the
-ring's net.
+ring's net. The nodes between segments are r1, r2 and on, so a well net may
+not take one of those names.
 
 The integrator's strings come from the sizing table, each over an NWell tied
 to VREF: Rin of 87 segments of 1 by 20.085 um (455.0 kOhm), Rz of 17 by
@@ -441,9 +445,11 @@ On every metal the route uses, from Metal1 to TopMetal1, the guard is a band
 300 nm wide at 300 nm from the guarded shapes (TM1.a at TM1.b on TopMetal1).
 Over the route's wires on the metals next to it the band widens into a
 shield, out to the wider of the two guards, so that neighbouring guards
-overlap. Shapes of other nets are cut out 300 nm wide, or 600 nm where they
-are wider than 10 um (Mn.f), and slivers under the least width and gaps
-under the least space are closed. Vias join the guard metals wherever two of
+overlap. Shapes of other nets are cut out 300 nm wide. Where the guard, a
+guarded shape or another net is wider than 10 um, found as the deck finds
+it, the spacing is 600 nm (M1.f, Mn.f). Slivers under the least width and
+gaps under the least space are closed. A driver shape may not touch the
+route, because the guard would then short the route to its own net. Vias join the guard metals wherever two of
 them overlap, on a lattice of 0.82 um. The guard never taps the substrate,
 because a ptap on another net than VSS shorts that net to VSS. Under a
 guarded resistor the driven net has its own NWell, which ``res_string``
@@ -466,9 +472,12 @@ The guard check is ``python -m bhiko.checks.guard GDS CELL NET DRIVER``, and
 connectivity with KLayout, finds the guarded net and the driving net by their
 labels, and then requires on every metal from Metal1 to TopMetal1 that each
 shape of the guarded net lies in a hole of the driving net's shapes on that
-metal. Both nets' rppd heads and bodies must lie over the driving net's
-NWell. The check exits 0 with GUARD PASS, and 1 with GUARD FAIL and the
-faults or GUARD ERROR when it cannot run.
+metal. A ring guards only what it holds alone, so a hole that holds the
+guarded net may hold no shape of a third net on that metal. The guarded
+net's rppd heads, and the PolyRes bodies that touch them, must lie over the
+driving net's NWell. Labels are matched without case, as LVS matches them.
+The check exits 0 with GUARD PASS, and 1 with GUARD FAIL and the faults or
+GUARD ERROR when it cannot run.
 
 Device bodies are cut out of the connectivity, so that no device joins two
 nets, and some device shapes need no ring. The report prints this list:
@@ -482,7 +491,8 @@ nets, and some device shapes need no ring. The report prints this list:
    * - gate over Activ
      - GatPoly over Activ is cut out, so a gate joins nothing
    * - rppd body
-     - GatPoly under PolyRes is cut out, so an rppd joins nothing
+     - PolyRes, and GatPoly under it, conducts nothing, so an rppd joins
+       nothing
    * - rppd head
      - Metal1 over an rppd head (GatPoly inside EXTBlock and off PolyRes)
        needs no ring
@@ -492,8 +502,9 @@ nets, and some device shapes need no ring. The report prints this list:
 
 A missing label, a label with no shape under it, two unjoined nets of one
 label, the same net for both labels, and a missing or unreadable GDS all
-fail. An ntap ring on the driving net counts as a ring on Metal1, so the
-string's own ring around a guarded rppd head guards that head on Metal1.
+fail. The string's own ntap ring on VREF holds the heads of every segment,
+so it is no guard on Metal1, and a guarded rppd head's Metal1 is spared only
+by its footprint.
 
 Guarded test cell
 -----------------
@@ -543,10 +554,11 @@ layout.
 The cases of tests/test_guard.py are edits of the built cell
 (tests/cases/guard_edits.py). Each must fail: a slot of one grid step through
 the ring on Metal2, Metal3 or TopMetal1, the TopMetal1 ring taken away, the
-guard cut loose from VREF, VSS asked for as the driving net, the string's
-NWell taken away, SUM shorted to the guard, a Metal1 shape one grid step past
-an rppd head with the string's ring opened, the SUM or VREF label taken away
-or moved off every shape, and a missing or garbled GDS. The same Metal1 shape
+Metal2 rings replaced by one frame round the whole cell, the guard cut loose
+from VREF, VSS asked for as the driving net, the string's NWell taken away or
+cut from under the guarded segment's body, SUM shorted to the guard, a Metal1
+shape one grid step past an rppd head, the SUM or VREF label taken away or
+moved off every shape, and a missing or garbled GDS. The same Metal1 shape
 that ends exactly at the head's edge passes.
 
 New cells
@@ -573,19 +585,19 @@ The areas are signoff's figures at commit 6a2ed93.
    * - res_string_w1_l19p86_s29_d1_nw_VREF
      - 1062
      - Ro, 150 kOhm over the VREF NWell
-   * - cap_array_w5_l5_u100_1_ring
+   * - cap_array_w5_l5_c100_1_ring
      - 11776
      - a 100:1 ratio
    * - cap_array_w7_l7_u4_ring
      - 1650
      - one capacitor in a dummy ring
-   * - cap_array_w4_l4_u2_2_ring
+   * - cap_array_w4_l4_c2_2_ring
      - 910
      - two equal capacitors
-   * - cap_array_w3_l3_u3_4_ring
+   * - cap_array_w3_l3_c3_4_ring
      - 1044
      - an odd count in the middle
-   * - cap_array_w1p14_l1p22_u2_2_ring
+   * - cap_array_w1p14_l1p22_c2_2_ring
      - 380
      - the shortest unit whose stubs fit
    * - cap_array_w1p14_l1p145_u1000

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from bhiko import spice, tech
-from bhiko.cells import ARRAYS, BLOCK, GUARDED, REQUESTS, STRINGS
+from bhiko.cells import ARRAYS, BLOCK, GUARDED, REQUESTS, STRINGS, unique
 from bhiko.checks import matching
 from bhiko.devices import RangeError, RequestError, nmos, pmos
 from bhiko.devices.mos import GUARDED_BAR_GAP
@@ -120,11 +120,13 @@ def test_array_just_past_is_refused(request_, rule):
     (dict(w=5, l=5, units=2.5), "whole number"),
     (dict(w=5, l=5, units=(2, "a")), "whole number"),
     (dict(w=5, l=5, units=None), "whole number"),
-    (dict(w=5, l=5, units=(1,) * 27), "at most 26"),
+    (dict(w=5, l=5, units=(2,) * 26), "at most 25"),
     (dict(w=5, l=5, units=4, ring="yes"), "True or False"),
     (dict(w=5, l=5, units=(2, 2), columns=2), "columns is for one capacitor"),
     (dict(w=5, l=5, units=4, columns=0), "below 1"),
     (dict(w=5, l=5, units=(2, 2), dummy_net="PLUS1"), "name of a plate"),
+    (dict(w=5, l=5, units=(2, 2), dummy_net="minus1"), "name of a plate"),
+    (dict(w=5, l=5, units=4, ring=True, dummy_net="plus"), "name of a plate"),
     (dict(w=5, l=5, units=(2, 2), dummy_net="1x"), "net name"),
     (dict(w=5, l=5, units=4, m=2), "unknown parameter"),
     (dict(w=float("inf"), l=5, units=4), "positive length"),
@@ -132,6 +134,21 @@ def test_array_just_past_is_refused(request_, rule):
 def test_garbled_array_requests_are_refused(request_, message):
     with pytest.raises((RangeError, RequestError), match=re.escape(message)):
         cap_array(**request_)
+
+
+def test_fourth_capacitor_keeps_its_own_plates():
+    device = cap_array(5, 5, (2, 2, 2, 2))
+    assert device.ports == ["PLUS1", "MINUS1", "PLUS2", "MINUS2", "PLUS3", "MINUS3", "PLUS4", "MINUS4", "VSS"]
+    assert len(device.capacitors) == 4
+    assert sum(row.count(DUMMY) for row in device.pattern) == len(device.pattern) ** 2 - 8
+
+
+def test_requests_that_draw_apart_are_named_apart():
+    requests = [dict(units=12), dict(units=12, columns=3), dict(units=[12]), dict(units=4, ring=True),
+                dict(units=4, ring=True, dummy_net="GND")]
+    devices = [cap_array(5, 5, **request) for request in requests]
+    assert len({device.name for device in devices}) == len(devices)
+    assert cap_array(5, 5, 12, columns=4).name == devices[0].name
 
 
 # rppd string
@@ -176,6 +193,8 @@ def test_each_string_limit_just_inside_is_a_built_cell():
     (dict(w=1, l=2, segments=2, well_net="VSS"), "VSS"),
     (dict(w=1, l=2, segments=2, well_net="plus"), "own ends"),
     (dict(w=1, l=2, segments=2, well_net="1a"), "net name"),
+    (dict(w=1, l=2, segments=3, well_net="r1"), "node inside the string"),
+    (dict(w=1, l=2, segments=3, well_net="R2"), "node inside the string"),
     (dict(w=1, l=2, segments=2, well_net=3), "net name"),
     (dict(w=1, l=2, segments=2.0), "whole number"),
     (dict(w=1, l=float("nan"), segments=2), "positive length"),
@@ -221,3 +240,11 @@ def test_stack_to_topmetal1_meets_the_enclosure_rules():
 def test_every_new_cell_is_in_the_request_list():
     for request in BLOCK + ARRAYS + STRINGS + GUARDED:
         assert request in REQUESTS
+
+
+def test_two_cells_of_one_name_are_refused():
+    first, second = cap_array(5, 5, 4), cap_array(5, 5, 4)
+    assert unique([first, second]) == [first]
+    second.devices = second.devices[:-1]
+    with pytest.raises(ValueError, match="two different cells are named cap_array_w5_l5_u4"):
+        unique([first, second])

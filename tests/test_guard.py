@@ -84,11 +84,29 @@ def test_net_shorted_to_its_guard_fails(clean, tmp_path):
     assert run(shorted).faults == ["SUM and VREF are one net"]
 
 
-def test_string_ring_stands_in_for_the_metal1_guard(clean, tmp_path):
+def test_string_ring_holding_other_nets_is_no_guard(clean, tmp_path):
     head, _ = edit.via_head(clean, NAME)
     past = edit.metal_box(clean, NAME, "Metal1", (head.left, head.bottom - GRID, head.right, head.top),
                           tmp_path / "past.gds")
-    assert run(past).passed
+    assert faults_on(run(past), "Metal1: the VREF ring around SUM")
+
+
+def test_one_ring_round_the_whole_cell_is_no_guard(clean, tmp_path):
+    framed = edit.outer_ring(clean, NAME, "Metal2", tmp_path / "framed.gds")
+    result = run(framed)
+    assert faults_on(result, "Metal2: the VREF ring around SUM")
+    assert not faults_on(result, "Metal2: SUM at")
+
+
+def test_guarded_rppd_body_off_the_nwell_fails(clean, tmp_path):
+    head, bodies = edit.via_head(clean, NAME)
+    body = next(polygon.bbox() for polygon in bodies.each()
+                if polygon.bbox().top == head.bottom and polygon.bbox().left == head.left)
+    holed = edit.well_hole(clean, NAME, STRING, (body.left - 100, body.bottom + 500, body.right + 100, body.top - 500),
+                           tmp_path / "holed.gds")
+    result = run(holed)
+    assert faults_on(result, "rppd: SUM")
+    assert not faults_on(result, "Metal")
 
 
 def test_metal1_inside_the_rppd_head_is_exempt_and_a_grid_past_it_is_not(clean, tmp_path):
@@ -120,6 +138,12 @@ def test_label_with_no_shapes_under_it_fails(clean, tmp_path):
 def test_same_net_for_both_labels_is_refused(clean):
     with pytest.raises(check.GuardCheckError, match="both SUM"):
         run(clean, driver="SUM")
+    with pytest.raises(check.GuardCheckError, match="both SUM"):
+        run(clean, driver="sum")
+
+
+def test_labels_are_matched_without_case_as_lvs_does(clean):
+    assert run(clean, net="sum", driver="vref").passed
 
 
 def test_missing_and_garbled_gds_fail(tmp_path, clean):
@@ -146,15 +170,16 @@ def test_command_exits_by_verdict(clean, tmp_path, capsys):
 
 # the primitive on its own: a Metal2 wire, and a driver box that the guard's band reaches
 
-def small(driver_box, obstacle=None, keepout=None):
+def small(driver_box, obstacle=None, keepout=None, pad=None):
     t = techmod.tech()
     canvas = Canvas("small", t.grid)
     router = Router(canvas, t)
     wire = router.hwire("Metal2", 0, 0, 20000)
+    route = [wire] + ([canvas.box("Metal2", *pad)] if pad else [])
     if obstacle:
         canvas.box("Metal2", *obstacle)
     canvas.box("Metal2", *driver_box)
-    guard = driven_guard(canvas, t, {"Metal2": [wire]}, {"Metal2": [driver_box]}, keepout)
+    guard = driven_guard(canvas, t, {"Metal2": route}, {"Metal2": [driver_box]}, keepout)
     canvas.pin("Metal2", "SUM", wire)
     canvas.pin("Metal2", "VREF", driver_box)
     return canvas, guard
@@ -181,6 +206,27 @@ def test_guard_cut_open_by_another_net_is_refused():
 def test_guard_cut_open_by_a_keepout_is_refused():
     with pytest.raises(GuardError, match="open around the route"):
         small((0, 600, 2000, 2000), keepout={"Metal2": [(10000, 400, 10300, 3000)]})
+
+
+def test_driver_touching_the_route_is_refused():
+    with pytest.raises(GuardError, match="driver touches the route on Metal2"):
+        small((5000, -100, 7000, 1500))
+
+
+def test_guard_keeps_the_wide_spacing_from_wide_metal():
+    t = techmod.tech()
+    obstacle = (4000, -14000, 16000, -1300)
+    canvas, guard = small((0, 600, 2000, 2000), obstacle=obstacle)
+    near = guard["Metal2"] & db.Region(db.Box(*obstacle)).sized(t["Mn.f"] - GRID)
+    assert near.is_empty()
+    assert not (guard["Metal2"] & db.Region(db.Box(*obstacle)).sized(t["Mn.f"] + 300)).is_empty()
+
+
+def test_guard_keeps_the_wide_spacing_from_a_wide_pad_of_its_route():
+    t = techmod.tech()
+    pad = (6000, -12000, 18000, 150)
+    canvas, guard = small((0, 600, 2000, 2000), pad=pad)
+    assert (guard["Metal2"] & db.Region(db.Box(*pad)).sized(t["Mn.f"] - GRID)).is_empty()
 
 
 @pytest.mark.parametrize("route, driver, message", [

@@ -25,7 +25,7 @@ CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", 
 # Device footprints, each with what it exempts. The report prints this list.
 EXEMPT = [
     ("gate over Activ", "GatPoly over Activ is cut from the connectivity, so a gate joins nothing"),
-    ("rppd body", "GatPoly under PolyRes is cut from the connectivity, so an rppd joins nothing"),
+    ("rppd body", "PolyRes, and GatPoly under it, conducts nothing in the connectivity, so an rppd joins nothing"),
     ("rppd head", "Metal1 over an rppd head (GatPoly inside EXTBlock and off PolyRes) needs no ring"),
     ("MIM", "TopMetal1 over MIM needs no ring; MIM is left out of the connectivity, so the plates stay apart"),
 ]
@@ -85,7 +85,7 @@ def _labels(layout, cell, text):
         iterator = cell.begin_shapes_rec(index)
         while not iterator.at_end():
             shape = iterator.shape()
-            if shape.is_text() and shape.text_string == text:
+            if shape.is_text() and shape.text_string.upper() == text.upper():
                 found.append((metal, iterator.trans() * shape.text_pos))
             iterator.next()
     return found
@@ -103,7 +103,7 @@ def check(layout, cell, net_label, driver_label):
     for label in (net_label, driver_label):
         if not _labels(layout, cell, label):
             raise GuardCheckError(f"cell {cell.name} has no label {label} on any metal")
-    if net_label == driver_label:
+    if net_label.upper() == driver_label.upper():
         raise GuardCheckError(f"the guarded net and the driving net are both {net_label}")
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -171,7 +171,7 @@ def check(layout, cell, net_label, driver_label):
         raise GuardCheckError(f"the extraction of {cell.name} has no circuit")
 
     def net_of(label):
-        nets = [net for net in circuit.each_net() if label in net.name.split(",")]
+        nets = [net for net in circuit.each_net() if label.upper() in net.name.upper().split(",")]
         if not nets:
             where = ", ".join(f"{metal} at ({_um(point.x)}, {_um(point.y)}) um" for metal, point in _labels(layout, cell, label))
             raise GuardCheckError(f"label {label} lies on no shape of its metal ({where})")
@@ -205,20 +205,31 @@ def check(layout, cell, net_label, driver_label):
         if rest.is_empty():
             say(f"{metal}: {own.count()} shapes of {net_label}, all inside exempt footprints{note}")
             continue
-        outside = rest - holes(shapes(driving, metals[metal]))
-        if outside.is_empty():
+        ring = shapes(driving, metals[metal])
+        openings = holes(ring)
+        outside = rest - openings
+        for piece in outside.each():
+            result.faults.append(f"{metal}: {net_label} at {_where(db.Region(piece))} lies outside every closed "
+                                 f"{driver_label} ring")
+
+        # a ring guards only what it holds alone
+        others = metals[metal].merged() - own - ring
+        crowded = 0
+        for opening in openings.interacting(rest).each():
+            inside = others & db.Region(opening)
+            if not inside.is_empty():
+                crowded += 1
+                result.faults.append(f"{metal}: the {driver_label} ring around {net_label} at "
+                                     f"{_where(db.Region(opening))} also holds another net at {_where(inside)}")
+        if outside.is_empty() and not crowded:
             say(f"{metal}: {own.count()} shapes of {net_label} inside closed {driver_label} rings{note}")
-        else:
-            for piece in outside.each():
-                result.faults.append(f"{metal}: {net_label} at {_where(db.Region(piece))} lies outside every closed "
-                                     f"{driver_label} ring")
 
     # rppd heads and bodies of the guarded net over the driving net's NWell
     own_poly = shapes(guarded, conductor) & extblock
     if own_poly.is_empty():
         say(f"rppd: no rppd head on {net_label}")
     else:
-        bodies = body.merged().interacting(own_poly.sized(1))
+        bodies = polyres.merged().interacting(own_poly.sized(1))
         well = shapes(driving, nwell)
         outside = (own_poly + bodies).merged() - well
         if outside.is_empty():

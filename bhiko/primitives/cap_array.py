@@ -18,7 +18,8 @@ from bhiko.devices.base import Canvas, Device, RangeError, RequestError, cell_na
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, check
 from bhiko.route import Router
 
-LABELS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
+# capacitor labels, every letter but the dummy's
+LABELS = "".join(letter for letter in "ABCDEFGHIJKLMNOPQRSTUVWXYZ" if letter != DUMMY)
 TAB = 1000            # Metal5 tab beyond the last bottom plate
 MESH_STRAP = 2000     # Metal5 strap width between bottom plates
 BUS_GAP = 1000        # lowest plate to the first bus
@@ -124,13 +125,18 @@ def cap_array(w, l, units, ring=None, columns=None, dummy_net="VSS", name=None, 
         nets[LABELS[index]] = ("PLUS" + suffix, "MINUS" + suffix)
     used_dummy = any(label == DUMMY for row in pattern for label in row)
     if used_dummy:
-        nets[DUMMY] = (dummy_net, dummy_net)
-        if dummy_net in {net for pair in list(nets.values())[:-1] for net in pair}:
+        # LVS takes port names without case
+        if dummy_net.upper() in {net.upper() for pair in nets.values() for net in pair}:
             raise RequestError(f"dummy_net {dummy_net} is the name of a plate")
+        nets[DUMMY] = (dummy_net, dummy_net)
 
     if name is None:
-        shape = "_".join(str(count) for count in counts)
-        name = f"cap_array_w{tag(w_nm)}_l{tag(l_nm)}_u{shape}" + ("_ring" if ring else "")
+        # a list of counts is named apart from a single count, even a list of one
+        shape = f"u{counts[0]}" if single else "c" + "_".join(str(count) for count in counts)
+        name = f"cap_array_w{tag(w_nm)}_l{tag(l_nm)}_{shape}"
+        name += f"_cols{columns}" if mesh and columns != math.isqrt(counts[0] - 1) + 1 else ""
+        name += "_ring" if ring else ""
+        name += f"_{dummy_net}" if used_dummy and dummy_net != "VSS" else ""
     name = cell_name(name)
 
     canvas = Canvas(name, t.grid)

@@ -17,7 +17,7 @@ from bhiko.route import CUTS, METALS
 # guard band: space to the route, and width
 SPACE = {metal: 300 for metal in METALS}
 WIDTH = {metal: 300 for metal in METALS}
-# shapes of other nets keep this far, and twice it where they are wider than WIDE (M1.f, Mn.f)
+# shapes of other nets keep this far, and M1.f or Mn.f where either side is wider than WIDE
 OBSTACLE = {metal: 300 for metal in METALS}
 WIDE = 10000
 # cuts of a via array between two guard metals, at this pitch
@@ -35,7 +35,7 @@ def _rules(t):
             rules[metal] = dict(space=t["TM1.b"], width=t["TM1.a"], obstacle=t["TM1.b"], wide=t["TM1.b"],
                                 min_width=t["TM1.a"], min_space=t["TM1.b"], area=0)
         elif metal == "Metal1":
-            rules[metal] = dict(space=SPACE[metal], width=WIDTH[metal], obstacle=OBSTACLE[metal], wide=t["Mn.f"],
+            rules[metal] = dict(space=SPACE[metal], width=WIDTH[metal], obstacle=OBSTACLE[metal], wide=t["M1.f"],
                                 min_width=t["M1.a"], min_space=t["M1.b"], area=t["M1.d"])
         else:
             rules[metal] = dict(space=SPACE[metal], width=WIDTH[metal], obstacle=OBSTACLE[metal], wide=t["Mn.f"],
@@ -54,6 +54,24 @@ def _cut(t, cut):
 
 def _cut_space(t, cut):
     return t["TV1.b"] if cut == "TopVia1" else (t["V1.b"] if cut == "Via1" else t["Vn.b"])
+
+
+def _wide(region):
+    """The parts of a region wider than WIDE, found as the deck finds them."""
+    return region.sized(-WIDE // 2).sized(WIDE // 2)
+
+
+def _clean(shapes, clear, rule, grid):
+    """No sliver narrower than the metal's least width, no gap narrower than its least space."""
+    # a piece of exactly the least width survives the opening
+    half_width = -(-rule["min_width"] // (2 * grid)) * grid - grid
+    half_space = -(-rule["min_space"] // (2 * grid)) * grid
+    shapes = shapes.sized(-half_width).sized(half_width)
+    shapes = shapes.sized(half_space).sized(-half_space) - clear
+    shapes = shapes.sized(-half_width).sized(half_width)
+    if rule["area"]:
+        shapes = shapes.with_area(rule["area"], None, False)
+    return shapes.merged()
 
 
 def _boxes(rects):
@@ -90,12 +108,19 @@ def driven_guard(canvas, t, route, driver, keepout=None):
     guarded = {metal: everything[metal].interacting(own[metal]) + own[metal] for metal in METALS}
     tied = {metal: _boxes(driver.get(metal, [])) for metal in METALS}
 
+    for metal in used:
+        touching = tied[metal].interacting(guarded[metal])
+        if not touching.is_empty():
+            box = touching.bbox()
+            raise GuardError(f"the driver touches the route on {metal} at ({box.left / 1000:g}, "
+                             f"{box.bottom / 1000:g}) um, so the guard would short the route to its net")
+
     guard = {}
     for index, metal in enumerate(METALS):
         if metal not in used:
             continue
         rule = rules[metal]
-        band = guarded[metal].sized(rule["space"] + rule["width"])
+        band = guarded[metal].sized(rule["space"] + rule["width"]) + _wide(guarded[metal]).sized(rule["wide"] + rule["width"])
         # Shield over the route's wires on the metals next to this one, out to the wider of the
         # two guards, so that neighbouring guards overlap where their cuts can join them.
         for other in METALS[max(index - 1, 0):index + 2]:
@@ -103,28 +128,20 @@ def driven_guard(canvas, t, route, driver, keepout=None):
                 reach = max(rule["space"] + rule["width"], rules[other]["space"] + rules[other]["width"])
                 band += own[other].sized(reach)
         band.merge()
-        shapes = band - guarded[metal].sized(rule["space"])
 
+        # what the guard keeps clear of, further from wide metal (M1.f, Mn.f)
         others = everything[metal] - everything[metal].interacting(guarded[metal])
         others = others.not_interacting(tied[metal]) if not tied[metal].is_empty() else others
-        wide = others.with_bbox_min(rule["wide"] if metal == "TopMetal1" else WIDE, None)
-        shapes -= others.sized(rule["obstacle"])
-        shapes -= wide.sized(2 * rule["obstacle"])
-        shapes -= _boxes(keepout.get(metal, []))
+        near = guarded[metal] + others
+        clear = (guarded[metal].sized(rule["space"]) + others.sized(rule["obstacle"])
+                 + _wide(near).sized(rule["wide"]) + _boxes(keepout.get(metal, [])))
 
-        # no sliver narrower than the metal's least width, no gap narrower than its least space
-        # a piece of exactly the least width survives the opening
-        half_width = -(-rule["min_width"] // (2 * grid)) * grid - grid
-        shapes = shapes.sized(-half_width).sized(half_width)
-        half_space = -(-rule["min_space"] // 2 // grid) * grid
-        shapes = shapes.sized(half_space).sized(-half_space)
-        shapes -= guarded[metal].sized(rule["space"])
-        shapes -= others.sized(rule["obstacle"])
-        shapes -= _boxes(keepout.get(metal, []))
-        shapes = shapes.sized(-half_width).sized(half_width)
-        if rule["area"]:
-            shapes = shapes.with_area(rule["area"], None, False)
-        guard[metal] = shapes.merged()
+        shapes = _clean(band - clear, clear, rule, grid)
+        # a guard that is wide itself keeps the wide spacing from everything
+        wide_guard = _wide(shapes)
+        if not wide_guard.is_empty():
+            shapes = _clean(shapes - (near.sized(rule["wide"]) & wide_guard.sized(rule["wide"])), clear, rule, grid)
+        guard[metal] = shapes
 
     # vias wherever two guard metals overlap
     cuts = {}

@@ -35,6 +35,9 @@ def res_string(w, l, segments, dummies=1, well_net=None, name=None, **extra):
             raise RequestError(f"well_net must be a net name, got {well_net!r}")
         if well_net.upper() in RESERVED or well_net.upper() == "VSS":
             raise RequestError(f"well_net {well_net} would join the NWell to the string's own ends or to VSS")
+        # the nodes between segments are r1, r2 and on, and LVS takes names without case
+        if well_net.upper() in {f"R{index}" for index in range(1, segments)}:
+            raise RequestError(f"well_net {well_net} is the name of a node inside the string")
 
     table = range_table(t)
     table["w"].check(w_nm, f"{w} um")

@@ -133,3 +133,29 @@ def via_head(gds, cell_name):
     if len(found) != 1:
         raise LookupError(f"{len(found)} rppd heads carry a Via1, expected one")
     return found[0], region("PolyRes").merged()
+
+
+def outer_ring(gds, cell_name, metal, out, width=1000, margin=2000):
+    """The metal's rings taken away, and one frame round the whole cell put in their place, tied to VREF
+    by a strap and a Via1 onto the VREF label's Metal1."""
+    layout, cell = _open(gds, cell_name)
+    shapes, rings = _rings(layout, cell, metal)
+    box = cell.bbox().enlarged(margin, margin)
+    frame = db.Region(box) - db.Region(box.enlarged(-width, -width))
+    label = next(shape for shape in _labels(layout, cell, "VREF"))
+    x, y = label.text_pos.x, label.text_pos.y
+    strap = db.Region(db.Box(x - 150, box.bottom, x + 150, y + 150))
+    _replace(cell, _layer(layout, metal), (shapes - db.Region(rings)) + frame + strap)
+    cell.shapes(_layer(layout, "Via1")).insert(db.Box(x - 95, y - 95, x + 95, y + 95))
+    layout.write(str(out))
+    return out
+
+
+def well_hole(gds, cell_name, part_cell, box, out):
+    """A hole cut in a placed part's NWell, in the part's own coordinates."""
+    layout, _ = _open(gds, cell_name)
+    part = layout.cell(part_cell)
+    index = _layer(layout, "NWell")
+    _replace(part, index, db.Region(part.shapes(index)) - db.Region(db.Box(*box)))
+    layout.write(str(out))
+    return out

@@ -45,6 +45,15 @@ def test_clean_cell_passes_and_prints_the_exempt_footprints(clean):
     assert "over the VREF NWell" in text
 
 
+def test_exempt_areas_agree_with_a_hand_count(clean):
+    lines = run(clean).lines
+    # the head's pad: three 0.16 um contacts 0.18 um apart and M1.c1 of 0.05 um each side make 0.94 um,
+    # by Cnt.a and twice Cnt.d, 0.30 um
+    assert any(line.startswith("Metal1: ") and line.endswith(f", {0.94 * 0.30:g} um2 exempt") for line in lines)
+    # four MIM units of 10 by 10 um under the top plates
+    assert any(line.startswith("TopMetal1: ") and line.endswith(", 400 um2 exempt") for line in lines)
+
+
 @pytest.mark.parametrize("metal", ["Metal2", "Metal3", "TopMetal1"])
 def test_ring_with_a_one_grid_gap_fails(clean, tmp_path, metal):
     result = run(edit.gap(clean, NAME, metal, GRID, tmp_path / "gap.gds"))

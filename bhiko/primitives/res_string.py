@@ -4,7 +4,7 @@ from bhiko import models
 from bhiko import tech as techmod
 from bhiko.devices.rppd import _draw as draw_string
 from bhiko.devices.rppd import range_table as rppd_range
-from bhiko.devices.base import Canvas, Device, Limit, RangeError, RequestError, cell_name, no_extra, tag, to_count, to_nm, um
+from bhiko.devices.base import Canvas, Device, Limit, RequestError, cell_name, no_extra, tag, to_count, to_nm, um
 
 MOST_DUMMIES = 4
 RESERVED = {"PLUS", "MINUS"}

@@ -564,7 +564,7 @@ that ends exactly at the head's edge passes.
 New cells
 ---------
 
-The areas are signoff's figures at commit 6a2ed93.
+The areas are signoff's figures at commit f063245.
 
 .. list-table::
    :header-rows: 1

@@ -156,7 +156,7 @@ def test_labels_are_matched_without_case_as_lvs_does(clean):
 
 
 def test_missing_and_garbled_gds_fail(tmp_path, clean):
-    with pytest.raises(check.GuardCheckError, match="no GDS file"):
+    with pytest.raises(check.GuardCheckError, match="no GDS at"):
         check.load(tmp_path / "absent.gds", NAME)
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")

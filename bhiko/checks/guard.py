@@ -12,10 +12,12 @@ the driving net's NWell.
 
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
+from bhiko.checks.matching import LayoutError
+from bhiko.checks.matching import load as load_layout
+from bhiko.devices.ring import holes
 from bhiko.tech import LAYERS
 
 ROUTING = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -54,25 +56,11 @@ def _where(region):
     return f"({_um(box.left)}, {_um(box.bottom)}) to ({_um(box.right)}, {_um(box.top)}) um"
 
 
-def holes(ring):
-    """The holes of a region's polygons, which a closed ring encloses."""
-    ring = ring.merged()
-    hulls = db.Region([db.Polygon(list(polygon.each_point_hull())) for polygon in ring.each()])
-    return hulls - ring
-
-
 def load(gds, cell_name):
-    path = Path(gds)
-    if not path.is_file():
-        raise GuardCheckError(f"no GDS file at {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise GuardCheckError(f"cannot read {path}: {str(err).splitlines()[0]}") from None
-    if not layout.has_cell(cell_name):
-        raise GuardCheckError(f"{path} has no cell {cell_name}")
-    return layout, layout.cell(cell_name)
+        return load_layout(gds, cell_name)
+    except LayoutError as err:
+        raise GuardCheckError(str(err).splitlines()[0]) from None
 
 
 def _labels(layout, cell, text):

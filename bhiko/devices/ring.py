@@ -73,15 +73,21 @@ def _region(boxes):
     return region
 
 
+def holes(region):
+    """The holes of a region's polygons, which a closed ring encloses."""
+    region = region.merged()
+    hulls = db.Region([db.Polygon(list(polygon.each_point_hull())) for polygon in region.each()])
+    return hulls - region
+
+
 def check_closed(taps, bodies):
     """Every body must lie in a hole of the merged tap strips, so a gap of one grid step opens the ring."""
     ring = _region(taps)
     if ring.is_empty():
         raise RingError("the ring has no shapes")
-    hulls = db.Region([db.Polygon(list(polygon.each_point_hull())) for polygon in ring.each()])
-    holes = hulls - ring
+    openings = holes(ring)
     for body in bodies:
-        if not (_region([body]) - holes).is_empty():
+        if not (_region([body]) - openings).is_empty():
             x1, y1, x2, y2 = body
             raise RingError(f"the ring is open around ({x1 / 1000:g}, {y1 / 1000:g}) to ({x2 / 1000:g}, {y2 / 1000:g}) um")
 

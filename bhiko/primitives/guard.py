@@ -11,7 +11,7 @@ which res_string draws.
 
 import klayout.db as db
 
-from bhiko.checks.guard import holes
+from bhiko.devices.ring import holes
 from bhiko.route import CUTS, METALS
 
 # guard band: space to the route, and width

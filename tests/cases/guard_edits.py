@@ -3,16 +3,7 @@
 import klayout.db as db
 
 from bhiko.tech import LAYERS
-
-
-def _open(gds, cell_name):
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.cell(cell_name)
-
-
-def _layer(layout, name):
-    return layout.layer(*LAYERS[name])
+from layout_edits import _layer, _open
 
 
 def _replace(cell, index, region):

@@ -120,7 +120,8 @@ def driven_guard(canvas, t, route, driver, keepout=None):
         if metal not in used:
             continue
         rule = rules[metal]
-        band = guarded[metal].sized(rule["space"] + rule["width"]) + _wide(guarded[metal]).sized(rule["wide"] + rule["width"])
+        band = (guarded[metal].sized(rule["space"] + rule["width"])
+                + _wide(guarded[metal]).sized(rule["wide"] + rule["width"]))
         # Shield over the route's wires on the metals next to this one, out to the wider of the
         # two guards, so that neighbouring guards overlap where their cuts can join them.
         for other in METALS[max(index - 1, 0):index + 2]:

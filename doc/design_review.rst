@@ -541,8 +541,8 @@ Its scripts stayed in its scratch folder.
        of another net or of itself.
      - tests/test_guard.py checks the spacing to a 12 by 12.7 um obstacle and
        to a 12 um pad of the route. In guarded_route the Metal5 guard stands
-       exactly 600 nm from the capacitor's bottom plates, and signoff's DRC
-       passes it.
+       600 nm from the capacitor's bottom plates (passive_arrays.py), and
+       signoff's DRC passes it.
    * - 37
      - ``res_string(1, 2, 3, well_net="r1")`` was drawn, and LVS failed,
        because r1 is the node between the first two segments.
@@ -586,7 +586,7 @@ Its scripts stayed in its scratch folder.
 The probe also saw that signoff's MIM.gR check adds up the MIM area of every
 listed cell, so 92 probe cells of 333,811 um2 failed it together and passed
 in batches under 170,000 um2. The cells that ``make`` builds hold 47,288 um2
-of MIM at commit 6a2ed93, under the 174,800 um2 of MIM.gR, but the block's
+of MIM (passive_arrays.py), under the 174,800 um2 of MIM.gR, but the block's
 Cint and more test arrays will bring the sum nearer.
 
 Runs
@@ -596,7 +596,9 @@ The runs above are in the runs folder beside this document. The ngspice
 decks run with ``scripts/ngrun DECK`` on ngspice 45 against the SG13G2
 models under PDK_ROOT, and the Python runs with ``.venv/bin/python RUN``
 from the project's root. The figures of findings 13 to 16 come from the runs
-at commit 818435e, and those of finding 22 from the run at commit b436a11.
+at commit 818435e, those of finding 22 from the run at commit b436a11, and
+those of finding 36 and the MIM.gR note from passive_arrays.py on the library at commit
+dbc795d.
 
 ===================== =====================================================
 run                   what it gives
@@ -614,4 +616,7 @@ passive_crossings.py  loop gain and phase margin at every rppd and MIM
                       corner from -40 to 85 C
 mirror_ratio.py       ratio, input voltage and output resistance of the 1:1
                       and 1:5 cascode mirror cells at four corners
+passive_arrays.py     Cint, the 100:1 array and Rin against ngspice, the MIM
+                      area of every built cell, and the Metal5 guard's
+                      spacing to the bottom plates in guarded_route
 ===================== =====================================================

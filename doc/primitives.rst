@@ -404,10 +404,11 @@ both stubs to fit beside each other.
      - our own
 
 The generator's capacitance comes from the kit's area and perimeter terms.
-On the array's own netlist in ngspice at 27 C and the typical corner, a run
-at commit 6a2ed93 gave 49.9995 pF for Cint against 49.9995 pF from the
-generator, and 3.8300 pF and 38.300 fF against 3.83 pF and 38.3 fF for the
-100:1 cell. tests/test_arrays.py holds each to 0.5%.
+On the array's own netlist in ngspice at 27 C and the typical corner,
+doc/runs/passive_arrays.py gave 49.9995 pF for Cint against 49.9995 pF from
+the generator, and 3.8300 pF and 38.300 fF against the same for the 100:1
+cell, run on the library at commit dbc795d. tests/test_arrays.py holds each
+to 0.5%.
 
 Resistor string
 ---------------
@@ -425,9 +426,10 @@ not take one of those names.
 
 The integrator's strings come from the sizing table, each over an NWell tied
 to VREF: Rin of 87 segments of 1 by 20.085 um (455.0 kOhm), Rz of 17 by
-20.565 um (91.0 kOhm) and Ro of 29 by 19.86 um (150.0 kOhm). For Rin the
-same run gave 455.026 kOhm in ngspice at res_typ and 27 C against 455.025
-kOhm from the generator, and tests/test_arrays.py holds it to 0.5%. The
+20.565 um (91.0 kOhm) and Ro of 29 by 19.86 um (150.0 kOhm). For Rin
+doc/runs/passive_arrays.py gave 455.026 kOhm in ngspice at res_typ and 27 C
+against 455.025 kOhm from the generator, on the library at commit dbc795d,
+and tests/test_arrays.py holds it to 0.5%. The
 limits are those of rppd, with 1 to 4 dummies at each end. A well net may
 not be VSS, PLUS or MINUS.
 

@@ -3,9 +3,9 @@ BUILD ?= build
 VENV ?= .venv
 RUN = $(VENV)/bin/python
 
-.PHONY: all cells sizing test check-guard signoff clean
+.PHONY: all cells netlists ota sizing test check-guard signoff clean
 
-all: cells
+all: cells netlists
 
 # klayout and numpy come from the system Python where it has them
 $(VENV)/ready: pyproject.toml
@@ -15,6 +15,29 @@ $(VENV)/ready: pyproject.toml
 
 cells: $(VENV)/ready
 	$(RUN) -m bhiko.build $(BUILD)
+
+# xschem netlists: the OTA as a subcircuit, its benches as decks
+XSCHEM = PDK=ihp-sg13g2 xschem --rcfile xschem/xschemrc -n -s -q -x
+SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+CELLS_SCH = rld_ota
+BENCHES = rld_ota_tb rld_ota_current_tb rld_ota_startup_tb
+
+netlists: $(CELLS_SCH:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/benches/%.spice)
+
+# xschem exits 1 without a netlist where HOME has no .xschem
+$(BUILD)/spice/%.spice: xschem/%.sch $(SCHEMATICS)
+	mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	test -s $@
+
+$(BUILD)/benches/%.spice: xschem/%.sch $(SCHEMATICS)
+	mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	test -s $@
+
+# the OTA's bench at every corner and its hand calculation, committed
+ota: $(VENV)/ready netlists
+	$(RUN) -m bhiko.ota doc/ota_tables.rst
 
 # the RLD integrator's sizing table and the study's tables, both committed
 sizing: $(VENV)/ready

@@ -1,4 +1,5 @@
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from bhiko import tech
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 
 
 @pytest.fixture
@@ -24,3 +26,11 @@ def kit_with(monkeypatch, tmp_path):
         rules.write_text(json.dumps(deck))
         monkeypatch.setattr(tech, "_default", tech.Tech(rules_file=rules))
     return change
+
+
+@pytest.fixture(scope="session")
+def netlists(tmp_path_factory):
+    """The OTA and its benches, netlisted by xschem into a scratch build folder."""
+    build = tmp_path_factory.mktemp("build")
+    subprocess.run(["make", "-s", "netlists", f"BUILD={build}"], cwd=ROOT, check=True, capture_output=True)
+    return build

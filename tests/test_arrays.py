@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from bhiko import spice, tech
-from bhiko.cells import ARRAYS, BLOCK, GUARDED, REQUESTS, STRINGS, unique
+from bhiko.cells import ARRAYS, BLOCK, GUARDED, REQUESTS, SIZED, STRINGS, unique
 from bhiko.checks import matching
 from bhiko.devices import RangeError, RequestError, nmos, pmos
 from bhiko.devices.mos import GUARDED_BAR_GAP
@@ -156,7 +156,7 @@ def test_requests_that_draw_apart_are_named_apart():
 def test_rin_agrees_with_ngspice():
     device = res_string(**RIN)
     assert device.ports == ["PLUS", "MINUS", "VREF"]
-    assert device.nominal == pytest.approx(455.0e3, rel=0.001)
+    assert device.nominal == pytest.approx(SIZED["design"]["rin_kohm"] * 1e3, rel=0.001)
     assert device.nominal == pytest.approx(spice.ohms(device), rel=0.005)
 
 

@@ -17,8 +17,8 @@ TABLES = ROOT / "doc" / "sizing_tables.rst"
 
 
 @pytest.fixture(scope="module")
-def result():
-    return study.run()
+def result(netlists):
+    return study.run(bench=netlists / "benches" / "rld_ota_tb.spice")
 
 
 # the reference's loop, ideal integrator at 5 kHz
@@ -46,9 +46,17 @@ def test_gain_at_50hz_against_the_integrator_by_hand():
 
 # findings 1 and 5, and the halved-Cint fault
 
-def test_loop_gain_at_slow_hot_with_the_ota_at_its_floors(result):
-    assert rld.ota("slow_hot") == Ota(70.0, 150e3, 150e3 * math.tan(math.radians(60)), 70e3)
+def test_loop_model_takes_the_measured_ota(result):
+    figures = result.sizing.ota_figures["slow_hot"]
+    gbw = figures["gbw_khz"] * 1e3
+    assert result.sizing.otas["slow_hot"] == Ota(figures["dc_gain_db"], gbw, gbw * math.tan(math.radians(60)),
+                                                 figures["rout_kohm"] * 1e3)
     assert result.sizing.figures["slow_hot"].gain_50hz >= 103
+
+
+def test_measured_ota_is_no_better_than_its_rows_allow(result):
+    for figures in result.sizing.ota_figures.values():
+        assert figures["dc_gain_db"] >= 70 and figures["gbw_khz"] >= 150
 
 
 def test_halved_cint_fails_the_phase_margin_at_every_corner(result):
@@ -101,11 +109,14 @@ def test_cint_at_slow_hot_agrees_with_ngspice(result):
 
 def test_noise_rows_add_in_power(result):
     budget = result.budget
-    block = budget.cell.total_uvrms ** 2 + budget.rin_uvrms ** 2
-    assert budget.total_uvrms == pytest.approx(math.sqrt(block + 0.3 ** 2))
+    block = budget.ota_uvrms ** 2 + budget.rin_uvrms ** 2
+    assert budget.ota_uvrms == result.sizing.ota_figures["slow_hot"]["vn_uvrms"]
+    assert budget.total_uvrms == pytest.approx(math.sqrt(block))
     assert budget.vref_source_uvrms == pytest.approx(0.443, abs=0.002)
-    assert budget.total_vref_uvrms == pytest.approx(math.sqrt(block + 0.3 ** 2 + 0.443 ** 2 + 0.5 ** 2), abs=0.002)
-    assert budget.second_allowed_uvrms == pytest.approx(math.sqrt(4 - block - 0.443 ** 2 - 0.5 ** 2), abs=0.002)
+    assert budget.total_vref_uvrms == pytest.approx(math.sqrt(block + 0.443 ** 2 + 0.5 ** 2), abs=0.002)
+    first = budget.cell.total_uvrms ** 2 + budget.rin_uvrms ** 2
+    assert budget.second_allowed_uvrms == pytest.approx(math.sqrt(4 - first - 0.443 ** 2 - 0.5 ** 2), abs=0.002)
+    assert budget.second_uvrms == pytest.approx(math.sqrt(budget.ota_uvrms ** 2 - budget.cell.total_uvrms ** 2))
 
 
 def test_noise_terms_agree_with_single_device_runs(result):
@@ -153,7 +164,7 @@ def test_lcapy_agrees_at_the_typical_corner(result):
 
 
 def test_lcapy_agrees_at_slow_hot_with_500pf(result):
-    loop = rld.corner_loop("slow_hot", result.sizing.figures["slow_hot"].values, cbody=500e-12)
+    loop = rld.corner_loop(result.sizing.otas["slow_hot"], result.sizing.figures["slow_hot"].values, cbody=500e-12)
     numpy_side, lcapy_side = margins(loop), lcapy_loop.figures(loop)
     assert lcapy_side.pm_deg == pytest.approx(numpy_side.pm_deg, abs=0.01)
     assert lcapy_side.crossover_hz == pytest.approx(numpy_side.crossover_hz, rel=1e-4)
@@ -249,12 +260,12 @@ def test_loop_without_a_crossover_fails():
 
 def test_small_output_resistance_meets_the_ideal_output(result):
     values = result.sizing.figures["fast_cold"].values
-    ideal = rld.corner_loop("fast_cold", values)
+    ideal = rld.corner_loop(result.sizing.otas["fast_cold"], values)
     ideal = replace(ideal, ota=Ota(ideal.ota.a0_db, ideal.ota.gbw_hz, ideal.ota.p2_hz, 0.0))
     nearly = replace(ideal, ota=Ota(ideal.ota.a0_db, ideal.ota.gbw_hz, ideal.ota.p2_hz, 1e-3))
     f = np.logspace(0, 6, 61)
     assert np.allclose(nearly.gain(f), ideal.gain(f), rtol=1e-6)
-    assert margins(rld.corner_loop("fast_cold", values)).pm_deg < margins(ideal).pm_deg
+    assert margins(rld.corner_loop(result.sizing.otas["fast_cold"], values)).pm_deg < margins(ideal).pm_deg
 
 
 def test_negative_output_resistance_is_refused():
@@ -283,7 +294,7 @@ def test_window_is_bounded_by_both_rows(result):
 def test_no_window_fails(result):
     sizing = result.sizing
     with pytest.raises(rld.SizingError, match="no window"):
-        rld.window(sizing.corners, sizing.ro, sizing.cint_side_um, 100, 55)
+        rld.window(sizing.corners, sizing.otas, sizing.ro, sizing.cint_side_um, 100, 55)
 
 
 def test_string_sized_to_a_target_comes_close():

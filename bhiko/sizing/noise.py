@@ -21,10 +21,9 @@ POINTS_PER_DECADE = 20
 SENSE_OHMS = 1e3
 TAIL_AMPS = 500e-9
 
-PAIR = dict(w=400, l=10, fingers=40, dummies=1)
+# one side of the OTA's pair: 20 fingers of two 10/10 um gates in series
+PAIR = dict(w=200, l=10, fingers=20, stack=2, dummies=1)
 LOAD = dict(w=80, l=10, fingers=8, stack=8)
-# plan estimate for the second stage and the mirrors, not a run
-SECOND_STAGE_UVRMS = 0.3
 # the VREF pin's largest source resistance and its own noise
 VREF_SOURCE_OHMS = 100e3
 VREF_OWN_UVRMS = 0.5
@@ -192,6 +191,7 @@ class Budget:
     rin_uvrms: float
     rin_hand_uvrms: float
     rin_ohms: float
+    ota_uvrms: float
     second_uvrms: float
     total_uvrms: float
     vref_source_uvrms: float
@@ -199,19 +199,24 @@ class Budget:
     second_allowed_uvrms: float
 
 
-def budget(corner, rin, limit, limit_vref):
-    """Both noise rows, with the second stage at the plan's estimate and the most it may add."""
+def budget(corner, rin, ota_uvrms, limit, limit_vref):
+    """Both noise rows from the OTA's own noise run and Rin, and what the first stage leaves to the rest of the OTA."""
+    if not ota_uvrms > 0:
+        raise NoiseError(f"the OTA's noise must be positive, got {ota_uvrms}")
     vcm = corner.vdd / 2
     cell = first_stage(corner)
     single = single_device_terms(corner, cell.nodes)
     rin_uvrms, hand, ohms = resistor(rin, corner, vcm)
     vref_source = thermal_uvrms(VREF_SOURCE_OHMS, corner.temp)
 
-    block = cell.total_uvrms ** 2 + rin_uvrms ** 2
+    # the rest of the OTA: its bias, second stage and output, by difference
+    rest = math.sqrt(max(ota_uvrms ** 2 - cell.total_uvrms ** 2, 0.0))
+    block = ota_uvrms ** 2 + rin_uvrms ** 2
     vref = vref_source ** 2 + VREF_OWN_UVRMS ** 2
-    total = math.sqrt(block + SECOND_STAGE_UVRMS ** 2)
-    total_vref = math.sqrt(block + SECOND_STAGE_UVRMS ** 2 + vref)
-    room = min(limit ** 2 - block, limit_vref ** 2 - block - vref)
+    total = math.sqrt(block)
+    total_vref = math.sqrt(block + vref)
+    first = cell.total_uvrms ** 2 + rin_uvrms ** 2
+    room = min(limit ** 2 - first, limit_vref ** 2 - first - vref)
     allowed = math.sqrt(room) if room > 0 else 0.0
-    return Budget(corner.name, cell, single, rin_uvrms, hand, ohms, SECOND_STAGE_UVRMS, total,
+    return Budget(corner.name, cell, single, rin_uvrms, hand, ohms, ota_uvrms, rest, total,
                   vref_source, total_vref, allowed)

@@ -34,7 +34,6 @@ def toml(study):
              f"rin_kohm = {rin / 1e3:.3f}",
              f"rz_kohm = {sizing.rz.ohms() / 1e3:.3f}",
              f"ro_kohm = {sizing.ro.ohms() / 1e3:.3f}",
-             f"ota_output_kohm = {rld.OTA_OUTPUT_OHMS / 1e3:g}",
              f"fc_khz = {1 / (2 * math.pi * rin * cint) / 1e3:.3f}",
              f"fz_khz = {1 / (2 * math.pi * sizing.rz.ohms() * cint) / 1e3:.3f}",
              "",
@@ -53,7 +52,10 @@ def toml(study):
                   f"ro_kohm_ngspice = {row.ro_spice / 1e3:.2f}",
                   f"cint_pf = {row.values.cint * 1e12:.3f}",
                   f"gain_50hz = {row.gain_50hz:.1f}",
-                  f"crossover_khz = {row.crossover_hz / 1e3:.3f}"]
+                  f"crossover_khz = {row.crossover_hz / 1e3:.3f}",
+                  f"ota_dc_gain_db = {sizing.otas[name].a0_db:.2f}",
+                  f"ota_gbw_khz = {sizing.otas[name].gbw_hz / 1e3:.1f}",
+                  f"ota_output_kohm = {sizing.otas[name].output_ohms / 1e3:.1f}"]
         lines += [f"pm_deg_{_pf(cbody)}pf = {pm:.2f}" for cbody, pm in row.pm_deg.items()]
         lines += [f"pm_deg_cint_halved = {row.pm_halved_deg:.2f}",
                   f"body_current_ua = {row.body_current_ua:.3f}",
@@ -66,8 +68,9 @@ def toml(study):
               f"first_stage_gain = {budget.cell.gain:.1f}",
               f"rin_uvrms = {budget.rin_uvrms:.3f}",
               f"rin_4ktr_uvrms = {budget.rin_hand_uvrms:.3f}",
-              f"second_stage_estimate_uvrms = {budget.second_uvrms:.3f}",
-              f"second_stage_allowed_uvrms = {budget.second_allowed_uvrms:.3f}",
+              f"ota_uvrms = {budget.ota_uvrms:.3f}",
+              f"ota_rest_uvrms = {budget.second_uvrms:.3f}",
+              f"ota_rest_allowed_uvrms = {budget.second_allowed_uvrms:.3f}",
               f"total_uvrms = {budget.total_uvrms:.3f}",
               f"vref_source_uvrms = {budget.vref_source_uvrms:.3f}",
               f"vref_own_uvrms = {noise.VREF_OWN_UVRMS:.3f}",
@@ -128,6 +131,11 @@ def rst(study):
                     + [f"{row.pm_halved_deg:.1f}", f"{row.body_current_ua:.2f}"])
     out += _table(header, rows)
 
+    out += ["OTA in the loop model", "~~~~~~~~~~~~~~~~~~~~~", ""]
+    rows = [[name, f"{amplifier.a0_db:.2f}", f"{amplifier.gbw_hz / 1e3:.1f}", f"{amplifier.p2_hz / 1e3:.1f}",
+             f"{amplifier.output_ohms / 1e3:.1f}"] for name, amplifier in sizing.otas.items()]
+    out += _table(["corner", "A0 (dB)", "GBW (kHz)", "second pole (kHz)", "output (kOhm, at 5 kHz)"], rows)
+
     out += ["Corner values", "~~~~~~~~~~~~~", ""]
     rows = [[name, f"{row.values.rin / 1e3:.1f}", f"{row.values.rz / 1e3:.1f}", f"{row.values.ro / 1e3:.2f}",
              f"{row.ro_spice / 1e3:.2f}", f"{row.values.cint * 1e12:.2f}"] for name, row in sizing.figures.items()]
@@ -139,8 +147,9 @@ def rst(study):
             for name in noise.FIRST_STAGE]
     rows.append(["first stage", f"{budget.cell.total_uvrms:.3f}", f"gain {budget.cell.gain:.1f}"])
     rows.append([f"Rin, {budget.rin_ohms / 1e3:.0f} kOhm", f"{budget.rin_uvrms:.3f}", f"{budget.rin_hand_uvrms:.3f} (4kTR)"])
-    rows.append(["second stage and mirrors", f"{budget.second_uvrms:.3f}",
-                 f"estimate, at most {budget.second_allowed_uvrms:.3f}"])
+    rows.append(["rest of the OTA (bias, second stage, output)", f"{budget.second_uvrms:.3f}",
+                 f"the OTA's run less the first stage, at most {budget.second_allowed_uvrms:.3f}"])
+    rows.append(["OTA, its own noise run", f"{budget.ota_uvrms:.3f}", "ota bench"])
     rows.append(["total", f"{budget.total_uvrms:.3f}", ""])
     rows.append([f"VREF source, {noise.VREF_SOURCE_OHMS / 1e3:g} kOhm", f"{budget.vref_source_uvrms:.3f}", "4kTR"])
     rows.append(["VREF's own noise", f"{noise.VREF_OWN_UVRMS:.3f}", "pin limit"])

@@ -11,6 +11,7 @@ import math
 from dataclasses import dataclass, field, replace
 
 from bhiko import models, spice
+from bhiko import ota as ota_bench
 from bhiko import tech as techmod
 from bhiko.devices.cmim import cmim
 from bhiko.devices.rppd import rppd
@@ -23,13 +24,8 @@ BODY_SWEEP = (50e-12, 200e-12, 500e-12)
 ELECTRODE = (51e3, 47e-9)
 VCM_SOURCE = (6e3, 200e3)
 
-# OTA at its floors, tt at its typical figures
-OTA_FLOOR = (70.0, 150e3)
-OTA_TYPICAL = {"tt": (80.0, 200e3)}
-# second pole where the OTA alone keeps 60 degrees as a follower
+# second pole where the OTA alone keeps 60 degrees as a follower, the least its row allows
 P2_OVER_GBW = math.tan(math.radians(60))
-# 1/gm2 of a class-AB output at 0.3 uA of quiescent current and 85 C, rounded up
-OTA_OUTPUT_OHMS = 70e3
 
 CINT = 50e-12
 CINT_UNITS = 16
@@ -38,7 +34,7 @@ RO = 150e3
 RESISTOR_WIDTH_UM = 1.0
 SEGMENT_UM = 20.0
 PICK_STEP_OHMS = 1e3
-# finding 1: room for an OTA a little below its floors
+# finding 1: room for an OTA a little below its measured figures
 OWN_GAIN_FLOOR = 103.0
 OWN_GAIN_CORNER = "slow_hot"
 
@@ -129,9 +125,14 @@ def unit_side_um(farads):
     return side_um
 
 
-def ota(corner_name):
-    a0_db, gbw = OTA_TYPICAL.get(corner_name, OTA_FLOOR)
-    return Ota(a0_db, gbw, gbw * P2_OVER_GBW, OTA_OUTPUT_OHMS)
+def measured_ota(figures):
+    """The two-pole OTA of the loop model from the ota bench's figures at one corner."""
+    gbw = figures["gbw_khz"] * 1e3
+    return Ota(figures["dc_gain_db"], gbw, gbw * P2_OVER_GBW, figures["rout_kohm"] * 1e3)
+
+
+def ota_benches(corners, bench=ota_bench.BENCH):
+    return {name: ota_bench.run_bench(corner, bench) for name, corner in corners.items()}
 
 
 @dataclass(frozen=True)
@@ -143,9 +144,9 @@ class Passives:
     cint: float
 
 
-def corner_loop(name, values, cbody=BODY, cint_scale=1.0):
+def corner_loop(amplifier, values, cbody=BODY, cint_scale=1.0):
     return Loop(rin=values.rin, cint=values.cint * cint_scale, rz=values.rz, ro=values.ro, cbody=cbody,
-                ota=ota(name), source_ohms=VCM_SOURCE[0], source_pole_hz=VCM_SOURCE[1],
+                ota=amplifier, source_ohms=VCM_SOURCE[0], source_pole_hz=VCM_SOURCE[1],
                 electrode_ohms=ELECTRODE[0], electrode_farads=ELECTRODE[1])
 
 
@@ -173,7 +174,7 @@ class Window:
     pick: float
 
 
-def window(corners, ro, side_um, gain_floor, pm_floor):
+def window(corners, otas, ro, side_um, gain_floor, pm_floor):
     """The Rin window at the typical corner, with Rz at Rin / ZERO_OVER_FC."""
     unit = String(round(RESISTOR_WIDTH_UM * 1000), round(SEGMENT_UM * 1000), 1)
 
@@ -182,7 +183,7 @@ def window(corners, ro, side_um, gain_floor, pm_floor):
         scale = unit.ohms(corner.res, corner.temp) / unit.ohms()
         values = Passives(rin * scale, rin / ZERO_OVER_FC * scale, ro.ohms(corner.res, corner.temp),
                           cint_at(side_um, corner))
-        return margins(corner_loop(name, values))
+        return margins(corner_loop(otas[name], values))
 
     def gain_holds(rin):
         return worst({name: at(rin, name).gain_50hz for name in corners}, "least")[1] >= gain_floor
@@ -228,18 +229,23 @@ class Sizing:
     ro: String
     typical_spice: dict
     figures: dict
+    otas: dict
+    ota_figures: dict
 
 
-def size(config=spec.CONFIG):
+def size(config=spec.CONFIG, bench=ota_bench.BENCH):
     corners = spec.corners(config)
     if "tt" not in corners:
         raise SizingError(f"{config} has no tt corner")
     limits = {name: spec.limit(name, config) for name in
-              ("loop_gain_50hz", "phase_margin", "saturated_body_current", "input_noise", "input_noise_vref_source")}
+              ("loop_gain_50hz", "phase_margin", "saturated_body_current", "input_noise", "input_noise_vref_source",
+               "ota_input_noise")}
 
+    ota_figures = ota_benches(corners, bench)
+    otas = {name: measured_ota(figures) for name, figures in ota_figures.items()}
     ro, ro_typical = size_through_model(RO, well=True)
     side = unit_side_um(CINT / CINT_UNITS)
-    span = window(corners, ro, side, limits["loop_gain_50hz"], limits["phase_margin"])
+    span = window(corners, otas, ro, side, limits["loop_gain_50hz"], limits["phase_margin"])
     rin, rin_typical = size_through_model(span.pick, well=True)
     rz, rz_typical = size_through_model(PICK_STEP_OHMS * round(span.pick / ZERO_OVER_FC / PICK_STEP_OHMS), well=True)
 
@@ -250,13 +256,13 @@ def size(config=spec.CONFIG):
         ro_spice = spice_ohms(ro, corner.res, corner.temp)
         if abs(ro_spice / values.ro - 1) > 5e-3:
             raise SizingError(f"Ro at {name} is {values.ro:.0f} Ohm in the model and {ro_spice:.0f} Ohm in ngspice")
-        nominal = margins(corner_loop(name, values))
+        nominal = margins(corner_loop(otas[name], values))
         row = CornerFigures(name, values, ro_spice, nominal.gain_50hz, nominal.crossover_hz)
         for cbody in BODY_SWEEP:
-            row.pm_deg[cbody] = margins(corner_loop(name, values, cbody=cbody)).pm_deg
-        row.pm_halved_deg = margins(corner_loop(name, values, cint_scale=0.5)).pm_deg
+            row.pm_deg[cbody] = margins(corner_loop(otas[name], values, cbody=cbody)).pm_deg
+        row.pm_halved_deg = margins(corner_loop(otas[name], values, cint_scale=0.5)).pm_deg
         row.body_current_ua = corner.vdd / ro_spice * 1e6
         figures[name] = row
 
     return Sizing(corners, limits, span, side, CINT_UNITS * models.passives().cmim_farads(side * 1e-6, side * 1e-6),
-                  rin, rz, ro, {"rin": rin_typical, "rz": rz_typical, "ro": ro_typical}, figures)
+                  rin, rz, ro, {"rin": rin_typical, "rz": rz_typical, "ro": ro_typical}, figures, otas, ota_figures)

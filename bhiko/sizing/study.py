@@ -45,12 +45,12 @@ class Study:
     checks: list
 
 
-def run(config=spec.CONFIG):
-    sizing = rld.size(config)
+def run(config=spec.CONFIG, bench=rld.ota_bench.BENCH):
+    sizing = rld.size(config, bench)
     reference = [(ro, cbody, want, margins(reference_loop(ro, cbody)).pm_deg) for ro, cbody, want in REFERENCE]
-    budget = noise.budget(sizing.corners[NOISE_CORNER], sizing.rin, sizing.limits["input_noise"],
-                          sizing.limits["input_noise_vref_source"])
-    typical = rld.corner_loop("tt", sizing.figures["tt"].values)
+    budget = noise.budget(sizing.corners[NOISE_CORNER], sizing.rin, sizing.ota_figures[NOISE_CORNER]["vn_uvrms"],
+                          sizing.limits["input_noise"], sizing.limits["input_noise_vref_source"])
+    typical = rld.corner_loop(sizing.otas["tt"], sizing.figures["tt"].values)
     study = Study(sizing, reference, budget, margins(typical), lcapy_loop.figures(typical), [])
     study.checks = checks(study)
     return study
@@ -88,7 +88,7 @@ def checks(study):
 
     found.append(floor_check("loop gain at 50 Hz", {name: row.gain_50hz for name, row in figures.items()},
                              limits["loop_gain_50hz"]))
-    found.append(floor_check(f"loop gain at {rld.OWN_GAIN_CORNER}, OTA at its floors",
+    found.append(floor_check(f"loop gain at {rld.OWN_GAIN_CORNER}, room below the measured OTA",
                              {rld.OWN_GAIN_CORNER: figures[rld.OWN_GAIN_CORNER].gain_50hz}, rld.OWN_GAIN_FLOOR))
     found.append(floor_check("phase margin at 200 pF", {name: row.pm_deg[rld.BODY] for name, row in figures.items()},
                              limits["phase_margin"]))
@@ -98,8 +98,7 @@ def checks(study):
     found.append(ceiling_check("noise budget", {budget.corner: budget.total_uvrms}, limits["input_noise"]))
     found.append(ceiling_check("noise budget, VREF through 100 kOhm", {budget.corner: budget.total_vref_uvrms},
                                limits["input_noise_vref_source"]))
-    found.append(floor_check("room left for the second stage", {budget.corner: budget.second_allowed_uvrms},
-                             budget.second_uvrms))
+    found.append(ceiling_check("OTA noise under its row", {budget.corner: budget.ota_uvrms}, limits["ota_input_noise"]))
 
     # what the halved-Cint fault needs, printed; a miss here is a finding, never a reason to change the design
     found.append(ceiling_check("halved Cint stays below the phase margin",

@@ -17,7 +17,7 @@ for quiescent in (0.05e-6, 0.1e-6, 0.15e-6, 0.3e-6, 0.6e-6):
         # class AB: both output devices conduct the quiescent current in weak inversion
         thermal = BOLTZMANN * (corners[name].temp + 273.15) / CHARGE
         rout = SLOPE * thermal / (2 * quiescent)
-        loop = rld.corner_loop(name, sizing.figures[name].values)
+        loop = rld.corner_loop(sizing.otas[name], sizing.figures[name].values)
         loop = dataclasses.replace(loop, ota=dataclasses.replace(loop.ota, output_ohms=rout))
         found = margins(loop)
         cells.append(f"{rout / 1e3:11.1f} {found.gain_50hz:5.1f} {found.pm_deg:5.2f}")

@@ -26,7 +26,7 @@ def main():
           f"{spice.farads(ratio, 100e-9, port='PLUS1') * 1e12:.4f}")
     print(f"ratio_small_ff generator = {small * 1e15:.3f} ngspice = "
           f"{spice.farads(ratio, 1e-9, port='PLUS2') * 1e15:.3f}")
-    rin = res_string(1, 20.085, 87, well_net="VREF")
+    rin = res_string(1, 20.035, 83, well_net="VREF")
     print(f"rin_kohm generator = {rin.nominal / 1e3:.3f} ngspice = {spice.ohms(rin) / 1e3:.3f}")
 
     total = sum(flat(device, "MIM").area() for device in build_all()) / 1e6

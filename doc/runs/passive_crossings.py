@@ -13,7 +13,7 @@ for res, cap, temp in itertools.product(("bcs", "typ", "wcs"), ("bcs", "typ", "w
     corner = spec.Corner("crossing", "ss", 1.08, temp, res, cap)
     values = rld.Passives(sizing.rin.ohms(res, temp), sizing.rz.ohms(res, temp), sizing.ro.ohms(res, temp),
                           rld.cint_at(sizing.cint_side_um, corner))
-    found = margins(rld.corner_loop("slow_hot", values))
+    found = margins(rld.corner_loop(sizing.otas["slow_hot"], values))
     rows.append((found.pm_deg, found.gain_50hz, res, cap, temp))
     print(f"{res}  {cap}  {temp:4d}  {found.gain_50hz:13.1f}  {found.pm_deg:18.2f}")
 

@@ -1,0 +1,199 @@
+import re
+from dataclasses import replace
+
+import pytest
+
+from bhiko import ota, spice
+from bhiko.sizing import spec
+
+CORNERS = spec.corners()
+DEVICE = {"gm": 2e-6, "gmb": 0.4e-6, "gds": 20e-9, "ids": 100e-9}
+
+
+@pytest.fixture(scope="session")
+def slow_hot(netlists):
+    corner = CORNERS[ota.HAND_CORNER]
+    return (ota.hand_at(corner, netlists / "spice" / "rld_ota.spice"),
+            ota.run_bench(corner, netlists / "benches" / "rld_ota_tb.spice"))
+
+
+def printout(skip=None, value="1.0e-06", twice=None):
+    """An op printout of every probe the hand calculation needs."""
+    lines = []
+    paths = [path for _, paths in ota.STACKS.values() for path in paths] + [p for _, p in ota.BRANCHES.values()]
+    for path in paths:
+        for name in ota.PARAMETERS:
+            if (path, name) == skip:
+                continue
+            lines.append(f"@n.xdut.{path}.nsg13_lv_nmos[{name}] = {value}")
+            if (path, name) == twice:
+                lines.append(f"@n.xdut.{path}.nsg13_lv_nmos[{name}] = {value}")
+    return "\n".join(lines) + "\n"
+
+
+# the hand calculation against the bench at slow_hot
+
+def test_hand_gain_within_2_db(slow_hot):
+    by_hand, bench = slow_hot
+    assert by_hand.dc_gain_db == pytest.approx(bench["dc_gain_db"], abs=2.0)
+
+
+def test_hand_gbw_within_15_percent(slow_hot):
+    by_hand, bench = slow_hot
+    assert by_hand.gbw_khz == pytest.approx(bench["gbw_khz"], rel=0.15)
+
+
+def test_hand_quiescent_current_within_20_percent(slow_hot):
+    by_hand, bench = slow_hot
+    assert by_hand.iq_ua == pytest.approx(bench["iq_ua"], rel=0.20)
+
+
+def test_bench_prints_every_figure(slow_hot):
+    _, bench = slow_hot
+    assert set(bench) == set(ota.FIGURES)
+    assert bench["supply_ua"] > bench["iq_ua"] > 0
+
+
+# tolerances, just inside and just past
+
+def hand_with(**figures):
+    base = dict(corner="slow_hot", first_gain=100.0, second_gain=100.0, dc_gain_db=80.0, gbw_khz=200.0, iq_ua=0.4)
+    base.update(figures)
+    return ota.Hand(**base)
+
+
+BENCH = {"dc_gain_db": 80.0, "gbw_khz": 200.0, "iq_ua": 0.4}
+
+
+@pytest.mark.parametrize("figure, inside, past", [
+    ("dc_gain_db", 81.99, 82.01), ("dc_gain_db", 78.01, 77.99),
+    ("gbw_khz", 229.9, 230.1), ("gbw_khz", 170.1, 169.9),
+    ("iq_ua", 0.4799, 0.4801), ("iq_ua", 0.3201, 0.3199),
+])
+def test_tolerance_edges(figure, inside, past):
+    def verdict(value):
+        checks = {check.figure: check for check in ota.compare(hand_with(**{figure: value}), BENCH)}
+        return checks[figure].passed
+    assert verdict(inside)
+    assert not verdict(past)
+
+
+def test_compare_needs_every_bench_figure():
+    with pytest.raises(ota.OtaError, match="gbw_khz"):
+        ota.compare(hand_with(), {"dc_gain_db": 80.0, "iq_ua": 0.4})
+
+
+def test_compare_refuses_a_bench_figure_that_cannot_scale():
+    with pytest.raises(ota.OtaError, match="cannot scale"):
+        ota.compare(hand_with(), dict(BENCH, iq_ua=0.0))
+
+
+# the op printout
+
+def test_printout_reads():
+    found = ota.read_op(printout())
+    assert found["xmpout"]["gm"] == 1e-6
+
+
+def test_printout_missing_a_value_fails():
+    with pytest.raises(ota.OtaError, match="gds of xpairb_0.xm1"):
+        ota.read_op(printout(skip=("xpairb_0.xm1", "gds")))
+
+
+def test_printout_garbled_value_fails():
+    with pytest.raises(ota.OtaError, match="not a number"):
+        ota.read_op(printout(value="1.0e-06x"))
+
+
+def test_printout_twice_fails():
+    with pytest.raises(ota.OtaError, match="twice"):
+        ota.read_op(printout(twice=("xmnc", "ids")))
+
+
+def test_empty_printout_fails():
+    with pytest.raises(ota.OtaError, match="lacks"):
+        ota.read_op("")
+
+
+# worst corners, in both orders
+
+@pytest.mark.parametrize("values, want", [
+    ({"tt": 85.0, "slow_hot": 80.9}, ("slow_hot", 80.9)),
+    ({"slow_hot": 80.9, "tt": 85.0}, ("slow_hot", 80.9)),
+])
+def test_least(values, want):
+    assert ota.least(values) == want
+
+
+@pytest.mark.parametrize("values, want", [
+    ({"tt": 1.22, "slow_hot": 1.45}, ("slow_hot", 1.45)),
+    ({"slow_hot": 1.45, "tt": 1.22}, ("slow_hot", 1.45)),
+])
+def test_greatest(values, want):
+    assert ota.greatest(values) == want
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ota.OtaError):
+        ota.least({})
+    with pytest.raises(ota.OtaError):
+        ota.greatest({})
+
+
+# stacks
+
+def test_single_device_is_itself():
+    assert ota.stack([DEVICE]) == pytest.approx((DEVICE["gm"], DEVICE["gds"]))
+
+
+def test_two_equal_devices_by_hand():
+    gm, gmb, gds = DEVICE["gm"], DEVICE["gmb"], DEVICE["gds"]
+    transconductance, conductance = ota.stack([DEVICE, DEVICE])
+    # the top device holds the inner node: Gds = gds^2 / (gm + gmb + 2 gds), and the inner node stays put for gm
+    assert conductance == pytest.approx(gds ** 2 / (gm + gmb + 2 * gds), rel=1e-9)
+    assert transconductance == pytest.approx(gm, rel=1e-9)
+
+
+def test_two_unequal_devices_by_hand():
+    bottom, top = DEVICE, dict(DEVICE, gm=3e-6)
+    transconductance, _ = ota.stack([bottom, top])
+    inner = (top["gm"] - bottom["gm"]) / (top["gm"] + top["gmb"] + top["gds"] + bottom["gds"])
+    assert transconductance == pytest.approx(bottom["gm"] + bottom["gds"] * inner, rel=1e-9)
+
+
+def test_empty_stack_fails():
+    with pytest.raises(ota.OtaError):
+        ota.stack([])
+
+
+# inputs
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ota.OtaError, match="make netlists"):
+        ota.hand_at(CORNERS["tt"], tmp_path / "rld_ota.spice")
+
+
+def test_netlist_without_output_stage_fails(netlists):
+    text = (netlists / "spice" / "rld_ota.spice").read_text()
+    with pytest.raises(ota.OtaError, match="XMPOUT"):
+        ota.sizes(re.sub(r"^XMPOUT .*$", "", text, flags=re.MULTILINE))
+
+
+def test_unknown_process_fails():
+    with pytest.raises(ota.OtaError, match="process"):
+        ota.header(replace(CORNERS["tt"], process="xx"))
+
+
+def test_bench_missing_a_figure_fails(tmp_path):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("* a bench that prints too little\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\necho \"dc_gain_db = 80\"\n"
+                    ".endc\n.end\n")
+    with pytest.raises(ota.OtaError, match="supply_ua"):
+        ota.run_bench(CORNERS["tt"], deck)
+
+
+def test_bench_that_cannot_run_fails(tmp_path):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("* a bench with a broken element\nq1 a b\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    with pytest.raises((ota.OtaError, spice.SpiceError)):
+        ota.run_bench(CORNERS["tt"], deck)

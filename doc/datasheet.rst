@@ -57,15 +57,19 @@ wcs), where the transistors have the least headroom.
 Sized values
 ------------
 
-These values come from the sizing study (``make sizing`` at commit 818435e),
-not yet from sign-off, because the block is not drawn.
+The OTA's own figures, held on its schematic at every corner, are in the
+OTA document.
+
+These values come from the sizing study (``make sizing`` at commit 2ad5527),
+with the transistor-level OTA measured at each corner, not yet from sign-off,
+because the block is not drawn.
 
 ======================== ============ ========================================
 element                  typical      note
 ======================== ============ ========================================
 Ro                       150.0 kOhm   134.05 kOhm at fast_cold
-Rin                      455.0 kOhm   sets fc = 7.0 kHz with Cint
-Rz                       91.0 kOhm    lead zero at five times fc
+Rin                      433.0 kOhm   sets fc = 7.35 kHz with Cint
+Rz                       87.0 kOhm    lead zero at five times fc
 Cint                     50.0 pF      16 MIM units
 ======================== ============ ========================================
 

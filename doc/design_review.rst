@@ -228,9 +228,11 @@ sizing was written.
        tests/test_sizing.py holds the OTA model at its floors with the
        output resistance, checks that a vanishing output resistance meets
        the ideal output, and compares the lcapy model, which carries the
-       same resistance in its own netlist. The ota bench that measures the
-       output resistance is not written yet. It comes with the OTA
-       (build order 4).
+       same resistance in its own netlist. The ota bench now prints the
+       OTA's output impedance at 5 kHz (rout_kohm, 65 to 98 kOhm over the
+       corners at commit 2ad5527), and the loop model takes it at each
+       corner in place of 70 kOhm. The output stage's quiescent current is
+       0.33 to 0.43 uA (ota_output_quiescent on the schematic).
    * - 14
      - The second stage's 0.3 uVrms was an estimate with no bound, and the
        row with VREF through 100 kOhm was not budgeted. The first stage's
@@ -242,8 +244,10 @@ sizing was written.
        stage may add before either fails, 0.83 uVrms at the input, about
        29 uVrms at the second stage's own gate.
      - ``make sizing`` prints both rows (1.72 and 1.84 uVrms) and the room
-       left. second_stage.sp gives the output devices' noise. The second
-       stage's own noise is a run of the OTA (build order 4).
+       left. second_stage.sp gives the output devices' noise. The budget
+       now takes the OTA's own noise run (1.446 uVrms at slow_hot, commit
+       2ad5527), which leaves 0.366 uVrms to the rest of the OTA against
+       the 0.808 that the rows allow.
    * - 15
      - The plan expects less than one degree between the two binding rows
        for a plain integrator. With the OTA at its floors, its output
@@ -306,8 +310,14 @@ them 12 and 13, and they stand here as 18 and 19, because this table's own
        Each side of the input pair is 100 um wide with four 10 um gates in
        series on every finger.
      - The input pair cell pair_nmos_w100_l10_f1_s4_u10_r4 is drawn that
-       way and passes DRC, LVS and pex in ``signoff run``. The OTA bench's
-       dc_gain_db comes with the OTA (build order 4).
+       way and passes DRC, LVS and pex in ``signoff run``. The OTA as
+       built stacks every NMOS whose output resistance sets a gain, but
+       with two gates per pair finger, not four, because of finding 19.
+       The ota bench's dc_gain_db is held on the schematic at every corner
+       and over 20 mismatch samples at tt (80.90 dB least at slow_hot,
+       84.97 to 86.06 dB over the samples, ``signoff run --only spec`` at
+       commit 2ad5527), and tests/test_ota.py holds the hand calculation of
+       A0 from gm and gds within 2 dB of the bench at slow_hot.
    * - 19
      - The four-gate pair has less gm than the single-gate one, so the
        loads' noise referred to the input grows, and the first stage comes
@@ -317,9 +327,13 @@ them 12 and 13, and they stand here as 18 and 19, because this table's own
      - The budget carries the four-gate first stage, the OTA's own noise run
        replaces the second stage's estimate, and PMOS load area is the
        first lever.
-     - Not written yet. ``make sizing`` still runs the first stage with the
-       single-gate pair, and the OTA's noise run comes with the OTA (build
-       order 4).
+     - ``doc/runs/pair_gates.py`` at commit 2ad5527 runs the OTA with two
+       and with four gates per finger at 4000 um2 per side: 1.446 against
+       1.534 uVrms at slow_hot, for 80.9 against 86.7 dB of gain, so the OTA
+       uses two. The OTA's noise row (at most 1.6 uVrms) is held on the
+       schematic at every corner, and ``make sizing`` carries the two-gate
+       first stage (1.399 uVrms) and the OTA's own run (1.446 uVrms), 1.742
+       and 1.866 uVrms for the two noise rows.
 
 Findings of the primitives step
 -------------------------------
@@ -589,6 +603,74 @@ in batches under 170,000 um2. The cells that ``make`` builds hold 47,288 um2
 of MIM (passive_arrays.py), under the 174,800 um2 of MIM.gR, but the block's
 Cint and more test arrays will bring the sum nearer.
 
+Findings of the OTA step
+------------------------
+
+Findings 42 to 46 came up while the OTA was designed and its benches were
+written. The early versions behind findings 42 and 43 were run in a scratch
+folder and are not in the repository. Every other figure names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 42
+     - The first class-AB control ran at 100 nA, fed by a source into A
+       and a sink from B of single 2/10 um units. Their noise currents land
+       on A one for one, and the OTA gave 3.7 uVrms at slow_hot against
+       1.6.
+     - high
+     - The floating control runs at 10 nA. The source and the sink are two
+       chains of four bias units each, and the PMOS reference that feeds the
+       source is two chains of two.
+     - ota_input_noise on the schematic, 1.446 uVrms at slow_hot (commit
+       2ad5527). make sizing gives the rest of the OTA beyond its first
+       stage as 0.366 uVrms.
+   * - 43
+     - The OTA as a follower has no op from zero at some corners. ngspice's
+       gmin and source stepping fail, and its transient op with the 1 F
+       servo capacitor stops early in a state where OUT sits at a rail.
+     - medium
+     - The ota bench sets a nodeset of VREF on OUT and INN. The OTA itself
+       is not changed, and the start-up bench shows that it powers up to
+       VREF.
+     - signoff runs the ota bench at four corners and 20 mismatch samples
+       with no failed run (commit 2ad5527).
+   * - 44
+     - The load mirror's diode node carries the gates of 16 load units, so
+       its pole lies near 10 to 20 kHz. Above it only half of the pair's
+       signal current reaches A, and the unity-gain crossing falls to about
+       gm1 / (4 pi Cc), 203 kHz at slow_hot where gm1 / (2 pi Cc) is
+       347 kHz.
+     - low
+     - None. The GBW row holds, and the loop crosses over near 5 kHz. The
+       loop model takes the bench's crossing, which underrates the gain at
+       5 kHz.
+     - tests/test_ota.py holds the hand GBW, gm1 / 2 over 2 pi Cc, within
+       15% of the bench (14.8% at commit 2ad5527).
+   * - 45
+     - The configured corners never pair slow transistors with fast
+       passives. With the OTA as measured at slow_hot and both passives at
+       bcs and -40 C, the loop model gives 46.32 degrees of phase margin,
+       less than fast_cold's 48.39.
+     - low
+     - None yet. The margin is 1.3 degrees, and the block's loop bench must
+       be run at that crossing.
+     - passive_crossings.py at commit 2ad5527. The block's crossing run is
+       open (plan:study:corner_crossings).
+   * - 46
+     - The ota bench reads the output stage's quiescent current as the
+       drain current of MPOUT by name. The extracted netlist renumbers the
+       devices, so the row cannot be measured this way after layout.
+     - medium
+     - Open. The layout step must measure it without a device name.
+     - The row stays pending with the OTA's layout (plan:cell:rld_ota).
+
 Runs
 ----
 
@@ -598,7 +680,7 @@ models under PDK_ROOT, and the Python runs with ``.venv/bin/python RUN``
 from the project's root. The figures of findings 13 to 16 come from the runs
 at commit 818435e, those of finding 22 from the run at commit b436a11, and
 those of finding 36 and the MIM.gR note from passive_arrays.py on the library at commit
-dbc795d.
+dbc795d. The OTA's runs below are at commit 2ad5527.
 
 ===================== =====================================================
 run                   what it gives
@@ -619,4 +701,7 @@ mirror_ratio.py       ratio, input voltage and output resistance of the 1:1
 passive_arrays.py     Cint, the 100:1 array and Rin against ngspice, the MIM
                       area of every built cell, and the Metal5 guard's
                       spacing to the bottom plates in guarded_route
+pair_gates.py         the ota bench with two and with four gates per pair
+                      finger at every corner
+ota_crossings.py      the ota bench at the corner crossings
 ===================== =====================================================

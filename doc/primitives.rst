@@ -425,10 +425,10 @@ ring's net. The nodes between segments are r1, r2 and on, so a well net may
 not take one of those names.
 
 The integrator's strings come from the sizing table, each over an NWell tied
-to VREF: Rin of 87 segments of 1 by 20.085 um (455.0 kOhm), Rz of 17 by
-20.565 um (91.0 kOhm) and Ro of 29 by 19.86 um (150.0 kOhm). For Rin
-doc/runs/passive_arrays.py gave 455.026 kOhm in ngspice at res_typ and 27 C
-against 455.025 kOhm from the generator, on the library at commit dbc795d,
+to VREF: Rin of 83 segments of 1 by 20.035 um (433.0 kOhm), Rz of 17 by
+19.645 um (87.0 kOhm) and Ro of 29 by 19.86 um (150.0 kOhm). For Rin
+doc/runs/passive_arrays.py gave 433.039 kOhm in ngspice at res_typ and 27 C
+against 433.039 kOhm from the generator, on the library at commit 2ad5527,
 and tests/test_arrays.py holds it to 0.5%. The
 limits are those of rppd, with 1 to 4 dummies at each end. A well net may
 not be VSS, PLUS or MINUS.
@@ -566,7 +566,8 @@ that ends exactly at the head's edge passes.
 New cells
 ---------
 
-The areas are signoff's figures at commit f063245.
+The areas are signoff's figures at commit f063245, and those of the Rin and Rz strings at
+commit 2ad5527, after the sizing took the measured OTA.
 
 .. list-table::
    :header-rows: 1
@@ -578,12 +579,12 @@ The areas are signoff's figures at commit f063245.
    * - cap_array_w45p59_l45p59_u16
      - 36222
      - Cint, 50 pF as one mesh
-   * - res_string_w1_l20p085_s87_d1_nw_VREF
-     - 2980
-     - Rin, 455 kOhm over the VREF NWell
-   * - res_string_w1_l20p565_s17_d1_nw_VREF
-     - 691
-     - Rz, 91 kOhm over the VREF NWell
+   * - res_string_w1_l20p035_s83_d1_nw_VREF
+     - 2843
+     - Rin, 433 kOhm over the VREF NWell
+   * - res_string_w1_l19p645_s17_d1_nw_VREF
+     - 664
+     - Rz, 87 kOhm over the VREF NWell
    * - res_string_w1_l19p86_s29_d1_nw_VREF
      - 1062
      - Ro, 150 kOhm over the VREF NWell

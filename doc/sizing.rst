@@ -29,24 +29,28 @@ element           model
 VCM source        ideal averager, a 200 kHz pole and 6 kOhm in series
 integrator        Rin, then Rz in series with Cint around the OTA
 OTA               two poles, A0 and GBW, second pole at 1.73 GBW,
-                  70 kOhm of output resistance
+                  output impedance at 5 kHz, all from the ota bench
 Ro                rppd string, 150.0 kOhm at the typical corner
 electrode         51 kOhm parallel 47 nF
 body              200 pF to ground, 50 and 500 pF for the stretch row
 ================= ========================================================
 
-The OTA sits at its floors (70 dB and 150 kHz) at slow_hot, fast_cold and
-slow_cold, and at the plan's typical figures (80 dB and 200 kHz) at tt. The
-second pole is placed where the OTA alone would keep 60 degrees as a
-follower. It hardly matters, because the loop crosses over near 5 kHz. A
-fast corner is modelled at the floors too, because nothing yet shows that the
-OTA is faster there.
+The OTA is the transistor-level one of the OTA document. The sizing runs its
+ota bench at every corner and takes A0, GBW and the output impedance at
+5 kHz from it. The second pole is placed where the OTA alone would keep
+60 degrees as a follower, the least its follower row allows. It hardly
+matters, because the loop crosses over near 5 kHz. The OTA in the loop
+model at each corner is in the generated tables below. Before the OTA
+existed, the sizing held it at its floors (70 dB and 150 kHz at slow_hot,
+fast_cold and slow_cold, 80 dB and 200 kHz at tt) with 70 kOhm of output
+resistance.
 
 The OTA's output resistance sits inside the integrator's own feedback, so
 Cint both holds the output down and feeds the summing node forward to it.
 Above the dominant pole a class-AB output looks like 1/gm2, which at 0.3 uA
-of quiescent current and 85 C is 67 kOhm in weak inversion. The model uses
-70 kOhm at every corner. This makes 0.3 uA, half the plan's ceiling of
+of quiescent current and 85 C is 67 kOhm in weak inversion. The sizing used
+70 kOhm at every corner before the OTA existed, and the ota bench now gives
+65 to 98 kOhm at 5 kHz. This made 0.3 uA, half the plan's ceiling of
 0.6 uA, the least quiescent current of the output stage. It costs
 0.6 degrees at fast_cold against 0.6 uA, while 0.05 uA would break the
 phase margin:
@@ -110,16 +114,17 @@ Rin
    Rin sets fc with Cint, and the two binding rows pull fc in opposite
    directions. The loop gain at 50 Hz falls as Rin grows, and is least at
    slow_hot. The phase margin rises as Rin grows, and is least at fast_cold.
-   With Rz at Rin / 5 the window runs from 416.0 to 497.2 kOhm, and Rin is
-   placed at its geometric centre, 455 kOhm (fc = 7.0 kHz). Rin Cint can then
-   move by 9% either way beyond the modelled corners before a row fails.
-   This is the plan's value. Without the OTA's output resistance the centre
-   was 435 kOhm (``make sizing`` at commit 3005876).
+   With Rz at Rin / 5 and the measured OTA the window runs from 374.1 to
+   502.2 kOhm, and Rin is placed at its geometric centre, 433 kOhm
+   (fc = 7.35 kHz, 83 segments of 1/20.035 um). Rin Cint can then move by
+   16% either way beyond the modelled corners before a row fails. With the
+   OTA at its floors the window was 416.0 to 497.2 kOhm and Rin 455 kOhm, the
+   plan's value (``make sizing`` at commit dccd8bf).
 
 Rz
-   Rz puts a zero at five times fc, as in the plan, and is 91 kOhm. Without
+   Rz puts a zero at five times fc, as in the plan, and is 87 kOhm. Without
    it there is no window at all, because the phase margin then needs
-   560 kOhm and the loop gain allows at most 497 kOhm. A lower zero widens
+   523 kOhm and the loop gain allows at most 502 kOhm. A lower zero widens
    the window, but Rz grows and the integrator's gain flattens to Rz / Rin
    above the zero, so more high-frequency common mode reaches the body.
 
@@ -127,52 +132,57 @@ Rz
 zero at     Rin window (kOhm)       width         PM with Cint halved, most
 =========== ======================= ============= ==========================
 none        none                    none          not computed
-10 fc       477.5 to 497.2          1.041         35.8 deg
-5 fc        416.0 to 497.2          1.195         37.1 deg
-3 fc        355.4 to 497.2          1.399         38.8 deg
-2 fc        301.6 to 497.2          1.648         40.8 deg
+10 fc       437.5 to 502.2          1.148         36.5 deg
+5 fc        374.1 to 502.2          1.342         37.9 deg
+3 fc        311.8 to 502.2          1.611         39.8 deg
+2 fc        256.6 to 502.2          1.957         41.9 deg
 =========== ======================= ============= ==========================
 
 This table comes from ``.venv/bin/python doc/runs/zero_ratio.py`` at commit
-818435e. It shows that the halved-Cint fault stays below 45 degrees for any
+2ad5527, with the measured OTA. It shows that the halved-Cint fault stays below 45 degrees for any
 of these zeros, so the choice of the zero does not decide whether that fault
 is caught.
 
 Results
 -------
 
-At every corner the loop gain at 50 Hz is at least 108.8 (slow_hot), above
-the limit of 100 and the sizing's own floor of 103 for an OTA at its floors.
-The phase margin at 200 pF is at least 47.2 degrees (fast_cold). With Cint
-halved the phase margin is 31.2 to 37.1 degrees, so the halved-Cint fault
-fails the phase-margin row at every corner. The stretch row misses at 500 pF
-at every corner (31.4 to 36.0 degrees), as the plan expects.
+At every corner the loop gain at 50 Hz is at least 115.3 (slow_hot), above
+the limit of 100 and the sizing's own floor of 103. The phase margin at
+200 pF is at least 48.4 degrees (fast_cold). With Cint halved the phase
+margin is 33.3 to 38.0 degrees, so the halved-Cint fault fails the
+phase-margin row at every corner. The stretch row misses at 500 pF at every
+corner (32.2 to 36.1 degrees), as the plan expects. These figures are from
+``make sizing`` at commit 2ad5527.
 
 The four corners are not every combination of the passive spreads. Across
 all 27 combinations of res_bcs, res_typ and res_wcs, cap_bcs, cap_typ and
-cap_wcs, and -40, 27 and 85 C, the least phase margin is 47.23 degrees (both
-passives at bcs, -40 C, which is fast_cold) and the least loop gain is 108.8
-(both at wcs, 85 C, which is slow_hot). This comes from
-``.venv/bin/python doc/runs/passive_crossings.py`` at commit 818435e, with
-the OTA at its floors in every case.
+cap_wcs, and -40, 27 and 85 C, with the OTA as measured at slow_hot, the
+least phase margin is 46.32 degrees (both passives at bcs, -40 C) and the
+least loop gain is 115.3 (both at wcs, 85 C, which is slow_hot). This comes
+from ``.venv/bin/python doc/runs/passive_crossings.py`` at commit 2ad5527.
+Note that slow transistors with fast passives (46.32 degrees) are worse
+than fast_cold (48.39), because the slow OTA has the higher output
+impedance. No configured corner combines them, and the margin is 1.3
+degrees.
 
 Noise
 -----
 
 The noise budget is run at slow_hot, where the plan puts its worst case,
-from 0.5 to 100 Hz with ngspice ``.noise`` on one thread per run. The first
-stage is the plan's: two 400/10 um NMOS pair devices (the generator's cell
-with its dummies) at 250 nA each from an ideal 500 nA tail, and two PMOS
-loads, each a stack of eight 80/10 um devices (the generator's
-pmos_w80_l10_f8_s8). The inputs sit at VDD / 2. ngspice reports each
-device's input-referred share of the cell's noise.
+from 0.5 to 100 Hz with ngspice ``.noise`` on one thread per run. The OTA's
+own noise comes from its ota bench at that corner, 1.446 uVrms. The first
+stage is also run as a cell for its breakdown: two pair sides, each the
+generator's 20 fingers of two 10/10 um gates in series with dummies, at
+250 nA each from an ideal 500 nA tail, and two PMOS loads, each a stack of
+eight 80/10 um devices (pmos_w80_l10_f8_s8). The inputs sit at VDD / 2.
+ngspice reports each device's input-referred share of the cell's noise.
 
 Each device is also run alone at the operating point of the cell, its drain
 noise current read across a noiseless 1 kOhm sense resistor. A pair device's
 term is its own gate-referred noise. A load's term is its drain noise current
 divided by the pair device's transconductance, because in a mirror-loaded
 pair every drain noise current reaches the output with unit weight. The two
-ways agree within 0.1% for the pair and 2.5% for the loads.
+ways agree within 0.1% for the pair and 1.2% for the loads.
 
 Rin is run as the sized string at res_wcs and 85 C with no DC current
 through it, as in the loop, where VCM sits at VREF. Its noise then agrees
@@ -181,19 +191,14 @@ noise that grows with the current, so a DC offset across Rin would add to
 this term.
 
 The budget holds both noise rows of the specification. The first is the
-block's own noise, 1.72 uVrms. The second adds a VREF source of 100 kOhm
-(0.44 uVrms at 85 C) and 0.5 uVrms of VREF's own noise, the pin's limits,
-and comes to 1.84 uVrms. Both limits are 2 uVrms. The second stage and the
-mirrors are still the plan's estimate of 0.3 uVrms, not a run. The sizing
-prints the most they may add before either row fails, 0.83 uVrms at the
-input. The first stage's gain is only 34.7, so that is about 29 uVrms at
-the second stage's own input. A single 1/1 um NMOS at 0.3 uA has 36.3 uVrms
-there and a 2/1 um PMOS 43.3 uVrms (``scripts/ngrun doc/runs/second_stage.sp``
-at commit 818435e), so the output devices of the class-AB stage must be
-larger than that.
-
-The first stage gives 1.37 uVrms, more than the plan's 1.26, and the noise
-bench on the extracted block will show whether the budget holds.
+block's own noise, the OTA and Rin, 1.742 uVrms. The second adds a VREF
+source of 100 kOhm (0.44 uVrms at 85 C) and 0.5 uVrms of VREF's own noise,
+the pin's limits, and comes to 1.866 uVrms. Both limits are 2 uVrms. The
+first stage alone gives 1.399 uVrms, so the rest of the OTA (bias, second
+stage and output) adds 0.366 uVrms by difference, where the plan estimated
+0.3 and the sizing allows 0.808. These figures are from ``make sizing`` at
+commit 2ad5527. With the plan's single-gate pair and the estimate the budget
+was 1.72 and 1.84 uVrms (commit dccd8bf).
 
 lcapy model
 -----------

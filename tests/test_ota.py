@@ -197,3 +197,13 @@ def test_bench_that_cannot_run_fails(tmp_path):
     deck.write_text("* a bench with a broken element\nq1 a b\n.control\nset num_threads=1\nop\n.endc\n.end\n")
     with pytest.raises((ota.OtaError, spice.SpiceError)):
         ota.run_bench(CORNERS["tt"], deck)
+
+
+def test_committed_tables_hold_this_bench_at_slow_hot(slow_hot):
+    _, bench = slow_hot
+    table = (ota.ROOT / "doc" / "ota_tables.rst").read_text()
+    found = re.search(r"^   \* - slow_hot\n((?:     - \S+\n){%d})" % len(ota.FIGURES), table, re.MULTILINE)
+    assert found, "doc/ota_tables.rst has no slow_hot row: run make ota"
+    committed = [float(line.split("- ")[1]) for line in found.group(1).splitlines()]
+    for name, value in zip(ota.FIGURES, committed):
+        assert value == pytest.approx(bench[name], rel=5e-4), f"{name} changed: run make ota"

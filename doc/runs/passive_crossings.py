@@ -1,5 +1,5 @@
 """Loop gain and phase margin of the sized design at every rppd and MIM corner from -40 to 85 C,
-with the OTA at its floors: .venv/bin/python doc/runs/passive_crossings.py"""
+with the OTA as the ota bench measures it at slow_hot: .venv/bin/python doc/runs/passive_crossings.py"""
 
 import itertools
 

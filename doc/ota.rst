@@ -1,0 +1,228 @@
+The integrator's OTA
+====================
+
+The OTA is the only active part of the RLD integrator. It is a two-stage
+amplifier with an NMOS input pair, a PMOS mirror load and a class-AB output,
+drawn in ``xschem/rld_ota.sch`` with its benches beside it. Every device is an
+lv MOS, a MIM capacitor or an rppd segment of a size that bhiko's generators
+draw, and every stack is listed as its series devices. ``make netlists``
+writes the OTA as the subcircuit ``rld_ota`` and each bench as a deck.
+
+Pins
+----
+
+===== ========= ===========================================================
+pin   direction function
+===== ========= ===========================================================
+INP   input     non-inverting input, at VREF in the integrator
+INN   input     inverting input, the summing node in the integrator
+OUT   output    class-AB output, to Cint, Rz and Ro
+IBIAS input     100 nA sunk by the OTA, the only bias reference
+VDD   supply    1.08 to 1.32 V
+VSS   supply    0 V and substrate
+===== ========= ===========================================================
+
+First stage
+-----------
+
+Each side of the pair is 20 units of two 10/10 um NMOS gates in series
+(``rld_ota_pair_unit``), 4000 um2 of gate per side, and carries 250 nA. The
+load is a PMOS mirror of 8 units per side, each eight 10/10 um gates in series
+(``rld_ota_load_unit``), 6400 um2 per side. The plan had four gates in
+series on every pair finger to raise gm/gds (the plan review's finding 12).
+With the whole OTA in place we took two instead, because the noise row is
+the tight one: at slow_hot the two-gate pair leaves 80.9 dB of gain against
+70 and 1.446 uVrms against 1.6, and the four-gate pair 86.7 dB and
+1.534 uVrms. The four-gate pair has less gm, so the loads' noise referred
+to the input grows (the plan review's finding 13). The figures come from
+``doc/runs/pair_gates.py`` at commit 2ad5527.
+
+========== ===== ========== ========== ============
+corner     gates dc_gain_db gbw_khz    vn_uvrms
+========== ===== ========== ========== ============
+tt         2     85.47      281.0      1.223
+tt         4     91.23      243.1      1.299
+slow_hot   2     80.90      203.4      1.446
+slow_hot   4     86.69      177.1      1.534
+fast_cold  2     90.61      438.7      0.979
+fast_cold  4     95.85      367.0      1.041
+slow_cold  2     87.44      388.6      1.053
+slow_cold  4     93.25      315.2      1.117
+========== ===== ========== ========== ============
+
+The mirror's diode node carries the gates of all 16 load units, so its pole
+sits near 10 to 20 kHz, well below the crossover. Above it only the pair's
+direct half reaches the output node A, which makes a pole-zero doublet and
+puts the unity-gain crossing near gm1 / (4 pi Cc) rather than
+gm1 / (2 pi Cc). The loop crosses over at about 5 kHz, below the doublet.
+
+Output stage
+------------
+
+The output PMOS (MPOUT, 20/4 um in five fingers) takes its gate from A. The
+output NMOS (five units of two 2/4 um gates in series, ``rld_ota_nout_unit``)
+takes its gate from B. A floating class-AB control, MPC and MNC (1/10 um
+each), sits between A and B and carries about 5 nA each, fed by a 10 nA
+source into A and a 10 nA sink from B. When the first stage moves A, the
+floating control moves B with it, so one output device turns on as the other
+turns off.
+
+Two translinear loops set the quiescent current. On the NMOS side
+Vgs(out) + Vgs(MNC) equals Vgs(XNB1) + Vgs(MNB2), where XNB1 is one output
+unit and MNB2 is twelve MNC devices in parallel, both on a 60 nA branch. On
+the PMOS side MPB1 (4/4 um) and MPB2 (twelve MPC devices) play the same part.
+In weak inversion this gives Iq (I_MNC + I_MPC) = K_n + K_p, with
+K = 5 x 60 nA x 60 nA / 12 on each side, so Iq is about 0.3 uA for 10 nA in
+the floating control.
+
+The source into A and the sink from B must be quiet, because their noise
+current lands on A one for one. An early version ran the floating control at
+100 nA from single 2/10 um units and gave 3.7 uVrms at slow_hot. Each is now
+two chains of four bias units in series at 10 nA in all, and the PMOS
+reference that feeds the source is two chains of two units.
+
+Compensation is Miller: Cc is one 44.67 um MIM capacitor (3.3 pF, bottom
+plate on OUT) with Rz, 38 rppd segments of 1/20 um (about 198 kOhm), in
+series towards A. Rz moves the zero of Cc into the left half-plane.
+
+Bias
+----
+
+IBIAS sinks 100 nA into five NMOS bias units (two 2/10 um gates in series,
+``rld_ota_nbias_unit``) at 20 nA each. All NMOS mirrors repeat that unit, and
+every PMOS mirror repeats a PMOS unit of the same shape fed from the PMOS
+reference ``pref``. There is no self-biased loop, so the OTA has no state
+without current and needs no start-up circuit (see Start-up).
+
+========================== ============================ ===========
+branch                     devices                      current
+========================== ============================ ===========
+IBIAS diode                5 NMOS units                 100 nA
+tail                       25 NMOS units                500 nA
+PMOS reference             2 x 2 NMOS units, 2 x 2 PMOS 20 nA
+source into A              2 chains of 4 PMOS units     10 nA
+sink from B                2 chains of 4 NMOS units     10 nA
+NMOS translinear branch    3 PMOS units, MNB2, XNB1     60 nA
+PMOS translinear branch    3 NMOS units, MPB2, MPB1     60 nA
+output stage               MPOUT, 5 output units        about 0.3 uA
+========================== ============================ ===========
+
+Benches
+-------
+
+The benches are drawn beside the OTA and signoff runs them at every corner.
+Their sources, servo and loads are ideal bench elements.
+
+``rld_ota_tb`` (bench ``ota``)
+  The OTA alone, open loop. A 1e9 H inductor from OUT to INN and 1 F from
+  INN to VREF hold the operating point and open the loop above a few mHz.
+  An op gives ``supply_ua`` (VDD and IBIAS) and ``iq_ua`` (the drain current
+  of MPOUT). An ac run with the RLD load on OUT (150 kOhm, 51 kOhm parallel
+  47 nF, 200 pF) gives the follower's loop gain and ``pm_deg``. With the load
+  taken off it gives ``dc_gain_db`` at 0.1 Hz, ``gbw_khz`` at the 0 dB
+  crossing, and ``rout_kohm``, the output impedance at 5 kHz. A noise run
+  gives ``vn_uvrms`` from 0.5 to 100 Hz. A nodeset puts OUT and INN at VREF,
+  because the op finds no solution from zero at some corners without it.
+``rld_ota_current_tb`` (bench ``current``)
+  The inputs are overdriven by 100 mV and OUT is held at VREF + 0.2 V and
+  at VREF - 0.2 V. It prints ``source_ua`` and ``sink_ua`` at both voltages.
+``rld_ota_startup_tb`` (bench ``startup``)
+  VDD ramps from 0 in 10 us and IBIAS with it. The OTA is a follower of VREF
+  (VDD / 2) on the RLD load. It prints ``error_mv``, the distance of OUT
+  from VREF at 2 ms, and ``settle_us``, the last time it was 20 mV away.
+
+``iq_ua`` reads a device by its name, so it works on the schematic only.
+The extracted netlist renumbers devices, and the layout step must measure
+the output stage's current another way.
+
+Rows
+----
+
+signoff judges every row on the schematic (the ROW/schematic items) at tt,
+slow_hot, fast_cold and slow_cold, and ota_dc_gain also over 20 mismatch
+samples at tt. The rows on the extracted netlist stay pending until the OTA
+is laid out. These are the worst figures of ``signoff run
+signoff/rld_integrator.toml --only spec`` at commit 2ad5527.
+
+========================== ================ ========== ==================
+row                        limit            worst      where
+========================== ================ ========== ==================
+ota_dc_gain                at least 70 dB   84.96 dB   tt, mismatch sample 18 (80.90 dB at slow_hot)
+ota_gbw                    at least 150 kHz 203.4 kHz  slow_hot
+ota_supply_current         at most 1.5 uA   1.225 uA   fast_cold
+ota_output_quiescent       at most 0.6 uA   0.425 uA   fast_cold
+ota_sink_current           at least 1.5 uA  74.2 uA    slow_hot
+ota_source_current         at least 1.5 uA  14.0 uA    slow_hot
+ota_follower_phase_margin  at least 60 deg  87.95 deg  slow_hot
+ota_input_noise            at most 1.6 uVrms 1.446     slow_hot
+ota_startup                at most 20 mV    0.79 mV    fast_cold
+========================== ================ ========== ==================
+
+The 20 mismatch samples at tt gave 84.97 to 86.06 dB. The start-up run
+settled within 20 mV of VREF after 47.0 us at slow_cold and 39.6 us at
+fast_cold, and stayed there.
+
+Each figure of the ota bench at each corner, without mismatch, and the hand
+calculation below are in the tables that ``make ota`` writes
+(``python -m bhiko.ota``). They were made at commit 2ad5527.
+
+.. include:: ota_tables.rst
+
+Hand calculation
+----------------
+
+``bhiko/ota.py`` runs the OTA as a follower at VREF, reads gm, gmb and gds of
+one unit of every stack in the gain path, and reduces each stack to its
+transconductance and output conductance by solving its inner nodes. Then:
+
+- The first stage's gain is the pair's gm over the conductance at A: the
+  pair, the mirror, the source into A, and the sink from B seen through the
+  floating control, which makes B follow A.
+- The second stage's gain is the gm of MPOUT plus that of the NMOS output
+  scaled by how far B follows A, over the two output conductances.
+- GBW is gm1 / 2 over 2 pi Cc, with Cc from the kit's MIM model at the
+  corner. The factor of one half is the mirror doublet above.
+- Iq comes from the two translinear loops and the measured branch currents.
+
+At slow_hot it gives 80.99 dB against the bench's 80.90, 173.3 kHz against
+203.4 (Rz's zero lifts the bench's crossing) and 0.337 uA against 0.386.
+tests/test_ota.py holds them within 2 dB, 15% and 20%. Note that the GBW
+figure is 14.8% off, close to its tolerance.
+
+Start-up
+--------
+
+Every bias current comes from IBIAS through mirrors, so with IBIAS flowing
+every branch conducts, and no state with no current exists. The start-up
+bench confirms it at slow_cold and fast_cold, where the supply is lowest
+and highest.
+
+Crossings
+---------
+
+Outside CI, ``doc/runs/ota_crossings.py`` ran the ota bench at the crossings
+at commit 2ad5527: ff at 85 C and 1.08 V, each transistor corner against the
+opposite passive corner, and the skewed corners sf and fs at 27 C. Every
+figure met its row.
+
+======================== ========= ====== ====== ========== ======= ========= ========
+corner                   supply_ua iq_ua  pm_deg dc_gain_db gbw_khz rout_kohm vn_uvrms
+======================== ========= ====== ====== ========== ======= ========= ========
+ff, 85 C, 1.08 V         1.306     0.466  89.05  80.56      233.3   93.0      1.352
+ss, 85 C, 1.08 V, bcs    1.182     0.387  83.2   80.89      234.6   106.3     1.442
+ss, -40 C, 1.08 V, bcs   1.089     0.331  91.08  87.44      388.1   81.6      1.051
+ff, -40 C, 1.32 V, wcs   1.225     0.425  105.4  90.61      492.1   60.8      0.981
+sf, 27 C, 1.2 V          1.200     0.405  91.61  85.79      279.5   79.4      1.230
+fs, 27 C, 1.2 V          1.207     0.406  91.50  85.10      282.6   83.3      1.216
+======================== ========= ====== ====== ========== ======= ========= ========
+
+In the loop
+-----------
+
+The sizing study now runs the ota bench at each corner and gives the loop
+model the measured A0, GBW and output impedance at 5 kHz, with the second
+pole at GBW tan(60 deg), the least that the follower row allows. The noise
+budget takes the OTA's own noise run in place of the plan's 0.3 uVrms
+estimate for the second stage. With the measured OTA the Rin window widened
+to 374 to 502 kOhm, so Rin moved to 433 kOhm and Rz to 87 kOhm (see the
+sizing document).

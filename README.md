@@ -8,10 +8,11 @@ them. The first block laid out whole is the right-leg-drive integrator.
 ## Set-up
 
 The project needs Python 3.11 with the klayout module, GNU make, ngspice 45,
-Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. It also needs
+xschem, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. It also needs
 `signoff`, the project's sign-off tool, on PATH.
 
-Build every device and primitive cell's layout and netlist into build/gds and build/spice
+Build every device and primitive cell's layout and netlist into build/gds and build/spice,
+and netlist the xschem schematics and benches into build/spice and build/benches
 (the main job):
 
     make
@@ -29,6 +30,11 @@ Regenerate the RLD integrator's sizing table and the sizing study's tables
 
     make sizing
 
+Run the OTA's ota bench at every corner with its hand calculation, and
+regenerate the committed tables of the OTA document:
+
+    make ota
+
 All these commands make a virtual environment in .venv that sees the system's
 klayout and numpy, and install the package there with lcapy and sympy from
 PyPI.
@@ -40,7 +46,7 @@ PyPI.
 Only a last line of `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list in signoff/pending, which
 also holds every part of the plan not built yet. CI runs `.ci/run`, which calls
-`make test`, rebuilds every view from source, runs `make check-guard` and the
+`make test`, rebuilds every layout and netlist from source, runs `make check-guard` and the
 whole sign-off, and prints the pending list.
 
 ## Layout
@@ -56,6 +62,8 @@ whole sign-off, and prints the pending list.
 | bhiko/models.py | rppd and cap_cmim values, read from the kit's ngspice model files |
 | bhiko/cells.py | the device and primitive cells that `make` builds and signoff judges |
 | bhiko/sizing/ | loop model, lcapy model, noise budget and sizing of the RLD integrator |
+| bhiko/ota.py | the OTA's ota bench outside signoff, and its hand calculation |
+| xschem/ | the OTA's schematic, its units and its benches |
 | bhiko/spice.py | ngspice runs against the kit's models |
 | blocks/rld_integrator/ | the integrator's sizing table |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

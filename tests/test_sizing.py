@@ -306,7 +306,7 @@ def test_string_sized_to_a_target_comes_close():
 
 # inputs: the kit's model files and the sign-off configuration
 
-def test_garbled_model_file_fails(monkeypatch, tmp_path, cases):
+def test_garbled_model_file_fails(monkeypatch, tmp_path, cases, netlists):
     kit = models.Passives()
     source = models.techmod.kit_root() / "libs.tech" / "ngspice" / "models"
     for name in ("resistors_mod.lib", "capacitors_mod.lib", "cornerCAP.lib"):
@@ -315,15 +315,15 @@ def test_garbled_model_file_fails(monkeypatch, tmp_path, cases):
     monkeypatch.setattr(models, "_default", None)
     monkeypatch.setattr(models, "Passives", lambda: type(kit)(models=tmp_path))
     with pytest.raises(KitError):
-        rld.size()
+        rld.size(bench=netlists / "benches" / "rld_ota_tb.spice")
 
 
-def test_missing_model_file_fails(monkeypatch, tmp_path):
+def test_missing_model_file_fails(monkeypatch, tmp_path, netlists):
     kit = models.Passives()
     monkeypatch.setattr(models, "_default", None)
     monkeypatch.setattr(models, "Passives", lambda: type(kit)(models=tmp_path))
     with pytest.raises(KitError, match="cannot read"):
-        rld.size()
+        rld.size(bench=netlists / "benches" / "rld_ota_tb.spice")
 
 
 def test_missing_configuration_fails(tmp_path):

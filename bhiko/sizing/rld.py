@@ -241,10 +241,10 @@ def size(config=spec.CONFIG, bench=ota_bench.BENCH):
               ("loop_gain_50hz", "phase_margin", "saturated_body_current", "input_noise", "input_noise_vref_source",
                "ota_input_noise")}
 
-    ota_figures = ota_benches(corners, bench)
-    otas = {name: measured_ota(figures) for name, figures in ota_figures.items()}
     ro, ro_typical = size_through_model(RO, well=True)
     side = unit_side_um(CINT / CINT_UNITS)
+    ota_figures = ota_benches(corners, bench)
+    otas = {name: measured_ota(figures) for name, figures in ota_figures.items()}
     span = window(corners, otas, ro, side, limits["loop_gain_50hz"], limits["phase_margin"])
     rin, rin_typical = size_through_model(span.pick, well=True)
     rz, rz_typical = size_through_model(PICK_STEP_OHMS * round(span.pick / ZERO_OVER_FC / PICK_STEP_OHMS), well=True)

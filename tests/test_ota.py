@@ -1,6 +1,7 @@
 import re
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from bhiko import ota, spice
@@ -207,3 +208,28 @@ def test_committed_tables_hold_this_bench_at_slow_hot(slow_hot):
     committed = [float(line.split("- ")[1]) for line in found.group(1).splitlines()]
     for name, value in zip(ota.FIGURES, committed):
         assert value == pytest.approx(bench[name], rel=5e-4), f"{name} changed: run make ota"
+
+
+# the follower's phase margin: the bench's Tian probe on a loop with a known answer
+
+LOOPS = {
+    # the probe's loop gain starts at 180 degrees
+    "inverting": "g1 0 a 0 fb 1m\ng2 fout 0 a 0 1m\n",
+    # one more inversion in the forward path and in the sense, so it starts at 0 degrees
+    "twice inverted": "g1 a 0 0 fb 1m\ng3 0 x a 0 1m\nr3 x 0 1k\ne4 a2 0 x 0 1\ng2 fout 0 a2 0 1m\n",
+}
+
+
+@pytest.mark.parametrize("loop", LOOPS)
+def test_follower_probe_on_a_two_pole_loop(netlists, loop):
+    bench = (netlists / "benches" / "rld_ota_tb.spice").read_text()
+    probe = re.search(r"^let loop = .*?^print pm_deg$", bench, re.MULTILINE | re.DOTALL).group(0)
+    deck = (f"* two poles, 1000 at DC, 159 Hz and 1 MHz\n{LOOPS[loop]}r1 a 0 1meg\nc1 a 0 1n\nr2 fout 0 1k\n"
+            "c2 fout 0 159p\nvprobe fout fb dc 0 ac 0\niprobe 0 fout dc 0 ac 0\n.control\nset num_threads=1\n"
+            "alter vprobe ac = 1\nac dec 50 1 100meg\nalter vprobe ac = 0\nalter iprobe ac = 1\n"
+            f"ac dec 50 1 100meg\n{probe}\n.endc\n.end\n")
+    measured = spice.values(spice.run(deck), ["pm_deg"])["pm_deg"]
+    f = np.logspace(3, 7, 400001)
+    gain = 1e3 / (1 + 2j * np.pi * f * 1e-3) / (1 + 2j * np.pi * f * 159e-12 * 1e3)
+    crossing = np.argmin(abs(abs(gain) - 1))
+    assert measured == pytest.approx(180 + np.degrees(np.angle(gain[crossing])), abs=0.05)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {OTA alone: open loop with a DC servo, loaded with the RLD load for the follower's loop gain} -200 -380 0 0 0.3 0.3 {}
+T {Open loop with a DC servo (xdut), and a unity-gain follower on the RLD load broken by a Tian probe (xfol)} -200 -380 0 0 0.3 0.3 {}
 C {rld_ota.sym} 300 0 0 0 {name=xdut}
 C {lab_pin.sym} 220 20 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 220 -20 0 0 {name=l2 lab=inn}
@@ -33,41 +33,66 @@ C {lab_pin.sym} 700 -170 0 1 {name=l18 lab=ref}
 C {isource.sym} 550 100 0 0 {name=IOUT value="dc 0 ac 0" m=1}
 C {lab_pin.sym} 550 70 0 1 {name=l19 lab=0}
 C {lab_pin.sym} 550 130 0 1 {name=l20 lab=out}
-C {res.sym} 700 100 0 0 {name=RLOAD value="150k" m=1}
-C {lab_pin.sym} 700 70 0 1 {name=l21 lab=out}
-C {lab_pin.sym} 700 130 0 1 {name=l22 lab=body}
-C {res.sym} 850 100 0 0 {name=RELEC value="51k" m=1}
-C {lab_pin.sym} 850 70 0 1 {name=l23 lab=body}
-C {lab_pin.sym} 850 130 0 1 {name=l24 lab=elec}
-C {capa.sym} 950 100 0 0 {name=CELEC value="47n" m=1}
-C {lab_pin.sym} 950 70 0 1 {name=l25 lab=body}
-C {lab_pin.sym} 950 130 0 1 {name=l26 lab=elec}
-C {capa.sym} 850 250 0 0 {name=CBODY value="200p" m=1}
-C {lab_pin.sym} 850 220 0 1 {name=l27 lab=elec}
-C {lab_pin.sym} 850 280 0 1 {name=l28 lab=0}
-C {code_shown.sym} -200 400 0 0 {name=control only_toplevel=false value="
-.nodeset v(out)=\{vdd/2\} v(inn)=\{vdd/2\}
+C {rld_ota.sym} 300 600 0 0 {name=xfol}
+C {lab_pin.sym} 220 620 0 0 {name=l21 lab=ref}
+C {lab_pin.sym} 220 580 0 0 {name=l22 lab=fb}
+C {lab_pin.sym} 380 600 0 1 {name=l23 lab=fout}
+C {lab_pin.sym} 270 540 0 0 {name=l24 lab=ibf}
+C {lab_pin.sym} 300 540 0 1 {name=l25 lab=vddf}
+C {lab_pin.sym} 300 660 0 1 {name=l26 lab=0}
+C {vsource.sym} -200 450 0 0 {name=VDDF value="\{vdd\}" m=1}
+C {lab_pin.sym} -200 420 0 1 {name=l27 lab=vddf}
+C {lab_pin.sym} -200 480 0 1 {name=l28 lab=0}
+C {isource.sym} -50 450 0 0 {name=IBIASF value="100n" m=1}
+C {lab_pin.sym} -50 420 0 1 {name=l29 lab=vddf}
+C {lab_pin.sym} -50 480 0 1 {name=l30 lab=ibf}
+C {vsource.sym} 550 450 0 0 {name=VPROBE value="dc 0 ac 0" m=1}
+C {lab_pin.sym} 550 420 0 1 {name=l31 lab=fout}
+C {lab_pin.sym} 550 480 0 1 {name=l32 lab=fb}
+C {isource.sym} 550 700 0 0 {name=IPROBE value="dc 0 ac 0" m=1}
+C {lab_pin.sym} 550 670 0 1 {name=l33 lab=0}
+C {lab_pin.sym} 550 730 0 1 {name=l34 lab=fout}
+C {res.sym} 700 600 0 0 {name=RLOAD value="150k" m=1}
+C {lab_pin.sym} 700 570 0 1 {name=l35 lab=fout}
+C {lab_pin.sym} 700 630 0 1 {name=l36 lab=body}
+C {res.sym} 850 600 0 0 {name=RELEC value="51k" m=1}
+C {lab_pin.sym} 850 570 0 1 {name=l37 lab=body}
+C {lab_pin.sym} 850 630 0 1 {name=l38 lab=elec}
+C {capa.sym} 950 600 0 0 {name=CELEC value="47n" m=1}
+C {lab_pin.sym} 950 570 0 1 {name=l39 lab=body}
+C {lab_pin.sym} 950 630 0 1 {name=l40 lab=elec}
+C {capa.sym} 850 750 0 0 {name=CBODY value="200p" m=1}
+C {lab_pin.sym} 850 720 0 1 {name=l41 lab=elec}
+C {lab_pin.sym} 850 780 0 1 {name=l42 lab=0}
+C {code_shown.sym} -200 900 0 0 {name=control only_toplevel=false value="
+.nodeset v(out)=\{vdd/2\} v(inn)=\{vdd/2\} v(fout)=\{vdd/2\} v(fb)=\{vdd/2\}
 .control
 set num_threads=1
 op
 let supply_ua = -i(vdd) * 1e6
 let iq_ua = @n.xdut.xmpout.nsg13_lv_pmos[ids] * 1e6
 print supply_ua iq_ua
-ac dec 50 0.1 10meg
-let gain = db(v(out) / v(inp))
-let phase = 180 / pi * cph(v(out) / v(inp))
-meas ac follower_crossing when gain=0
-meas ac follower_phase find phase when gain=0
-let pm_deg = 180 + follower_phase
-print pm_deg
-alter rload = 1e15
+alter vprobe ac = 1
 ac dec 50 0.1 10meg
 let gain = db(v(out) / v(inp))
 meas ac dc_gain_db find gain at=0.1
 meas ac crossing when gain=0
 let gbw_khz = crossing / 1e3
 print gbw_khz
+alter vprobe ac = 0
 alter vin ac = 0
+alter iprobe ac = 1
+ac dec 50 0.1 10meg
+let loop = -1 / (1 - 1 / (2 * (ac1.i(vprobe) * ac2.v(fout) - ac1.v(fout) * ac2.i(vprobe)) + ac1.v(fout) + ac2.i(vprobe)))
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac follower_crossing when loop_db=0
+meas ac follower_phase find loop_phase when loop_db=0
+* the lag from the loop's low-frequency phase, a whole multiple of 180 degrees
+let start = 180 * floor(loop_phase[0] / 180 + 0.5)
+let pm_deg = 180 - (start - follower_phase)
+print pm_deg
+alter iprobe ac = 0
 alter iout ac = 1
 ac lin 1 5k 5k
 let rout_kohm = mag(v(out)) / 1e3

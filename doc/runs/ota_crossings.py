@@ -5,6 +5,7 @@ from bhiko.sizing.spec import Corner
 
 CROSSINGS = (
     Corner("fast_hot_low", "ff", 1.08, 85, "typ", "typ"),
+    Corner("fast_hot_high", "ff", 1.32, 85, "typ", "typ"),
     Corner("slow_hot_passives_low", "ss", 1.08, 85, "bcs", "bcs"),
     Corner("slow_cold_passives_low", "ss", 1.08, -40, "bcs", "bcs"),
     Corner("fast_cold_passives_high", "ff", 1.32, -40, "wcs", "wcs"),

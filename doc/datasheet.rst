@@ -58,7 +58,8 @@ Sized values
 ------------
 
 The OTA's own figures, held on its schematic at every corner, are in the
-OTA document.
+OTA document. IBIAS must come up with VDD. Without it the OTA's output has
+no defined state and drifts toward VDD.
 
 These values come from the sizing study (``make sizing`` at commit 2ad5527),
 with the transistor-level OTA measured at each corner, not yet from sign-off,

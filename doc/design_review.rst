@@ -671,6 +671,82 @@ folder and are not in the repository. Every other figure names its run.
      - Open. The layout step must measure it without a device name.
      - The row stays pending with the OTA's layout (plan:cell:rld_ota).
 
+A fresh reader then received the OTA's requirements, the plan and the OTA
+document at commit 810f503, and hunted for faults it could show with a
+failing case. It ran ngspice decks on the built netlists in its scratch
+folder, which is not in the repository: the follower with a double-injection
+probe, the integrator's loop with the transistor OTA at seven corners,
+the loop's body impedance at 50 and 60 Hz, start-up with other ramps and a
+late IBIAS, saturation and recovery, the 60 Hz CMRR drive, and mismatch at
+five corners (20 or 30 samples). It found no row that fails. Findings 47 to
+50 are its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 47
+     - The ota bench measured the follower's margin open loop, with INN held
+       on 1 F, so the pair's gate load (about 5.4 pF at fast_cold) never sat
+       on OUT. The bench read 87.95 degrees at slow_hot and 95.8 at
+       fast_cold, where the closed follower has 74.1 and 71.5.
+     - medium
+     - The bench now closes a second OTA as a follower on the RLD load and
+       breaks the loop with a Tian probe between OUT and INN.
+     - ota_follower_phase_margin on the schematic, 71.42 degrees at
+       fast_cold (commit b937e22). tests/test_ota.py runs the bench's probe
+       lines on a two-pole loop in both signs and holds the margin within
+       0.05 degrees of the analytic one.
+   * - 48
+     - The loop model gives the OTA one output impedance, its value at
+       5 kHz. At 50 Hz the OTA's open-loop output impedance is 5.21 MOhm at
+       slow_hot. The loop gain at 50 Hz agrees (115.6 against 115.3), but
+       the body voltage per injected ampere at 50 Hz is 17.5% above the
+       model at slow_hot, and the summing-node error in the 60 Hz CMRR drive
+       is 0.685 mV against the model's 0.097 mV.
+     - medium
+     - None in the model yet. The row passes as it is written, and the loop
+       and cmrr benches on the block will measure the real loop.
+     - Open. The block's loop and cmrr benches (plan:cell:rld_integrator).
+   * - 49
+     - Without IBIAS the OTA has no defined state. With IBIAS 1 ms after
+       VDD, OUT sat at 0.82 V as a follower at slow_cold and at 1.22 V in
+       the loop at fast_cold, and recovered in 45 us and about 200 us once
+       IBIAS came.
+     - low
+     - The datasheet requires IBIAS to come up with VDD.
+     - The start-up bench ramps both together (ota_startup). The late-IBIAS
+       case is the reader's run only.
+   * - 50
+     - The OTA document gave 84.96 dB (tt, over the samples) as the worst DC
+       gain, where slow_hot gives 80.90 dB, called Iq about 0.3 uA where it
+       runs to 0.51 uA at ff, 85 C and 1.32 V, and left that crossing out.
+       signoff judges the locked ota_dc_gain row over its samples at tt only.
+     - low
+     - The row ota_dc_gain_corners holds the gain at every corner, the
+       document gives the worst figures, and ota_crossings.py runs ff at
+       85 C and 1.32 V.
+     - ota_dc_gain_corners on the schematic, 80.90 dB at slow_hot, and
+       ota_crossings.py at commit b937e22.
+
+The reader also found that these held: the integrator's loop with the
+transistor OTA within 0.5 degrees of the sizing's model at the four corners
+(48.4 to 53.5 degrees at 200 pF), the loop at INN crossing once with about
+69 degrees, the mirror pole at 10.5 kHz (slow_hot) and 12.6 kHz (fast_cold),
+the DC gain over mismatch (80.48 dB least, 30 samples at slow_hot), Iq over
+mismatch (0.531 uA most, 30 samples at ff, 85 C and 1.32 V), the floating
+control's current (3.9 to 6.3 nA), noise at ss, ff, sf and fs at 85 C
+(1.333 to 1.425 uVrms), the input range at 1.08 V (0.25 to 0.70 V at
+slow_hot), start-up with 1 us and 1 ms ramps, recovery from either rail and
+the 60 Hz drive (1.067 uA). It did not run extracted netlists, signoff or
+the tests, the closed-loop noise bench, the CMRR residual with the lead
+imbalance, the body sweep or PSRR.
+
 Runs
 ----
 

@@ -73,7 +73,9 @@ unit and MNB2 is twelve MNC devices in parallel, both on a 60 nA branch. On
 the PMOS side MPB1 (4/4 um) and MPB2 (twelve MPC devices) play the same part.
 In weak inversion this gives Iq (I_MNC + I_MPC) = K_n + K_p, with
 K = 5 x 60 nA x 60 nA / 12 on each side, so Iq is about 0.3 uA for 10 nA in
-the floating control.
+the floating control. The bench gives 0.33 to 0.43 uA at the four corners
+and 0.51 uA at ff, 85 C and 1.32 V, the most within the specification's
+range.
 
 The source into A and the sink from B must be quiet, because their noise
 current lands on A one for one. An early version ran the floating control at
@@ -114,15 +116,19 @@ The benches are drawn beside the OTA and signoff runs them at every corner.
 Their sources, servo and loads are ideal bench elements.
 
 ``rld_ota_tb`` (bench ``ota``)
-  The OTA alone, open loop. A 1e9 H inductor from OUT to INN and 1 F from
-  INN to VREF hold the operating point and open the loop above a few mHz.
-  An op gives ``supply_ua`` (VDD and IBIAS) and ``iq_ua`` (the drain current
-  of MPOUT). An ac run with the RLD load on OUT (150 kOhm, 51 kOhm parallel
-  47 nF, 200 pF) gives the follower's loop gain and ``pm_deg``. With the load
-  taken off it gives ``dc_gain_db`` at 0.1 Hz, ``gbw_khz`` at the 0 dB
-  crossing, and ``rout_kohm``, the output impedance at 5 kHz. A noise run
-  gives ``vn_uvrms`` from 0.5 to 100 Hz. A nodeset puts OUT and INN at VREF,
-  because the op finds no solution from zero at some corners without it.
+  Two OTAs with their own supplies. The first (xdut) runs open loop and
+  unloaded. A 1e9 H inductor from OUT to INN and 1 F from INN to VREF hold
+  its operating point and open the loop above a few mHz. An op gives
+  ``supply_ua`` (VDD and IBIAS) and ``iq_ua`` (the drain current of MPOUT).
+  An ac run gives ``dc_gain_db`` at 0.1 Hz and ``gbw_khz`` at the 0 dB
+  crossing, another ``rout_kohm``, the output impedance at 5 kHz, and a
+  noise run ``vn_uvrms`` from 0.5 to 100 Hz. The second (xfol) is a
+  unity-gain follower of VREF on the RLD load (150 kOhm, 51 kOhm parallel
+  47 nF, 200 pF), with a Tian probe (a voltage and a current injection)
+  between OUT and INN. Its loop gain gives ``pm_deg``, so the pair's gate
+  load stays on OUT as in the real follower. A nodeset puts OUT and INN of
+  both at VREF, because the op finds no solution from zero at some corners
+  without it.
 ``rld_ota_current_tb`` (bench ``current``)
   The inputs are overdriven by 100 mV and OUT is held at VREF + 0.2 V and
   at VREF - 0.2 V. It prints ``source_ua`` and ``sink_ua`` at both voltages.
@@ -140,20 +146,23 @@ Rows
 
 signoff judges every row on the schematic (the ROW/schematic items) at tt,
 slow_hot, fast_cold and slow_cold, and ota_dc_gain also over 20 mismatch
-samples at tt. The rows on the extracted netlist stay pending until the OTA
+samples at tt. The locked ota_dc_gain row is judged over its samples at tt
+only, so the project's row ota_dc_gain_corners holds the same figure at
+every corner. The rows on the extracted netlist stay pending until the OTA
 is laid out. These are the worst figures of ``signoff run
-signoff/rld_integrator.toml --only spec`` at commit 2ad5527.
+signoff/rld_integrator.toml --only spec`` at commit b937e22.
 
 ========================== ================ ========== ==================
 row                        limit            worst      where
 ========================== ================ ========== ==================
-ota_dc_gain                at least 70 dB   84.96 dB   tt, mismatch sample 18 (80.90 dB at slow_hot)
+ota_dc_gain                at least 70 dB   84.96 dB   tt, mismatch sample 18
+ota_dc_gain_corners        at least 70 dB   80.90 dB   slow_hot
 ota_gbw                    at least 150 kHz 203.4 kHz  slow_hot
 ota_supply_current         at most 1.5 uA   1.225 uA   fast_cold
 ota_output_quiescent       at most 0.6 uA   0.425 uA   fast_cold
 ota_sink_current           at least 1.5 uA  74.2 uA    slow_hot
 ota_source_current         at least 1.5 uA  14.0 uA    slow_hot
-ota_follower_phase_margin  at least 60 deg  87.95 deg  slow_hot
+ota_follower_phase_margin  at least 60 deg  71.42 deg  fast_cold
 ota_input_noise            at most 1.6 uVrms 1.446     slow_hot
 ota_startup                at most 20 mV    0.79 mV    fast_cold
 ========================== ================ ========== ==================
@@ -164,7 +173,10 @@ fast_cold, and stayed there.
 
 Each figure of the ota bench at each corner, without mismatch, and the hand
 calculation below are in the tables that ``make ota`` writes
-(``python -m bhiko.ota``). They were made at commit 2ad5527.
+(``python -m bhiko.ota``). They were made at commit b937e22. The first
+version of the bench measured the follower's margin open loop with INN held
+on 1 F, which left the pair's gate load off OUT and read 14 to 24 degrees
+high (87.95 degrees at slow_hot against 74.04).
 
 .. include:: ota_tables.rst
 
@@ -197,24 +209,34 @@ every branch conducts, and no state with no current exists. The start-up
 bench confirms it at slow_cold and fast_cold, where the supply is lowest
 and highest.
 
+Without IBIAS the OTA has no defined state. A run of the design review with
+IBIAS arriving 1 ms after VDD left OUT at 0.82 V at slow_cold (VREF
+0.54 V) and at 1.22 V in the closed loop at fast_cold until IBIAS came, and
+it then recovered in 45 us as a follower and in about 200 us in the loop.
+IBIAS must therefore come up with VDD, as the datasheet says.
+
 Crossings
 ---------
 
 Outside CI, ``doc/runs/ota_crossings.py`` ran the ota bench at the crossings
-at commit 2ad5527: ff at 85 C and 1.08 V, each transistor corner against the
-opposite passive corner, and the skewed corners sf and fs at 27 C. Every
-figure met its row.
+at commit b937e22: ff at 85 C with 1.08 V and with 1.32 V, each transistor
+corner against the opposite passive corner, and the skewed corners sf and
+fs at 27 C. Every figure met its row.
 
 ======================== ========= ====== ====== ========== ======= ========= ========
 corner                   supply_ua iq_ua  pm_deg dc_gain_db gbw_khz rout_kohm vn_uvrms
 ======================== ========= ====== ====== ========== ======= ========= ========
-ff, 85 C, 1.08 V         1.306     0.466  89.05  80.56      233.3   93.0      1.352
-ss, 85 C, 1.08 V, bcs    1.182     0.387  83.2   80.89      234.6   106.3     1.442
-ss, -40 C, 1.08 V, bcs   1.089     0.331  91.08  87.44      388.1   81.6      1.051
-ff, -40 C, 1.32 V, wcs   1.225     0.425  105.4  90.61      492.1   60.8      0.981
-sf, 27 C, 1.2 V          1.200     0.405  91.61  85.79      279.5   79.4      1.230
-fs, 27 C, 1.2 V          1.207     0.406  91.50  85.10      282.6   83.3      1.216
+ff, 85 C, 1.08 V         1.306     0.466  73.56  80.56      233.3   93.0      1.352
+ff, 85 C, 1.32 V         1.362     0.506  75.37  82.56      242.5   85.6      1.335
+ss, 85 C, 1.08 V, bcs    1.182     0.387  67.00  80.90      234.6   106.3     1.442
+ss, -40 C, 1.08 V, bcs   1.089     0.331  67.43  87.44      388.1   81.6      1.051
+ff, -40 C, 1.32 V, wcs   1.225     0.426  82.87  90.61      492.1   60.8      0.981
+sf, 27 C, 1.2 V          1.200     0.405  74.10  85.79      279.5   79.4      1.230
+fs, 27 C, 1.2 V          1.207     0.406  73.94  85.10      282.6   83.3      1.216
 ======================== ========= ====== ====== ========== ======= ========= ========
+
+The least follower margin of all, 67.0 degrees, is at slow transistors with
+fast passives, which no configured corner combines.
 
 In the loop
 -----------
@@ -226,3 +248,11 @@ budget takes the OTA's own noise run in place of the plan's 0.3 uVrms
 estimate for the second stage. With the measured OTA the Rin window widened
 to 374 to 502 kOhm, so Rin moved to 433 kOhm and Rz to 87 kOhm (see the
 sizing document).
+
+The model's single output impedance, taken at 5 kHz, is not the OTA's
+impedance at mains frequency. The design review measured 5.21 MOhm open
+loop at 50 Hz at slow_hot against 97.8 kOhm at 5 kHz. The loop gain at 50 Hz
+still agrees with the model (115.6 against 115.3), but the body voltage per
+ampere injected at 50 Hz is up to 17.5% above the model's at slow_hot. The
+loop bench on the block measures the real loop, and until it exists this
+stays a known gap of the model.

@@ -383,3 +383,10 @@ def test_committed_study_tables_are_current(result):
 def test_gating_checks_pass(result):
     failed = [check.name for check in result.checks if check.gates and not check.passed]
     assert not failed
+
+
+@pytest.mark.parametrize("ota_uvrms", [0.0, -1.4, float("nan")])
+def test_noise_budget_refuses_an_ota_without_noise(ota_uvrms):
+    corner = spec.corners()["slow_hot"]
+    with pytest.raises(noise.NoiseError, match="OTA's noise"):
+        noise.budget(corner, rld.String(1000, 20035, 83, True), ota_uvrms, 2.0, 2.0)

@@ -51,7 +51,8 @@ slow_cold  4     93.25      315.2      1.117
 ========== ===== ========== ========== ============
 
 The mirror's diode node carries the gates of all 16 load units, so its pole
-sits near 10 to 20 kHz, well below the crossover. Above it only the pair's
+sits well below the crossover, at 10.5 kHz at slow_hot and 12.6 kHz at
+fast_cold in the design review's runs. Above it only the pair's
 direct half reaches the output node A, which makes a pole-zero doublet and
 puts the unity-gain crossing near gm1 / (4 pi Cc) rather than
 gm1 / (2 pi Cc). The loop crosses over at about 5 kHz, below the doublet.
@@ -75,11 +76,12 @@ In weak inversion this gives Iq (I_MNC + I_MPC) = K_n + K_p, with
 K = 5 x 60 nA x 60 nA / 12 on each side, so Iq is about 0.3 uA for 10 nA in
 the floating control. The bench gives 0.33 to 0.43 uA at the four corners
 and 0.51 uA at ff, 85 C and 1.32 V, the most within the specification's
-range.
+range (the tables and the crossings below, commit b937e22).
 
 The source into A and the sink from B must be quiet, because their noise
 current lands on A one for one. An early version ran the floating control at
-100 nA from single 2/10 um units and gave 3.7 uVrms at slow_hot. Each is now
+100 nA from single 2/10 um units and gave 3.7 uVrms at slow_hot, in a
+scratch run that is not in the repository. Each is now
 two chains of four bias units in series at 10 nA in all, and the PMOS
 reference that feeds the source is two chains of two units.
 

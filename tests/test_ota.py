@@ -116,29 +116,15 @@ def test_empty_printout_fails():
         ota.read_op("")
 
 
-# worst corners, in both orders
+# worst corners in the report, in both orders
 
-@pytest.mark.parametrize("values, want", [
-    ({"tt": 85.0, "slow_hot": 80.9}, ("slow_hot", 80.9)),
-    ({"slow_hot": 80.9, "tt": 85.0}, ("slow_hot", 80.9)),
-])
-def test_least(values, want):
-    assert ota.least(values) == want
-
-
-@pytest.mark.parametrize("values, want", [
-    ({"tt": 1.22, "slow_hot": 1.45}, ("slow_hot", 1.45)),
-    ({"slow_hot": 1.45, "tt": 1.22}, ("slow_hot", 1.45)),
-])
-def test_greatest(values, want):
-    assert ota.greatest(values) == want
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(ota.OtaError):
-        ota.least({})
-    with pytest.raises(ota.OtaError):
-        ota.greatest({})
+@pytest.mark.parametrize("order", [("tt", "slow_hot"), ("slow_hot", "tt")])
+def test_report_names_the_worst_corners_in_either_order(order):
+    figures = {"tt": dict.fromkeys(ota.FIGURES, 1.0) | {"dc_gain_db": 85.0, "vn_uvrms": 1.22},
+               "slow_hot": dict.fromkeys(ota.FIGURES, 1.0) | {"dc_gain_db": 80.9, "vn_uvrms": 1.45}}
+    text = ota.report({name: figures[name] for name in order}, {}, [])
+    assert "least DC gain is 80.90 dB at slow_hot" in text
+    assert "most noise 1.450 uVrms at slow_hot" in text
 
 
 # stacks

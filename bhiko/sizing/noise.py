@@ -28,7 +28,6 @@ LOAD = dict(w=80, l=10, fingers=8, stack=8)
 VREF_SOURCE_OHMS = 100e3
 VREF_OWN_UVRMS = 0.5
 
-MOS_LIBRARY = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 FIRST_STAGE = ("xn1", "xn2", "xp1", "xp2")
 
 
@@ -37,9 +36,9 @@ class NoiseError(RuntimeError):
 
 
 def _library(process):
-    if process not in MOS_LIBRARY:
+    if process not in models.MOS_CORNERS:
         raise NoiseError(f"no MOS corner for process {process!r}")
-    return MOS_LIBRARY[process]
+    return models.MOS_CORNERS[process]
 
 
 def _band():

@@ -84,12 +84,12 @@ RULES = [
     "TV1.a", "TV1.b", "TV1.c", "TV1.d",
     "TM1.a", "TM1.b",
     "Rppd.a", "Rppd.b", "Rppd.c", "Rppd.d", "Rppd.e",
-    "MIM.a", "MIM.b", "MIM.c", "MIM.d", "MIM.e", "MIM.f", "MIM.g",
+    "MIM.a", "MIM.b", "MIM.c", "MIM.d", "MIM.e", "MIM.f", "MIM.g", "MIM.gR",
     "Slt.c",
 ]
 
 # Areas, held in nm2
-AREA_RULES = {"M1.d", "Mn.d", "MIM.f", "MIM.g"}
+AREA_RULES = {"M1.d", "Mn.d", "MIM.f", "MIM.g", "MIM.gR"}
 
 # the deck's table spells a few prefixes its own way
 TABLE_PREFIX = {"MIM": "Mim"}

@@ -236,11 +236,24 @@ Range
    * - units, rows, output ratio
      - at least 1, and rows divide the units
      - the request
+   * - units of a pair
+     - even
+     - common-centroid. On a full grid of r rows and c columns with an odd
+       count u a side, rc = 2u, so one of r and c is even and the other odd.
+       Equal centroids would then need each side's column numbers (c even)
+       or row numbers (r even) to add up to u (c - 1) / 2 or u (r - 1) / 2,
+       which is not a whole number. No count of rows and no given pattern
+       holds such a pair.
+   * - stack, cascode_stack
+     - at most 100 gates, and fingers times stack at most 100
+     - the kit's PCell table (maxNG), named by the parameter given
    * - units in one pattern
      - at most 1000
      - our own, so that a mistyped count is refused at once
    * - cell name
-     - an ASCII identifier of at most 100 characters
+     - an ASCII identifier of at most 100 characters. A name made from the
+       request that grows past it is refused with the parameter that made
+       it long (pattern, outputs, well_net, units or dummy_net).
      - our own, so that GDS, SPICE and the file keep the same name
    * - pattern
      - common-centroid, with every unit beside a unit or dummy
@@ -396,6 +409,11 @@ both stubs to fit beside each other.
    * - units
      - at most 1000 in all
      - our own limit, as for the pair and the mirror
+   * - MIM of all units, dummies included
+     - at most 174,800 um2
+     - MIM.gR, the deck's limit on the MIM of a whole chip, so one array
+       can never hold more. ``cap_array(75, 75, 31)`` holds 174,375 um2 and
+       is drawn, 32 units are refused.
    * - counts of a list
      - at most one odd
      - common-centroid

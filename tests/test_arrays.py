@@ -107,10 +107,38 @@ def test_each_array_limit_just_inside_is_a_built_cell():
     (dict(w=5, l=5, units=4, columns=5), "columns"),
     (dict(w=75.05, l=75.05, units=2), "MIM.g"),
     (dict(w=1.14, l=1.14, units=2), "MIM.f"),
+    (dict(w=75, l=75, units=32), "MIM.gR"),
+    # 24 live units hold 99,936 um2, and the dummy ring takes them past
+    (dict(w=75, l=55.52, units=(6, 18)), "MIM.gR"),
 ])
 def test_array_just_past_is_refused(request_, rule):
     with pytest.raises(RangeError, match=re.escape(rule)):
         cap_array(**request_)
+
+
+# MIM.gR: the deck's limit on all the MIM of a chip, 174,800 um2
+
+def test_array_just_under_the_chip_mim_is_drawn():
+    array = cap_array(75, 75, 31)
+    assert instances(array, "cmim_w75_l75") == 31
+    assert region(array, "MIM").area() / 1e6 == pytest.approx(174375)
+
+
+def test_array_past_the_chip_mim_names_both_areas():
+    with pytest.raises(RangeError) as caught:
+        cap_array(75, 75, 32)
+    assert "180000 um2" in str(caught.value) and "174800 um2" in str(caught.value)
+
+
+def test_dummy_ring_counts_toward_the_chip_mim():
+    with pytest.raises(RangeError, match="49 units \\(25 of them dummies\\).* 204036 um2"):
+        cap_array(w=75, l=55.52, units=(6, 18))
+
+
+def test_chip_mim_limit_is_read_from_the_kit(kit_with):
+    kit_with("Mim_gR", 170000.0)
+    with pytest.raises(RangeError, match="above the 170000 um2"):
+        cap_array(75, 75, 31)
 
 
 @pytest.mark.parametrize("request_, message", [
@@ -129,7 +157,7 @@ def test_array_just_past_is_refused(request_, rule):
     (dict(w=5, l=5, units=4, ring=True, dummy_net="plus"), "name of a plate"),
     (dict(w=5, l=5, units=(2, 2), dummy_net="1x"), "net name"),
     (dict(w=5, l=5, units=4, m=2), "unknown parameter"),
-    (dict(w=float("inf"), l=5, units=4), "positive length"),
+    (dict(w=float("inf"), l=5, units=4), "w = inf is not a finite length"),
 ])
 def test_garbled_array_requests_are_refused(request_, message):
     with pytest.raises((RangeError, RequestError), match=re.escape(message)):
@@ -197,7 +225,7 @@ def test_each_string_limit_just_inside_is_a_built_cell():
     (dict(w=1, l=2, segments=3, well_net="R2"), "node inside the string"),
     (dict(w=1, l=2, segments=2, well_net=3), "net name"),
     (dict(w=1, l=2, segments=2.0), "whole number"),
-    (dict(w=1, l=float("nan"), segments=2), "positive length"),
+    (dict(w=1, l=float("nan"), segments=2), "l = nan is not a finite length"),
     (dict(w=1, l=2, segments=2, m=2), "unknown parameter"),
 ])
 def test_garbled_or_past_string_requests_are_refused(request_, message):

@@ -57,7 +57,7 @@ def test_each_limit_just_inside_is_a_built_cell(kind):
     (dict(w=1, l=0.13, tie="yes"), RequestError, "True or False"),
     (dict(w=1, l=0.13, mult=2), RequestError, "unknown parameter"),
     (dict(w=1, l=0.13, name="two words"), RequestError, "identifier"),
-    (dict(w=float("nan"), l=0.13), RequestError, "positive length"),
+    (dict(w=float("nan"), l=0.13), RequestError, "w = nan is not a finite length"),
 ])
 def test_garbled_request_is_refused(request_, error, message):
     with pytest.raises(error, match=message):

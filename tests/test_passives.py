@@ -56,7 +56,7 @@ def test_each_limit_just_inside_is_a_built_cell():
     (cmim, dict(w=7.0001, l=7), RangeError, "off the 5 nm grid"),
     (cmim, dict(w=7, l=7, m=2), RequestError, "unknown parameter"),
     (cmim, dict(w=7, l=7, name="7x7"), RequestError, "identifier"),
-    (rppd, dict(w=1, l=float("nan")), RequestError, "positive length"),
+    (rppd, dict(w=1, l=float("nan")), RequestError, "l = nan is not a finite length"),
     (rppd, dict(w=1, l=20, segments=2.0), RequestError, "whole number"),
     (rppd, dict(w=1, l=20, segments="20"), RequestError, "whole number"),
     (rppd, dict(w=1, l=20, well="VCM"), RequestError, "True or False"),

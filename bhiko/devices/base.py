@@ -39,12 +39,32 @@ def cell_name(name):
     return name
 
 
-def to_nm(value, name, grid):
-    """A length in um as whole nm, refused off the grid."""
+def derived_name(name, parts):
+    """A cell name made from the request, refused past MOST_NAME with the parameter that added most to it.
+
+    parts maps each parameter of unbounded length to the text it added to the name.
+    """
+    if len(name) <= MOST_NAME:
+        return cell_name(name)
+    culprit = max(parts, key=lambda parameter: len(parts[parameter]))
+    raise RequestError(f"{culprit} adds {len(parts[culprit])} characters to the cell name, which comes to {len(name)}, "
+                       f"more than {MOST_NAME}: shorten {culprit} or give a name")
+
+
+def to_nm(value, name, grid, limit=None, scale=1, note=""):
+    """A length in um as whole nm, refused above scale times the limit's maximum or off the grid.
+
+    The maximum is checked first, so that a huge length is named as too long rather than off the grid.
+    """
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise RequestError(f"{name} must be a length in um, got {value!r}")
-    if not math.isfinite(value) or value <= 0:
+    if not math.isfinite(value):
+        raise RequestError(f"{name} = {value!r} is not a finite length in um")
+    if value <= 0:
         raise RequestError(f"{name} must be a positive length in um, got {value!r}")
+    if limit is not None and limit.most is not None and value > limit.most * scale / 1000:
+        raise RangeError(limit.rule_most, f"{name} = {value:g} um is above the maximum of "
+                                          f"{limit.most * scale / 1000:g} um{note}")
     nm = round(value * 1000)
     if nm == 0:
         raise RangeError("grid", f"{name} = {value} um is less than one {grid} nm grid step ({techmod.section('grid')})")

@@ -31,10 +31,10 @@ def range_table(t=None):
 def cmim(w, l, name=None, **extra):
     no_extra("cmim", extra)
     t = techmod.tech()
-    w_nm = to_nm(w, "w", t.grid)
-    l_nm = to_nm(l, "l", t.grid)
-
     table = range_table(t)
+    w_nm = to_nm(w, "w", t.grid, table["w"])
+    l_nm = to_nm(l, "l", t.grid, table["l"])
+
     table["w"].check(w_nm, f"{w} um")
     table["l"].check(l_nm, f"{l} um")
     table["area"].check(w_nm * l_nm, f"{w_nm * l_nm / 1e6:g} um2 ({w} x {l} um)")

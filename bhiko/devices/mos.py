@@ -37,8 +37,9 @@ def range_table(kind, t=None):
         "finger_w": Limit("finger_w", max(contact_width, t.device[f"{kind}_minW"]), t.device[f"{kind}_maxW"],
                           "Cnt.c", f"{kind}_maxW"),
         "fingers": Limit("fingers", 1, most_gates, "fingers", f"{kind}_maxNG", "count"),
+        "stack": Limit("stack", 1, most_gates, "stack", f"{kind}_maxNG", "count"),
         # one diffusion strip holds no more gates than the kit's PCell allows fingers
-        "gates": Limit("gates", 1, most_gates, "gates", f"{kind}_maxNG", "count"),
+        "gates": Limit("fingers x stack", 1, most_gates, "gates", f"{kind}_maxNG", "count"),
     }
 
 
@@ -53,11 +54,16 @@ def pmos(w, l, fingers=1, dummies=0, stack=1, tie=True, dummy=False, guard_gate=
 def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extra):
     no_extra(kind, extra)
     t = techmod.tech()
-    w_nm = to_nm(w, "w", t.grid)
-    l_nm = to_nm(l, "l", t.grid)
+    table = range_table(kind, t)
     fingers = to_count(fingers, "fingers", 1)
     dummies = to_count(dummies, "dummies", 0)
     stack = to_count(stack, "stack", 1)
+    table["fingers"].check(fingers, str(fingers))
+    table["stack"].check(stack, str(stack))
+    finger_w = table["finger_w"]
+    w_nm = to_nm(w, "w", t.grid, finger_w, fingers,
+                 f" ({fingers} fingers of at most {finger_w.most / 1000:g} um)" if fingers > 1 else "")
+    l_nm = to_nm(l, "l", t.grid, table["l"])
     if not isinstance(tie, bool):
         raise RequestError(f"tie must be True or False, got {tie!r}")
     if not isinstance(dummy, bool):
@@ -72,10 +78,8 @@ def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extr
     if finger_nm % t.grid:
         raise RangeError("grid", f"a finger of w/fingers = {finger_nm / 1000} um is off the {t.grid} nm grid")
 
-    table = range_table(kind, t)
     table["l"].check(l_nm, f"{l} um")
     table["finger_w"].check(finger_nm, f"{finger_nm / 1000:g} um")
-    table["fingers"].check(fingers, str(fingers))
     table["gates"].check(fingers * stack, f"{fingers * stack} ({fingers} fingers of {stack} in series)")
 
     if name is None:

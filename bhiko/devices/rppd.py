@@ -28,13 +28,13 @@ def range_table(t=None):
 def rppd(w, l, segments=1, well=False, name=None, **extra):
     no_extra("rppd", extra)
     t = techmod.tech()
-    w_nm = to_nm(w, "w", t.grid)
-    l_nm = to_nm(l, "l", t.grid)
+    table = range_table(t)
+    w_nm = to_nm(w, "w", t.grid, table["w"])
+    l_nm = to_nm(l, "l", t.grid, table["l"])
     segments = to_count(segments, "segments", 1)
     if not isinstance(well, bool):
         raise RequestError(f"well must be True or False, got {well!r}")
 
-    table = range_table(t)
     table["w"].check(w_nm, f"{w} um")
     table["l"].check(l_nm, f"{l} um")
     table["segments"].check(segments, str(segments))

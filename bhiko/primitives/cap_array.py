@@ -14,7 +14,9 @@ import math
 
 from bhiko import tech as techmod
 from bhiko.devices import cmim
-from bhiko.devices.base import Canvas, Device, RangeError, RequestError, cell_name, no_extra, tag, to_count, to_nm
+from bhiko.devices.base import (Canvas, Device, RangeError, RequestError, cell_name, derived_name, no_extra, tag,
+                                to_count, to_nm)
+from bhiko.devices.cmim import range_table as cmim_range
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, check
 from bhiko.route import Router
 
@@ -79,8 +81,9 @@ def cap_array(w, l, units, ring=None, columns=None, dummy_net="VSS", name=None, 
     """
     no_extra("cap_array", extra)
     t = techmod.tech()
-    w_nm = to_nm(w, "w", t.grid)
-    l_nm = to_nm(l, "l", t.grid)
+    table = cmim_range(t)
+    w_nm = to_nm(w, "w", t.grid, table["w"])
+    l_nm = to_nm(l, "l", t.grid, table["l"])
     single = not isinstance(units, (list, tuple))
     counts = [units] if single else list(units)
     if not counts:
@@ -119,6 +122,15 @@ def cap_array(w, l, units, ring=None, columns=None, dummy_net="VSS", name=None, 
             raise RangeError("common-centroid", str(err)) from None
         pattern = body
 
+    # the deck sums MIM over the whole chip, dummies included, so one array can never hold more
+    placed = sum(label is not None for row in pattern for label in row)
+    mim = placed * w_nm * l_nm
+    if mim > t["MIM.gR"]:
+        dummies = sum(label == DUMMY for row in pattern for label in row)
+        held = f"{placed} units" + (f" ({dummies} of them dummies)" if dummies else "")
+        raise RangeError("MIM.gR", f"{held} of {w_nm / 1000:g} x {l_nm / 1000:g} um hold {mim / 1e6:g} um2 of MIM, "
+                                   f"above the {t['MIM.gR'] / 1e6:g} um2 allowed per chip ({techmod.section('MIM.gR')})")
+
     nets = {}
     for index in range(len(counts)):
         suffix = "" if single else str(index + 1)
@@ -137,6 +149,7 @@ def cap_array(w, l, units, ring=None, columns=None, dummy_net="VSS", name=None, 
         name += f"_cols{columns}" if mesh and columns != math.isqrt(counts[0] - 1) + 1 else ""
         name += "_ring" if ring else ""
         name += f"_{dummy_net}" if used_dummy and dummy_net != "VSS" else ""
+        name = derived_name(name, {"units": shape, "dummy_net": dummy_net if used_dummy and dummy_net != "VSS" else ""})
     name = cell_name(name)
 
     canvas = Canvas(name, t.grid)

@@ -1,10 +1,10 @@
 """Cascode current mirror: a mirror row under a cascode row, ratios by repeated units."""
 
 from bhiko import tech as techmod
-from bhiko.devices.base import RangeError, RequestError, cell_name, no_extra, tag, to_count, to_nm
+from bhiko.devices import mos
+from bhiko.devices.base import RangeError, RequestError, cell_name, derived_name, no_extra, tag, to_count, to_nm
 from bhiko.primitives.group import Group, Row, Slot, draw, unit_kind
-from bhiko.primitives.placement import DUMMY, PlacementError, symmetric_row, with_dummies
-
+from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, symmetric_row, with_dummies
 
 
 def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, cascode_l=None, cascode_stack=1,
@@ -21,19 +21,28 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     no_extra("cascode_mirror", extra)
     make, bulk = unit_kind("cascode_mirror", kind)
     t = techmod.tech()
-    w_nm = to_nm(w, "w", t.grid)
-    l_nm = to_nm(l, "l", t.grid)
+    table = mos.range_table(kind, t)
     cascode_w = w if cascode_w is None else cascode_w
     cascode_l = l if cascode_l is None else cascode_l
-    cw_nm = to_nm(cascode_w, "cascode_w", t.grid)
-    cl_nm = to_nm(cascode_l, "cascode_l", t.grid)
+    w_nm = to_nm(w, "w", t.grid, table["finger_w"])
+    l_nm = to_nm(l, "l", t.grid, table["l"])
+    cw_nm = to_nm(cascode_w, "cascode_w", t.grid, table["finger_w"])
+    cl_nm = to_nm(cascode_l, "cascode_l", t.grid, table["l"])
     units = to_count(units, "units", 1)
-    to_count(cascode_stack, "cascode_stack", 1)
+    for parameter, value in (("stack", stack), ("cascode_stack", cascode_stack)):
+        value = to_count(value, parameter, 1)
+        if value > table["stack"].most:
+            raise RangeError(table["stack"].rule_most, f"{parameter} = {value} is above the maximum of "
+                                                       f"{table['stack'].most}")
     if not isinstance(outputs, (list, tuple)) or not outputs:
         raise RequestError(f"outputs must be a non-empty list of ratios, got {outputs!r}")
     ratios = [to_count(ratio, "output ratio", 1) for ratio in outputs]
     if not isinstance(ring, bool):
         raise RequestError(f"ring must be True or False, got {ring!r}")
+    total = units * (1 + sum(ratios))
+    if total > MOST_UNITS:
+        raise RangeError("units", f"outputs = {list(ratios)} with units = {units} make {total} units, more than the "
+                                  f"{MOST_UNITS} that one mirror may hold")
 
     outs = ["OUT"] if len(ratios) == 1 else [f"OUT{index + 1}" for index in range(len(ratios))]
     labels = ["I"] + [f"O{index + 1}" for index in range(len(ratios))]
@@ -55,6 +64,7 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     if name is None:
         name = (f"mirror_{kind}_w{tag(w_nm)}_l{tag(l_nm)}_s{stack}_cas_w{tag(cw_nm)}_l{tag(cl_nm)}_s{cascode_stack}"
                 f"_1to{'_'.join(str(ratio) for ratio in ratios)}_u{units}" + ("" if ring else "_noring"))
+        name = derived_name(name, {"outputs": "_".join(str(ratio) for ratio in ratios)})
     name = cell_name(name)
 
     drains = dict(zip(labels, ["IN"] + outs))

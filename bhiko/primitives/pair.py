@@ -1,7 +1,8 @@
 """Common-centroid pair of two equal MOS devices, each split into units, with dummies and a guard ring."""
 
 from bhiko import tech as techmod
-from bhiko.devices.base import RangeError, RequestError, cell_name, no_extra, tag, to_count, to_nm
+from bhiko.devices import mos
+from bhiko.devices.base import RangeError, RequestError, cell_name, derived_name, no_extra, tag, to_count, to_nm
 from bhiko.primitives.group import Group, Row, Slot, draw, unit_kind
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, pair_pattern, with_dummies
 
@@ -18,17 +19,35 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
     no_extra("pair", extra)
     make, bulk = unit_kind("pair", kind)
     t = techmod.tech()
-    w_nm = to_nm(w, "w", t.grid)
-    l_nm = to_nm(l, "l", t.grid)
+    table = mos.range_table(kind, t)
     units = to_count(units, "units", 1)
     fingers = to_count(fingers, "fingers", 1)
-    to_count(stack, "stack", 1)
+    stack = to_count(stack, "stack", 1)
+    table["stack"].check(stack, str(stack))
+    if 2 * units > MOST_UNITS:
+        raise RangeError("units", f"units = {units} a side make {2 * units} units, more than the {MOST_UNITS} "
+                                  "that one pair may hold")
+    # on a full grid the x or the y centroid of an odd count falls half-way between two columns or rows
+    if units % 2:
+        raise RangeError("common-centroid", f"units = {units} is odd: two sides of an odd count on one grid never "
+                                            "share a centroid, so a pair takes an even count a side")
+    finger_w = table["finger_w"]
+    w_nm = to_nm(w, "w", t.grid, finger_w, units * fingers,
+                 f" ({units} units of {fingers} finger{'s' if fingers > 1 else ''} of at most {finger_w.most / 1000:g} um)")
+    l_nm = to_nm(l, "l", t.grid, table["l"])
     if pattern is not None and rows is not None:
         raise RequestError("pair: give rows or a pattern, not both")
     rows = to_count(1 if rows is None else rows, "rows", 1)
     for flag, value in (("ring", ring), ("tie_source", tie_source)):
         if not isinstance(value, bool):
             raise RequestError(f"{flag} must be True or False, got {value!r}")
+    if pattern is not None:
+        if not isinstance(pattern, (list, tuple)) or not pattern or not all(isinstance(row, str) for row in pattern):
+            raise RequestError(f"pattern must be a non-empty list of strings of A and B, got {pattern!r}")
+        if not all(pattern):
+            raise RequestError(f"every row of the pattern must hold at least one unit, got {pattern!r}")
+        if any(set(row) - set(SIDES) for row in pattern):
+            raise RequestError(f"a pattern holds only A and B, got {pattern!r}")
     if w_nm % units or (w_nm // units) % t.grid:
         raise RangeError("grid", f"w = {w} um does not split into {units} units on the {t.grid} nm grid")
     unit_nm = w_nm // units
@@ -41,10 +60,6 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
         if pattern is None:
             layout = pair_pattern(units, rows, SIDES)
         else:
-            if not isinstance(pattern, (list, tuple)) or not pattern or not all(isinstance(row, str) for row in pattern):
-                raise PlacementError(f"a pattern is a list of strings of A and B, got {pattern!r}")
-            if any(set(row) - set(SIDES) for row in pattern):
-                raise PlacementError(f"a pattern holds only A and B, got {pattern!r}")
             if len(pattern) * max(len(row) for row in pattern) > MOST_UNITS:
                 raise PlacementError(f"a pattern may hold at most {MOST_UNITS} units")
             layout = with_dummies([list(row) for row in pattern], {side: units for side in SIDES})
@@ -60,6 +75,7 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
         name = f"pair_{kind}_w{tag(w_nm)}_l{tag(l_nm)}_f{fingers}_s{stack}_u{units}_{shape}"
         name += "_ts" if tie_source else ""
         name += "" if ring else "_noring"
+        name = derived_name(name, {"pattern": "_".join(pattern) if pattern is not None else ""})
     name = cell_name(name)
 
     built = []

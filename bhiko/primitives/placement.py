@@ -34,7 +34,7 @@ def check(pattern):
             if label != DUMMY:
                 places.setdefault(label, []).append((x, y))
     if len(places) < 2:
-        raise PlacementError(f"a pattern needs two labels besides {DUMMY}, got {sorted(places)}")
+        raise PlacementError(f"a pattern needs units of two labels or more besides its dummies, got {sorted(places)}")
 
     centroids = {label: (Fraction(sum(x for x, _ in spots), len(spots)), Fraction(sum(y for _, y in spots), len(spots)))
                  for label, spots in places.items()}

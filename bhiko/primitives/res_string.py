@@ -4,7 +4,7 @@ from bhiko import models
 from bhiko import tech as techmod
 from bhiko.devices.rppd import _draw as draw_string
 from bhiko.devices.rppd import range_table as rppd_range
-from bhiko.devices.base import Canvas, Device, Limit, RequestError, cell_name, no_extra, tag, to_count, to_nm, um
+from bhiko.devices.base import Canvas, Device, Limit, RequestError, cell_name, derived_name, no_extra, tag, to_count, to_nm, um
 
 MOST_DUMMIES = 4
 RESERVED = {"PLUS", "MINUS"}
@@ -26,8 +26,9 @@ def res_string(w, l, segments, dummies=1, well_net=None, name=None, **extra):
     """
     no_extra("res_string", extra)
     t = techmod.tech()
-    w_nm = to_nm(w, "w", t.grid)
-    l_nm = to_nm(l, "l", t.grid)
+    table = range_table(t)
+    w_nm = to_nm(w, "w", t.grid, table["w"])
+    l_nm = to_nm(l, "l", t.grid, table["l"])
     segments = to_count(segments, "segments", 1)
     dummies = to_count(dummies, "dummies", 0)
     if well_net is not None:
@@ -39,7 +40,6 @@ def res_string(w, l, segments, dummies=1, well_net=None, name=None, **extra):
         if well_net.upper() in {f"R{index}" for index in range(1, segments)}:
             raise RequestError(f"well_net {well_net} is the name of a node inside the string")
 
-    table = range_table(t)
     table["w"].check(w_nm, f"{w} um")
     table["l"].check(l_nm, f"{l} um")
     table["segments"].check(segments, str(segments))
@@ -48,6 +48,7 @@ def res_string(w, l, segments, dummies=1, well_net=None, name=None, **extra):
     body = well_net or "VSS"
     if name is None:
         name = f"res_string_w{tag(w_nm)}_l{tag(l_nm)}_s{segments}_d{dummies}" + (f"_nw_{well_net}" if well_net else "")
+        name = derived_name(name, {"well_net": well_net or ""})
     name = cell_name(name)
 
     canvas = Canvas(name, t.grid)

@@ -8,16 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from bhiko import models, spice
-from bhiko.sizing import spec
+from bhiko import bench, models, spec, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "spice" / "rld_ota.spice"
-BENCH = ROOT / "build" / "benches" / "rld_ota_tb.spice"
 TABLES = ROOT / "doc" / "ota_tables.rst"
 HAND_CORNER = "slow_hot"
-
-FIGURES = ("supply_ua", "iq_ua", "pm_deg", "dc_gain_db", "gbw_khz", "rout_kohm", "vn_uvrms")
 
 # one unit of each stack, from its source end to its drain end
 STACKS = {
@@ -36,40 +32,11 @@ BRANCHES = {"nb1": ("nmos", "xnb1.xm2"), "nb2": ("nmos", "xmnb2"), "pb1": ("pmos
 PARAMETERS = ("gm", "gmb", "gds", "ids")
 
 # bench against hand: dB apart, or a fraction of the bench's figure
-TOLERANCES = {"dc_gain_db": ("db", 2.0), "gbw_khz": ("ratio", 0.15), "iq_ua": ("ratio", 0.20)}
+TOLERANCES = {"dc_gain_db": ("db", 2.0), "gbw_khz": ("ratio", 0.05), "iq_ua": ("ratio", 0.20)}
 
 
 class OtaError(RuntimeError):
     pass
-
-
-def header(corner):
-    """Models, supply and temperature of one corner, as signoff gives them to a deck."""
-    if corner.process not in models.MOS_CORNERS:
-        raise OtaError(f"no MOS corner for process {corner.process!r}")
-    return (f".lib cornerMOSlv.lib {models.MOS_CORNERS[corner.process]}\n"
-            f".lib cornerRES.lib {models.RES_CORNERS[corner.res]}\n"
-            f".lib cornerCAP.lib {models.CAP_CORNERS[corner.cap]}\n"
-            f".param vdd={corner.vdd}\n"
-            f".temp {corner.temp}\n")
-
-
-def _read(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise OtaError(f"no {what} at {path}: run make netlists")
-    return path.read_text()
-
-
-def run_bench(corner, deck=BENCH):
-    """The ota bench's figures at one corner, without mismatch."""
-    text = _read(deck, "ota bench")
-    title, _, body = text.partition("\n")
-    printed = spice.run(f"{title}\n{header(corner)}{body}")
-    try:
-        return spice.values(printed, FIGURES)
-    except spice.SpiceError as err:
-        raise OtaError(f"the ota bench at {corner.name}: {err}") from None
 
 
 def sizes(netlist):
@@ -88,7 +55,13 @@ def sizes(netlist):
     cc = re.search(r"^XCC\s.*\bw=(\S+)\s+l=(\S+)", netlist, re.MULTILINE)
     if not (units and pair and load and source and sink and cc):
         raise OtaError("the OTA's netlist lacks the output, pair, load, source or sink units, or Cc")
-    return {"nout_units": units, "pair_units": pair, "load_units": load, "source_chains": source,
+    zero = re.search(r"^\.subckt rld_ota_rz\s.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    segments = re.findall(r"^XR\[\d+\]\s.*\brppd\s+w=(\S+)\s+l=(\S+)", zero.group(0) if zero else "",
+                          re.MULTILINE)
+    if not segments or len(set(segments)) != 1:
+        raise OtaError("the OTA's netlist has no Rz subcircuit of equal rppd segments")
+    return {"rz_segments": len(segments), "rz_w": float(segments[0][0]), "rz_l": float(segments[0][1]),
+            "nout_units": units, "pair_units": pair, "load_units": load, "source_chains": source,
             "sink_chains": sink, "pout": width("XMPOUT"), "pb1": width("XMPB1"), "pc": width("XMPC"),
             "pb2": width("XMPB2"), "nc": width("XMNC"), "nb2": width("XMNB2"),
             "cc_w": float(cc.group(1)), "cc_l": float(cc.group(2))}
@@ -106,7 +79,7 @@ def op_deck(corner, netlist):
     probes += list(BRANCHES.values())
     prints = "\n".join(f"print {_probe(kind, path)}[{name}]" for kind, path in probes for name in PARAMETERS)
     return f"""* rld_ota operating point for the hand calculation
-{header(corner)}{flat}
+{bench.header(corner)}{flat}
 vdd vdd 0 {{vdd}}
 iib vdd ibias 100n
 vref ref 0 {{vdd/2}}
@@ -178,11 +151,22 @@ class Hand:
     second_gain: float
     dc_gain_db: float
     gbw_khz: float
+    zero_khz: float
     iq_ua: float
 
 
+def crossing(gbw, zero):
+    """Unity-gain frequency of gbw / f lifted by a zero at `zero`, either half-plane: |A| = gbw / f * sqrt(1 + (f / zero)^2)."""
+    if not gbw > 0 or not zero > 0:
+        raise OtaError(f"the hand GBW needs a positive GBW and zero, got {gbw} and {zero}")
+    if gbw >= zero:
+        raise OtaError(f"Rz's zero at {zero / 1e3:.1f} kHz lies below the pair's {gbw / 1e3:.1f} kHz, "
+                       "so one pole and the zero cannot give the crossing")
+    return gbw / math.sqrt(1 - (gbw / zero) ** 2)
+
+
 def hand(op, size, corner):
-    """DC gain from gm and gds of every stack in the gain path, GBW from the pair and Cc, Iq from the translinear loops."""
+    """DC gain from gm and gds of every stack in the gain path, GBW from the pair, Cc and Rz, Iq from the translinear loops."""
     reduced = {}
     for name, (_, paths) in STACKS.items():
         reduced[name] = stack([op[path] for path in paths])
@@ -202,8 +186,15 @@ def hand(op, size, corner):
     second = out_gm / out_gds
 
     # the mirror's pole lies far below the crossover, so only the pair's direct half reaches A there
-    cc = models.passives().cmim_farads(size["cc_w"], size["cc_l"], corner.cap, corner.temp)
+    passives = models.passives()
+    cc = passives.cmim_farads(size["cc_w"], size["cc_l"], corner.cap, corner.temp)
     gbw = pair_gm / 2 / (2 * math.pi * cc)
+
+    # Rz against 1 / gm2 places the zero, which lifts the crossing in either half-plane
+    rz = size["rz_segments"] * passives.rppd_ohms(size["rz_w"], size["rz_l"], corner.res, corner.temp)
+    apart = abs(rz - 1 / out_gm)
+    zero = math.inf if apart == 0 else 1 / (2 * math.pi * cc * apart)
+    lifted = crossing(gbw, zero)
 
     # weak inversion: Vgs(out) + Vgs(control) = Vgs(reference) + Vgs(its replica) on both sides
     nmos_side = (size["nout_units"] * abs(op["xnb1.xm2"]["ids"]) * abs(op["xmnb2"]["ids"])
@@ -212,11 +203,12 @@ def hand(op, size, corner):
                  * size["pc"] / size["pb2"])
     floating = abs(pc["ids"]) + abs(nc["ids"])
     iq = (nmos_side + pmos_side) / floating
-    return Hand(corner.name, float(first), float(second), 20 * math.log10(first * second), float(gbw / 1e3), iq * 1e6)
+    return Hand(corner.name, float(first), float(second), 20 * math.log10(first * second), float(lifted / 1e3),
+                float(zero / 1e3), iq * 1e6)
 
 
 def hand_at(corner, netlist_path=NETLIST):
-    netlist = _read(netlist_path, "OTA netlist")
+    netlist = bench.read_deck(netlist_path, "OTA netlist")
     printed = spice.run(op_deck(corner, netlist))
     return hand(read_op(printed), sizes(netlist), corner)
 
@@ -230,13 +222,13 @@ class Check:
     passed: bool
 
 
-def compare(by_hand, bench):
+def compare(by_hand, measured):
     """Each hand figure against the bench's, within its tolerance."""
     checks = []
     for figure, (kind, tolerance) in TOLERANCES.items():
-        if figure not in bench:
+        if figure not in measured:
             raise OtaError(f"the bench gave no {figure}")
-        ours, theirs = getattr(by_hand, figure), bench[figure]
+        ours, theirs = getattr(by_hand, figure), measured[figure]
         if kind == "db":
             passed = abs(ours - theirs) <= tolerance
             allowed = f"{tolerance:g} dB"
@@ -250,21 +242,19 @@ def compare(by_hand, bench):
 
 
 def report(benches, hands, checks):
-    # the sizing imports this module, so its corner picker is imported here
-    from bhiko.sizing.rld import worst
-
     lines = [".. Generated by python -m bhiko.ota (make ota) from the ota bench and an op run. Do not edit.", ""]
     lines += [".. list-table:: The ota bench at each corner, without mismatch", "   :header-rows: 1", "",
-              "   * - corner"] + [f"     - {name}" for name in FIGURES]
+              "   * - corner"] + [f"     - {name}" for name in bench.OTA_FIGURES]
     for corner, figures in benches.items():
         lines.append(f"   * - {corner}")
-        lines += [f"     - {figures[name]:.4g}" for name in FIGURES]
+        lines += [f"     - {figures[name]:.4g}" for name in bench.OTA_FIGURES]
     lines += ["", ".. list-table:: Hand calculation from the operating point", "   :header-rows: 1", "",
               "   * - corner", "     - first stage", "     - second stage", "     - dc_gain_db", "     - gbw_khz",
-              "     - iq_ua"]
+              "     - zero_khz", "     - iq_ua"]
     for result in hands.values():
         lines += [f"   * - {result.corner}", f"     - {result.first_gain:.1f}", f"     - {result.second_gain:.1f}",
-                  f"     - {result.dc_gain_db:.2f}", f"     - {result.gbw_khz:.1f}", f"     - {result.iq_ua:.3f}"]
+                  f"     - {result.dc_gain_db:.2f}", f"     - {result.gbw_khz:.1f}", f"     - {result.zero_khz:.1f}",
+                  f"     - {result.iq_ua:.3f}"]
     lines += ["", f".. list-table:: Hand calculation against the bench at {HAND_CORNER}", "   :header-rows: 1", "",
               "   * - figure", "     - hand", "     - bench", "     - allowed", "     - within"]
     for check in checks:
@@ -272,8 +262,8 @@ def report(benches, hands, checks):
                   f"     - {check.allowed}", f"     - {'yes' if check.passed else 'no'}"]
     gains = {name: figures["dc_gain_db"] for name, figures in benches.items()}
     noise = {name: figures["vn_uvrms"] for name, figures in benches.items()}
-    low, gain = worst(gains, "least")
-    high, vn = worst(noise, "greatest")
+    low, gain = spec.worst(gains, "least")
+    high, vn = spec.worst(noise, "greatest")
     lines += ["", f"The least DC gain is {gain:.2f} dB at {low}, and the most noise {vn:.3f} uVrms at {high}.", ""]
     return "\n".join(lines)
 
@@ -281,7 +271,7 @@ def report(benches, hands, checks):
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else TABLES
     corners = spec.corners()
-    benches = {name: run_bench(corner) for name, corner in corners.items()}
+    benches = {name: bench.run_ota(corner) for name, corner in corners.items()}
     hands = {name: hand_at(corner) for name, corner in corners.items()}
     checks = compare(hands[HAND_CORNER], benches[HAND_CORNER])
     text = report(benches, hands, checks)

@@ -4,8 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from bhiko import ota, spice
-from bhiko.sizing import spec
+from bhiko import bench, ota, spec, spice
 
 CORNERS = spec.corners()
 DEVICE = {"gm": 2e-6, "gmb": 0.4e-6, "gds": 20e-9, "ids": 100e-9}
@@ -15,7 +14,7 @@ DEVICE = {"gm": 2e-6, "gmb": 0.4e-6, "gds": 20e-9, "ids": 100e-9}
 def slow_hot(netlists):
     corner = CORNERS[ota.HAND_CORNER]
     return (ota.hand_at(corner, netlists / "spice" / "rld_ota.spice"),
-            ota.run_bench(corner, netlists / "benches" / "rld_ota_tb.spice"))
+            bench.run_ota(corner, netlists / "benches" / "rld_ota_tb.spice"))
 
 
 def printout(skip=None, value="1.0e-06", twice=None):
@@ -35,30 +34,31 @@ def printout(skip=None, value="1.0e-06", twice=None):
 # the hand calculation against the bench at slow_hot
 
 def test_hand_gain_within_2_db(slow_hot):
-    by_hand, bench = slow_hot
-    assert by_hand.dc_gain_db == pytest.approx(bench["dc_gain_db"], abs=2.0)
+    by_hand, measured = slow_hot
+    assert by_hand.dc_gain_db == pytest.approx(measured["dc_gain_db"], abs=2.0)
 
 
-def test_hand_gbw_within_15_percent(slow_hot):
-    by_hand, bench = slow_hot
-    assert by_hand.gbw_khz == pytest.approx(bench["gbw_khz"], rel=0.15)
+def test_hand_gbw_within_5_percent(slow_hot):
+    by_hand, measured = slow_hot
+    assert by_hand.gbw_khz == pytest.approx(measured["gbw_khz"], rel=0.05)
 
 
 def test_hand_quiescent_current_within_20_percent(slow_hot):
-    by_hand, bench = slow_hot
-    assert by_hand.iq_ua == pytest.approx(bench["iq_ua"], rel=0.20)
+    by_hand, measured = slow_hot
+    assert by_hand.iq_ua == pytest.approx(measured["iq_ua"], rel=0.20)
 
 
 def test_bench_prints_every_figure(slow_hot):
-    _, bench = slow_hot
-    assert set(bench) == set(ota.FIGURES)
-    assert bench["supply_ua"] > bench["iq_ua"] > 0
+    _, measured = slow_hot
+    assert set(measured) == set(bench.OTA_FIGURES)
+    assert measured["supply_ua"] > measured["iq_ua"] > 0
 
 
 # tolerances, just inside and just past
 
 def hand_with(**figures):
-    base = dict(corner="slow_hot", first_gain=100.0, second_gain=100.0, dc_gain_db=80.0, gbw_khz=200.0, iq_ua=0.4)
+    base = dict(corner="slow_hot", first_gain=100.0, second_gain=100.0, dc_gain_db=80.0, gbw_khz=200.0,
+                zero_khz=300.0, iq_ua=0.4)
     base.update(figures)
     return ota.Hand(**base)
 
@@ -68,7 +68,7 @@ BENCH = {"dc_gain_db": 80.0, "gbw_khz": 200.0, "iq_ua": 0.4}
 
 @pytest.mark.parametrize("figure, inside, past", [
     ("dc_gain_db", 81.99, 82.01), ("dc_gain_db", 78.01, 77.99),
-    ("gbw_khz", 229.9, 230.1), ("gbw_khz", 170.1, 169.9),
+    ("gbw_khz", 209.9, 210.1), ("gbw_khz", 190.1, 189.9),
     ("iq_ua", 0.4799, 0.4801), ("iq_ua", 0.3201, 0.3199),
 ])
 def test_tolerance_edges(figure, inside, past):
@@ -87,6 +87,36 @@ def test_compare_needs_every_bench_figure():
 def test_compare_refuses_a_bench_figure_that_cannot_scale():
     with pytest.raises(ota.OtaError, match="cannot scale"):
         ota.compare(hand_with(), dict(BENCH, iq_ua=0.0))
+
+
+# the zero's lift of the crossing
+
+def test_crossing_by_hand():
+    # |A| = 1 where (f / gbw)^2 = 1 + (f / zero)^2
+    lifted = ota.crossing(173.3e3, 305e3)
+    assert (lifted / 173.3e3) ** 2 == pytest.approx(1 + (lifted / 305e3) ** 2, rel=1e-12)
+    assert lifted == pytest.approx(210.7e3, rel=1e-3)
+
+
+def test_crossing_without_a_zero_is_the_gbw():
+    assert ota.crossing(200e3, float("inf")) == 200e3
+
+
+def test_zero_below_the_gbw_fails():
+    with pytest.raises(ota.OtaError, match="below"):
+        ota.crossing(305e3, 304e3)
+
+
+def test_netlist_without_rz_fails(netlists):
+    text = (netlists / "spice" / "rld_ota.spice").read_text()
+    with pytest.raises(ota.OtaError, match="Rz"):
+        ota.sizes(re.sub(r"^XR\[\d+\] .*$", "", text, flags=re.MULTILINE))
+
+
+def test_netlist_with_unequal_rz_segments_fails(netlists):
+    text = (netlists / "spice" / "rld_ota.spice").read_text()
+    with pytest.raises(ota.OtaError, match="Rz"):
+        ota.sizes(re.sub(r"^(XR\[0\] .* w=1e-6) l=20e-6", r"\1 l=21e-6", text, count=1, flags=re.MULTILINE))
 
 
 # the op printout
@@ -120,8 +150,8 @@ def test_empty_printout_fails():
 
 @pytest.mark.parametrize("order", [("tt", "slow_hot"), ("slow_hot", "tt")])
 def test_report_names_the_worst_corners_in_either_order(order):
-    figures = {"tt": dict.fromkeys(ota.FIGURES, 1.0) | {"dc_gain_db": 85.0, "vn_uvrms": 1.22},
-               "slow_hot": dict.fromkeys(ota.FIGURES, 1.0) | {"dc_gain_db": 80.9, "vn_uvrms": 1.45}}
+    figures = {"tt": dict.fromkeys(bench.OTA_FIGURES, 1.0) | {"dc_gain_db": 85.0, "vn_uvrms": 1.22},
+               "slow_hot": dict.fromkeys(bench.OTA_FIGURES, 1.0) | {"dc_gain_db": 80.9, "vn_uvrms": 1.45}}
     text = ota.report({name: figures[name] for name in order}, {}, [])
     assert "least DC gain is 80.90 dB at slow_hot" in text
     assert "most noise 1.450 uVrms at slow_hot" in text
@@ -156,7 +186,7 @@ def test_empty_stack_fails():
 # inputs
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(ota.OtaError, match="make netlists"):
+    with pytest.raises(bench.BenchError, match="make netlists"):
         ota.hand_at(CORNERS["tt"], tmp_path / "rld_ota.spice")
 
 
@@ -167,55 +197,71 @@ def test_netlist_without_output_stage_fails(netlists):
 
 
 def test_unknown_process_fails():
-    with pytest.raises(ota.OtaError, match="process"):
-        ota.header(replace(CORNERS["tt"], process="xx"))
+    with pytest.raises(bench.BenchError, match="process"):
+        bench.header(replace(CORNERS["tt"], process="xx"))
 
 
 def test_bench_missing_a_figure_fails(tmp_path):
     deck = tmp_path / "deck.spice"
     deck.write_text("* a bench that prints too little\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\necho \"dc_gain_db = 80\"\n"
                     ".endc\n.end\n")
-    with pytest.raises(ota.OtaError, match="supply_ua"):
-        ota.run_bench(CORNERS["tt"], deck)
+    with pytest.raises(bench.BenchError, match="supply_ua"):
+        bench.run_ota(CORNERS["tt"], deck)
 
 
 def test_bench_that_cannot_run_fails(tmp_path):
     deck = tmp_path / "deck.spice"
     deck.write_text("* a bench with a broken element\nq1 a b\n.control\nset num_threads=1\nop\n.endc\n.end\n")
-    with pytest.raises((ota.OtaError, spice.SpiceError)):
-        ota.run_bench(CORNERS["tt"], deck)
+    with pytest.raises((bench.BenchError, spice.SpiceError)):
+        bench.run_ota(CORNERS["tt"], deck)
 
 
 def test_committed_tables_hold_this_bench_at_slow_hot(slow_hot):
-    _, bench = slow_hot
+    _, measured = slow_hot
     table = (ota.ROOT / "doc" / "ota_tables.rst").read_text()
-    found = re.search(r"^   \* - slow_hot\n((?:     - \S+\n){%d})" % len(ota.FIGURES), table, re.MULTILINE)
+    found = re.search(r"^   \* - slow_hot\n((?:     - \S+\n){%d})" % len(bench.OTA_FIGURES), table, re.MULTILINE)
     assert found, "doc/ota_tables.rst has no slow_hot row: run make ota"
     committed = [float(line.split("- ")[1]) for line in found.group(1).splitlines()]
-    for name, value in zip(ota.FIGURES, committed):
-        assert value == pytest.approx(bench[name], rel=5e-4), f"{name} changed: run make ota"
+    for name, value in zip(bench.OTA_FIGURES, committed):
+        assert value == pytest.approx(measured[name], rel=5e-4), f"{name} changed: run make ota"
 
 
 # the follower's phase margin: the bench's Tian probe on a loop with a known answer
 
 LOOPS = {
-    # the probe's loop gain starts at 180 degrees
-    "inverting": "g1 0 a 0 fb 1m\ng2 fout 0 a 0 1m\n",
-    # one more inversion in the forward path and in the sense, so it starts at 0 degrees
-    "twice inverted": "g1 a 0 0 fb 1m\ng3 0 x a 0 1m\nr3 x 0 1k\ne4 a2 0 x 0 1\ng2 fout 0 a2 0 1m\n",
+    # two inversions round the loop: its closed output impedance is +1 Ohm at 1 Hz
+    "negative": "g1 a 0 0 fb 1m\ng3 0 x a 0 1m\nr3 x 0 1k\ne4 a2 0 x 0 1\ng2 fout 0 a2 0 1m\n",
+    # one inversion short, the same magnitudes: -1 Ohm at 1 Hz
+    "positive": "g1 0 a 0 fb 1m\ng2 fout 0 a 0 1m\n",
 }
 
 
-@pytest.mark.parametrize("loop", LOOPS)
-def test_follower_probe_on_a_two_pole_loop(netlists, loop):
-    bench = (netlists / "benches" / "rld_ota_tb.spice").read_text()
-    probe = re.search(r"^let loop = .*?^print pm_deg$", bench, re.MULTILINE | re.DOTALL).group(0)
+def probe_margin(netlists, loop):
+    bench_text = (netlists / "benches" / "rld_ota_tb.spice").read_text()
+    probe = re.search(r"^let loop = .*?^print pm_deg$", bench_text, re.MULTILINE | re.DOTALL).group(0)
     deck = (f"* two poles, 1000 at DC, 159 Hz and 1 MHz\n{LOOPS[loop]}r1 a 0 1meg\nc1 a 0 1n\nr2 fout 0 1k\n"
             "c2 fout 0 159p\nvprobe fout fb dc 0 ac 0\niprobe 0 fout dc 0 ac 0\n.control\nset num_threads=1\n"
             "alter vprobe ac = 1\nac dec 50 1 100meg\nalter vprobe ac = 0\nalter iprobe ac = 1\n"
-            f"ac dec 50 1 100meg\n{probe}\n.endc\n.end\n")
-    measured = spice.values(spice.run(deck), ["pm_deg"])["pm_deg"]
+            f"ac dec 50 1 100meg\nlet zout = real(ac2.v(fout)[0])\nprint zout\n{probe}\n.endc\n.end\n")
+    return spice.values(spice.run(deck), ["zout", "pm_deg"])
+
+
+def hand_margin():
     f = np.logspace(3, 7, 400001)
     gain = 1e3 / (1 + 2j * np.pi * f * 1e-3) / (1 + 2j * np.pi * f * 159e-12 * 1e3)
     crossing = np.argmin(abs(abs(gain) - 1))
-    assert measured == pytest.approx(180 + np.degrees(np.angle(gain[crossing])), abs=0.05)
+    return 180 + np.degrees(np.angle(gain[crossing]))
+
+
+def test_follower_probe_gives_the_margin_of_negative_feedback(netlists):
+    measured = probe_margin(netlists, "negative")
+    assert measured["zout"] == pytest.approx(1.0, rel=0.01)
+    assert measured["pm_deg"] == pytest.approx(hand_margin(), abs=0.05)
+
+
+def test_follower_probe_fails_a_loop_of_the_wrong_sense(netlists):
+    measured = probe_margin(netlists, "positive")
+    assert measured["zout"] == pytest.approx(-1.0, rel=0.01)
+    limit = spec.limit("ota_follower_phase_margin")
+    assert measured["pm_deg"] < limit
+    assert measured["pm_deg"] == pytest.approx(hand_margin() - 180, abs=0.05)

@@ -5,11 +5,11 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from bhiko import models, spice
+from bhiko import models, spec, spice
 from bhiko.devices.cmim import cmim
-from bhiko.sizing import lcapy_loop, noise, report, rld, spec, study
+from bhiko.sizing import lcapy_loop, noise, report, rld, study
 from bhiko.sizing.loop import Crossing, Loop, LoopError, Ota, crossings, least_margin, margins
-from bhiko.sizing.spec import ROOT, SpecError
+from bhiko.spec import ROOT, SpecError
 from bhiko.tech import KitError
 
 TABLE = ROOT / "blocks" / "rld_integrator" / "sizing.toml"
@@ -18,7 +18,7 @@ TABLES = ROOT / "doc" / "sizing_tables.rst"
 
 @pytest.fixture(scope="module")
 def result(netlists):
-    return study.run(bench=netlists / "benches" / "rld_ota_tb.spice")
+    return study.run(deck=netlists / "benches" / "rld_ota_tb.spice")
 
 
 # the reference's loop, ideal integrator at 5 kHz
@@ -109,12 +109,14 @@ def test_cint_at_slow_hot_agrees_with_ngspice(result):
 
 def test_noise_rows_add_in_power(result):
     budget = result.budget
-    block = budget.ota_uvrms ** 2 + budget.rin_uvrms ** 2
+    block = budget.ota_uvrms ** 2 + budget.rin_uvrms ** 2 + budget.ro_body_uvrms ** 2
     assert budget.ota_uvrms == result.sizing.ota_figures["slow_hot"]["vn_uvrms"]
     assert budget.total_uvrms == pytest.approx(math.sqrt(block))
+    assert budget.total_output_uvrms == pytest.approx(math.sqrt(block - budget.ro_body_uvrms ** 2
+                                                                + budget.ro_output_uvrms ** 2))
     assert budget.vref_source_uvrms == pytest.approx(0.443, abs=0.002)
     assert budget.total_vref_uvrms == pytest.approx(math.sqrt(block + 0.443 ** 2 + 0.5 ** 2), abs=0.002)
-    first = budget.cell.total_uvrms ** 2 + budget.rin_uvrms ** 2
+    first = budget.cell.total_uvrms ** 2 + budget.rin_uvrms ** 2 + budget.ro_body_uvrms ** 2
     assert budget.second_allowed_uvrms == pytest.approx(math.sqrt(4 - first - 0.443 ** 2 - 0.5 ** 2), abs=0.002)
     assert budget.second_uvrms == pytest.approx(math.sqrt(budget.ota_uvrms ** 2 - budget.cell.total_uvrms ** 2))
 
@@ -126,6 +128,36 @@ def test_noise_terms_agree_with_single_device_runs(result):
         assert budget.cell.terms_uvrms[name] == pytest.approx(budget.single[name], rel=0.10)
     shares = math.sqrt(sum(value ** 2 for value in budget.cell.terms_uvrms.values()))
     assert shares == pytest.approx(budget.cell.total_uvrms, rel=0.01)
+
+
+# finding 16: Ro read at the body and at the OTA's output
+
+def test_ro_noise_at_the_output_is_4ktr(result):
+    budget = result.budget
+    assert budget.ro_ohms == result.sizing.figures["slow_hot"].values.ro
+    hand = math.sqrt(4 * 1.380649e-23 * (85 + 273.15) * budget.ro_ohms * 99.5) * 1e6
+    assert budget.ro_output_uvrms == pytest.approx(hand, rel=1e-9)
+    assert budget.ro_output_uvrms == pytest.approx(0.57, abs=0.01)
+
+
+def test_ro_noise_at_the_body_is_divided_by_the_integrator(result):
+    budget = result.budget
+    values = result.sizing.figures["slow_hot"].values
+    # 4kTR (2 pi Rin Cint)^2 (f2^3 - f1^3) / 3, by hand
+    hand = math.sqrt(4 * 1.380649e-23 * 358.15 * values.ro * (2 * math.pi * values.rin * values.cint) ** 2
+                     * (100 ** 3 - 0.5 ** 3) / 3) * 1e6
+    assert budget.ro_body_uvrms == pytest.approx(hand, rel=0.10)
+    assert budget.ro_body_uvrms < budget.ro_output_uvrms / 50
+
+
+def test_ro_terms_of_an_ideal_integrator_by_hand():
+    loop = Loop(rin=400e3, cint=50e-12, rz=0.0, ro=150e3, cbody=200e-12)
+    body, output = noise.ro_terms(loop, 27.0)
+    density = 4 * 1.380649e-23 * 300.15 * 150e3
+    assert output == pytest.approx(math.sqrt(density * 99.5) * 1e6, rel=1e-9)
+    # f2^3 - f1^3 over 3, and a factor 2 in Rin Cint would show as 4 times the power
+    hand = math.sqrt(density * (2 * math.pi * 400e3 * 50e-12) ** 2 * (100 ** 3 - 0.5 ** 3) / 3) * 1e6
+    assert body == pytest.approx(hand, rel=1e-3)
 
 
 def test_rin_noise_against_4ktr(result):
@@ -193,15 +225,15 @@ def test_lcapy_needs_the_ota():
 
 @pytest.mark.parametrize("values", [{"tt": 1.0, "slow_hot": 2.0}, {"slow_hot": 2.0, "tt": 1.0}])
 def test_worst_picks_in_either_order(values):
-    assert rld.worst(values, "least") == ("tt", 1.0)
-    assert rld.worst(values, "greatest") == ("slow_hot", 2.0)
+    assert spec.worst(values, "least") == ("tt", 1.0)
+    assert spec.worst(values, "greatest") == ("slow_hot", 2.0)
 
 
 def test_worst_refuses_nothing_and_a_wrong_sense():
-    with pytest.raises(rld.SizingError):
-        rld.worst({}, "least")
-    with pytest.raises(rld.SizingError, match="sense"):
-        rld.worst({"tt": 1.0}, "lowest")
+    with pytest.raises(SpecError):
+        spec.worst({}, "least")
+    with pytest.raises(SpecError, match="sense"):
+        spec.worst({"tt": 1.0}, "lowest")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -315,7 +347,7 @@ def test_garbled_model_file_fails(monkeypatch, tmp_path, cases, netlists):
     monkeypatch.setattr(models, "_default", None)
     monkeypatch.setattr(models, "Passives", lambda: type(kit)(models=tmp_path))
     with pytest.raises(KitError):
-        rld.size(bench=netlists / "benches" / "rld_ota_tb.spice")
+        rld.size(deck=netlists / "benches" / "rld_ota_tb.spice")
 
 
 def test_missing_model_file_fails(monkeypatch, tmp_path, netlists):
@@ -323,7 +355,7 @@ def test_missing_model_file_fails(monkeypatch, tmp_path, netlists):
     monkeypatch.setattr(models, "_default", None)
     monkeypatch.setattr(models, "Passives", lambda: type(kit)(models=tmp_path))
     with pytest.raises(KitError, match="cannot read"):
-        rld.size(bench=netlists / "benches" / "rld_ota_tb.spice")
+        rld.size(deck=netlists / "benches" / "rld_ota_tb.spice")
 
 
 def test_missing_configuration_fails(tmp_path):
@@ -389,4 +421,5 @@ def test_gating_checks_pass(result):
 def test_noise_budget_refuses_an_ota_without_noise(ota_uvrms):
     corner = spec.corners()["slow_hot"]
     with pytest.raises(noise.NoiseError, match="OTA's noise"):
-        noise.budget(corner, rld.String(1000, 20035, 83, True), ota_uvrms, 2.0, 2.0)
+        noise.budget(corner, rld.String(1000, 20035, 83, True), ota_uvrms, 2.0, 2.0,
+                     Loop(rin=433e3, cint=50e-12, rz=87e3, ro=150e3, cbody=200e-12))

@@ -88,9 +88,10 @@ let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 meas ac follower_crossing when loop_db=0
 meas ac follower_phase find loop_phase when loop_db=0
-* the lag from the loop's low-frequency phase, a whole multiple of 180 degrees
+* negative feedback starts at 0 degrees. A loop that starts at 180 has the wrong sense,
+* so its margin is taken from 0 too and comes out negative.
 let start = 180 * floor(loop_phase[0] / 180 + 0.5)
-let pm_deg = 180 - (start - follower_phase)
+let pm_deg = 180 - (start - follower_phase) - abs(start)
 print pm_deg
 alter iprobe ac = 0
 alter iout ac = 1

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from bhiko.sizing import report, study
-from bhiko.sizing.spec import ROOT
+from bhiko.spec import ROOT
 
 TABLE = ROOT / "blocks" / "rld_integrator" / "sizing.toml"
 DOC = ROOT / "doc" / "sizing_tables.rst"

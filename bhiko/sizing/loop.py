@@ -61,7 +61,8 @@ class Loop:
         if (self.electrode_ohms is None) != (self.electrode_farads is None):
             raise LoopError("the electrode needs both its resistance and its capacitance")
 
-    def gain(self, f):
+    def _paths(self, f):
+        """The integrator from VCM to the OTA's output, the divider from there to the body, and the averager."""
         s = 2j * np.pi * np.asarray(f, dtype=float)
         series = self.source_ohms + self.rin
         feedback = self.rz + 1 / (s * self.cint)
@@ -85,6 +86,14 @@ class Loop:
             integrator = share_in * (a / rout - 1 / feedback) / ((a * share_out + 1) / rout + (1 - share_out) / feedback + 1 / load)
 
         averager = 1 if self.source_pole_hz is None else 1 / (1 + s / (2 * np.pi * self.source_pole_hz))
+        return integrator, divider, averager
+
+    def forward(self, f):
+        """From a source in series with VCM to the OTA's output, with Ro and the body as its load."""
+        return self._paths(f)[0]
+
+    def gain(self, f):
+        integrator, divider, averager = self._paths(f)
         return integrator * divider * averager
 
 

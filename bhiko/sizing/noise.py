@@ -12,12 +12,16 @@ import math
 import re
 from dataclasses import dataclass
 
+import numpy as np
+
 from bhiko import models, spice
 from bhiko.devices.mos import nmos, pmos
 
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (0.5, 100.0)
 POINTS_PER_DECADE = 20
+# the Ro term is integrated in numpy on a finer grid
+RO_POINTS = 2001
 SENSE_OHMS = 1e3
 TAIL_AMPS = 500e-9
 
@@ -182,6 +186,21 @@ def thermal_uvrms(ohms, temp):
     return math.sqrt(4 * BOLTZMANN * (temp + 273.15) * ohms * (BAND_HZ[1] - BAND_HZ[0])) * 1e6
 
 
+def ro_terms(loop, temp):
+    """Ro's noise referred to VCM, read at the body and read at the OTA's output.
+
+    Ro follows the integrator, so at the body its noise is divided by the gain from VCM to the
+    OTA's output. At the OTA's output the loop returns it one for one.
+    """
+    f = np.logspace(math.log10(BAND_HZ[0]), math.log10(BAND_HZ[1]), RO_POINTS)
+    density = 4 * BOLTZMANN * (temp + 273.15) * loop.ro
+    referred = density / np.abs(loop.forward(f)) ** 2
+    if not np.all(np.isfinite(referred)):
+        raise NoiseError("the loop's forward gain is not finite over the band")
+    body = math.sqrt(np.trapezoid(referred, f)) * 1e6
+    return body, thermal_uvrms(loop.ro, temp)
+
+
 @dataclass
 class Budget:
     corner: str
@@ -196,10 +215,17 @@ class Budget:
     vref_source_uvrms: float
     total_vref_uvrms: float
     second_allowed_uvrms: float
+    ro_ohms: float
+    ro_body_uvrms: float         # read at the body, as the noise bench reads it
+    ro_output_uvrms: float       # read at the OTA's output
+    total_output_uvrms: float    # the block's total read at the OTA's output
 
 
-def budget(corner, rin, ota_uvrms, limit, limit_vref):
-    """Both noise rows from the OTA's own noise run and Rin, and what the first stage leaves to the rest of the OTA."""
+def budget(corner, rin, ota_uvrms, limit, limit_vref, loop):
+    """Both noise rows from the OTA's own noise run, Rin and Ro, and what the first stage leaves to the rest of the OTA.
+
+    The block's total is read at the body, and `loop` is the loop at the corner, which refers Ro's noise there.
+    """
     if not ota_uvrms > 0:
         raise NoiseError(f"the OTA's noise must be positive, got {ota_uvrms}")
     vcm = corner.vdd / 2
@@ -207,15 +233,17 @@ def budget(corner, rin, ota_uvrms, limit, limit_vref):
     single = single_device_terms(corner, cell.nodes)
     rin_uvrms, hand, ohms = resistor(rin, corner, vcm)
     vref_source = thermal_uvrms(VREF_SOURCE_OHMS, corner.temp)
+    ro_body, ro_output = ro_terms(loop, corner.temp)
 
     # the rest of the OTA: its bias, second stage and output, by difference
     rest = math.sqrt(max(ota_uvrms ** 2 - cell.total_uvrms ** 2, 0.0))
-    block = ota_uvrms ** 2 + rin_uvrms ** 2
+    block = ota_uvrms ** 2 + rin_uvrms ** 2 + ro_body ** 2
     vref = vref_source ** 2 + VREF_OWN_UVRMS ** 2
     total = math.sqrt(block)
     total_vref = math.sqrt(block + vref)
-    first = cell.total_uvrms ** 2 + rin_uvrms ** 2
+    total_output = math.sqrt(block - ro_body ** 2 + ro_output ** 2)
+    first = cell.total_uvrms ** 2 + rin_uvrms ** 2 + ro_body ** 2
     room = min(limit ** 2 - first, limit_vref ** 2 - first - vref)
     allowed = math.sqrt(room) if room > 0 else 0.0
     return Budget(corner.name, cell, single, rin_uvrms, hand, ohms, ota_uvrms, rest, total,
-                  vref_source, total_vref, allowed)
+                  vref_source, total_vref, allowed, loop.ro, ro_body, ro_output, total_output)

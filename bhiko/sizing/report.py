@@ -68,10 +68,14 @@ def toml(study):
               f"first_stage_gain = {budget.cell.gain:.1f}",
               f"rin_uvrms = {budget.rin_uvrms:.3f}",
               f"rin_4ktr_uvrms = {budget.rin_hand_uvrms:.3f}",
+              f"ro_kohm = {budget.ro_ohms / 1e3:.2f}",
+              f"ro_body_uvrms = {budget.ro_body_uvrms:.4f}",
+              f"ro_output_uvrms = {budget.ro_output_uvrms:.3f}",
               f"ota_uvrms = {budget.ota_uvrms:.3f}",
               f"ota_rest_uvrms = {budget.second_uvrms:.3f}",
               f"ota_rest_allowed_uvrms = {budget.second_allowed_uvrms:.3f}",
               f"total_uvrms = {budget.total_uvrms:.3f}",
+              f"total_output_uvrms = {budget.total_output_uvrms:.3f}",
               f"vref_source_uvrms = {budget.vref_source_uvrms:.3f}",
               f"vref_own_uvrms = {noise.VREF_OWN_UVRMS:.3f}",
               f"total_vref_uvrms = {budget.total_vref_uvrms:.3f}",
@@ -147,10 +151,14 @@ def rst(study):
             for name in noise.FIRST_STAGE]
     rows.append(["first stage", f"{budget.cell.total_uvrms:.3f}", f"gain {budget.cell.gain:.1f}"])
     rows.append([f"Rin, {budget.rin_ohms / 1e3:.0f} kOhm", f"{budget.rin_uvrms:.3f}", f"{budget.rin_hand_uvrms:.3f} (4kTR)"])
+    rows.append([f"Ro, {budget.ro_ohms / 1e3:.0f} kOhm, read at the body", f"{budget.ro_body_uvrms:.4f}",
+                 "4kTR over the gain from VCM to the OTA's output"])
+    rows.append(["Ro, read at the OTA's output", f"{budget.ro_output_uvrms:.3f}", "4kTR, one for one, not in the total"])
     rows.append(["rest of the OTA (bias, second stage, output)", f"{budget.second_uvrms:.3f}",
                  f"the OTA's run less the first stage, at most {budget.second_allowed_uvrms:.3f}"])
     rows.append(["OTA, its own noise run", f"{budget.ota_uvrms:.3f}", "ota bench"])
-    rows.append(["total", f"{budget.total_uvrms:.3f}", ""])
+    rows.append(["total, read at the body", f"{budget.total_uvrms:.3f}", ""])
+    rows.append(["total, read at the OTA's output", f"{budget.total_output_uvrms:.3f}", "not the row's figure"])
     rows.append([f"VREF source, {noise.VREF_SOURCE_OHMS / 1e3:g} kOhm", f"{budget.vref_source_uvrms:.3f}", "4kTR"])
     rows.append(["VREF's own noise", f"{noise.VREF_OWN_UVRMS:.3f}", "pin limit"])
     rows.append(["total with VREF", f"{budget.total_vref_uvrms:.3f}", ""])

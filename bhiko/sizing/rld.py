@@ -10,12 +10,10 @@ worst corner, and Rz puts the lead zero at a fixed multiple of fc.
 import math
 from dataclasses import dataclass, field, replace
 
-from bhiko import models, spice
-from bhiko import ota as ota_bench
+from bhiko import bench, models, spec, spice
 from bhiko import tech as techmod
 from bhiko.devices.cmim import cmim
 from bhiko.devices.rppd import rppd
-from bhiko.sizing import spec
 from bhiko.sizing.loop import Loop, Ota, margins
 
 # loop benches of the plan
@@ -46,17 +44,6 @@ BISECTIONS = 40
 
 class SizingError(RuntimeError):
     pass
-
-
-def worst(values, sense):
-    """The corner with the worst figure: the least for a floor, the greatest for a ceiling."""
-    if not values:
-        raise SizingError("no figures to pick the worst from")
-    if sense not in ("least", "greatest"):
-        raise SizingError(f"sense must be 'least' or 'greatest', got {sense!r}")
-    pick = min if sense == "least" else max
-    name = pick(values, key=lambda key: values[key])
-    return name, values[name]
 
 
 @dataclass(frozen=True)
@@ -131,8 +118,8 @@ def measured_ota(figures):
     return Ota(figures["dc_gain_db"], gbw, gbw * P2_OVER_GBW, figures["rout_kohm"] * 1e3)
 
 
-def ota_benches(corners, bench=ota_bench.BENCH):
-    return {name: ota_bench.run_bench(corner, bench) for name, corner in corners.items()}
+def ota_benches(corners, deck=bench.OTA_BENCH):
+    return {name: bench.run_ota(corner, deck) for name, corner in corners.items()}
 
 
 @dataclass(frozen=True)
@@ -186,10 +173,10 @@ def window(corners, otas, ro, side_um, gain_floor, pm_floor):
         return margins(corner_loop(otas[name], values))
 
     def gain_holds(rin):
-        return worst({name: at(rin, name).gain_50hz for name in corners}, "least")[1] >= gain_floor
+        return spec.worst({name: at(rin, name).gain_50hz for name in corners}, "least")[1] >= gain_floor
 
     def pm_holds(rin):
-        return worst({name: at(rin, name).pm_deg for name in corners}, "least")[1] >= pm_floor
+        return spec.worst({name: at(rin, name).pm_deg for name in corners}, "least")[1] >= pm_floor
 
     low, high = RIN_RANGE
     if not gain_holds(low) or gain_holds(high):
@@ -233,7 +220,7 @@ class Sizing:
     ota_figures: dict
 
 
-def size(config=spec.CONFIG, bench=ota_bench.BENCH):
+def size(config=spec.CONFIG, deck=bench.OTA_BENCH):
     corners = spec.corners(config)
     if "tt" not in corners:
         raise SizingError(f"{config} has no tt corner")
@@ -243,7 +230,7 @@ def size(config=spec.CONFIG, bench=ota_bench.BENCH):
 
     ro, ro_typical = size_through_model(RO, well=True)
     side = unit_side_um(CINT / CINT_UNITS)
-    ota_figures = ota_benches(corners, bench)
+    ota_figures = ota_benches(corners, deck)
     otas = {name: measured_ota(figures) for name, figures in ota_figures.items()}
     span = window(corners, otas, ro, side, limits["loop_gain_50hz"], limits["phase_margin"])
     rin, rin_typical = size_through_model(span.pick, well=True)

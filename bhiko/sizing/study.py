@@ -3,7 +3,8 @@
 import math
 from dataclasses import dataclass
 
-from bhiko.sizing import lcapy_loop, noise, rld, spec
+from bhiko import bench, spec
+from bhiko.sizing import lcapy_loop, noise, rld
 from bhiko.sizing.loop import Loop, margins
 
 # Common-Mode Control and Electrode Monitoring, section 12.1, Worked Examples 12.1 and 12.2:
@@ -19,6 +20,7 @@ LCAPY_CROSSOVER = 0.05
 NOISE_MATCH = 0.10
 RIN_HAND_MATCH = 0.02
 NOISE_CORNER = "slow_hot"
+RO_HAND_MATCH = 0.10
 
 
 def reference_loop(ro, cbody):
@@ -45,11 +47,12 @@ class Study:
     checks: list
 
 
-def run(config=spec.CONFIG, bench=rld.ota_bench.BENCH):
-    sizing = rld.size(config, bench)
+def run(config=spec.CONFIG, deck=bench.OTA_BENCH):
+    sizing = rld.size(config, deck)
     reference = [(ro, cbody, want, margins(reference_loop(ro, cbody)).pm_deg) for ro, cbody, want in REFERENCE]
+    noise_loop = rld.corner_loop(sizing.otas[NOISE_CORNER], sizing.figures[NOISE_CORNER].values)
     budget = noise.budget(sizing.corners[NOISE_CORNER], sizing.rin, sizing.ota_figures[NOISE_CORNER]["vn_uvrms"],
-                          sizing.limits["input_noise"], sizing.limits["input_noise_vref_source"])
+                          sizing.limits["input_noise"], sizing.limits["input_noise_vref_source"], noise_loop)
     typical = rld.corner_loop(sizing.otas["tt"], sizing.figures["tt"].values)
     study = Study(sizing, reference, budget, margins(typical), lcapy_loop.figures(typical), [])
     study.checks = checks(study)
@@ -58,13 +61,13 @@ def run(config=spec.CONFIG, bench=rld.ota_bench.BENCH):
 
 def floor_check(name, values, limit, gates=True):
     """The least figure over the corners against a floor."""
-    corner, value = rld.worst(values, "least")
+    corner, value = spec.worst(values, "least")
     return Check(name, value >= limit, f"least {value:.4g} at {corner}, limit {limit:g}", gates)
 
 
 def ceiling_check(name, values, limit, gates=True, strict=False):
     """The greatest figure over the corners against a ceiling."""
-    corner, value = rld.worst(values, "greatest")
+    corner, value = spec.worst(values, "greatest")
     passed = value < limit if strict else value <= limit
     return Check(name, passed, f"greatest {value:.4g} at {corner}, limit {limit:g}", gates)
 
@@ -78,6 +81,13 @@ def match_check(name, got, want, relative=None, absolute=None):
     error = abs(got - want) if absolute is not None else abs(got / want - 1)
     bound = absolute if absolute is not None else relative
     return Check(name, error <= bound, f"{got:.5g} against {want:.5g}")
+
+
+def ro_body_by_hand(values, temp):
+    """Ro's 4kTR divided by an ideal integrator's 1 / (2 pi f Rin Cint), integrated over the band."""
+    low, high = noise.BAND_HZ
+    density = 4 * noise.BOLTZMANN * (temp + 273.15) * values.ro
+    return math.sqrt(density * (2 * math.pi * values.rin * values.cint) ** 2 * (high ** 3 - low ** 3) / 3) * 1e6
 
 
 def checks(study):
@@ -112,6 +122,9 @@ def checks(study):
         found.append(match_check(f"noise of {name}, cell against alone", budget.cell.terms_uvrms[name],
                                  budget.single[name], relative=NOISE_MATCH))
     found.append(match_check("Rin noise against 4kTR", budget.rin_uvrms, budget.rin_hand_uvrms, relative=RIN_HAND_MATCH))
+    corner = sizing.corners[budget.corner]
+    found.append(match_check("Ro noise at the body against an ideal integrator", budget.ro_body_uvrms,
+                             ro_body_by_hand(figures[budget.corner].values, corner.temp), relative=RO_HAND_MATCH))
 
     numpy_tt, lcapy_tt = study.numpy_tt, study.lcapy_tt
     found.append(match_check("lcapy loop gain at 50 Hz", lcapy_tt.gain_50hz, numpy_tt.gain_50hz, relative=LCAPY_GAIN))

@@ -1,7 +1,7 @@
 """The ota bench at the corner crossings outside CI: .venv/bin/python doc/runs/ota_crossings.py"""
 
-from bhiko import ota
-from bhiko.sizing.spec import Corner
+from bhiko import bench
+from bhiko.spec import Corner
 
 CROSSINGS = (
     Corner("fast_hot_low", "ff", 1.08, 85, "typ", "typ"),
@@ -13,7 +13,7 @@ CROSSINGS = (
     Corner("fs_typical", "fs", 1.2, 27, "typ", "typ"),
 )
 
-print("corner                   " + "  ".join(f"{name:>10}" for name in ota.FIGURES))
+print("corner                   " + "  ".join(f"{name:>10}" for name in bench.OTA_FIGURES))
 for corner in CROSSINGS:
-    figures = ota.run_bench(corner)
-    print(f"{corner.name:<24} " + "  ".join(f"{figures[name]:10.4g}" for name in ota.FIGURES))
+    figures = bench.run_ota(corner)
+    print(f"{corner.name:<24} " + "  ".join(f"{figures[name]:10.4g}" for name in bench.OTA_FIGURES))

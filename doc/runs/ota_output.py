@@ -2,7 +2,8 @@
 
 import dataclasses
 
-from bhiko.sizing import rld, spec
+from bhiko import spec
+from bhiko.sizing import rld
 from bhiko.sizing.loop import margins
 
 BOLTZMANN, CHARGE, SLOPE = 1.380649e-23, 1.602176634e-19, 1.3

@@ -8,8 +8,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from bhiko import ota
-from bhiko.sizing import spec
+from bhiko import bench, spec
 
 FOUR = """.subckt rld_ota_pair_unit D G S B
 XM1 D G n1 B sg13_lv_nmos w=10u l=10u ng=1 m=1
@@ -25,14 +24,14 @@ def four_gates(deck):
     return re.sub(r"^XPAIR[AB]\[1\d\] .*\n", "", deck, flags=re.MULTILINE)
 
 
-text = ota.BENCH.read_text()
+text = bench.OTA_BENCH.read_text()
 with tempfile.TemporaryDirectory() as folder:
     variant = Path(folder) / "four.spice"
     variant.write_text(four_gates(text))
     if variant.read_text().count("XPAIRA[") != 10:
         raise SystemExit("pair_gates: the four-gate variant does not hold 10 units per side")
-    print("corner     gates  " + "  ".join(f"{name:>10}" for name in ota.FIGURES))
+    print("corner     gates  " + "  ".join(f"{name:>10}" for name in bench.OTA_FIGURES))
     for name, corner in spec.corners().items():
-        for gates, deck in ((2, ota.BENCH), (4, variant)):
-            figures = ota.run_bench(corner, deck)
-            print(f"{name:<10} {gates:5d}  " + "  ".join(f"{figures[key]:10.4g}" for key in ota.FIGURES))
+        for gates, deck in ((2, bench.OTA_BENCH), (4, variant)):
+            figures = bench.run_ota(corner, deck)
+            print(f"{name:<10} {gates:5d}  " + "  ".join(f"{figures[key]:10.4g}" for key in bench.OTA_FIGURES))

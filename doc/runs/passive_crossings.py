@@ -3,7 +3,8 @@ with the OTA as the ota bench measures it at slow_hot: .venv/bin/python doc/runs
 
 import itertools
 
-from bhiko.sizing import rld, spec
+from bhiko import spec
+from bhiko.sizing import rld
 from bhiko.sizing.loop import margins
 
 sizing = rld.size()

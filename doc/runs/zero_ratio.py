@@ -1,6 +1,7 @@
 """Rin window and halved-Cint margin against the lead zero's place: .venv/bin/python doc/runs/zero_ratio.py"""
 
-from bhiko.sizing import rld, spec
+from bhiko import spec
+from bhiko.sizing import rld
 from bhiko.sizing.loop import margins
 
 corners = spec.corners()

@@ -1,10 +1,10 @@
-"""Corners and limits of a block, read from its sign-off configuration."""
+"""Corners and limits of a block, read from its sign-off configuration, and the worst corner of a figure."""
 
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "rld_integrator.toml"
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 
@@ -91,3 +91,14 @@ def limit(name, path=CONFIG):
     if (row.low is None) == (row.high is None):
         raise SpecError(f"spec row {name} bounds both sides, so it has no single limit")
     return row.low if row.low is not None else row.high
+
+
+def worst(values, sense):
+    """The corner with the worst figure: the least for a floor, the greatest for a ceiling."""
+    if not values:
+        raise SpecError("no figures to pick the worst from")
+    if sense not in ("least", "greatest"):
+        raise SpecError(f"sense must be 'least' or 'greatest', got {sense!r}")
+    pick = min if sense == "least" else max
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]

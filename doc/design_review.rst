@@ -315,8 +315,8 @@ them 12 and 13, and they stand here as 18 and 19, because this table's own
        with two gates per pair finger, not four, because of finding 19.
        The ota bench's dc_gain_db is held on the schematic at every corner
        and over 20 mismatch samples at tt (80.90 dB least at slow_hot,
-       84.97 to 86.06 dB over the samples, ``signoff run --only spec`` at
-       commit 2ad5527), and tests/test_ota.py holds the hand calculation of
+       84.96 to 86.06 dB over the samples, ``signoff run --only spec`` at
+       commit f1719db), and tests/test_ota.py holds the hand calculation of
        A0 from gm and gds within 2 dB of the bench at slow_hot.
    * - 19
      - The four-gate pair has less gm than the single-gate one, so the
@@ -433,9 +433,8 @@ units that do not fill their rows.
      - low
      - Each refusal names the request's own parameter and value, and a
        length under one grid step is refused as such. A length of 1e300 um
-       is still refused as off the grid rather than as above the maximum,
-       because the grid is checked first and such a value cannot be held
-       to the nm.
+       was still refused as off the grid rather than as above the maximum,
+       because the grid was checked first. Finding 59 closes that.
      - tests/test_primitives.py has a case for each that was fixed.
 
 Findings of the array, string and guard step
@@ -651,8 +650,9 @@ folder and are not in the repository. Every other figure names its run.
      - None. The GBW row holds, and the loop crosses over near 5 kHz. The
        loop model takes the bench's crossing, which underrates the gain at
        5 kHz.
-     - tests/test_ota.py holds the hand GBW, gm1 / 2 over 2 pi Cc, within
-       15% of the bench (14.8% at commit 2ad5527).
+     - tests/test_ota.py held the hand GBW, gm1 / 2 over 2 pi Cc, within
+       15% of the bench (14.8% at commit 2ad5527). With Rz's zero it is now
+       within 5% (finding 56).
    * - 45
      - The configured corners never pair slow transistors with fast
        passives. With the OTA as measured at slow_hot and both passives at
@@ -700,8 +700,9 @@ five corners (20 or 30 samples). It found no row that fails. Findings 47 to
        breaks the loop with a Tian probe between OUT and INN.
      - ota_follower_phase_margin on the schematic, 71.42 degrees at
        fast_cold (commit b937e22). tests/test_ota.py runs the bench's probe
-       lines on a two-pole loop in both signs and holds the margin within
-       0.05 degrees of the analytic one.
+       lines on a two-pole loop and holds the margin within 0.05 degrees
+       of the analytic one. It once accepted both senses of that loop,
+       which finding 62 mends.
    * - 48
      - The loop model gives the OTA one output impedance, its value at
        5 kHz. At 50 Hz the OTA's open-loop output impedance is 5.21 MOhm at
@@ -746,6 +747,177 @@ slow_hot), start-up with 1 us and 1 ms ramps, recovery from either rail and
 the 60 Hz drive (1.067 uA). It did not run extracted netlists, signoff or
 the tests, the closed-loop noise bench, the CMRR residual with the lead
 imbalance, the body sweep or PSRR.
+
+Review of the block layout and the next release
+-----------------------------------------------
+
+The plan's review added findings 14 to 20 after a reader worked cases for
+the OTA as built, the block laid out whole, the lead-off sources and the
+shield driver, by hand and with the kit's models. They stand here as 51 to
+57. Findings 51, 52, 54, 55 and 57 belong to blocks that are not built yet,
+so their tests are the rows of those blocks, open until the blocks exist
+(plan:cell:leadoff, plan:cell:shield_driver).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 51
+     - One shield driver inside the RLD loop cannot drive 1 nF of cable on
+       2 uA. 200 kHz into 1 nF needs about 1.26 mS, and 2 uA in weak
+       inversion gives at most 50 uS at 85 C, so the loop keeps 26 to 29
+       degrees at 200 pF.
+     - high
+     - Two outputs: VCM, a buffer inside the loop loaded only by Rin and a
+       few picofarads, and SHIELD, a second buffer fed from VCM outside the
+       loop.
+     - Open. The shield driver's rows on both outputs and the system bench
+       with 1 nF on SHIELD.
+   * - 52
+     - A 12.5 MOhm averager with 3 pF of buffer input capacitance puts a
+       pole at 4.2 kHz, below the 5 kHz crossover, and the loop keeps 13
+       degrees at tt.
+     - high
+     - The system bench models the averaging network as 200 MOhm parallel
+       5 pF per electrode, and CMIN's capacitance is limited to 1 pF.
+     - Open. The system bench's gain and phase margin rows and the
+       buffer's input capacitance row.
+   * - 53
+     - Ro's 167 kOhm at slow_hot adds 0.57 uVrms from 0.5 to 100 Hz. A
+       bench that reads the OTA's output sees it one for one.
+     - medium
+     - The noise bench reads the body and refers it to a source in series
+       with VCM, where Ro is divided by the integrator's gain. The budget
+       lists Ro both ways.
+     - ``make sizing`` at commit f1719db: Ro gives 0.0057 uVrms at the
+       body and 0.572 at the OTA's output, 1.742 and 1.834 uVrms for the
+       block. tests/test_sizing.py holds the output term to 4kTR and the
+       body term within 10% of an ideal integrator by hand, and an ideal
+       loop's terms within 0.1%. The noise bench itself comes with the
+       integrator's schematic and benches (build order 5), and the bench
+       prints Ro's term where ngspice separates it.
+   * - 54
+     - A 10/10 um lv NMOS with its gate at VSS and 0.66 V on its drain
+       conducts 41 nA at ff and 85 C, against an off-current row of 0.1 nA.
+     - high
+     - Lead-off output stacks of about twenty 1/10 um gates, and the
+       lead-off corner fast_hot (ff, 1.32 V, 85 C).
+     - Open. The lead-off off-current row at every lead-off corner.
+   * - 55
+     - An NMOS-input follower at ss, 85 C and 1.08 V leaves 33 mV across
+       the pair's stack with its input at 0.79 V, so the input range ends
+       near 0.70 V.
+     - high
+     - A wide unstacked PMOS load in the shield driver's first stage, and
+       the input range VDD/2 +/- 0.15 V.
+     - Open. The buffer's gain row at both ends of the range at every
+       corner.
+   * - 56
+     - The OTA's hand GBW left out the zero of Rz and Cc and came to 173.3
+       kHz against the bench's 203.4 at slow_hot, 14.8% off against a 15%
+       tolerance.
+     - low
+     - The hand calculation lifts gm1 / 2 over 2 pi Cc by the zero at
+       1 / (2 pi Cc \|Rz - 1 / gm2\|), and the tolerance is 5%.
+     - ``make ota`` at commit f1719db: 204.2 against 203.4 kHz (0.4%),
+       the zero at 327.5 kHz. tests/test_ota.py holds it within 5% at
+       slow_hot, with cases just inside and just past 5% on both sides, a
+       zero below the GBW and an Rz of unequal segments.
+   * - 57
+     - The next release's first limits did not match the kit's devices. A
+       lead-off source gave 1.53 to 1.65 pArms against 1 pArms at slow_cold,
+       and its off current 87 pA at fast_hot against 0.1 nA.
+     - medium
+     - Before locking, the lead-off noise row became 2 pArms, the off row
+       0.2 nA, compliance 5%, supply 70 nA, with an enable and start-up
+       row; the shield driver 2.5 uA with offset and start-up rows.
+     - Open. The lead-off and shield driver rows at every corner.
+
+Findings of the repair step
+---------------------------
+
+A random draw of primitives, a probe of garbled requests and a reading of
+the plan and the OTA found findings 58 to 62 after the OTA step. Each was
+written first as a failing case and then fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 58
+     - ``cap_array(75, 75, 32)`` was drawn and then failed the kit's DRC on
+       MIM.gR (180,000 um2 against 174,800 um2 per chip). A ratio array
+       with its dummy ring held 204,036 um2.
+     - medium
+     - cap_array counts the MIM of every unit, dummies included, and
+       refuses more than MIM.gR, read from the kit's rule table, with both
+       areas in the message. It cannot know what else a chip holds, so
+       signoff's MIM.gR over all cells still stands.
+     - tests/test_arrays.py draws 31 units (174,375 um2) and refuses 32 and
+       the ringed (6, 18) array, and a kit table with a lower MIM.gR
+       refuses 31.
+   * - 59
+     - Refusals that did not name the parameter given. 1e30 and 1e300 um
+       were refused as off the grid, 1e306 um raised a bare OverflowError,
+       ``stack=10**6`` was printed as gates, ``outputs=(10**6,)`` as units
+       of a pattern, a long well_net or outputs as a cell name the user
+       never gave, wrong pattern types as placement errors, inf as not positive, and ``pattern=['']`` with
+       the internal dummy letter. A pair of three units a side was refused
+       only after the pattern was tried.
+     - low
+     - A length above its maximum is refused before the grid check, with
+       the parameter and the limit in um. stack and cascode_stack have
+       their own rows, fingers times stack is printed as such, and a mirror
+       names its outputs. A derived name past 100 characters names the
+       parameter that added most. Pattern types are request errors, and an
+       odd unit count a side is refused up front with its reason, which
+       Matched primitives gives in its section Range.
+     - tests/test_requests.py has a case for each, and cases just inside
+       the new limits. Finding 27's last open point, 1e300 um refused as
+       off the grid, is closed with it.
+   * - 60
+     - bhiko/sizing/rld.py imported bhiko/ota.py, which imported the
+       sizing's corner picker back inside a function.
+     - low
+     - The corners, limits and the picker are in bhiko/spec.py, and the ota
+       bench runner in bhiko/bench.py, below both.
+     - No module of bhiko/sizing is imported by bhiko/ota.py or by what it
+       imports. The sizing's and the OTA's tests pass.
+   * - 61
+     - The OTA document gave the worst ota_dc_gain over the mismatch
+       samples as 84.96 dB in its table and the samples as 84.97 to
+       86.06 dB in its text.
+     - low
+     - Both come from one named signoff run.
+     - ``signoff run --only spec`` at commit f1719db gave 84.96 dB at tt,
+       sample 18, and 84.96 to 86.06 dB over the 20 samples. The
+       integrator's OTA, section Rows, gives both from that run.
+   * - 62
+     - The ota bench's Tian probe took the loop's low-frequency phase to
+       the nearest multiple of 180 degrees and measured from there, so a
+       follower closed with the wrong sense read the same margin as the
+       right one (81.13 degrees for the two-pole test loop either way).
+     - high
+     - Negative feedback starts at 0 degrees. The margin is always taken
+       from 0, so a loop that starts at 180 degrees reads its lag less 180,
+       a negative margin that fails the row. The block's loop bench (build
+       order 5) must use the same lines.
+     - tests/test_ota.py runs the bench's probe lines on the test loop in
+       both senses: negative feedback (+1 Ohm closed output impedance at
+       1 Hz) gives the hand-worked 81.13 degrees, the wrong sense (-1 Ohm)
+       gives -98.87 and fails ota_follower_phase_margin. The follower's
+       margins on the schematic did not change (71.42 degrees least, at
+       fast_cold).
 
 Runs
 ----

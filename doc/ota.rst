@@ -128,7 +128,11 @@ Their sources, servo and loads are ideal bench elements.
   unity-gain follower of VREF on the RLD load (150 kOhm, 51 kOhm parallel
   47 nF, 200 pF), with a Tian probe (a voltage and a current injection)
   between OUT and INN. Its loop gain gives ``pm_deg``, so the pair's gate
-  load stays on OUT as in the real follower. A nodeset puts OUT and INN of
+  load stays on OUT as in the real follower. With negative feedback the
+  probe's loop gain starts at 0 degrees, and the margin is 180 degrees plus
+  its phase at the crossing. A loop that starts at 180 degrees has the wrong
+  sense, for example with the inputs swapped, and its margin is taken from
+  0 as well, so it comes out negative and fails the row. A nodeset puts OUT and INN of
   both at VREF, because the op finds no solution from zero at some corners
   without it.
 ``rld_ota_current_tb`` (bench ``current``)
@@ -152,7 +156,7 @@ samples at tt. The locked ota_dc_gain row is judged over its samples at tt
 only, so the project's row ota_dc_gain_corners holds the same figure at
 every corner. The rows on the extracted netlist stay pending until the OTA
 is laid out. These are the worst figures of ``signoff run
-signoff/rld_integrator.toml --only spec`` at commit b937e22.
+signoff/rld_integrator.toml --only spec`` at commit f1719db.
 
 ========================== ================ ========== ==================
 row                        limit            worst      where
@@ -169,13 +173,13 @@ ota_input_noise            at most 1.6 uVrms 1.446     slow_hot
 ota_startup                at most 20 mV    0.79 mV    fast_cold
 ========================== ================ ========== ==================
 
-The 20 mismatch samples at tt gave 84.97 to 86.06 dB. The start-up run
+The 20 mismatch samples at tt gave 84.96 to 86.06 dB in the same run. The start-up run
 settled within 20 mV of VREF after 47.0 us at slow_cold and 39.6 us at
 fast_cold, and stayed there.
 
 Each figure of the ota bench at each corner, without mismatch, and the hand
 calculation below are in the tables that ``make ota`` writes
-(``python -m bhiko.ota``). They were made at commit b937e22. The first
+(``python -m bhiko.ota``). They were made at commit f1719db. The first
 version of the bench measured the follower's margin open loop with INN held
 on 1 F, which left the pair's gate load off OUT and read 14 to 24 degrees
 high (87.95 degrees at slow_hot against 74.04).
@@ -194,14 +198,23 @@ transconductance and output conductance by solving its inner nodes. Then:
   floating control, which makes B follow A.
 - The second stage's gain is the gm of MPOUT plus that of the NMOS output
   scaled by how far B follows A, over the two output conductances.
-- GBW is gm1 / 2 over 2 pi Cc, with Cc from the kit's MIM model at the
-  corner. The factor of one half is the mirror doublet above.
+- GBW starts from gm1 / 2 over 2 pi Cc, with Cc from the kit's MIM model at
+  the corner. The factor of one half is the mirror doublet above. Rz and Cc
+  add a zero at 1 / (2 pi Cc \|Rz - 1 / gm2\|), with Rz from the kit's rppd
+  model and gm2 the output stage's transconductance, and the zero lifts the
+  magnitude by the root of 1 + (f / fz)\ :sup:`2` in either half-plane. The
+  crossing is therefore GBW / sqrt(1 - (GBW / fz)\ :sup:`2`). A zero below
+  GBW is refused, because one pole and a zero then never cross unity.
 - Iq comes from the two translinear loops and the measured branch currents.
 
-At slow_hot it gives 80.99 dB against the bench's 80.90, 173.3 kHz against
-203.4 (Rz's zero lifts the bench's crossing) and 0.337 uA against 0.386.
-tests/test_ota.py holds them within 2 dB, 15% and 20%. Note that the GBW
-figure is 14.8% off, close to its tolerance.
+At slow_hot it gives 80.99 dB against the bench's 80.90, 204.2 kHz against
+203.4 (the zero at 327.5 kHz, where gm1 / 2 over 2 pi Cc alone gave 173.3)
+and 0.337 uA against 0.386. tests/test_ota.py holds them within 2 dB, 5% and
+20% at slow_hot only. At the other corners the hand GBW is 0.7% (tt), 5.3%
+(fast_cold) and 13.6% (slow_cold) above the bench. At fast_cold and
+slow_cold the zero lies near or below the crossing, where the second pole
+and the doublet, which the formula leaves out, pull the bench's crossing
+down. These figures are from ``make ota`` at commit f1719db.
 
 Start-up
 --------

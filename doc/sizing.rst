@@ -190,14 +190,26 @@ with 4kTR over 99.5 Hz within 0.2%. Note that the rppd model carries flicker
 noise that grows with the current, so a DC offset across Rin would add to
 this term.
 
+Ro follows the integrator, so where its noise appears depends on where the
+block is read. The noise bench reads the body, which is what the electrodes
+see, and refers it to a source in series with VCM. There Ro's 4kTR is
+divided by the gain from VCM to the OTA's output, which the loop model gives
+at the corner, and Ro's 167 kOhm at slow_hot adds only 0.0057 uVrms. An ideal
+integrator gives 0.0055 uVrms by hand, from 4kTR (2 pi f Rin Cint)\ :sup:`2`
+integrated over the band, and ``make sizing`` holds the two within 10%.
+Read at the OTA's output instead, the loop returns Ro's noise one for one,
+0.572 uVrms, and the block would read 1.834 uVrms. The budget prints both,
+and only the first is in the rows.
+
 The budget holds both noise rows of the specification. The first is the
-block's own noise, the OTA and Rin, 1.742 uVrms. The second adds a VREF
+block's own noise read at the body, the OTA, Rin and Ro, 1.742 uVrms. The second adds a VREF
 source of 100 kOhm (0.44 uVrms at 85 C) and 0.5 uVrms of VREF's own noise,
 the pin's limits, and comes to 1.866 uVrms. Both limits are 2 uVrms. The
 first stage alone gives 1.399 uVrms, so the rest of the OTA (bias, second
 stage and output) adds 0.366 uVrms by difference, where the plan estimated
 0.3 and the sizing allows 0.808. These figures are from ``make sizing`` at
-commit 2ad5527. With the plan's single-gate pair and the estimate the budget
+commit 2ad5527, and the Ro terms from the same at commit f1719db, which left
+the others as they were. With the plan's single-gate pair and the estimate the budget
 was 1.72 and 1.84 uVrms (commit dccd8bf).
 
 lcapy model

@@ -247,13 +247,20 @@ Range
    * - stack, cascode_stack
      - at most 100 gates, and fingers times stack at most 100
      - the kit's PCell table (maxNG), named by the parameter given
+   * - gates on one strip of a device
+     - fingers plus the dummies at both ends, times stack, at most 100
+     - the same table. ``nmos(0.3, 0.13, stack=33, dummies=1)`` has 99 and
+       is drawn, ``stack=34`` has 102 and is refused.
    * - units in one pattern
      - at most 1000
      - our own, so that a mistyped count is refused at once
    * - cell name
-     - an ASCII identifier of at most 100 characters. A name made from the
+     - an ASCII identifier of at most 100 characters, and none of the
+       names of the parts that the cell holds. A name made from the
        request that grows past it is refused with the parameter that made
-       it long (pattern, outputs, well_net, units or dummy_net).
+       it long (pattern, outputs, well_net, units or dummy_net). A net
+       that the request names (well_net, dummy_net) is held to the same 100
+       characters.
      - our own, so that GDS, SPICE and the file keep the same name
    * - pattern
      - common-centroid, with every unit beside a unit or dummy
@@ -407,8 +414,12 @@ both stubs to fit beside each other.
      - at least 1.22 um
      - room for both stubs (``array stubs``)
    * - units
-     - at most 1000 in all
+     - at most 1000 in all, dummies included (961 for ``(420, 421)`` with
+       its ring is drawn, 1024 for ``(450, 450)`` is refused)
      - our own limit, as for the pair and the mirror
+   * - dummy_net
+     - a net name of at most 100 characters
+     - our own, as for a cell name
    * - MIM of all units, dummies included
      - at most 174,800 um2
      - MIM.gR, the deck's limit on the MIM of a whole chip, so one array

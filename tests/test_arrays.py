@@ -142,7 +142,7 @@ def test_chip_mim_limit_is_read_from_the_kit(kit_with):
 
 
 @pytest.mark.parametrize("request_, message", [
-    (dict(w=5, l=5, units=0), "below 1"),
+    (dict(w=5, l=5, units=0), "below the minimum of 1"),
     (dict(w=5, l=5, units=[]), "non-empty list"),
     (dict(w=5, l=5, units="16"), "whole number"),
     (dict(w=5, l=5, units=2.5), "whole number"),
@@ -151,7 +151,7 @@ def test_chip_mim_limit_is_read_from_the_kit(kit_with):
     (dict(w=5, l=5, units=(2,) * 26), "at most 25"),
     (dict(w=5, l=5, units=4, ring="yes"), "True or False"),
     (dict(w=5, l=5, units=(2, 2), columns=2), "columns is for one capacitor"),
-    (dict(w=5, l=5, units=4, columns=0), "below 1"),
+    (dict(w=5, l=5, units=4, columns=0), "below the minimum of 1"),
     (dict(w=5, l=5, units=(2, 2), dummy_net="PLUS1"), "name of a plate"),
     (dict(w=5, l=5, units=(2, 2), dummy_net="minus1"), "name of a plate"),
     (dict(w=5, l=5, units=4, ring=True, dummy_net="plus"), "name of a plate"),

@@ -236,14 +236,16 @@ LOOPS = {
 }
 
 
-def probe_margin(netlists, loop):
+def probe_margin(netlists, loop, dominant="1n"):
     bench_text = (netlists / "benches" / "rld_ota_tb.spice").read_text()
-    probe = re.search(r"^let loop = .*?^print pm_deg$", bench_text, re.MULTILINE | re.DOTALL).group(0)
-    deck = (f"* two poles, 1000 at DC, 159 Hz and 1 MHz\n{LOOPS[loop]}r1 a 0 1meg\nc1 a 0 1n\nr2 fout 0 1k\n"
+    probe = re.search(r"^let loop = .*?^print pm_deg$.*?^end$", bench_text, re.MULTILINE | re.DOTALL).group(0)
+    deck = (f"* two poles, 1000 at DC, 1 / (2 pi 1meg {dominant}) and 1 MHz\n{LOOPS[loop]}r1 a 0 1meg\n"
+            f"c1 a 0 {dominant}\nr2 fout 0 1k\n"
             "c2 fout 0 159p\nvprobe fout fb dc 0 ac 0\niprobe 0 fout dc 0 ac 0\n.control\nset num_threads=1\n"
             "alter vprobe ac = 1\nac dec 50 1 100meg\nalter vprobe ac = 0\nalter iprobe ac = 1\n"
             f"ac dec 50 1 100meg\nlet zout = real(ac2.v(fout)[0])\nprint zout\n{probe}\n.endc\n.end\n")
-    return spice.values(spice.run(deck), ["zout", "pm_deg"])
+    printed = spice.run(deck)
+    return printed, spice.values(printed, ["zout"])
 
 
 def hand_margin():
@@ -254,14 +256,24 @@ def hand_margin():
 
 
 def test_follower_probe_gives_the_margin_of_negative_feedback(netlists):
-    measured = probe_margin(netlists, "negative")
+    printed, measured = probe_margin(netlists, "negative")
     assert measured["zout"] == pytest.approx(1.0, rel=0.01)
-    assert measured["pm_deg"] == pytest.approx(hand_margin(), abs=0.05)
+    margin = spice.values(printed, ["pm_deg"])["pm_deg"]
+    assert margin == pytest.approx(hand_margin(), abs=0.05)
 
 
 def test_follower_probe_fails_a_loop_of_the_wrong_sense(netlists):
-    measured = probe_margin(netlists, "positive")
+    printed, measured = probe_margin(netlists, "positive")
     assert measured["zout"] == pytest.approx(-1.0, rel=0.01)
-    limit = spec.limit("ota_follower_phase_margin")
-    assert measured["pm_deg"] < limit
-    assert measured["pm_deg"] == pytest.approx(hand_margin() - 180, abs=0.05)
+    margin = spice.values(printed, ["pm_deg"])["pm_deg"]
+    assert margin < spec.limit("ota_follower_phase_margin")
+    assert margin == pytest.approx(hand_margin() - 180, abs=0.05)
+
+
+# a dominant pole at 16 mHz has lagged 89 degrees by the sweep's first point, where either sense could be read
+@pytest.mark.parametrize("loop", ["negative", "positive"])
+def test_follower_probe_gives_no_margin_when_the_sense_is_undecided(netlists, loop):
+    printed, _ = probe_margin(netlists, loop, dominant="10u")
+    assert "no pm_deg" in printed
+    with pytest.raises(spice.SpiceError, match="pm_deg 0 times"):
+        spice.values(printed, ["pm_deg"])

@@ -109,3 +109,106 @@ def test_name_just_inside_the_limit_is_kept():
     assert len(res_string(0.5, 2, 3, well_net="A" * room).name) == 100
     with pytest.raises(RequestError, match="well_net adds"):
         res_string(0.5, 2, 3, well_net="A" * (room + 1))
+
+
+# a whole number past a float's range, and counts printed in powers of ten
+@pytest.mark.parametrize("kind, parameter", LENGTHS)
+def test_whole_length_past_a_float_is_above_the_maximum(kind, parameter):
+    make, request = SIZES[kind]
+    with pytest.raises(RangeError, match=f"{parameter} = 1.000e\\+400 um is above the maximum"):
+        make(**dict(request, **{parameter: 10 ** 400}))
+
+
+@pytest.mark.parametrize("make, request_, message", [
+    (pair, dict(kind="nmos", w=10 ** 400, l=1, units=2), "w = 1.000e+400 um is above the maximum of 20 um"),
+    (pair, dict(kind="nmos", w=2, l=1, units=2, fingers=10 ** 400), "fingers = 1.000e+400 is above the maximum of 100"),
+    (pair, dict(kind="nmos", w=2, l=1, units=10 ** 400), "units = 1.000e+400 a side"),
+    (cascode_mirror, dict(kind="nmos", w=10 ** 400, l=2), "w = 1.000e+400 um is above the maximum of 10 um"),
+    (cascode_mirror, dict(kind="nmos", w=1, l=2, outputs=(10 ** 400,)), "outputs = [1.000e+400] with units = 2"),
+    (res_string, dict(w=10 ** 400, l=2, segments=3), "w = 1.000e+400 um is above the maximum"),
+    (cap_array, dict(w=10 ** 400, l=5, units=4), "w = 1.000e+400 um is above the maximum"),
+])
+def test_huge_whole_numbers_are_named(make, request_, message):
+    with pytest.raises(RangeError) as caught:
+        make(**request_)
+    assert message in str(caught.value)
+
+
+# a given name that a part of the cell already has
+@pytest.mark.parametrize("make, request_", [
+    (cap_array, dict(w=5, l=5, units=4, name="cmim_w5_l5")),
+    (pair, dict(kind="nmos", w=2, l=1, units=2, name="nmos_w1_l1_f1_notie")),
+    (cascode_mirror, dict(kind="nmos", w=1, l=2, name="nmos_w1_l2_f1_notie")),
+    (cascode_mirror, dict(kind="nmos", w=1, l=2, name="nmos_w1_l2_f1_dummy_notie")),
+])
+def test_name_of_a_part_is_refused(make, request_):
+    with pytest.raises(RequestError, match="is also the name of a part that the cell holds"):
+        make(**request_)
+
+
+def test_netlist_that_calls_itself_is_refused():
+    part = nmos(1, 1, tie=False)
+    top = cap_array(5, 5, 4)
+    top.name = part.name
+    top.parts = [part]
+    with pytest.raises(RequestError, match="is also the name of a part"):
+        top.spice
+
+
+# the end dummies share the strip's gates with the fingers
+@pytest.mark.parametrize("request_, message", [
+    (dict(w=1, l=1, dummies=200), "(fingers + 2 x dummies) x stack = 401"),
+    (dict(w=0.3, l=0.13, stack=100, dummies=1), "(fingers + 2 x dummies) x stack = 300"),
+    (dict(w=0.3, l=0.13, stack=34, dummies=1), "(fingers + 2 x dummies) x stack = 102"),
+    (dict(w=0.3, l=0.13, dummies=10 ** 6), "= 2000001"),
+])
+def test_dummies_past_the_strip_are_refused(request_, message):
+    with pytest.raises(RangeError) as caught:
+        nmos(**request_)
+    assert message in str(caught.value) and "maxNG" in str(caught.value)
+
+
+def test_dummies_just_inside_the_strip_are_drawn():
+    assert nmos(0.3, 0.13, stack=33, dummies=1).name == "nmos_w0p3_l0p13_f1_s33_d1"
+
+
+# minima named by the parameter that was given
+@pytest.mark.parametrize("make, request_, error, message", [
+    (cascode_mirror, dict(kind="nmos", w=1, l=2, cascode_l=0.1), RangeError, "cascode_l = 0.1 um is below the minimum"),
+    (cascode_mirror, dict(kind="nmos", w=1, l=2, cascode_w=0.1), RangeError, "cascode_w = 0.1 um is below the minimum"),
+    (cascode_mirror, dict(kind="nmos", w=0.1, l=2), RangeError, "w = 0.1 um is below the minimum"),
+    (cascode_mirror, dict(kind="nmos", w=1, l=2, units=1, outputs=(1,)), RangeError,
+     "units = 1 with outputs = [1] give IN, OUT an odd count"),
+    (cascode_mirror, dict(kind="nmos", w=1, l=2, units=1, outputs=(1, 3)), RangeError,
+     "give IN, OUT1, OUT2 an odd count"),
+    (cascode_mirror, dict(kind="nmos", w=1, l=2, outputs=(0,)), RangeError, "outputs[0] = 0 is below the minimum"),
+    (pair, dict(kind="nmos", w=0.5, l=1, units=2), RangeError, "w / (units x fingers) = 0.25 um"),
+    (res_string, dict(w=0.5, l=2, segments=3, dummies=-1), RangeError, "dummies = -1 is below the minimum of 1"),
+    (res_string, dict(w=0.5, l=2, segments=3, dummies=0), RangeError, "dummies = 0 is below the minimum of 1"),
+    (cap_array, dict(w=1.3, l=1.3, units=(450, 450)), RangeError, "1024 units (124 of them dummies) are more than"),
+    (res_string, dict(w=0.5, l=2, segments=3, well_net="A" * 101, name="x"), RequestError,
+     "well_net of 101 characters"),
+    (cap_array, dict(w=5, l=5, units=(2, 2), dummy_net="A" * 101, name="x"), RequestError,
+     "dummy_net of 101 characters"),
+])
+def test_request_names_the_parameter_given(make, request_, error, message):
+    with pytest.raises(error) as caught:
+        make(**request_)
+    assert message in str(caught.value)
+
+
+def test_mirror_with_one_odd_count_is_drawn():
+    assert cascode_mirror("nmos", 1, 2, units=1, outputs=(2,)).name.endswith("_1to2_u1")
+
+
+def test_ring_array_just_inside_the_unit_limit_is_drawn():
+    assert cap_array(1.3, 1.3, (420, 421)).name == "cap_array_w1p3_l1p3_c420_421_ring"
+
+
+def test_net_names_of_the_limit_are_kept():
+    assert "A" * 100 in res_string(0.5, 2, 3, well_net="A" * 100, name="x").ports
+
+
+def test_numpy_numbers_are_taken():
+    import numpy as np
+    assert nmos(np.float64(1), np.float32(0.5), fingers=np.int64(2)).name == "nmos_w1_l0p5_f2"

@@ -92,7 +92,12 @@ meas ac follower_phase find loop_phase when loop_db=0
 * so its margin is taken from 0 too and comes out negative.
 let start = 180 * floor(loop_phase[0] / 180 + 0.5)
 let pm_deg = 180 - (start - follower_phase) - abs(start)
+* past 45 degrees of lag at the first point the sense is a guess, so no margin is given
+if abs(loop_phase[0] - start) < 45
 print pm_deg
+else
+echo no pm_deg: the loop phase at the first point is 45 degrees or more from 0 and from 180
+end
 alter iprobe ac = 0
 alter iout ac = 1
 ac lin 1 5k 5k

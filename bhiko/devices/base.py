@@ -1,6 +1,7 @@
 """Shared pieces of the device generators: units, range checks, drawing and the result."""
 
 import math
+import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +16,7 @@ class RangeError(ValueError):
     def __init__(self, rule, message):
         super().__init__(f"{rule}: {message}")
         self.rule = rule
+        self.message = message
 
 
 class RequestError(ValueError):
@@ -39,6 +41,25 @@ def cell_name(name):
     return name
 
 
+def net_name(value, parameter):
+    """A net name that a request gives, which becomes a port and a label."""
+    if not isinstance(value, str) or not value.isascii() or not value.isidentifier():
+        raise RequestError(f"{parameter} must be a net name, got {value!r}")
+    if len(value) > MOST_NAME:
+        raise RequestError(f"{parameter} of {len(value)} characters is longer than {MOST_NAME}, give a shorter net name")
+    return value
+
+
+def shown(value):
+    """A number as a message prints it, a whole number past twelve digits in powers of ten."""
+    if isinstance(value, int) and abs(value) >= 10**12:
+        digits = str(abs(value))
+        return f"{'-' if value < 0 else ''}{digits[0]}.{digits[1:4]}e+{len(digits) - 1}"
+    if isinstance(value, float):
+        return f"{value:g}"
+    return str(value)
+
+
 def derived_name(name, parts):
     """A cell name made from the request, refused past MOST_NAME with the parameter that added most to it.
 
@@ -55,15 +76,17 @@ def to_nm(value, name, grid, limit=None, scale=1, note=""):
     """A length in um as whole nm, refused above scale times the limit's maximum or off the grid.
 
     The maximum is checked first, so that a huge length is named as too long rather than off the grid.
+    Whole numbers stay whole, because one past a float's range cannot be turned into one.
     """
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise RequestError(f"{name} must be a length in um, got {value!r}")
-    if not math.isfinite(value):
+    value = int(value) if isinstance(value, numbers.Integral) else float(value)
+    if isinstance(value, float) and not math.isfinite(value):
         raise RequestError(f"{name} = {value!r} is not a finite length in um")
     if value <= 0:
-        raise RequestError(f"{name} must be a positive length in um, got {value!r}")
-    if limit is not None and limit.most is not None and value > limit.most * scale / 1000:
-        raise RangeError(limit.rule_most, f"{name} = {value:g} um is above the maximum of "
+        raise RequestError(f"{name} must be a positive length in um, got {shown(value)}")
+    if limit is not None and limit.most is not None and value * 1000 > limit.most * scale:
+        raise RangeError(limit.rule_most, f"{name} = {shown(value)} um is above the maximum of "
                                           f"{limit.most * scale / 1000:g} um{note}")
     nm = round(value * 1000)
     if nm == 0:
@@ -74,10 +97,11 @@ def to_nm(value, name, grid, limit=None, scale=1, note=""):
 
 
 def to_count(value, name, least):
-    if isinstance(value, bool) or not isinstance(value, int):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise RequestError(f"{name} must be a whole number, got {value!r}")
+    value = int(value)
     if value < least:
-        raise RangeError(name, f"{name} = {value} is below {least}")
+        raise RangeError(name, f"{name} = {shown(value)} is below the minimum of {least}")
     return value
 
 
@@ -104,12 +128,14 @@ class Limit:
         if self.unit not in UNITS:
             raise ValueError(f"limit {self.parameter} has an unknown unit {self.unit!r}")
 
-    def check(self, value, shown):
+    def check(self, value, text, parameter=None):
+        """Refuses value, printed as text, under the name of the limit or of the parameter that gave it."""
         show = UNITS[self.unit]
+        parameter = parameter or self.parameter
         if self.least is not None and value < self.least:
-            raise RangeError(self.rule_least, f"{self.parameter} = {shown} is below the minimum of {show(self.least)}")
+            raise RangeError(self.rule_least, f"{parameter} = {text} is below the minimum of {show(self.least)}")
         if self.most is not None and value > self.most:
-            raise RangeError(self.rule_most, f"{self.parameter} = {shown} is above the maximum of {show(self.most)}")
+            raise RangeError(self.rule_most, f"{parameter} = {text} is above the maximum of {show(self.most)}")
 
 
 def um(nm):
@@ -176,6 +202,9 @@ class Canvas:
     def _copy(self, layout, cell):
         if cell.name in self._parts:
             return self._parts[cell.name]
+        # klayout would rename the part, and the netlist would call the cell from inside itself
+        if self.layout.has_cell(cell.name):
+            raise RequestError(f"name {cell.name!r} is also the name of a part that the cell holds, give another name")
         part = self.layout.create_cell(cell.name)
         for index in layout.layer_indexes():
             info = layout.get_info(index)
@@ -233,7 +262,10 @@ class Device:
     @property
     def spice(self):
         lines = []
-        for part in self._subcircuits({}).values():
+        parts = self._subcircuits({})
+        if self.name in parts:
+            raise RequestError(f"name {self.name!r} is also the name of a part that the cell holds, give another name")
+        for part in parts.values():
             lines.append(f".subckt {part.name} {' '.join(part.ports)}")
             lines += part.devices
             lines.append(f".ends {part.name}")

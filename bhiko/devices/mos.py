@@ -13,7 +13,8 @@ of matched units, and has the ports S and B.
 """
 
 from bhiko import tech as techmod
-from bhiko.devices.base import Canvas, Device, Limit, RangeError, RequestError, cell_name, no_extra, spaced, tag, to_count, to_nm, um, widened
+from bhiko.devices.base import (Canvas, Device, Limit, RangeError, RequestError, cell_name, no_extra, shown, spaced, tag,
+                                to_count, to_nm, um, widened)
 from bhiko.devices.ring import check_reach, tap_ring
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -40,6 +41,8 @@ def range_table(kind, t=None):
         "stack": Limit("stack", 1, most_gates, "stack", f"{kind}_maxNG", "count"),
         # one diffusion strip holds no more gates than the kit's PCell allows fingers
         "gates": Limit("fingers x stack", 1, most_gates, "gates", f"{kind}_maxNG", "count"),
+        # the end dummies share the strip, each a chain of stack gates
+        "strip": Limit("(fingers + 2 x dummies) x stack", 1, most_gates, "gates", f"{kind}_maxNG", "count"),
     }
 
 
@@ -58,8 +61,12 @@ def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extr
     fingers = to_count(fingers, "fingers", 1)
     dummies = to_count(dummies, "dummies", 0)
     stack = to_count(stack, "stack", 1)
-    table["fingers"].check(fingers, str(fingers))
-    table["stack"].check(stack, str(stack))
+    table["fingers"].check(fingers, shown(fingers))
+    table["stack"].check(stack, shown(stack))
+    table["gates"].check(fingers * stack, f"{fingers * stack} ({fingers} fingers of {stack} in series)")
+    strip = (fingers + 2 * dummies) * stack
+    table["strip"].check(strip, f"{shown(strip)} ({fingers} fingers and {shown(dummies)} dummies a side, "
+                                f"each of {stack} in series)")
     finger_w = table["finger_w"]
     w_nm = to_nm(w, "w", t.grid, finger_w, fingers,
                  f" ({fingers} fingers of at most {finger_w.most / 1000:g} um)" if fingers > 1 else "")
@@ -80,7 +87,6 @@ def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extr
 
     table["l"].check(l_nm, f"{l} um")
     table["finger_w"].check(finger_nm, f"{finger_nm / 1000:g} um")
-    table["gates"].check(fingers * stack, f"{fingers * stack} ({fingers} fingers of {stack} in series)")
 
     if name is None:
         name = f"{kind}_w{tag(w_nm)}_l{tag(l_nm)}_f{fingers}"

@@ -8,7 +8,8 @@ tied through an ntap ring. Either ring is the BN port, the model's bulk node.
 
 from bhiko import models
 from bhiko import tech as techmod
-from bhiko.devices.base import Canvas, Device, Limit, RequestError, cell_name, no_extra, spaced, tag, to_count, to_nm, um, widened
+from bhiko.devices.base import (Canvas, Device, Limit, RequestError, cell_name, no_extra, shown, spaced, tag, to_count,
+                                to_nm, um, widened)
 from bhiko.devices.ring import PSD_OVER, RING_GAP, RING_WIDTH, tap_ring
 
 MODEL = "rppd"
@@ -37,7 +38,7 @@ def rppd(w, l, segments=1, well=False, name=None, **extra):
 
     table["w"].check(w_nm, f"{w} um")
     table["l"].check(l_nm, f"{l} um")
-    table["segments"].check(segments, str(segments))
+    table["segments"].check(segments, shown(segments))
 
     if name is None:
         name = f"rppd_w{tag(w_nm)}_l{tag(l_nm)}_s{segments}" + ("_nw" if well else "")

@@ -14,8 +14,8 @@ import math
 
 from bhiko import tech as techmod
 from bhiko.devices import cmim
-from bhiko.devices.base import (Canvas, Device, RangeError, RequestError, cell_name, derived_name, no_extra, tag,
-                                to_count, to_nm)
+from bhiko.devices.base import (Canvas, Device, RangeError, RequestError, cell_name, derived_name, net_name, no_extra,
+                                shown, tag, to_count, to_nm)
 from bhiko.devices.cmim import range_table as cmim_range
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, check
 from bhiko.route import Router
@@ -94,10 +94,9 @@ def cap_array(w, l, units, ring=None, columns=None, dummy_net="VSS", name=None, 
     ring = len(counts) > 1 if ring is None else ring
     if not isinstance(ring, bool):
         raise RequestError(f"ring must be True or False, got {ring!r}")
-    if not isinstance(dummy_net, str) or not dummy_net.isascii() or not dummy_net.isidentifier():
-        raise RequestError(f"dummy_net must be a net name, got {dummy_net!r}")
+    net_name(dummy_net, "dummy_net")
     if sum(counts) > MOST_UNITS:
-        raise RangeError("units", f"{sum(counts)} units are more than the {MOST_UNITS} that one array may hold")
+        raise RangeError("units", f"{shown(sum(counts))} units are more than the {MOST_UNITS} that one array may hold")
     unit = cmim(w, l)
 
     mesh = single and not ring
@@ -122,12 +121,15 @@ def cap_array(w, l, units, ring=None, columns=None, dummy_net="VSS", name=None, 
             raise RangeError("common-centroid", str(err)) from None
         pattern = body
 
-    # the deck sums MIM over the whole chip, dummies included, so one array can never hold more
     placed = sum(label is not None for row in pattern for label in row)
+    dummies = sum(label == DUMMY for row in pattern for label in row)
+    held = f"{placed} units" + (f" ({dummies} of them dummies)" if dummies else "")
+    if placed > MOST_UNITS:
+        raise RangeError("units", f"{held} are more than the {MOST_UNITS} that one array may hold")
+
+    # the deck sums MIM over the whole chip, dummies included, so one array can never hold more
     mim = placed * w_nm * l_nm
     if mim > t["MIM.gR"]:
-        dummies = sum(label == DUMMY for row in pattern for label in row)
-        held = f"{placed} units" + (f" ({dummies} of them dummies)" if dummies else "")
         raise RangeError("MIM.gR", f"{held} of {w_nm / 1000:g} x {l_nm / 1000:g} um hold {mim / 1e6:g} um2 of MIM, "
                                    f"above the {t['MIM.gR'] / 1e6:g} um2 allowed per chip ({techmod.section('MIM.gR')})")
 

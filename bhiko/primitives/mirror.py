@@ -2,7 +2,8 @@
 
 from bhiko import tech as techmod
 from bhiko.devices import mos
-from bhiko.devices.base import RangeError, RequestError, cell_name, derived_name, no_extra, tag, to_count, to_nm
+from bhiko.devices.base import (RangeError, RequestError, cell_name, derived_name, no_extra, shown, tag, to_count,
+                                to_nm)
 from bhiko.primitives.group import Group, Row, Slot, draw, unit_kind
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, symmetric_row, with_dummies
 
@@ -28,23 +29,32 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     l_nm = to_nm(l, "l", t.grid, table["l"])
     cw_nm = to_nm(cascode_w, "cascode_w", t.grid, table["finger_w"])
     cl_nm = to_nm(cascode_l, "cascode_l", t.grid, table["l"])
+    for parameter, nm, text in (("w", w_nm, w), ("cascode_w", cw_nm, cascode_w)):
+        table["finger_w"].check(nm, f"{text} um", parameter)
+    for parameter, nm, text in (("l", l_nm, l), ("cascode_l", cl_nm, cascode_l)):
+        table["l"].check(nm, f"{text} um", parameter)
     units = to_count(units, "units", 1)
     for parameter, value in (("stack", stack), ("cascode_stack", cascode_stack)):
         value = to_count(value, parameter, 1)
-        if value > table["stack"].most:
-            raise RangeError(table["stack"].rule_most, f"{parameter} = {value} is above the maximum of "
-                                                       f"{table['stack'].most}")
+        table["stack"].check(value, shown(value), parameter)
     if not isinstance(outputs, (list, tuple)) or not outputs:
         raise RequestError(f"outputs must be a non-empty list of ratios, got {outputs!r}")
-    ratios = [to_count(ratio, "output ratio", 1) for ratio in outputs]
+    ratios = [to_count(ratio, f"outputs[{index}]", 1) for index, ratio in enumerate(outputs)]
     if not isinstance(ring, bool):
         raise RequestError(f"ring must be True or False, got {ring!r}")
     total = units * (1 + sum(ratios))
     if total > MOST_UNITS:
-        raise RangeError("units", f"outputs = {list(ratios)} with units = {units} make {total} units, more than the "
-                                  f"{MOST_UNITS} that one mirror may hold")
+        listed = "[" + ", ".join(shown(ratio) for ratio in ratios) + "]"
+        raise RangeError("units", f"outputs = {listed} with units = {shown(units)} make {shown(total)} units, more "
+                                  f"than the {MOST_UNITS} that one mirror may hold")
 
     outs = ["OUT"] if len(ratios) == 1 else [f"OUT{index + 1}" for index in range(len(ratios))]
+    # a row that reads the same from both ends has room for one odd count, in its middle
+    odd = [port for port, ratio in zip(["IN"] + outs, [1] + ratios) if units * ratio % 2]
+    if len(odd) > 1:
+        raise RangeError("common-centroid", f"units = {units} with outputs = {ratios} give {', '.join(odd)} an odd "
+                                            "count of units each, and one row that reads the same from both ends "
+                                            "holds only one odd count: make units even")
     labels = ["I"] + [f"O{index + 1}" for index in range(len(ratios))]
     counts = [units] + [ratio * units for ratio in ratios]
     try:
@@ -59,7 +69,7 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
         upper = make(cascode_w, cascode_l, stack=cascode_stack, tie=False)
         upper_dummy = make(cascode_w, cascode_l, stack=cascode_stack, tie=False, dummy=True)
     except RangeError as err:
-        raise RangeError(err.rule, f"the cascode unit: {err}") from None
+        raise RangeError(err.rule, f"the cascode unit: {err.message}") from None
 
     if name is None:
         name = (f"mirror_{kind}_w{tag(w_nm)}_l{tag(l_nm)}_s{stack}_cas_w{tag(cw_nm)}_l{tag(cl_nm)}_s{cascode_stack}"

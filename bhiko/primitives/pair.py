@@ -2,7 +2,8 @@
 
 from bhiko import tech as techmod
 from bhiko.devices import mos
-from bhiko.devices.base import RangeError, RequestError, cell_name, derived_name, no_extra, tag, to_count, to_nm
+from bhiko.devices.base import (RangeError, RequestError, cell_name, derived_name, no_extra, shown, tag, to_count,
+                                to_nm)
 from bhiko.primitives.group import Group, Row, Slot, draw, unit_kind
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, pair_pattern, with_dummies
 
@@ -23,10 +24,12 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
     units = to_count(units, "units", 1)
     fingers = to_count(fingers, "fingers", 1)
     stack = to_count(stack, "stack", 1)
-    table["stack"].check(stack, str(stack))
+    table["fingers"].check(fingers, shown(fingers))
+    table["stack"].check(stack, shown(stack))
+    table["gates"].check(fingers * stack, f"{fingers * stack} ({fingers} fingers of {stack} in series)")
     if 2 * units > MOST_UNITS:
-        raise RangeError("units", f"units = {units} a side make {2 * units} units, more than the {MOST_UNITS} "
-                                  "that one pair may hold")
+        raise RangeError("units", f"units = {shown(units)} a side make {shown(2 * units)} units, more than the "
+                                  f"{MOST_UNITS} that one pair may hold")
     # on a full grid the x or the y centroid of an odd count falls half-way between two columns or rows
     if units % 2:
         raise RangeError("common-centroid", f"units = {units} is odd: two sides of an odd count on one grid never "
@@ -55,6 +58,9 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
         raise RangeError("grid", f"a unit of w/units = {unit_nm / 1000:g} um does not split into {fingers} "
                                  f"fingers on the {t.grid} nm grid")
     unit_w = unit_nm / 1000
+    finger_w.check(unit_nm // fingers, f"{unit_nm // fingers / 1000:g} um ({w} um in {units} units of {fingers} "
+                                       f"finger{'s' if fingers > 1 else ''})", "w / (units x fingers)")
+    table["l"].check(l_nm, f"{l} um")
 
     try:
         if pattern is None:

@@ -4,7 +4,8 @@ from bhiko import models
 from bhiko import tech as techmod
 from bhiko.devices.rppd import _draw as draw_string
 from bhiko.devices.rppd import range_table as rppd_range
-from bhiko.devices.base import Canvas, Device, Limit, RequestError, cell_name, derived_name, no_extra, tag, to_count, to_nm, um
+from bhiko.devices.base import (Canvas, Device, Limit, RequestError, cell_name, derived_name, net_name, no_extra, shown,
+                                tag, to_count, to_nm, um)
 
 MOST_DUMMIES = 4
 RESERVED = {"PLUS", "MINUS"}
@@ -30,10 +31,9 @@ def res_string(w, l, segments, dummies=1, well_net=None, name=None, **extra):
     w_nm = to_nm(w, "w", t.grid, table["w"])
     l_nm = to_nm(l, "l", t.grid, table["l"])
     segments = to_count(segments, "segments", 1)
-    dummies = to_count(dummies, "dummies", 0)
+    dummies = to_count(dummies, "dummies", 1)
     if well_net is not None:
-        if not isinstance(well_net, str) or not well_net.isascii() or not well_net.isidentifier():
-            raise RequestError(f"well_net must be a net name, got {well_net!r}")
+        net_name(well_net, "well_net")
         if well_net.upper() in RESERVED or well_net.upper() == "VSS":
             raise RequestError(f"well_net {well_net} would join the NWell to the string's own ends or to VSS")
         # the nodes between segments are r1, r2 and on, and LVS takes names without case
@@ -42,8 +42,8 @@ def res_string(w, l, segments, dummies=1, well_net=None, name=None, **extra):
 
     table["w"].check(w_nm, f"{w} um")
     table["l"].check(l_nm, f"{l} um")
-    table["segments"].check(segments, str(segments))
-    table["dummies"].check(dummies, str(dummies))
+    table["segments"].check(segments, shown(segments))
+    table["dummies"].check(dummies, shown(dummies))
 
     body = well_net or "VSS"
     if name is None:

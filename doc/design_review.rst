@@ -917,7 +917,104 @@ written first as a failing case and then fixed at its cause.
        1 Hz) gives the hand-worked 81.13 degrees, the wrong sense (-1 Ohm)
        gives -98.87 and fails ota_follower_phase_margin. The follower's
        margins on the schematic did not change (71.42 degrees least, at
-       fast_cold).
+       fast_cold). Finding 66 narrows what the probe can tell.
+
+Probe of the repair
+-------------------
+
+A second probe of the repair, given only the faults above and the code,
+tried garbled and extreme requests on every generator and read the hand GBW,
+the Ro terms and the probe lines. It found findings 63 to 69. It confirmed
+that the hand GBW holds 5% at slow_hot only (13.6% at slow_cold, as the
+integrator's OTA gives in its hand-calculation section), and found the Ro
+terms and the zero's sign as claimed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 63
+     - A given name equal to a part's name was drawn. ``cap_array(5, 5, 4,
+       name="cmim_w5_l5")`` wrote a netlist whose top cell called itself,
+       and klayout renamed the unit in the GDS, so layout and netlist
+       disagreed. A pair or a mirror named as its unit did the same.
+     - high
+     - The cell refuses a name that one of its parts has, when the part is
+       placed and again when the netlist is written.
+     - tests/test_requests.py: a cap_array, a pair and a mirror named as a
+       unit or a dummy unit, and a netlist whose part has the top cell's
+       name, are refused.
+   * - 64
+     - The end dummies of a MOS device had no limit. ``nmos(1, 1,
+       dummies=200)`` was drawn with ng=200 on each end, above maxNG, and a
+       stack of 100 with one dummy put 300 gates on one strip.
+     - medium
+     - Fingers plus the dummies at both ends, times stack, are held to
+       maxNG like fingers times stack.
+     - tests/test_requests.py refuses 401, 300, 102 and 2000001 gates on a
+       strip and draws 99 (``stack=33, dummies=1``).
+   * - 65
+     - A whole number past a float's range, 10\ :sup:`400`, raised a bare
+       OverflowError for every length, and for a pair's fingers, and counts
+       were printed with all their digits.
+     - medium
+     - Whole numbers stay whole through the range check, fingers and fingers
+       times stack of a pair are checked before its width, and a count of
+       more than twelve digits is printed in powers of ten.
+     - tests/test_requests.py gives 10\ :sup:`400` to every length of every
+       device and to the pair, mirror, string and array, and expects the
+       maximum named.
+   * - 66
+     - The probe lines took the loop's sense from the nearest multiple of
+       180 degrees at the sweep's first point. A loop that has lagged more
+       than 90 degrees there is read with the wrong sense, so a follower of
+       the wrong sense with poles at 16 and 50 mHz read +215 degrees.
+     - medium
+     - Past 45 degrees from 0 and from 180 at the first point, the sense is
+       not decided and the bench prints no pm_deg, so signoff finds the
+       figure missing and the row fails. The OTA's follower lags 0.26 to
+       0.38 degrees at 0.1 Hz at the four corners (a copy of the ota bench
+       at commit ea08043 that also prints the first point's phase).
+     - tests/test_ota.py runs the probe lines on a loop with a dominant pole
+       at 16 mHz in both senses and expects no pm_deg. The ota bench still
+       prints pm_deg at every corner, with the same figures (``make ota``
+       at commit ea08043).
+   * - 67
+     - Refusals in terms that the user never gave: ``cascode_l=0.1`` as
+       ``l`` with the rule twice, ``cascode_w=0.1`` as finger_w, a mirror's
+       two odd counts as labels I and O1, a pair's narrow unit as finger_w,
+       ``outputs=(0,)`` as output ratio, and a string's dummies refused
+       below 0 and below 1 in two wordings.
+     - low
+     - The mirror checks both rows' minima under the names given, and
+       refuses two odd counts naming units, outputs and the ports. The pair
+       names w / (units x fingers), outputs are named by their index, and
+       every count below its least says so in one wording.
+     - tests/test_requests.py has a case for each, and draws a mirror of
+       one unit with an even output, the case just inside.
+   * - 68
+     - cap_array's limit of 1000 units left out the dummy ring, so
+       ``cap_array(1.3, 1.3, (500, 500))`` drew 1156 units.
+     - low
+     - The limit counts every unit drawn.
+     - tests/test_requests.py refuses ``(450, 450)``, 1024 units with its
+       ring, and draws ``(420, 421)``, 961.
+   * - 69
+     - A net name given to res_string or cap_array could be of any length
+       (100,000 characters were taken with a given cell name). numpy
+       integers were refused as counts and numpy float32 as lengths.
+     - low
+     - Net names are held to 100 characters, and any real number is taken
+       as a length and any integer as a count. A float32 of 0.13 misses
+       0.13 um by 5e-6 nm, more than the tolerance of 1e-6 nm, and is
+       still refused as off the grid.
+     - tests/test_requests.py refuses 101 characters, keeps 100, and draws
+       a device from numpy numbers.
 
 Runs
 ----

@@ -132,9 +132,12 @@ Their sources, servo and loads are ideal bench elements.
   probe's loop gain starts at 0 degrees, and the margin is 180 degrees plus
   its phase at the crossing. A loop that starts at 180 degrees has the wrong
   sense, for example with the inputs swapped, and its margin is taken from
-  0 as well, so it comes out negative and fails the row. A nodeset puts OUT and INN of
-  both at VREF, because the op finds no solution from zero at some corners
-  without it.
+  0 as well, so it comes out negative and fails the row. The sense is read
+  at the sweep's first point, 0.1 Hz, where the follower has lagged less
+  than 0.4 degrees. A loop whose phase there is 45 degrees or more from both
+  0 and 180 gets no pm_deg, and the row fails as unmeasured. A nodeset
+  puts OUT and INN of both at VREF, because the op finds no solution from
+  zero at some corners without it.
 ``rld_ota_current_tb`` (bench ``current``)
   The inputs are overdriven by 100 mV and OUT is held at VREF + 0.2 V and
   at VREF - 0.2 V. It prints ``source_ua`` and ``sink_ua`` at both voltages.

@@ -133,8 +133,9 @@ Their sources, servo and loads are ideal bench elements.
   its phase at the crossing. A loop that starts at 180 degrees has the wrong
   sense, for example with the inputs swapped, and its margin is taken from
   0 as well, so it comes out negative and fails the row. The sense is read
-  at the sweep's first point, 0.1 Hz, where the follower has lagged less
-  than 0.4 degrees. A loop whose phase there is 45 degrees or more from both
+  at the sweep's first point, 0.1 Hz, where the follower has lagged 0.26
+  to 0.38 degrees over the four corners (a copy of the bench that also
+  prints that phase, at commit ea08043). A loop whose phase there is 45 degrees or more from both
   0 and 180 gets no pm_deg, and the row fails as unmeasured. A nodeset
   puts OUT and INN of both at VREF, because the op finds no solution from
   zero at some corners without it.

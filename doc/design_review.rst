@@ -912,10 +912,11 @@ written first as a failing case and then fixed at its cause.
        from 0, so a loop that starts at 180 degrees reads its lag less 180,
        a negative margin that fails the row. The block's loop bench (build
        order 5) must use the same lines.
-     - tests/test_ota.py runs the bench's probe lines on the test loop in
-       both senses: negative feedback (+1 Ohm closed output impedance at
-       1 Hz) gives the hand-worked 81.13 degrees, the wrong sense (-1 Ohm)
-       gives -98.87 and fails ota_follower_phase_margin. The follower's
+     - tests/test_ota.py runs the bench's probe lines on two two-pole test
+       loops in both senses. Negative feedback (+1 Ohm closed output
+       impedance at 1 Hz) gives the hand-worked 81.13 and 48.27 degrees,
+       and the wrong sense (-1 Ohm) gives 180 degrees less, which fails
+       ota_follower_phase_margin. The follower's
        margins on the schematic did not change (71.42 degrees least, at
        fast_cold). Finding 66 narrows what the probe can tell.
 

@@ -236,38 +236,44 @@ LOOPS = {
 }
 
 
-def probe_margin(netlists, loop, dominant="1n"):
+def probe_margin(netlists, loop, dominant="1n", second="159p"):
     bench_text = (netlists / "benches" / "rld_ota_tb.spice").read_text()
     probe = re.search(r"^let loop = .*?^print pm_deg$.*?^end$", bench_text, re.MULTILINE | re.DOTALL).group(0)
-    deck = (f"* two poles, 1000 at DC, 1 / (2 pi 1meg {dominant}) and 1 MHz\n{LOOPS[loop]}r1 a 0 1meg\n"
-            f"c1 a 0 {dominant}\nr2 fout 0 1k\n"
-            "c2 fout 0 159p\nvprobe fout fb dc 0 ac 0\niprobe 0 fout dc 0 ac 0\n.control\nset num_threads=1\n"
+    deck = (f"* two poles, 1000 at DC, 1 / (2 pi 1meg {dominant}) and 1 / (2 pi 1k {second})\n{LOOPS[loop]}"
+            f"r1 a 0 1meg\nc1 a 0 {dominant}\nr2 fout 0 1k\n"
+            f"c2 fout 0 {second}\nvprobe fout fb dc 0 ac 0\niprobe 0 fout dc 0 ac 0\n.control\nset num_threads=1\n"
             "alter vprobe ac = 1\nac dec 50 1 100meg\nalter vprobe ac = 0\nalter iprobe ac = 1\n"
             f"ac dec 50 1 100meg\nlet zout = real(ac2.v(fout)[0])\nprint zout\n{probe}\n.endc\n.end\n")
     printed = spice.run(deck)
     return printed, spice.values(printed, ["zout"])
 
 
-def hand_margin():
+def hand_margin(second):
     f = np.logspace(3, 7, 400001)
-    gain = 1e3 / (1 + 2j * np.pi * f * 1e-3) / (1 + 2j * np.pi * f * 159e-12 * 1e3)
+    gain = 1e3 / (1 + 2j * np.pi * f * 1e-3) / (1 + 2j * np.pi * f * second * 1e3)
     crossing = np.argmin(abs(abs(gain) - 1))
     return 180 + np.degrees(np.angle(gain[crossing]))
 
 
-def test_follower_probe_gives_the_margin_of_negative_feedback(netlists):
-    printed, measured = probe_margin(netlists, "negative")
+# the second pole at 1 MHz, and at 133 kHz for a margin below the row's limit
+SECOND_POLES = {"159p": 159e-12, "1.2n": 1.2e-9}
+
+
+@pytest.mark.parametrize("second", SECOND_POLES)
+def test_follower_probe_gives_the_margin_of_negative_feedback(netlists, second):
+    printed, measured = probe_margin(netlists, "negative", second=second)
     assert measured["zout"] == pytest.approx(1.0, rel=0.01)
     margin = spice.values(printed, ["pm_deg"])["pm_deg"]
-    assert margin == pytest.approx(hand_margin(), abs=0.05)
+    assert margin == pytest.approx(hand_margin(SECOND_POLES[second]), abs=0.05)
 
 
-def test_follower_probe_fails_a_loop_of_the_wrong_sense(netlists):
-    printed, measured = probe_margin(netlists, "positive")
+@pytest.mark.parametrize("second", SECOND_POLES)
+def test_follower_probe_fails_a_loop_of_the_wrong_sense(netlists, second):
+    printed, measured = probe_margin(netlists, "positive", second=second)
     assert measured["zout"] == pytest.approx(-1.0, rel=0.01)
     margin = spice.values(printed, ["pm_deg"])["pm_deg"]
     assert margin < spec.limit("ota_follower_phase_margin")
-    assert margin == pytest.approx(hand_margin() - 180, abs=0.05)
+    assert margin == pytest.approx(hand_margin(SECOND_POLES[second]) - 180, abs=0.05)
 
 
 # a dominant pole at 16 mHz has lagged 89 degrees by the sweep's first point, where either sense could be read

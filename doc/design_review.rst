@@ -855,8 +855,8 @@ written first as a failing case and then fixed at its cause.
      - fix
      - test or run
    * - 58
-     - ``cap_array(75, 75, 32)`` was drawn and then failed the kit's DRC on
-       MIM.gR (180,000 um2 against 174,800 um2 per chip). A ratio array
+     - ``cap_array(75, 75, 32)`` was drawn, and a random draw found it
+       failing the kit's DRC on MIM.gR (180,000 um2 against 174,800 um2 per chip). A ratio array
        with its dummy ring held 204,036 um2.
      - medium
      - cap_array counts the MIM of every unit, dummies included, and
@@ -925,7 +925,8 @@ Probe of the repair
 
 A second probe of the repair, given only the faults above and the code,
 tried garbled and extreme requests on every generator and read the hand GBW,
-the Ro terms and the probe lines. It found findings 63 to 69. It confirmed
+the Ro terms and the probe lines. It found findings 63 to 69, and a second
+reading of the change found finding 70. It confirmed
 that the hand GBW holds 5% at slow_hot only (13.6% at slow_cold, as the
 integrator's OTA gives in its hand-calculation section), and found the Ro
 terms and the zero's sign as claimed.
@@ -973,16 +974,18 @@ terms and the zero's sign as claimed.
    * - 66
      - The probe lines took the loop's sense from the nearest multiple of
        180 degrees at the sweep's first point. A loop that has lagged more
-       than 90 degrees there is read with the wrong sense, so a follower of
-       the wrong sense with poles at 16 and 50 mHz read +215 degrees.
+       than 90 degrees there is read with the wrong sense, so a loop of the
+       wrong sense with poles at 16 mHz and 1 Hz read +194.5 degrees.
      - medium
      - Past 45 degrees from 0 and from 180 at the first point, the sense is
        not decided and the bench prints no pm_deg, so signoff finds the
        figure missing and the row fails. The OTA's follower lags 0.26 to
        0.38 degrees at 0.1 Hz at the four corners (a copy of the ota bench
        at commit ea08043 that also prints the first point's phase).
-     - tests/test_ota.py runs the probe lines on a loop with a dominant pole
-       at 16 mHz in both senses and expects no pm_deg. The ota bench still
+     - tests/test_ota.py runs the probe lines on a loop with poles at
+       16 mHz and 1 Hz in both senses and expects no pm_deg. The former
+       lines read that loop's wrong sense as +194.5 degrees, in a copy of
+       the bench without the new condition, at commit 611788b. The ota bench still
        prints pm_deg at every corner, with the same figures (``make ota``
        at commit ea08043).
    * - 67
@@ -1016,6 +1019,15 @@ terms and the zero's sign as claimed.
        still refused as off the grid.
      - tests/test_requests.py refuses 101 characters, keeps 100, and draws
        a device from numpy numbers.
+   * - 70
+     - The noise budget took the rest of the OTA, its run less its first
+       stage, as zero whenever the OTA's run came out quieter than the first
+       stage alone, which would hide a wrong run.
+     - low
+     - The budget refuses an OTA whose noise is below its own first
+       stage's.
+     - tests/test_sizing.py refuses 0.999 times the first stage at
+       slow_hot and takes 1.001 times, with the rest by hand.
 
 Runs
 ----

@@ -250,7 +250,7 @@ Range
    * - gates on one strip of a device
      - fingers plus the dummies at both ends, times stack, at most 100
      - the same table. ``nmos(0.3, 0.13, stack=33, dummies=1)`` has 99 and
-       is drawn, ``stack=34`` has 102 and is refused.
+       is drawn, ``stack=34`` has 102 and is refused (tests/test_requests.py).
    * - units in one pattern
      - at most 1000
      - our own, so that a mistyped count is refused at once
@@ -415,7 +415,8 @@ both stubs to fit beside each other.
      - room for both stubs (``array stubs``)
    * - units
      - at most 1000 in all, dummies included (961 for ``(420, 421)`` with
-       its ring is drawn, 1024 for ``(450, 450)`` is refused)
+       its ring is drawn, 1024 for ``(450, 450)`` is refused, in
+       tests/test_requests.py)
      - our own limit, as for the pair and the mirror
    * - dummy_net
      - a net name of at most 100 characters

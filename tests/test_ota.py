@@ -276,10 +276,11 @@ def test_follower_probe_fails_a_loop_of_the_wrong_sense(netlists, second):
     assert margin == pytest.approx(hand_margin(SECOND_POLES[second]) - 180, abs=0.05)
 
 
-# a dominant pole at 16 mHz has lagged 89 degrees by the sweep's first point, where either sense could be read
+# Poles at 16 mHz and 1 Hz have lagged 134 degrees by the sweep's first point. Rounded to 180 there, the
+# wrong sense read +194.5 degrees.
 @pytest.mark.parametrize("loop", ["negative", "positive"])
 def test_follower_probe_gives_no_margin_when_the_sense_is_undecided(netlists, loop):
-    printed, _ = probe_margin(netlists, loop, dominant="10u")
+    printed, _ = probe_margin(netlists, loop, dominant="10u", second="159u")
     assert "no pm_deg" in printed
     with pytest.raises(spice.SpiceError, match="pm_deg 0 times"):
         spice.values(printed, ["pm_deg"])

@@ -423,3 +423,18 @@ def test_noise_budget_refuses_an_ota_without_noise(ota_uvrms):
     with pytest.raises(noise.NoiseError, match="OTA's noise"):
         noise.budget(corner, rld.String(1000, 20035, 83, True), ota_uvrms, 2.0, 2.0,
                      Loop(rin=433e3, cint=50e-12, rz=87e3, ro=150e3, cbody=200e-12))
+
+
+# the OTA's run holds its first stage, so it can never be the quieter
+@pytest.mark.parametrize("factor, refused", [(0.999, True), (1.001, False)])
+def test_noise_budget_refuses_an_ota_quieter_than_its_first_stage(factor, refused):
+    corner = spec.corners()["slow_hot"]
+    first = noise.first_stage(corner).total_uvrms
+    loop = Loop(rin=433e3, cint=50e-12, rz=87e3, ro=150e3, cbody=200e-12)
+    rin = rld.String(1000, 20035, 83, True)
+    if refused:
+        with pytest.raises(noise.NoiseError, match="below its own first stage"):
+            noise.budget(corner, rin, first * factor, 2.0, 2.0, loop)
+    else:
+        budget = noise.budget(corner, rin, first * factor, 2.0, 2.0, loop)
+        assert budget.second_uvrms == pytest.approx(first * math.sqrt(factor ** 2 - 1))

@@ -236,7 +236,10 @@ def budget(corner, rin, ota_uvrms, limit, limit_vref, loop):
     ro_body, ro_output = ro_terms(loop, corner.temp)
 
     # the rest of the OTA: its bias, second stage and output, by difference
-    rest = math.sqrt(max(ota_uvrms ** 2 - cell.total_uvrms ** 2, 0.0))
+    if ota_uvrms < cell.total_uvrms:
+        raise NoiseError(f"the OTA's noise of {ota_uvrms:.4g} uVrms is below its own first stage's "
+                         f"{cell.total_uvrms:.4g} uVrms, so one of the two runs is wrong")
+    rest = math.sqrt(ota_uvrms ** 2 - cell.total_uvrms ** 2)
     block = ota_uvrms ** 2 + rin_uvrms ** 2 + ro_body ** 2
     vref = vref_source ** 2 + VREF_OWN_UVRMS ** 2
     total = math.sqrt(block)

@@ -3,7 +3,7 @@ BUILD ?= build
 VENV ?= .venv
 RUN = $(VENV)/bin/python
 
-.PHONY: all cells netlists ota sizing test check-guard signoff clean
+.PHONY: all cells netlists ota sizing pictures test check-guard signoff clean
 
 all: cells netlists
 
@@ -13,8 +13,10 @@ $(VENV)/ready: pyproject.toml
 	$(RUN) -m pip install -q -e ".[test]"
 	touch $@
 
+# the device and primitive cells, then the OTA laid out from them
 cells: $(VENV)/ready
 	$(RUN) -m bhiko.build $(BUILD)
+	$(RUN) blocks/rld_ota/layout.py $(BUILD)/gds/rld_ota.gds
 
 # xschem netlists: the OTA as a subcircuit, its benches as decks
 XSCHEM = PDK=ihp-sg13g2 xschem --rcfile xschem/xschemrc -n -s -q -x
@@ -42,6 +44,10 @@ ota: $(VENV)/ready netlists
 # the RLD integrator's sizing table and the study's tables, both committed
 sizing: $(VENV)/ready
 	$(RUN) -m bhiko.sizing blocks/rld_integrator/sizing.toml doc/sizing_tables.rst
+
+# the OTA's floorplan picture, committed
+pictures: cells
+	$(RUN) scripts/layout_picture.py $(BUILD)/gds/rld_ota.gds rld_ota doc/rld_ota_layout.png 1200
 
 test: $(VENV)/ready
 	$(RUN) -m pytest -q

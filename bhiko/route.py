@@ -77,3 +77,61 @@ class Router:
                 if metal not in pads or pad[2] - pad[0] > pads[metal][2] - pads[metal][0]:
                     pads[metal] = pad
         return pads
+
+
+class Channel:
+    """Metal5 tracks between two tiers of parts, one a net, and the Metal4 drops that reach them from both sides."""
+
+    def __init__(self, router, bottom, nets):
+        named = [net for net in nets if net is not None]
+        if len(set(named)) != len(named):
+            raise ValueError("a net has two tracks in the channel")
+        self.router = router
+        # None leaves a track empty, to hold two nets apart
+        self.y = {net: bottom + router.half + index * router.pitch for index, net in enumerate(nets) if net is not None}
+        self.top = bottom + len(nets) * router.pitch
+        self.points = {net: [] for net in named}
+        self.metal4 = []     # (net, x1, y1, x2, y2) of every Metal4 shape in or through the channel
+
+    def _track(self, net):
+        if net not in self.y:
+            raise ValueError(f"net {net} has no track in the channel")
+        return self.y[net]
+
+    def drop(self, net, x, y):
+        """A Metal4 line from (x, y) to the net's track, and a Via4 onto it."""
+        track = self._track(net)
+        self.metal4.append((net, *self.router.vwire("Metal4", x, y, track)))
+        self.router.via("Metal4", x, track)
+        self.points[net].append(x)
+
+    def tie(self, net, x, y):
+        """A Metal1 line from a ring's side at (x, y) to the net's track, and a via stack up to it."""
+        track = self._track(net)
+        self.router.vwire("Metal1", x, y, track)
+        pads = self.router.stack("Metal1", "Metal5", x, track)
+        self.metal4.append((net, *pads["Metal4"]))
+        self.points[net].append(x)
+
+    def check(self):
+        """Metal4 of two nets must stand at least Mn.b apart, or the drops would short."""
+        space = self.router.t["Mn.b"]
+        for index, (net, *box) in enumerate(self.metal4):
+            for other, *other_box in self.metal4[index + 1:]:
+                if net == other:
+                    continue
+                apart = max(other_box[0] - box[2], box[0] - other_box[2], other_box[1] - box[3], box[1] - other_box[3])
+                if apart < space:
+                    raise ValueError(f"Metal4 of {net} and {other} stands {apart / 1000:g} um apart near "
+                                     f"x = {box[0] / 1000:g} um, less than Mn.b ({space / 1000:g} um)")
+
+    def draw(self, canvas, west, ports, pin_length):
+        """The tracks, each from its first to its last drop, and the ports' reaching west to a pin."""
+        for net, xs in self.points.items():
+            if not xs:
+                raise ValueError(f"net {net} has a track but nothing reaches it")
+            start, end = (west, max(xs + [west + pin_length])) if net in ports else (min(xs), max(xs))
+            self.router.hwire("Metal5", self.y[net], start, end)
+            if net in ports:
+                half = self.router.half
+                canvas.pin("Metal5", net, (west - half, self.y[net] - half, west + pin_length, self.y[net] + half))

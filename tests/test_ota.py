@@ -54,6 +54,23 @@ def test_bench_prints_every_figure(slow_hot):
     assert measured["supply_ua"] > measured["iq_ua"] > 0
 
 
+def test_copy_of_mpout_reads_its_current(netlists, tmp_path):
+    """The bench reads the output stage through a copy of MPOUT, because extraction renames the devices.
+
+    On the schematic the copy must agree with the device itself, at the corner of the least headroom.
+    """
+    text = (netlists / "benches" / "rld_ota_tb.spice").read_text()
+    head, control = text.split("\nop\n", 1)
+    control = control.split("alter vprobe ac = 1", 1)[1].split(".endc", 1)[1]
+    deck = tmp_path / "copy.spice"
+    deck.write_text(head + "\nop\nlet iq_ua = i(vrepd) * 1e6\n"
+                    "let iq_device_ua = @n.xdut.xmpout.nsg13_lv_pmos[ids] * 1e6\nprint iq_ua iq_device_ua\n.endc"
+                    + control)
+    measured = bench.run(deck, CORNERS["slow_cold"], ("iq_ua", "iq_device_ua"), "copy bench")
+    assert measured["iq_device_ua"] > 0.1
+    assert measured["iq_ua"] == pytest.approx(measured["iq_device_ua"], rel=0.002)
+
+
 # tolerances, just inside and just past
 
 def hand_with(**figures):

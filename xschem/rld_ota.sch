@@ -162,3 +162,24 @@ C {ipin.sym} 2600 -90 0 0 {name=p3 lab=IBIAS}
 C {opin.sym} 2750 -150 0 0 {name=p4 lab=OUT}
 C {iopin.sym} 2750 -120 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 2750 -90 0 0 {name=p6 lab=VSS}
+T {dummy units at the row ends of the layout, every pin on the ring's rail} 3400 -760 0 0 0.3 0.3 {}
+C {rld_ota_pair_unit.sym} 3500 -600 0 0 {name=XDPAIR[7:0]}
+C {lab_pin.sym} 3500 -640 0 1 {name=l200 lab=VSS}
+C {lab_pin.sym} 3460 -600 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 3500 -560 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 3540 -600 0 1 {name=l203 lab=VSS}
+C {rld_ota_load_unit.sym} 3500 -450 0 0 {name=XDLOAD[7:0]}
+C {lab_pin.sym} 3500 -490 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} 3460 -450 0 0 {name=l205 lab=VDD}
+C {lab_pin.sym} 3500 -410 0 1 {name=l206 lab=VDD}
+C {lab_pin.sym} 3540 -450 0 1 {name=l207 lab=VDD}
+C {rld_ota_nbias_unit.sym} 3500 -300 0 0 {name=XDNB[11:0]}
+C {lab_pin.sym} 3500 -340 0 1 {name=l208 lab=VSS}
+C {lab_pin.sym} 3460 -300 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 3500 -260 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 3540 -300 0 1 {name=l211 lab=VSS}
+C {rld_ota_pbias_unit.sym} 3500 -150 0 0 {name=XDPB[9:0]}
+C {lab_pin.sym} 3500 -190 0 1 {name=l212 lab=VDD}
+C {lab_pin.sym} 3460 -150 0 0 {name=l213 lab=VDD}
+C {lab_pin.sym} 3500 -110 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 3540 -150 0 1 {name=l215 lab=VDD}

@@ -38,7 +38,9 @@ C {lab_pin.sym} 700 280 0 1 {name=l22 lab=0}
 C {code_shown.sym} -200 300 0 0 {name=control only_toplevel=false value="
 .control
 set num_threads=1
-tran 0.2u 2m 0 1u uic
+* steps of at most 0.1 us, because with 1 us the extracted OTA stopped on a timestep
+* too small at slow_cold, 24 us after the ramp
+tran 0.1u 2m 0 0.1u uic
 let error = abs(v(out) - v(ref)) * 1e3
 meas tran error_mv find error at=2m
 meas tran settle_time when error=20 fall=last

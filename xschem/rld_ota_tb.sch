@@ -64,13 +64,33 @@ C {lab_pin.sym} 950 630 0 1 {name=l40 lab=elec}
 C {capa.sym} 850 750 0 0 {name=CBODY value="200p" m=1}
 C {lab_pin.sym} 850 720 0 1 {name=l41 lab=elec}
 C {lab_pin.sym} 850 780 0 1 {name=l42 lab=0}
+T {copy of MPOUT at its own terminal voltages, for the output stage's current} 1100 -300 0 0 0.3 0.3 {}
+C {vsource.sym} 1100 -200 0 0 {name=VREPS value="\{vdd\}" m=1}
+C {lab_pin.sym} 1100 -230 0 1 {name=l60 lab=reps}
+C {lab_pin.sym} 1100 -170 0 1 {name=l61 lab=0}
+C {bsource.sym} 1300 -200 0 0 {name=BREPG VAR=V FUNC="v(xdut.a)" m=1}
+C {lab_pin.sym} 1300 -230 0 1 {name=l62 lab=repg}
+C {lab_pin.sym} 1300 -170 0 1 {name=l63 lab=0}
+C {vcvs.sym} 1500 -200 0 0 {name=EREPD value=1}
+C {lab_pin.sym} 1500 -230 0 1 {name=l66 lab=repd}
+C {lab_pin.sym} 1500 -170 0 1 {name=l67 lab=0}
+C {lab_pin.sym} 1460 -220 0 0 {name=l68 lab=out}
+C {lab_pin.sym} 1460 -180 0 0 {name=l69 lab=0}
+C {vsource.sym} 1700 -200 0 0 {name=VREPD value=0 m=1}
+C {lab_pin.sym} 1700 -230 0 1 {name=l70 lab=repdm}
+C {lab_pin.sym} 1700 -170 0 1 {name=l71 lab=repd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MREP l=4u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -170 0 1 {name=l72 lab=repdm}
+C {lab_pin.sym} 1920 -230 0 1 {name=l73 lab=reps}
+C {lab_pin.sym} 1880 -200 0 0 {name=l74 lab=repg}
+C {lab_pin.sym} 1920 -200 0 1 {name=l75 lab=reps}
 C {code_shown.sym} -200 900 0 0 {name=control only_toplevel=false value="
 .nodeset v(out)=\{vdd/2\} v(inn)=\{vdd/2\} v(fout)=\{vdd/2\} v(fb)=\{vdd/2\}
 .control
 set num_threads=1
 op
 let supply_ua = -i(vdd) * 1e6
-let iq_ua = @n.xdut.xmpout.nsg13_lv_pmos[ids] * 1e6
+let iq_ua = i(vrepd) * 1e6
 print supply_ua iq_ua
 alter vprobe ac = 1
 ac dec 50 0.1 10meg

@@ -51,9 +51,10 @@ class Slot:
 @dataclass
 class Row:
     slots: list
-    tracks: list                 # nets of the channel above the row, lowest first
+    tracks: list                 # nets of the channel above the row, lowest first, None for an empty track
     source: str = "line"         # "line": sources joined, "rail": joined and tied to the ring, "own": apart
-    link_up: bool = False        # each unit's drain rises to the source of the unit above it
+    link_up: bool = False        # a unit's drain rises to the source of the unit above it where the two share a net
+    source_port: str | None = None   # the trunk of this row's source line, in place of the group's
 
 
 @dataclass
@@ -126,8 +127,9 @@ def draw(group, t):
             spots.append((slot, x, base))
         placed.append(spots)
         first = base + max(tops) + CHANNEL_GAP + half
-        ys = {net: first + order * pitch_track for order, net in enumerate(row.tracks)}
-        if len(ys) != len(row.tracks):
+        # None leaves a track empty, to hold two nets apart
+        ys = {net: first + order * pitch_track for order, net in enumerate(row.tracks) if net is not None}
+        if len(ys) != len([net for net in row.tracks if net is not None]):
             raise ValueError(f"row {index} names a track twice")
         tracks.append(ys)
         top = max(ys.values()) + half if ys else base + max(tops)
@@ -179,10 +181,31 @@ def draw(group, t):
         canvas.box("Metal1", *line)
         if row.source == "rail":
             canvas.box("Metal1", line[0], rail_top, line[2], low)
-        elif group.source_port:
+        elif row.source_port or group.source_port:
             x, y = line[0] - half, (low + high) // 2 // grid * grid
             router.stack("Metal1", "Metal3", x, y)
-            source_stacks.append((x, y))
+            source_stacks.append((x, y, row.source_port or group.source_port))
+
+    # which units pass their drain straight up to the source of the unit above
+    linked, sourced = set(), set()
+    for index, row in enumerate(group.rows[:-1]):
+        if not row.link_up:
+            continue
+        for (slot, _, _), (upper, _, _) in zip(placed[index], placed[index + 1]):
+            if slot.label != DUMMY and upper.label != DUMMY and slot.nets.get("D") == upper.nets.get("S"):
+                linked.add((index, slot.name))
+                sourced.add((index + 1, upper.name))
+    for index, (row, spots) in enumerate(zip(group.rows, placed)):
+        for slot, _, _ in spots:
+            if slot.label == DUMMY:
+                continue
+            for port in ("G", "D"):
+                if port == "D" and (index, slot.name) in linked:
+                    continue
+                if slot.nets.get(port) not in tracks[index]:
+                    raise ValueError(f"{port} of {slot.name} on {slot.nets.get(port)} has no track in row {index}")
+            if row.source == "own" and slot.nets["S"] != group.bulk and (index, slot.name) not in sourced:
+                raise ValueError(f"the source of {slot.name} on {slot.nets['S']} meets neither the ring nor a unit below")
 
     # stubs from gates and drains to the top of the channel, and drains that rise to the unit above
     for index, (row, spots) in enumerate(zip(group.rows, placed)):
@@ -190,12 +213,13 @@ def draw(group, t):
         above = placed[index + 1] if row.link_up else [None] * len(spots)
         for (slot, x, y), upper in zip(spots, above):
             rising = {}
+            is_linked = (index, slot.name) in linked
             for port in ("G", "D"):
                 net = slot.nets.get(port)
-                if net in tracks[index]:
+                if net in tracks[index] and not (port == "D" and is_linked):
                     centre, metal = point(slot, x, y, port)
                     rising[port] = (centre, metal, net)
-            if upper is not None and slot.label != DUMMY:
+            if is_linked:
                 upper_slot, ux, uy = upper
                 rising["link"] = (point(slot, x, y, "D")[0], "Metal2", point(upper_slot, ux, uy, "S")[0])
             columns = sorted(centre[0] for centre, _, _ in rising.values())
@@ -209,6 +233,9 @@ def draw(group, t):
                         raise ValueError(f"the drain of {slot.name} and the source above it are not in one column")
                     router.vwire("Metal2", sx, sy, goal[1])
                     router.via("Metal1", sx, goal[1])
+                    # the link crosses this row's channel, so a shared net takes its track there
+                    if slot.nets["D"] in tracks[index]:
+                        router.via("Metal2", sx, tracks[index][slot.nets["D"]])
                     continue
                 if metal == "Metal1":
                     router.via("Metal1", sx, sy)
@@ -221,7 +248,7 @@ def draw(group, t):
         for slot, x, y in spots:
             box = extent(slot.device, BODY_LAYERS)
             body += db.Box(*_moved((box.left, box.bottom, box.right, box.top), x, y, slot.mirrored))
-    for x, y in source_stacks:
+    for x, y, _ in source_stacks:
         body += db.Box(x - router.inner_pad // 2, y - router.inner_pad // 2, x + router.inner_pad // 2, y + router.inner_pad // 2)
     for band in bands:
         band[0], band[2] = body.left, body.right
@@ -246,7 +273,7 @@ def draw(group, t):
         raise ValueError("a net has two trunks")
     west = min(trunk_x.values(), default=outer[0])
     east = max(trunk_x.values(), default=outer[2])
-    level_ys = [y for ys in tracks for y in ys.values()] + [y for _, y in source_stacks]
+    level_ys = [y for ys in tracks for y in ys.values()] + [y for _, y, _ in source_stacks]
     bottom = min(level_ys)
     summit = outer[3] + PIN_ROOM
     for ys in tracks:
@@ -254,11 +281,11 @@ def draw(group, t):
             router.hwire("Metal3", y, west, east)
             if net in trunk_x:
                 router.via("Metal3", trunk_x[net], y)
-    for x, y in source_stacks:
-        if group.source_port not in trunk_x:
-            raise ValueError(f"the source port {group.source_port} has no trunk")
-        router.hwire("Metal3", y, trunk_x[group.source_port], x)
-        router.via("Metal3", trunk_x[group.source_port], y)
+    for x, y, port in source_stacks:
+        if port not in trunk_x:
+            raise ValueError(f"the source port {port} has no trunk")
+        router.hwire("Metal3", y, trunk_x[port], x)
+        router.via("Metal3", trunk_x[port], y)
     for net, x in trunk_x.items():
         router.vwire("Metal4", x, bottom, summit - half)
         canvas.pin("Metal4", net, (x - half, summit - PIN_ROOM, x + half, summit))
@@ -271,5 +298,7 @@ def draw(group, t):
             nets = dict(slot.nets, B=group.bulk)
             lines.append(f"X{slot.name} {' '.join(nets[port] for port in slot.device.ports)} {slot.device.name}")
             parts.setdefault(slot.device.name, slot.device)
-    return Device(group.name, canvas.layout, canvas.cell, list(group.ports), lines,
-                  terminals=dict(canvas.pins), parts=list(parts.values()))
+    device = Device(group.name, canvas.layout, canvas.cell, list(group.ports), lines,
+                    terminals=dict(canvas.pins), parts=list(parts.values()))
+    device.ring = ring if group.ring else None
+    return device

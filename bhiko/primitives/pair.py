@@ -95,7 +95,8 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
             else:
                 nets = {"D": "D" + label, "G": "G" + label, "S": source}
                 slots.append(Slot(f"{label}{count[label]}", label, unit, nets))
-        built.append(Row(slots, ["GA", "GB", "DA", "DB"], "rail" if tie_source else "line"))
+        # empty tracks hold the drains apart from the gates and from each other
+        built.append(Row(slots, ["GA", "GB", None, "DA", None, "DB"], "rail" if tie_source else "line"))
 
     ports = ["DA", "DB", "GA", "GB"] + ([] if tie_source else ["S"]) + [bulk]
     group = Group(name, kind, bulk, built, left=["GA", "DA"] + ([] if tie_source else ["S"]), right=["GB", "DB"],

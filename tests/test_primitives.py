@@ -234,7 +234,7 @@ def test_longer_trunk_within_one_grid_step_passes(built, tmp_path, extra, equal)
     if equal:
         matching.check_equal(changed, SMALL_PAIR, [("GA", "GB")], 5)
     else:
-        with pytest.raises(matching.MatchError, match="Metal4: GA 7.4 um, GB 7.41 um"):
+        with pytest.raises(matching.MatchError, match="Metal4: GA 8.42 um, GB 8.43 um"):
             matching.check_equal(changed, SMALL_PAIR, [("GA", "GB")], 5)
 
 

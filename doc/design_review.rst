@@ -498,8 +498,9 @@ the guard check were built. Each failing case was seen in a build or a test.
      - Open. The OTA's layout (build order 4) must route the inverting
        input out of the pair inside its own guard, for example with
        guard_gate units and VREF tracks beside the GA track.
-     - Not written yet. The guard check on the OTA and then on the block
-       will hold it.
+     - Not written yet. The laid-out OTA of step 7 still routes INN through
+       the plain pair, and the guard check on it fails (finding 71). The
+       block's layout (build order 6) must bring INN out inside the guard.
 
 Findings 33 to 41 came from a fresh probe of the new primitives at commit
 6a2ed93. It drew 93 random and fixed requests of the array and the string
@@ -668,8 +669,11 @@ folder and are not in the repository. Every other figure names its run.
        drain current of MPOUT by name. The extracted netlist renumbers the
        devices, so the row cannot be measured this way after layout.
      - medium
-     - Open. The layout step must measure it without a device name.
-     - The row stays pending with the OTA's layout (plan:cell:rld_ota).
+     - The bench reads the current of a copy of MPOUT whose gate and drain
+       follow net a and OUT (the OTA document, Benches).
+     - tests/test_ota.py holds the copy within 0.2% of the device on the
+       schematic at slow_cold, and signoff judges the row on the extracted
+       netlist.
 
 A fresh reader then received the OTA's requirements, the plan and the OTA
 document at commit 810f503, and hunted for faults it could show with a
@@ -1029,6 +1033,81 @@ terms and the zero's sign as claimed.
      - tests/test_sizing.py refuses 0.999 times the first stage at
        slow_hot and takes 1.001 times, with the rest by hand.
 
+Review of the OTA's layout
+--------------------------
+
+A fresh reader received the layout step's requirements and the plan at
+commit 036afed and hunted for faults in the OTA's layout, the bank and
+channel helpers, the dummy units and the copy of MPOUT. It ran signoff
+extract and signoff sim at tt in its own copy, and the project's guard
+check on the OTA. It did not run DRC, the benches at the other corners, the
+start-up bench or the current bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 71
+     - The guard check on the OTA, ``python -m bhiko.checks.guard
+       build/gds/rld_ota.gds rld_ota INN INP``, prints GUARD FAIL with 46
+       faults: 20 gate straps on Metal1, 20 stubs on Metal2, 4 GA tracks on
+       Metal3, the trunk and the pin's track. This is finding 32 on the
+       built OTA.
+     - high
+     - Open. It belongs with the block's driven guard (build order 6).
+     - Not written yet. plan:doc:design_review lists it.
+   * - 72
+     - The class-AB loop's translinear partners lay far apart: MPC 180 um
+       from the centre of MPB2, in another ntap ring, and MNC 116 um and
+       four rows from MNB2. A gradient would shift the quiescent current,
+       and mismatch runs do not model gradients.
+     - medium
+     - MNC lies under the middle of MNB2 and MPC under the middle of MPB2,
+       each in a row of its own drawn the same way round as its partner.
+     - tests/test_ota_layout.py places each within 15 um of its partner's
+       centre, with the same orientation.
+   * - 73
+     - The OTA document and signoff/pending still described the OTA as not
+       laid out, and no picture, area or table of rows was committed.
+     - medium
+     - The document has the layout, the picture and the table of rows, and
+       the OTA's rows left the pending list.
+     - signoff reports a pending row under which nothing fails.
+   * - 74
+     - Under mismatch the copy of MPOUT has its own sample. At tt the
+       reader's samples 2, 5 and 9 gave 0.4%, -1.1% and 0.4% between the
+       copy and the five extracted fingers.
+     - low
+     - None needed: the row is judged at the corners only, where the copy
+       is exact. The OTA document says so.
+     - tests/test_ota.py at slow_cold, and the OTA document.
+   * - 75
+     - A row of a group with sources on two nets and ``source="line"`` drew
+       a Metal1 line that joined them and crossed a unit tied to the rail,
+       which signoff extract then reported as a short to VSS.
+     - low
+     - A line row refuses sources on more than one net, on a net other
+       than its trunk, and a line that would cross a source it does not
+       join.
+     - tests/test_ota_layout.py refuses the three cases, with the two nets
+       in both orders, and draws a line on one net.
+   * - 76
+     - The layout's comment said a and b sit beside the rails, where a has
+       an empty track below VDD and the drops cross every track between a
+       part and its own. The largest coupling onto a, 212 of 570 fF, was to
+       d1 in the pairs' full-width row tracks.
+     - low
+     - The comment says what is drawn. The banks' row tracks run only from
+       their trunk to their last stub. The pairs' keep the full width so
+       that both sides' routes stay equal.
+     - tests/test_ota_layout.py compares a trimmed and a full row, and the
+       OTA document's parasitics table gives what each net's wiring costs.
+
 Runs
 ----
 
@@ -1061,5 +1140,9 @@ passive_arrays.py     Cint, the 100:1 array and Rin against ngspice, the MIM
                       spacing to the bottom plates in guarded_route
 pair_gates.py         the ota bench with two and with four gates per pair
                       finger at every corner
-ota_crossings.py      the ota bench at the corner crossings
+ota_crossings.py      the ota bench at the corner crossings, on the
+                      schematic or with ``extracted`` on signoff's
+                      extracted OTA
+ota_parasitics.py     the ota bench on the extracted OTA with groups of its
+                      wiring capacitors left out
 ===================== =====================================================

@@ -121,7 +121,8 @@ Their sources, servo and loads are ideal bench elements.
   Two OTAs with their own supplies. The first (xdut) runs open loop and
   unloaded. A 1e9 H inductor from OUT to INN and 1 F from INN to VREF hold
   its operating point and open the loop above a few mHz. An op gives
-  ``supply_ua`` (VDD and IBIAS) and ``iq_ua`` (the drain current of MPOUT).
+  ``supply_ua`` (VDD and IBIAS) and ``iq_ua``, the drain current of MPOUT
+  read from a copy of it (see below).
   An ac run gives ``dc_gain_db`` at 0.1 Hz and ``gbw_khz`` at the 0 dB
   crossing, another ``rout_kohm``, the output impedance at 5 kHz, and a
   noise run ``vn_uvrms`` from 0.5 to 100 Hz. The second (xfol) is a
@@ -146,10 +147,132 @@ Their sources, servo and loads are ideal bench elements.
   VDD ramps from 0 in 10 us and IBIAS with it. The OTA is a follower of VREF
   (VDD / 2) on the RLD load. It prints ``error_mv``, the distance of OUT
   from VREF at 2 ms, and ``settle_us``, the last time it was 20 mV away.
+  The transient takes steps of at most 0.1 us. With 1 us the extracted OTA
+  stopped at slow_cold on a timestep too small, 24 us after the ramp, at a
+  different inner node in each of two extractions.
 
-``iq_ua`` reads a device by its name, so it works on the schematic only.
-The extracted netlist renumbers devices, and the layout step must measure
-the output stage's current another way.
+The extracted netlist renumbers the devices, so no bench can read MPOUT's
+current by name. The ota bench therefore holds a copy of MPOUT (XMREP, the
+same 20/4 um in five fingers) on a supply of its own, with its gate driven
+to v(xdut.a) by a behavioural source and its drain to v(out) by a VCVS, and
+reads its drain current. Net a keeps its name in the extracted netlist,
+because signoff names the nets after the schematic's. On the schematic the
+copy agrees with the device within 0.2% at slow_cold
+(tests/test_ota.py). At the four corners it gave 0.4059, 0.3865, 0.4255
+and 0.3307 uA (``signoff sim signoff/rld_integrator.toml ota --schematic``
+at commit 036afed), the device's own figures of ``make ota`` at commit
+f1719db to four digits. Under mismatch the copy has its own sample, so its reading is then
+not the device's. The row is judged at the corners only.
+
+Layout
+------
+
+``blocks/rld_ota/layout.py`` draws the OTA from bhiko's primitives, and
+``make cells`` writes it to ``build/gds/rld_ota.gds``. signoff compares it
+with the xschem netlist of ``xschem/rld_ota.sch``. The NMOS parts stand in
+a lower tier and the PMOS parts in an upper one, with one channel of Metal5
+tracks between them. The input pair lies under its load pair.
+
+.. image:: rld_ota_layout.png
+   :width: 100%
+
+=============== ================================================ ==========================================
+part            drawn by                                         holds
+=============== ================================================ ==========================================
+input pair      ``pair("nmos", 200, 10, units=20, stack=2,       XPAIRA and XPAIRB, a dummy unit at each
+                rows=4)``                                        end of the four rows
+NMOS bank       ``bank`` of six rows in a ptap ring              the IBIAS diode, tail, vbp and PMOS
+                                                                 reference units, the sink from B, MNC,
+                                                                 MNB2, the output units and XNB1
+Rz              ``res_string(1, 20, 38)``                        38 segments over the substrate, a dummy
+                                                                 segment at each end
+Cc              ``cmim(44.67, 44.67)``                           the Miller capacitor
+load pair       ``pair("pmos", 80, 10, units=8, stack=8,         XLOADA and XLOADB, sources on VDD
+                rows=4, tie_source=True)``
+PMOS bias       ``bank`` of five rows in an ntap ring            the PMOS reference, the source into A
+                                                                 and two vbn units
+PMOS output     ``bank`` of three rows in an ntap ring           MPC, MPB2, VBNS2, MPOUT and MPB1
+=============== ================================================ ==========================================
+
+A bank is a group of unit rows. A unit's drain rises straight to the source
+of the unit above it where the two share a net, so each chain of the
+schematic (the sink from B, the source into A, both references) stands in
+one column and needs no track for its inner nodes. MNC lies under the middle
+of the six MNB2 units and MPC under the middle of the six MPB2 units, the
+same way round, because each is half of a translinear loop with them.
+MNB2 and MPB2 are single devices of twelve fingers in the schematic, and six
+units of two 1 um fingers in the layout, which LVS merges.
+
+Every part brings its nets out on Metal4 trunks beside its ring, and every
+trunk runs straight on to its net's track. Each ring reaches the VSS or VDD
+track through a via stack. INP, INN, OUT, IBIAS, VDD and VSS are labelled
+on their Metal5 tracks at the cell's west edge, where the integrator's
+wiring will meet them.
+
+The end dummies of the stacked units have inner diffusions that connect to
+nothing, so they are not shorted devices, and LVS would count them. The
+schematic therefore lists them as dummy units (XDPAIR, XDLOAD, XDNB, XDPB)
+with every pin on the ring's rail. The single-gate dummies of the MNC and
+MPC rows and of the PMOS output bank are shorted and dropped.
+
+The cell is 825.23 by 145.29 um. The inverting input is not yet inside a
+driven guard (see the design review's finding 32). The guard check,
+``python -m bhiko.checks.guard build/gds/rld_ota.gds rld_ota INN INP``,
+reports it open at the gate straps, stubs and tracks of the pair's side A.
+
+Parasitics
+~~~~~~~~~~
+
+The first extraction missed the GBW row, at 149.66 kHz at slow_hot, with
+the follower's margin at 60.31 degrees. Coupling to the class-AB gates a
+and b cost the most: leaving out the 89 fF between b and OUT alone gave
+back 32 of the 54 kHz in a scratch copy of the bench. Three changes mended it:
+
+1. Empty tracks beside a, b and OUT in the channel and in the banks' rows,
+   with a and b at the channel's two edges. GBW came to 200.65 kHz, and the
+   least margin to 60.99 degrees at fast_cold.
+2. An empty track between a pair's gate and drain tracks and between its
+   two drains, which cut the coupling from a to d1 (740 fF in the first
+   extraction), and an empty track between a and VDD. The margin came to
+   64.78 degrees at fast_cold and GBW to 204.6 kHz at slow_hot (commit
+   036afed).
+3. Row tracks of the banks that run only from their trunk to their last
+   stub, an empty track beside tail, and MNC and MPC moved next to their
+   partners (see above). This is the layout that the rows below were
+   judged on.
+
+The first two runs were of the layout as it stood before commit 036afed,
+which the history does not hold. ``doc/runs/ota_parasitics.py`` shows what
+each group of wiring capacitance costs. At commit 6865b55 it gave the
+following (the pair's tracks still full width, as they stay).
+
+========== ======================== ======= ======
+corner     capacitors left out      gbw_khz pm_deg
+========== ======================== ======= ======
+slow_hot   nothing                  204.6   65.95
+slow_hot   every one                203.3   75.16
+slow_hot   on a                     208.2   68.76
+slow_hot   on b                     222.0   67.32
+slow_hot   on d1                    205.5   67.12
+slow_hot   on OUT                   216.9   66.74
+slow_hot   on tail                  188.9   68.96
+slow_hot   on INN and INP           200.5   67.65
+slow_hot   on the bias nets         189.9   69.25
+fast_cold  nothing                  442.8   64.78
+fast_cold  every one                440.2   72.93
+fast_cold  on a                     455.1   68.66
+fast_cold  on b                     487.1   63.84
+fast_cold  on d1                    448.1   66.73
+fast_cold  on OUT                   477.8   64.97
+fast_cold  on tail                  402.2   66.76
+fast_cold  on INN and INP           433.5   67.59
+fast_cold  on the bias nets         404.1   66.10
+========== ======================== ======= ======
+
+No single group dominates any more. Wiring capacitance as a whole costs
+8 to 9 degrees of the follower's margin, and some of it (on tail and on the
+bias nets) raises the measured GBW. The pair's row tracks keep the group's
+full width, because both sides' routes must stay equal.
 
 Rows
 ----

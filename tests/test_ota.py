@@ -71,6 +71,24 @@ def test_copy_of_mpout_reads_its_current(netlists, tmp_path):
     assert measured["iq_ua"] == pytest.approx(measured["iq_device_ua"], rel=0.002)
 
 
+def test_netlist_swap_keeps_the_bench_and_takes_the_new_subcircuit(netlists):
+    text = (netlists / "benches" / "rld_ota_tb.spice").read_text()
+    swapped = bench.with_netlist(text, ".subckt rld_ota INP INN OUT IBIAS VDD VSS\n.ends\n")
+    assert swapped.startswith(text.split(bench.SUBCIRCUITS)[0])
+    assert "rld_ota_pair_unit" not in swapped and swapped.rstrip().endswith(".end")
+
+
+def test_netlist_swap_refuses_a_deck_without_the_subcircuits():
+    with pytest.raises(bench.BenchError, match="no subcircuits of rld_ota"):
+        bench.with_netlist("* bench\nV1 a 0 1\n.end\n", ".subckt rld_ota A\n.ends\n")
+
+
+def test_netlist_swap_refuses_a_netlist_without_rld_ota(netlists):
+    text = (netlists / "benches" / "rld_ota_tb.spice").read_text()
+    with pytest.raises(bench.BenchError, match="no subcircuit rld_ota"):
+        bench.with_netlist(text, ".subckt nokit_ota A\n.ends\n")
+
+
 # tolerances, just inside and just past
 
 def hand_with(**figures):

@@ -225,3 +225,85 @@ def test_picture_command_fails_without_its_cell(ota_gds, tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1 and "holds no cell" in result.stderr
     assert not (tmp_path / "out.png").exists()
+
+
+def line_row(sources, port):
+    """One row of units between dummies, their sources joined on a line to the trunk port."""
+    unit = nmos(2, 1, tie=False)
+    filler = nmos(2, 1, tie=False, dummy=True)
+    slots = [Slot("DL", "D", filler, {"S": "VSS"})]
+    slots += [Slot(f"U{index}", f"U{index}", unit, {"D": "OUT", "G": "G", "S": source}) for index, source in enumerate(sources)]
+    slots.append(Slot("DR", "D", filler, {"S": "VSS"}))
+    nets = sorted(set(sources) - {"VSS"})
+    return Group("line_case", "nmos", "VSS", [Row(slots, ["G", "OUT"], "line", source_port=port)], ["G"] + nets, ["OUT"],
+                 ["G"] + nets + ["OUT", "VSS"])
+
+
+def test_source_line_on_one_net_is_drawn():
+    cell = draw(line_row(["p", "p", "VSS"], "p"), tech.tech())
+    assert "p" in cell.terminals
+
+
+@pytest.mark.parametrize("sources", [["p", "q"], ["q", "p"]])
+def test_source_line_that_would_join_two_nets_is_refused(sources):
+    with pytest.raises(ValueError, match="would join p, q to the trunk p"):
+        draw(line_row(sources, "p"), tech.tech())
+
+
+def test_source_line_on_another_net_than_its_trunk_is_refused():
+    with pytest.raises(ValueError, match="would join q to the trunk p"):
+        draw(line_row(["q", "q"], "p"), tech.tech())
+
+
+def test_source_line_across_a_source_it_does_not_join_is_refused():
+    with pytest.raises(ValueError, match="would cross the source of U1 on VSS"):
+        draw(line_row(["p", "VSS", "p"], "p"), tech.tech())
+
+
+# tracks that run only as far as they must
+
+def metal3_area(cell):
+    index = cell.layout.find_layer(*tech.LAYERS["Metal3"])
+    return db.Region(cell.cell.begin_shapes_rec(index)).merged().area()
+
+
+def test_trimmed_tracks_hold_less_metal_and_the_same_netlist():
+    full = draw(line_row(["p", "p", "VSS", "VSS"], "p"), tech.tech())
+    group = line_row(["p", "p", "VSS", "VSS"], "p")
+    group.trim = True
+    trimmed = draw(group, tech.tech())
+    assert metal3_area(trimmed) < metal3_area(full)
+    assert trimmed.spice == full.spice
+
+
+def test_trimmed_track_that_reaches_nothing_is_refused():
+    group = line_row(["p", "p"], "p")
+    group.trim = True
+    group.rows[0].tracks.append("spare")
+    with pytest.raises(ValueError, match="track of spare in row 0 reaches nothing"):
+        draw(group, tech.tech())
+
+
+# the class-AB loop's translinear partners
+
+def placed(device):
+    """Each labelled unit of a group as label: (x, y in um, mirrored)."""
+    found = {}
+    for instance in device.cell.each_inst():
+        if instance.prop_id:
+            box = instance.bbox()
+            found[instance.property(1)] = ((box.left + box.right) / 2000, (box.bottom + box.top) / 2000,
+                                           instance.trans.is_mirror())
+    return found
+
+
+@pytest.mark.parametrize("make, control, partner", [("nmos_bank", "MNC", "MNB2_"), ("pmos_output", "MPC", "MPB2_")])
+def test_class_ab_control_lies_beside_its_partner_drawn_the_same_way(make, control, partner):
+    units = placed(getattr(ota_layout, make)())
+    mine = units[control]
+    others = [spot for name, spot in units.items() if name.startswith(partner)]
+    assert len(others) == 6
+    centre_x = sum(x for x, _, _ in others) / 6
+    centre_y = sum(y for _, y, _ in others) / 6
+    assert abs(mine[0] - centre_x) < 15 and abs(mine[1] - centre_y) < 15
+    assert {mirrored for _, _, mirrored in others} == {mine[2]}

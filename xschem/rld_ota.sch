@@ -173,12 +173,12 @@ C {lab_pin.sym} 3500 -490 0 1 {name=l204 lab=VDD}
 C {lab_pin.sym} 3460 -450 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 3500 -410 0 1 {name=l206 lab=VDD}
 C {lab_pin.sym} 3540 -450 0 1 {name=l207 lab=VDD}
-C {rld_ota_nbias_unit.sym} 3500 -300 0 0 {name=XDNB[11:0]}
+C {rld_ota_nbias_unit.sym} 3500 -300 0 0 {name=XDNB[12:0]}
 C {lab_pin.sym} 3500 -340 0 1 {name=l208 lab=VSS}
 C {lab_pin.sym} 3460 -300 0 0 {name=l209 lab=VSS}
 C {lab_pin.sym} 3500 -260 0 1 {name=l210 lab=VSS}
 C {lab_pin.sym} 3540 -300 0 1 {name=l211 lab=VSS}
-C {rld_ota_pbias_unit.sym} 3500 -150 0 0 {name=XDPB[9:0]}
+C {rld_ota_pbias_unit.sym} 3500 -150 0 0 {name=XDPB[10:0]}
 C {lab_pin.sym} 3500 -190 0 1 {name=l212 lab=VDD}
 C {lab_pin.sym} 3460 -150 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 3500 -110 0 1 {name=l214 lab=VDD}

@@ -68,6 +68,7 @@ class Group:
     ports: list
     source_port: str | None = None   # a "line" row's sources go to this trunk
     ring: bool = True
+    trim: bool = False       # tracks run only from their trunk to their last stub, not the group's width
 
 
 def extent(device, layers):
@@ -178,6 +179,16 @@ def draw(group, t):
         if not joined:
             continue
         line = (min(rect[0] for rect in joined), low, max(rect[2] for rect in joined), high)
+        if row.source == "line":
+            nets = {slot.nets["S"] for (slot, _, _), join in zip(spots, joins) if join}
+            port = row.source_port or group.source_port
+            if len(nets) > 1 or (port and nets != {port}):
+                raise ValueError(f"the source line of row {index} would join {', '.join(sorted(nets))}"
+                                 + (f" to the trunk {port}" if port else ""))
+            for (slot, _, _), rect, join in zip(spots, rects, joins):
+                if not join and rect[2] > line[0] and rect[0] < line[2]:
+                    raise ValueError(f"the source line of row {index} would cross the source of {slot.name} "
+                                     f"on {slot.nets['S']}")
         canvas.box("Metal1", *line)
         if row.source == "rail":
             canvas.box("Metal1", line[0], rail_top, line[2], low)
@@ -208,6 +219,7 @@ def draw(group, t):
                 raise ValueError(f"the source of {slot.name} on {slot.nets['S']} meets neither the ring nor a unit below")
 
     # stubs from gates and drains to the top of the channel, and drains that rise to the unit above
+    reach = {}       # (row, net): x of every via onto that track
     for index, (row, spots) in enumerate(zip(group.rows, placed)):
         top = channel_tops[index]
         above = placed[index + 1] if row.link_up else [None] * len(spots)
@@ -236,11 +248,13 @@ def draw(group, t):
                     # the link crosses this row's channel, so a shared net takes its track there
                     if slot.nets["D"] in tracks[index]:
                         router.via("Metal2", sx, tracks[index][slot.nets["D"]])
+                        reach.setdefault((index, slot.nets["D"]), []).append(sx)
                     continue
                 if metal == "Metal1":
                     router.via("Metal1", sx, sy)
                 router.vwire("Metal2", sx, sy, top - half)
                 router.via("Metal2", sx, tracks[index][goal])
+                reach.setdefault((index, goal), []).append(sx)
 
     # the ring around every band, a rail between neighbouring bands
     body = db.Box()
@@ -276,9 +290,15 @@ def draw(group, t):
     level_ys = [y for ys in tracks for y in ys.values()] + [y for _, y, _ in source_stacks]
     bottom = min(level_ys)
     summit = outer[3] + PIN_ROOM
-    for ys in tracks:
+    for index, ys in enumerate(tracks):
         for net, y in ys.items():
-            router.hwire("Metal3", y, west, east)
+            if group.trim:
+                xs = reach.get((index, net), []) + ([trunk_x[net]] if net in trunk_x else [])
+                if not xs:
+                    raise ValueError(f"the track of {net} in row {index} reaches nothing")
+                router.hwire("Metal3", y, min(xs), max(xs))
+            else:
+                router.hwire("Metal3", y, west, east)
             if net in trunk_x:
                 router.via("Metal3", trunk_x[net], y)
     for x, y, port in source_stacks:

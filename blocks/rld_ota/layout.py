@@ -25,15 +25,16 @@ TAB = 3000           # the capacitor's plate tabs reach this far past its bottom
 PIN_LENGTH = 2000
 
 # Channel tracks, bottom first, None for an empty one. Coupling onto the class-AB gates a and b
-# costs the most GBW and margin, so they keep to the channel's edges beside the rails, and OUT
-# lies between cz, which moves with it, and an empty track.
+# costs the most GBW and margin, so they keep to the channel's edges, b beside VSS and a an
+# empty track below VDD, and OUT lies between cz, which moves with it, and an empty track.
+# The drops still cross every track between a part and its own track.
 TRACKS = ["VSS", "b", None, "tail", "INN", "INP", "IBIAS", "vbn", "d1", "cz", "OUT", None, "vbp", "pref", None,
           "a", None, "VDD"]
 # inner nets of a group, which keep to their trunk
 LOCAL = ["nbm", "pbm"]
 # a group's row tracks, lowest first, with an empty track beside each of the sensitive nets
 ROW_ORDER = ["b", "IBIAS", "tail", "vbp", "pref", "vbn", "nbm", "pbm", "d1", "a", "OUT"]
-SENSITIVE = {"a", "b", "OUT"}
+SENSITIVE = {"a", "b", "OUT", "tail"}
 
 
 def _moved(rect, x, y):
@@ -48,15 +49,15 @@ def bank(name, kind, rows, left, right, filler):
     """A group of unit rows, bottom first, each row a dict of its slots and source style.
 
     Every slot is (instance, device, nets) or None for a dummy of the row's filler, and each
-    row gets a dummy at both ends. The lowest row is mirrored and the rows alternate above it,
-    so a unit's drain column lies under the source column of the unit above it, and a drain
-    and a source on one net join straight up. A row's tracks are the nets that its gates and
-    its unlinked drains need.
+    row gets a dummy at both ends. The lowest row is mirrored and the rows alternate above it
+    unless a row says otherwise, so a unit's drain column lies under the source column of the
+    unit above it, and a drain and a source on one net join straight up. A row's tracks are
+    the nets that its gates and its unlinked drains need.
     """
     bulk = "VSS" if kind == "nmos" else "VDD"
     built = []
     for index, spec in enumerate(rows):
-        mirrored = index % 2 == 0
+        mirrored = spec.get("mirrored", index % 2 == 0)
         fill = spec.get("filler", filler)
         slots = [Slot(f"D{index}L", DUMMY, fill, {"S": bulk}, mirrored)]
         for position, entry in enumerate(spec["slots"]):
@@ -94,7 +95,7 @@ def bank(name, kind, rows, left, right, filler):
                 row.tracks.append(None)
             row.tracks.append(net)
     ports = left + right + [bulk]
-    return draw(Group(name, kind, bulk, built, left, right, ports), techmod.tech())
+    return draw(Group(name, kind, bulk, built, left, right, ports, trim=True), techmod.tech())
 
 
 def unit(prefix, count):
@@ -123,7 +124,7 @@ def nmos_bank():
 
     # places for the plain mirror units, nearest the middle first: the IBIAS diode, then vbp, then the tail
     free = [(0, 2), (0, 9), (0, 10)] + [(row, column) for row in (1, 2, 3) for column in range(2, 11)]
-    free += [(4, column) for column in (1, 2, 9, 10, 11)]
+    free += [(4, column) for column in (0, 1, 2, 9, 10, 11)]
     free.sort(key=lambda spot: ((spot[1] - 5.5) ** 2 + (2 * (spot[0] - 2)) ** 2, spot))
     singles = ([b(f"BIAS{index}", "IBIAS") for index in range(5)] + [b(f"VBPS{index}", "vbp") for index in range(3)]
                + [b(f"TAIL{index}", "tail") for index in range(25)])
@@ -135,20 +136,23 @@ def nmos_bank():
         grid[level][11] = sink[1][level]
         grid[level][1] = ref[level]
     grid[0][3:9] = mnb2
-    grid[4][0] = mnc
     grid[4][3:9] = nout[:3] + [nb1] + nout[3:]
 
-    rows = [dict(slots=grid[0], source="line", port="nbm", link=True, filler=filler)]
+    # MNC lies under the middle of MNB2, its translinear partner, drawn the same way round
+    control_row = [None] * 12
+    control_row[5] = mnc
+    rows = [dict(slots=control_row, source="line", port="b", mirrored=False,
+                 filler=nmos(1, 10, tie=False, dummy=True)),
+            dict(slots=grid[0], source="line", port="nbm", link=True, mirrored=False)]
     rows += [dict(slots=grid[level], link=level < 4) for level in range(1, 5)]
     return bank("rld_ota_nbank", "nmos", rows, ["IBIAS", "vbn", "nbm", "a"], ["tail", "vbp", "pref", "b", "OUT"],
                 filler)
 
 
 def pmos_bias():
-    """The PMOS reference and the source into A, as chains, and the class-AB control MPC over the source."""
+    """The PMOS reference and the source into A, each as chains of units."""
     bias = pmos(2, 10, stack=2, tie=False)
     filler = pmos(2, 10, stack=2, tie=False, dummy=True)
-    control = pmos(1, 10, tie=False)
 
     def p(name, drain, source="VDD"):
         return (name, bias, {"D": drain, "G": "pref", "S": source})
@@ -158,21 +162,26 @@ def pmos_bias():
     ref = [p("PREFH0", "pm0"), p("PREFL0", "pref", "pm0"), p("PREFH1", "pm1"), p("PREFL1", "pref", "pm1")]
     rows = [dict(slots=[source[0][level], ref[level], source[1][level]], source="rail" if level == 0 else "own",
                  link=True) for level in range(4)]
-    rows.append(dict(slots=[("MPC", control, {"D": "b", "G": "vbp", "S": "a"}), p("VBNS0", "vbn"), p("VBNS1", "vbn")]))
-    return bank("rld_ota_pbias", "pmos", rows, ["pref", "vbn"], ["a", "b", "vbp"], filler)
+    rows.append(dict(slots=[None, p("VBNS0", "vbn"), p("VBNS1", "vbn")]))
+    return bank("rld_ota_pbias", "pmos", rows, ["pref", "vbn"], ["a"], filler)
 
 
 def pmos_output():
-    """MPOUT, and the PMOS translinear loop's MPB1 and MPB2 (twelve gates of MPC's size)."""
+    """MPOUT, the class-AB control MPC, and the PMOS translinear loop's MPB1 and MPB2 (twelve gates of MPC's size)."""
     replica = pmos(2, 10, fingers=2, tie=False)
     filler = pmos(2, 10, fingers=2, tie=False, dummy=True)
     mpb2 = [(f"MPB2_{index}", replica, {"D": "vbp", "G": "vbp", "S": "pbm"}) for index in range(6)]
     mirror = ("VBNS2", pmos(2, 10, stack=2, tie=False), {"D": "vbn", "G": "pref", "S": "VDD"})
     output = ("MPOUT", pmos(20, 4, fingers=5, tie=False), {"D": "OUT", "G": "a", "S": "VDD"})
     mpb1 = ("MPB1", pmos(4, 4, tie=False), {"D": "pbm", "G": "pbm", "S": "VDD"})
-    rows = [dict(slots=mpb2, source="line", port="pbm"),
+    control = ("MPC", pmos(1, 10, tie=False), {"D": "b", "G": "vbp", "S": "a"})
+
+    # MPC lies under the middle of MPB2, its translinear partner, drawn the same way round
+    rows = [dict(slots=[None, None, control, None, None, None], source="line", port="a", mirrored=False,
+                 filler=pmos(1, 10, tie=False, dummy=True)),
+            dict(slots=mpb2, source="line", port="pbm", mirrored=False),
             dict(slots=[None, mirror, output, mpb1, None, None], source="rail")]
-    return bank("rld_ota_pout", "pmos", rows, ["a", "pbm", "vbp", "pref"], ["vbn", "OUT"], filler)
+    return bank("rld_ota_pout", "pmos", rows, ["a", "pbm", "vbp", "pref"], ["vbn", "OUT", "b"], filler)
 
 
 def parts():

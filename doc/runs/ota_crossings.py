@@ -1,4 +1,10 @@
-"""The ota bench at the corner crossings outside CI: .venv/bin/python doc/runs/ota_crossings.py"""
+"""The ota bench at the corner crossings outside CI: .venv/bin/python doc/runs/ota_crossings.py [extracted]
+
+With extracted, the OTA is signoff's extracted netlist (signoff extract signoff/rld_integrator.toml rld_ota).
+"""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from bhiko import bench
 from bhiko.spec import Corner
@@ -13,7 +19,11 @@ CROSSINGS = (
     Corner("fs_typical", "fs", 1.2, 27, "typ", "typ"),
 )
 
+if sys.argv[1:] not in ([], ["extracted"]):
+    sys.exit("ota_crossings: the only argument is extracted")
+netlist = bench.EXTRACTED_OTA if sys.argv[1:] else None
+with ThreadPoolExecutor(2) as pool:
+    results = list(pool.map(lambda corner: bench.run_ota(corner, netlist=netlist), CROSSINGS))
 print("corner                   " + "  ".join(f"{name:>10}" for name in bench.OTA_FIGURES))
-for corner in CROSSINGS:
-    figures = bench.run_ota(corner)
+for corner, figures in zip(CROSSINGS, results):
     print(f"{corner.name:<24} " + "  ".join(f"{figures[name]:10.4g}" for name in bench.OTA_FIGURES))

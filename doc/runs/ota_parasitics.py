@@ -10,7 +10,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 from bhiko import bench, spec, spice
 
-EXTRACTED = bench.ROOT / "build" / "extracted" / "rld_ota.spice"
 FIGURES = ("gbw_khz", "pm_deg")
 EVERY = "every"
 GROUPS = [
@@ -39,9 +38,9 @@ def without(netlist, nets):
 
 
 def run(corner, nets):
-    deck = bench.read_deck(bench.OTA_BENCH, "ota bench")
-    cut = deck.index("* expanding   symbol:  rld_ota.sym")
-    title, _, body = (deck[:cut] + without(bench.read_deck(EXTRACTED, "extracted OTA"), nets) + ".end\n").partition("\n")
+    deck = bench.with_netlist(bench.read_deck(bench.OTA_BENCH, "ota bench"),
+                              without(bench.read_deck(bench.EXTRACTED_OTA, "extracted OTA"), nets))
+    title, _, body = deck.partition("\n")
     return spice.values(spice.run(f"{title}\n{bench.header(corner)}{body}"), FIGURES)
 
 

@@ -215,7 +215,8 @@ schematic therefore lists them as dummy units (XDPAIR, XDLOAD, XDNB, XDPB)
 with every pin on the ring's rail. The single-gate dummies of the MNC and
 MPC rows and of the PMOS output bank are shorted and dropped.
 
-The cell is 825.23 by 145.29 um. The inverting input is not yet inside a
+The cell is 825.23 by 145.29 um, 119,898 um2 by signoff's figure
+rld_ota.area_um2 at commit 040eea2. The inverting input is not yet inside a
 driven guard (see the design review's finding 32). The guard check,
 ``python -m bhiko.checks.guard build/gds/rld_ota.gds rld_ota INN INP``,
 reports it open at the gate straps, stubs and tracks of the pair's side A.
@@ -238,71 +239,79 @@ back 32 of the 54 kHz in a scratch copy of the bench. Three changes mended it:
    036afed).
 3. Row tracks of the banks that run only from their trunk to their last
    stub, an empty track beside tail, and MNC and MPC moved next to their
-   partners (see above). This is the layout that the rows below were
-   judged on.
+   partners (see above). The margin came to 65.57 degrees at fast_cold
+   and GBW to 189.0 kHz at slow_hot (commit 040eea2). This is the layout
+   that the rows below were judged on.
 
 The first two runs were of the layout as it stood before commit 036afed,
 which the history does not hold. ``doc/runs/ota_parasitics.py`` shows what
-each group of wiring capacitance costs. At commit 6865b55 it gave the
-following (the pair's tracks still full width, as they stay).
+each group of wiring capacitance costs. At commit 040eea2 it gave the
+following.
 
 ========== ======================== ======= ======
 corner     capacitors left out      gbw_khz pm_deg
 ========== ======================== ======= ======
-slow_hot   nothing                  204.6   65.95
-slow_hot   every one                203.3   75.16
-slow_hot   on a                     208.2   68.76
-slow_hot   on b                     222.0   67.32
-slow_hot   on d1                    205.5   67.12
-slow_hot   on OUT                   216.9   66.74
-slow_hot   on tail                  188.9   68.96
-slow_hot   on INN and INP           200.5   67.65
-slow_hot   on the bias nets         189.9   69.25
-fast_cold  nothing                  442.8   64.78
-fast_cold  every one                440.2   72.93
-fast_cold  on a                     455.1   68.66
-fast_cold  on b                     487.1   63.84
-fast_cold  on d1                    448.1   66.73
-fast_cold  on OUT                   477.8   64.97
-fast_cold  on tail                  402.2   66.76
-fast_cold  on INN and INP           433.5   67.59
-fast_cold  on the bias nets         404.1   66.10
+slow_hot   nothing                  189.0   67.54
+slow_hot   every capacitor          203.3   75.16
+slow_hot   on a                     190.6   70.51
+slow_hot   on b                     209.0   69.43
+slow_hot   on d1                    190.1   68.75
+slow_hot   on OUT                   205.4   68.42
+slow_hot   on tail                  185.7   68.48
+slow_hot   on INN and INP           185.2   69.29
+slow_hot   on the bias nets         185.9   68.46
+fast_cold  nothing                  398.8   65.57
+fast_cold  every capacitor          440.2   72.93
+fast_cold  on a                     406.7   69.86
+fast_cold  on b                     455.9   64.81
+fast_cold  on d1                    403.9   67.55
+fast_cold  on OUT                   444.5   65.28
+fast_cold  on tail                  389.8   66.34
+fast_cold  on INN and INP           390.7   68.44
+fast_cold  on the bias nets         389.4   65.74
 ========== ======================== ======= ======
 
-No single group dominates any more. Wiring capacitance as a whole costs
-8 to 9 degrees of the follower's margin, and some of it (on tail and on the
-bias nets) raises the measured GBW. The pair's row tracks keep the group's
-full width, because both sides' routes must stay equal.
+No single group dominates any more. Wiring capacitance as a whole costs 7
+to 8 degrees of the follower's margin. Some of it, on tail, the inputs and
+the bias nets, raises the measured GBW, which is why trimming the banks'
+tracks lowered GBW at slow_hot from 204.6 to 189.0 kHz while it raised the
+margin. The pair's row tracks keep the group's full width, because both
+sides' routes must stay equal.
 
 Rows
 ----
 
-signoff judges every row on the schematic (the ROW/schematic items) at tt,
-slow_hot, fast_cold and slow_cold, and ota_dc_gain also over 20 mismatch
-samples at tt. The locked ota_dc_gain row is judged over its samples at tt
-only, so the project's row ota_dc_gain_corners holds the same figure at
-every corner. The rows on the extracted netlist stay pending until the OTA
-is laid out. These are the worst figures of ``signoff run
-signoff/rld_integrator.toml --only spec`` at commit f1719db.
+signoff judges every row on the extracted netlist at tt, slow_hot,
+fast_cold and slow_cold, and ota_dc_gain also over 20 mismatch samples at
+tt. The locked ota_dc_gain row is judged over its samples at tt only, so
+the project's row ota_dc_gain_corners holds the same figure at every
+corner. The extracted figures are the worst of ``signoff run
+signoff/rld_integrator.toml --only drc,lvs,pex,spec`` at commit 040eea2,
+and the schematic's those of ``signoff sim signoff/rld_integrator.toml
+BENCH --schematic`` for the benches ota, current and startup at commit
+036afed, whose schematic differs from 040eea2's by one dummy unit of each
+kind.
 
-========================== ================ ========== ==================
-row                        limit            worst      where
-========================== ================ ========== ==================
-ota_dc_gain                at least 70 dB   84.96 dB   tt, mismatch sample 18
-ota_dc_gain_corners        at least 70 dB   80.90 dB   slow_hot
-ota_gbw                    at least 150 kHz 203.4 kHz  slow_hot
-ota_supply_current         at most 1.5 uA   1.225 uA   fast_cold
-ota_output_quiescent       at most 0.6 uA   0.425 uA   fast_cold
-ota_sink_current           at least 1.5 uA  74.2 uA    slow_hot
-ota_source_current         at least 1.5 uA  14.0 uA    slow_hot
-ota_follower_phase_margin  at least 60 deg  71.42 deg  fast_cold
-ota_input_noise            at most 1.6 uVrms 1.446     slow_hot
-ota_startup                at most 20 mV    0.79 mV    fast_cold
-========================== ================ ========== ==================
+========================== ================= ========== ========== ====================
+row                        limit             schematic  extracted  worst corner
+========================== ================= ========== ========== ====================
+ota_dc_gain                at least 70 dB    84.96 dB   85.27 dB   tt, mismatch samples
+ota_dc_gain_corners        at least 70 dB    80.90 dB   80.91 dB   slow_hot
+ota_gbw                    at least 150 kHz  203.4 kHz  189.0 kHz  slow_hot
+ota_supply_current         at most 1.5 uA    1.225 uA   1.225 uA   fast_cold
+ota_output_quiescent       at most 0.6 uA    0.425 uA   0.426 uA   fast_cold
+ota_sink_current           at least 1.5 uA   74.2 uA    74.2 uA    slow_hot
+ota_source_current         at least 1.5 uA   14.0 uA    14.0 uA    slow_hot
+ota_follower_phase_margin  at least 60 deg   71.41 deg  65.57 deg  fast_cold
+ota_input_noise            at most 1.6 uVrms 1.446      1.446      slow_hot
+ota_startup                at most 20 mV     0.79 mV    0.75 mV    fast_cold
+========================== ================= ========== ========== ====================
 
-The 20 mismatch samples at tt gave 84.96 to 86.06 dB in the same run. The start-up run
-settled within 20 mV of VREF after 47.0 us at slow_cold and 39.6 us at
-fast_cold, and stayed there.
+The 20 mismatch samples gave 84.96 to 86.06 dB on the schematic and 85.27 to
+86.07 dB on the extracted netlist. The samples differ between the two,
+because extraction orders the devices differently. Extraction costs
+14 kHz of GBW at slow_hot and 6 degrees of the follower's margin at
+fast_cold. It leaves the DC figures and the noise as they were.
 
 Each figure of the ota bench at each corner, without mismatch, and the hand
 calculation below are in the tables that ``make ota`` writes
@@ -379,6 +388,25 @@ fs, 27 C, 1.2 V          1.207     0.406  73.94  85.10      282.6   83.3      1.
 
 The least follower margin of all, 67.0 degrees, is at slow transistors with
 fast passives, which no configured corner combines.
+
+``doc/runs/ota_crossings.py extracted`` ran the same crossings on the
+extracted OTA at commit 040eea2. Every figure met its row, but the margin
+at slow transistors with fast passives comes within 2 degrees of the limit.
+
+======================== ========= ====== ====== ========== ======= ========= ========
+corner                   supply_ua iq_ua  pm_deg dc_gain_db gbw_khz rout_kohm vn_uvrms
+======================== ========= ====== ====== ========== ======= ========= ========
+ff, 85 C, 1.08 V         1.306     0.466  67.74  80.79      218.2   106.2     1.352
+ff, 85 C, 1.32 V         1.362     0.506  69.45  82.95      226.8   98.7      1.336
+ss, 85 C, 1.08 V, bcs    1.182     0.387  61.64  80.91      217.3   122.8     1.442
+ss, -40 C, 1.08 V, bcs   1.089     0.331  61.44  87.45      350.6   94.8      1.051
+ff, -40 C, 1.32 V, wcs   1.225     0.426  75.66  90.80      432.9   70.5      0.981
+sf, 27 C, 1.2 V          1.200     0.406  67.62  85.88      257.2   92.5      1.230
+fs, 27 C, 1.2 V          1.207     0.406  67.48  85.14      260.1   96.3      1.216
+======================== ========= ====== ====== ========== ======= ========= ========
+
+Both are to become corners that CI runs once the block's crossings are
+studied (build order 7), because they lie within 2 degrees of the limit.
 
 In the loop
 -----------

@@ -29,9 +29,20 @@ the drain column. The tracks run the full width of the group to Metal4 trunks
 outside the ring, which carry the pins. All routes are 300 nm wide, under the wide-metal widths of M1.e and
 Mn.e, so the least spacing holds between any two of them.
 
-The input pair shows the result: four rows of five units and two dummies,
-each row with its four tracks GA, GB, DA and DB, and the trunks of side A to
-the left of the ring and those of side B to the right.
+The 100 um input pair cell shows the result: four rows of five units and
+two dummies, each row with its tracks GA, GB, DA and DB, and the trunks of
+side A to the left of the ring and those of side B to the right. An empty
+track lies between the gates and the drains and another between the two
+drains, because in the OTA's first extraction the 740 fF between the load
+pair's DA and DB tracks took several degrees of phase margin.
+
+A track may stay empty in any group, and a group may run each track only
+from its trunk to its last stub (the OTA's banks do) where no two nets need
+equal routes. A unit's drain rises straight to the source of the unit above
+it, on a Metal2 link, wherever the two share a net, as in the cascode
+mirror's columns and the OTA's chains. A row's sources join on a Metal1 line
+only when they are all on the line's own trunk net, and the line crosses no
+other source.
 
 Common-centroid pair
 --------------------

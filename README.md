@@ -12,8 +12,8 @@ xschem, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. It also 
 `signoff`, the project's sign-off tool, on PATH.
 
 Build every device and primitive cell's layout and netlist into build/gds and build/spice,
-and netlist the xschem schematics and benches into build/spice and build/benches
-(the main job):
+lay out the integrator's OTA into build/gds/rld_ota.gds, and netlist the xschem
+schematics and benches into build/spice and build/benches (the main job):
 
     make
 
@@ -34,6 +34,10 @@ Run the OTA's ota bench at every corner with its hand calculation, and
 regenerate the committed tables of the OTA document:
 
     make ota
+
+Redraw the OTA's committed floorplan picture, doc/rld_ota_layout.png:
+
+    make pictures
 
 All these commands make a virtual environment in .venv that sees the system's
 klayout and numpy, and install the package there with lcapy and sympy from
@@ -56,7 +60,7 @@ whole sign-off, and prints the pending list.
 | bhiko/tech.py | SG13G2 layers, grid and rules, read from the kit |
 | bhiko/devices/ | device generators and tap rings |
 | bhiko/primitives/ | common-centroid pair, cascode mirror, cap_cmim array, rppd string, driven guard, placement patterns |
-| bhiko/route.py | wires, vias and via stacks on Metal1 to TopMetal1 |
+| bhiko/route.py | wires, vias and via stacks on Metal1 to TopMetal1, and the Metal5 channel between two tiers of parts |
 | bhiko/checks/ | the guard check, and matching measures read back from a built GDS |
 | bhiko/guarded_route.py | the guarded summing-node test cell |
 | bhiko/models.py | rppd and cap_cmim values, read from the kit's ngspice model files |
@@ -66,6 +70,8 @@ whole sign-off, and prints the pending list.
 | xschem/ | the OTA's schematic, its units and its benches |
 | bhiko/spice.py | ngspice runs against the kit's models |
 | blocks/rld_integrator/ | the integrator's sizing table |
+| blocks/rld_ota/ | the OTA's layout script |
+| scripts/ | ngspice runner and the layout picture script |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, passive devices, matched primitives, sizing study, design review and the runs behind their figures |
 | tests/ | tests, with their inputs in tests/cases and the planted faults in tests/faults |

@@ -149,7 +149,7 @@ Their sources, servo and loads are ideal bench elements.
   from VREF at 2 ms, and ``settle_us``, the last time it was 20 mV away.
   The transient takes steps of at most 0.1 us. With 1 us the extracted OTA
   stopped at slow_cold on a timestep too small, 24 us after the ramp, at a
-  different inner node in each of two extractions.
+  different inner node in each of two extractions before commit 036afed.
 
 The extracted netlist renumbers the devices, so no bench can read MPOUT's
 current by name. The ota bench therefore holds a copy of MPOUT (XMREP, the
@@ -160,8 +160,8 @@ because signoff names the nets after the schematic's. On the schematic the
 copy agrees with the device within 0.2% at slow_cold
 (tests/test_ota.py). At the four corners it gave 0.4059, 0.3865, 0.4255
 and 0.3307 uA (``signoff sim signoff/rld_integrator.toml ota --schematic``
-at commit 036afed), the device's own figures of ``make ota`` at commit
-f1719db to four digits. Under mismatch the copy has its own sample, so its reading is then
+at commit 036afed), within 0.0001 uA of the device's own figures of ``make
+ota`` at commit f1719db. Under mismatch the copy has its own sample, so its reading is then
 not the device's. The row is judged at the corners only.
 
 Layout

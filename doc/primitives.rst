@@ -33,8 +33,9 @@ The 100 um input pair cell shows the result: four rows of five units and
 two dummies, each row with its tracks GA, GB, DA and DB, and the trunks of
 side A to the left of the ring and those of side B to the right. An empty
 track lies between the gates and the drains and another between the two
-drains, because in the OTA's first extraction the 740 fF between the load
-pair's DA and DB tracks took several degrees of phase margin.
+drains, because in the OTA's first extraction the 740 fF between the OTA's
+nets a and d1, most of it between the two pairs' DA and DB tracks, took
+several degrees of phase margin.
 
 A track may stay empty in any group, and a group may run each track only
 from its trunk to its last stub (the OTA's banks do) where no two nets need

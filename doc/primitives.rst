@@ -51,8 +51,8 @@ Common-centroid pair
 ``pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None,
 ring=True, tie_source=False)`` draws two sides of width ``w`` each, split into ``units``
 equal units. Each unit has ``fingers`` fingers of ``stack`` gates in series,
-so the OTA's input pair, 100 um a side of four 10 um gates in series, is
-``pair("nmos", 100, 10, units=10, stack=4, rows=4)``.
+so the OTA's input pair, 200 um a side in 20 units of two 10 um gates in
+series, is ``pair("nmos", 200, 10, units=20, stack=2, rows=4)``.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,8 @@ Cells
 -----
 
 These cells are built by `make` and pass DRC, LVS and pex in ``signoff run``.
-The areas are signoff's figures at commit b436a11.
+The areas are signoff's figures at commit b436a11, and the pairs' at commit
+040eea2, after their empty tracks.
 
 .. list-table::
    :header-rows: 1
@@ -319,22 +320,22 @@ The areas are signoff's figures at commit b436a11.
      - area, um2
      - purpose
    * - pair_nmos_w100_l10_f1_s4_u10_r4
-     - 17977
-     - the OTA's input pair
+     - 19201
+     - the plan's first input pair, four gates in series
    * - pair_pmos_w80_l10_f1_s8_u8_r4_ts
-     - 31040
+     - 33088
      - the OTA's load pair, sources on VDD
    * - pair_pmos_w4_l1_f1_s1_u2_r1
-     - 181
+     - 202
      - small PMOS pair, ABBA
    * - pair_nmos_w4_l1_f1_s1_u4_ABBA_BAAB
-     - 258
+     - 300
      - a pattern given row by row
    * - pair_pmos_w8_l0p5_f2_s2_u2_r1
-     - 272
+     - 304
      - units of two fingers, each a stack of two
    * - pair_nmos_w1_l0p47_f1_s1_u2_r1
-     - 112
+     - 130
      - the shortest single gate whose stubs fit
    * - mirror_nmos_w2_l10_s2_cas_w2_l10_s1_1to1_u2
      - 1696

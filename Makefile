@@ -3,7 +3,7 @@ BUILD ?= build
 VENV ?= .venv
 RUN = $(VENV)/bin/python
 
-.PHONY: all cells netlists ota sizing pictures test check-guard signoff clean
+.PHONY: all cells netlists ota sizing pictures datasheet test check-guard signoff clean
 
 all: cells netlists
 
@@ -18,11 +18,12 @@ cells: $(VENV)/ready
 	$(RUN) -m bhiko.build $(BUILD)
 	$(RUN) blocks/rld_ota/layout.py $(BUILD)/gds/rld_ota.gds
 
-# xschem netlists: the OTA as a subcircuit, its benches as decks
+# xschem netlists: the OTA and the integrator as subcircuits, their benches as decks
 XSCHEM = PDK=ihp-sg13g2 xschem --rcfile xschem/xschemrc -n -s -q -x
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
-CELLS_SCH = rld_ota
-BENCHES = rld_ota_tb rld_ota_current_tb rld_ota_startup_tb
+CELLS_SCH = rld_ota rld_integrator
+BENCHES = rld_ota_tb rld_ota_current_tb rld_ota_startup_tb \
+	rld_integrator_loop_tb rld_integrator_noise_tb rld_integrator_sat_tb rld_integrator_cmrr_tb
 
 netlists: $(CELLS_SCH:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/benches/%.spice)
 
@@ -48,6 +49,12 @@ sizing: $(VENV)/ready
 # the OTA's floorplan picture, committed
 pictures: cells
 	$(RUN) scripts/layout_picture.py $(BUILD)/gds/rld_ota.gds rld_ota doc/rld_ota_layout.png 1200
+
+# the datasheet's rows and loop plots from a signoff run's values, committed; RUN_NAME names that run
+VALUES ?= $(BUILD)/signoff/rld_integrator/spec/values.csv
+RUN_NAME ?= the signoff run in $(VALUES)
+datasheet: $(VENV)/ready netlists
+	$(RUN) scripts/datasheet.py $(VALUES) "$(RUN_NAME)" doc
 
 test: $(VENV)/ready
 	$(RUN) -m pytest -q

@@ -19,6 +19,11 @@ class SpiceError(RuntimeError):
 
 def run(deck, kit=techmod.KIT):
     """Runs a deck in a scratch folder beside the kit's .spiceinit and returns what ngspice printed."""
+    return run_writing(deck, (), kit)[0]
+
+
+def run_writing(deck, names, kit=techmod.KIT):
+    """Runs a deck as run() does, and also returns the text of each file it was to write in its folder."""
     if not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", deck, re.MULTILINE):
         raise SpiceError("the deck must run on one thread (set num_threads=1 in its control block)")
     ngspice = shutil.which("ngspice")
@@ -28,18 +33,26 @@ def run(deck, kit=techmod.KIT):
     if not init.is_file():
         raise SpiceError(f"the kit has no ngspice set-up at {init}")
 
+    written = {}
     with tempfile.TemporaryDirectory(prefix="bhiko-spice-") as work:
         shutil.copy(init, Path(work) / ".spiceinit")
         (Path(work) / "deck.sp").write_text(deck)
         done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=work, capture_output=True, text=True,
                               env=dict(os.environ, PDK=kit))
+        for name in names:
+            path = Path(work) / name
+            if path.is_file():
+                written[name] = path.read_text()
     printed = done.stdout + done.stderr
     # ngspice can print an error and still exit 0
     errors = [line for line in printed.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
     if done.returncode != 0 or errors:
         tail = "\n".join((errors or printed.splitlines())[-12:])
         raise SpiceError(f"ngspice failed (exit {done.returncode}):\n{tail}")
-    return done.stdout
+    missing = [name for name in names if name not in written]
+    if missing:
+        raise SpiceError(f"ngspice wrote no {', '.join(missing)}")
+    return done.stdout, written
 
 
 def values(printed, names):

@@ -115,16 +115,14 @@ C {lab_pin.sym} 1800 1380 0 1 {name=l236 lab=srcv}
 C {vsource.sym} 1950 1350 0 0 {name=VINV value="dc 0 ac 1" savecurrent=false}
 C {lab_pin.sym} 1950 1320 0 1 {name=l237 lab=vcmv}
 C {lab_pin.sym} 1950 1380 0 1 {name=l238 lab=srcv}
-T {VREF source: 100 kOhm at the corner's temperature, and a 151.58 kOhm resistor held at 27 C whose open-circuit noise, 0.5 uVrms from 0.5 to 100 Hz, EOWN adds in series} -200 1600 0 0 0.25 0.25 {}
+T {VREF source: 100 kOhm at the corner's temperature, then BOWN adds in series the open-circuit noise of a 151.58 kOhm resistor, scaled to its 27 C value, 0.5 uVrms from 0.5 to 100 Hz at any temperature} -200 1600 0 0 0.25 0.25 {}
 C {res.sym} -200 1800 0 0 {name=RSRCV value="100k" m=1}
 C {lab_pin.sym} -200 1770 0 1 {name=l300 lab=ref}
 C {lab_pin.sym} -200 1830 0 1 {name=l301 lab=refs}
-C {vcvs.sym} 0 1800 0 0 {name=EOWN value=1}
+C {bsource.sym} 0 1800 0 0 {name=BOWN VAR=V FUNC="v(own) * sqrt(300.15 / (temper + 273.15))" m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l302 lab=refv}
 C {lab_pin.sym} 0 1830 0 1 {name=l303 lab=refs}
-C {lab_pin.sym} -40 1780 0 0 {name=l304 lab=own}
-C {lab_pin.sym} -40 1820 0 0 {name=l305 lab=0}
-C {res.sym} 150 1800 0 0 {name=ROWN value="151.58k temp=27" m=1}
+C {res.sym} 150 1800 0 0 {name=ROWN value="151.58k" m=1}
 C {lab_pin.sym} 150 1770 0 1 {name=l306 lab=own}
 C {lab_pin.sym} 150 1830 0 1 {name=l307 lab=0}
 C {code_shown.sym} -200 2000 0 0 {name=control only_toplevel=false value="
@@ -133,7 +131,8 @@ C {code_shown.sym} -200 2000 0 0 {name=control only_toplevel=false value="
 .control
 set num_threads=1
 op
-noise v(body) vin dec 20 0.5 100 1
+* a linear sweep ends on 100 Hz, where a log one from 0.5 Hz stops short
+noise v(body) vin lin 200 0.5 100 1
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 print vn_uvrms
@@ -154,7 +153,7 @@ end
 let ro_uvrms = sqrt(ro_square) * 1e6
 let rin_uvrms = sqrt(rin_square) * 1e6
 print ro_uvrms rin_uvrms
-noise v(bodyv) vinv dec 20 0.5 100 1
+noise v(bodyv) vinv lin 200 0.5 100 1
 setplot noise4
 let vn_vref_source_uvrms = inoise_total * 1e6
 print vn_vref_source_uvrms

@@ -31,8 +31,10 @@ are given there in full, and the plan carries each fix.
        fc at 7.0 kHz.
      - The sizing test at slow_hot gives 108.8 against the own floor of 103
        (``make sizing``, tests/test_sizing.py). The loop bench on the
-       schematic is not written yet. It comes with the integrator's
-       schematic and benches (build order 5).
+       schematic, with the transistor-level OTA, gives 115.4 at slow_hot,
+       its least corner (``signoff run`` at commit 9bf13f6), and tests/test_loop_check.py holds the lcapy
+       model to it at tt. The same bench on the extracted block comes with
+       the block's layout (build order 6).
    * - 2
      - The noise budget used 27 C figures and missed the pair's white noise,
        so it came to 2.10 to 2.26 uVrms at slow_hot.
@@ -42,23 +44,28 @@ are given there in full, and the plan carries each fix.
      - ``make sizing`` runs the first stage at slow_hot in ngspice and
        compares each device's share with the device run alone. They agree
        within 2.5%, and the budget is 1.72 uVrms with the second stage
-       still an estimate (tests/test_sizing.py). The noise bench is not
-       written yet. It comes with the integrator's schematic and benches
-       (build order 5).
+       still an estimate (tests/test_sizing.py). The noise bench on the
+       schematic gives 1.719 uVrms at slow_hot, against the budget's 1.742
+       (``signoff run`` at commit 9bf13f6). The extracted block comes with build order 6.
    * - 3
      - A passive VCM source of 12.5 MOhm cuts the loop gain from 133 to about 5.
      - high
      - VCM pin limits (6 kOhm, 200 kHz), and the loop bench models the source.
      - The sizing's loop model contains the 6 kOhm source with its 200 kHz
-       pole at every corner. The loop bench with its source-impedance
-       parameter is not written yet. It comes with the integrator's
-       schematic and benches (build order 5).
+       pole at every corner. The loop bench runs the block with the
+       buffered source and again with 12.5 MOhm, which gives a loop gain
+       of 4.44 to 5.47 at 50 Hz on the schematic. The stretch row
+       loop_gain_passive_vcm prints that miss (``signoff run`` at commit 9bf13f6).
    * - 4
      - A 0.6 uA class-A sink saturates in the CMRR test.
      - high
      - Class-AB output.
-     - Not written yet. The cmrr bench comes with the integrator's schematic
-       and benches (build order 5).
+     - The cmrr bench on the schematic drives 10 Vrms through 200 pF at 50
+       and 60 Hz. The output sinks 0.889 and 1.067 uA at its peak, within
+       0.1% of the injected current, and the residual is at most
+       0.0009 mVpp (``signoff run`` at commit 9bf13f6). tests/test_rld_benches.py holds the peak to the
+       injected current and the residual to the body voltage times the
+       lead's imbalance over 200 MOhm.
    * - 5
      - Ro drawn from sheet resistance alone passes 10.10 uA at fast_cold.
      - high
@@ -68,8 +75,11 @@ are given there in full, and the plan carries each fix.
        A test draws the same string 5 nm shorter per segment until the
        current passes 10 uA and requires that case to fail, and another
        draws the finding's 0.5 um resistor, which gives 10.10 uA and fails
-       (tests/test_sizing.py). The sat bench on the extracted netlist is not
-       written yet. It comes with the integrator's layout (build order 6).
+       (tests/test_sizing.py). The sat bench on the schematic gives
+       9.74 uA at fast_cold (``signoff run`` at commit 9bf13f6), and tests/test_rld_benches.py holds it to
+       VDD less the output's distance from its rail, over Ro. The sat bench
+       on the extracted netlist comes with the block's layout (build
+       order 6).
    * - 6
      - The planned guard check fails the clean block on MIM, poly and rppd
        shapes.
@@ -127,9 +137,10 @@ were run at one corner, and both held.
      - The project's configuration adds the corner slow_cold (ss, 1.08 V,
        -40 C, rppd and MIM at wcs), so every row, loop, ota and noise among
        them, must hold there on the extracted netlist.
-     - The corner is in the configuration now. Its rows are pending until
-       the benches exist. The VGS figures come from the headroom run in
-       the runs folder.
+     - The corner is in the configuration, and every bench runs there. On
+       the schematic the block keeps a loop gain of 118.8, 53.5 degrees of
+       phase margin and 1.29 uVrms of input noise at slow_cold (``signoff run`` at commit 9bf13f6). The
+       VGS figures come from the headroom run in the runs folder.
    * - 10
      - VREF drives the OTA's non-inverting input, so its source noise adds
        to the input noise one for one, and the pin table set no limit on it.
@@ -143,8 +154,9 @@ were run at one corner, and both held.
        its own noise.
      - The VREF source run gives 0.443 uVrms for 100 kOhm, 1.16 uVrms for
        686 kOhm (the most the budget leaves room for) and 3.13 uVrms for
-       5 MOhm. These agree with 4kTR over 99.5 Hz within 0.2%. The row is
-       pending until the noise bench exists.
+       5 MOhm. These agree with 4kTR over 99.5 Hz within 0.2%. On the
+       schematic the noise bench gives 1.845 uVrms at slow_hot with VREF
+       through 100 kOhm and 0.5 uVrms of its own (``signoff run`` at commit 9bf13f6).
 
 Findings of the device steps
 ----------------------------
@@ -717,7 +729,12 @@ five corners (20 or 30 samples). It found no row that fails. Findings 47 to
      - medium
      - None in the model yet. The row passes as it is written, and the loop
        and cmrr benches on the block will measure the real loop.
-     - Open. The block's loop and cmrr benches (plan:cell:rld_integrator).
+     - The loop and cmrr benches now measure the real loop on the
+       schematic. The loop gain at 50 Hz is 141.3 at tt, 0.15% above the
+       lcapy model with the OTA's 5 kHz output impedance
+       (tests/test_loop_check.py), and the CMRR residual is at most
+       0.0009 mVpp against 1 mVpp (``signoff run`` at commit 9bf13f6). The model's body impedance at 50 Hz
+       is no longer used by any row.
    * - 49
      - Without IBIAS the OTA has no defined state. With IBIAS 1 ms after
        VDD, OUT sat at 0.82 V as a follower at slow_cold and at 1.22 V in
@@ -802,9 +819,9 @@ so their tests are the rows of those blocks, open until the blocks exist
        body and 0.572 at the OTA's output, 1.742 and 1.834 uVrms for the
        block. tests/test_sizing.py holds the output term to 4kTR and the
        body term within 10% of an ideal integrator by hand, and an ideal
-       loop's terms within 0.1%. The noise bench itself comes with the
-       integrator's schematic and benches (build order 5), and the bench
-       prints Ro's term where ngspice separates it.
+       loop's terms within 0.1%. The noise bench reads the body and
+       prints Ro's term, the root sum of its segments' input-referred
+       shares, 0.0057 uVrms at slow_hot on the schematic (``signoff run`` at commit 9bf13f6).
    * - 54
      - A 10/10 um lv NMOS with its gate at VSS and 0.66 V on its drain
        conducts 41 nA at ff and 85 C, against an off-current row of 0.1 nA.
@@ -923,6 +940,8 @@ written first as a failing case and then fixed at its cause.
        ota_follower_phase_margin. The follower's
        margins on the schematic did not change (71.42 degrees least, at
        fast_cold). Finding 66 narrows what the probe can tell.
+       tests/test_rld_benches.py runs the block's loop bench's own lines
+       on the same loops, with the same results.
 
 Probe of the repair
 -------------------

@@ -39,9 +39,19 @@ Redraw the OTA's committed floorplan picture, doc/rld_ota_layout.png:
 
     make pictures
 
+Compare the lcapy model of the RLD loop with the loop bench's probe at tt
+(a test holds the same comparison):
+
+    .venv/bin/python -m bhiko.loop_check tt
+
+Regenerate the datasheet's table of rows and its loop plots from the values
+of a signoff run, naming that run in the table:
+
+    make datasheet RUN_NAME="signoff run at commit abc1234"
+
 All these commands make a virtual environment in .venv that sees the system's
-klayout and numpy, and install the package there with lcapy and sympy from
-PyPI.
+klayout and numpy, and install the package there with lcapy, sympy and
+matplotlib from PyPI.
 
 ## Sign-off
 
@@ -67,11 +77,12 @@ whole sign-off, and prints the pending list.
 | bhiko/cells.py | the device and primitive cells that `make` builds and signoff judges |
 | bhiko/sizing/ | loop model, lcapy model, noise budget and sizing of the RLD integrator |
 | bhiko/ota.py | the OTA's ota bench outside signoff, and its hand calculation |
-| xschem/ | the OTA's schematic, its units and its benches |
+| bhiko/loop_check.py | the lcapy loop against the loop bench's probe |
+| xschem/ | schematics of the OTA, its units and the RLD integrator, with their benches |
 | bhiko/spice.py | ngspice runs against the kit's models |
 | blocks/rld_integrator/ | the integrator's sizing table |
 | blocks/rld_ota/ | the OTA's layout script |
-| scripts/ | ngspice runner and the layout picture script |
+| scripts/ | ngspice runner, the layout picture script and the datasheet's table and plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, passive devices, matched primitives, sizing study, design review and the runs behind their figures |
 | tests/ | tests, with their inputs in tests/cases and the planted faults in tests/faults |

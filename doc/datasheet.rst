@@ -215,7 +215,8 @@ cmrr             transient, 0.2 s at 50 and at 60 Hz            residual_mvpp, b
 
 The benches are drawn beside the schematic in xschem/ and netlisted by
 ``make``. The cmrr and sat benches use ngspice's KLU solver, which factors
-this circuit about 20 times faster than the default one.
+this circuit about 20 times faster than the default one and gives the same
+figures (the design review's runs of the integrator's benches).
 The figures in this sheet come from ``signoff run --only
 drc,lvs,pex,spec,faults`` at commit 9bf13f6, which also caught the planted
 halved Cint at every corner (32.67 to 37.56 degrees of phase margin).

@@ -1127,6 +1127,97 @@ start-up bench or the current bench.
      - tests/test_ota_layout.py compares a trimmed and a full row, and the
        OTA document's parasitics table gives what each net's wiring costs.
 
+Review of the integrator's schematic and benches
+------------------------------------------------
+
+A fresh reader received the requirements of the integrator's schematic and
+benches and the plan at commit 0c2688e, and hunted for faults it could show
+with a failing case. It ran the netlisted benches in its own folder at the
+four corners and at crossings outside CI: the loop with the probe turned to
+the wrong sense by an all-pass in the averager and with the OTA's inputs
+swapped, the block with Rz or Ro shorted, the halved Cint, the VREF noise
+generator alone, the sat bench over temperature, and the cmrr bench with
+either solver, two time steps, a later window and a linear ac run. It did
+not run signoff, the mismatch samples or the tests. Findings 77 and 78 are
+its own, and findings 79 and 80 came up while its runs were checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 77
+     - The VREF source's own noise was a 151.58 kOhm resistor given
+       ``temp=27``. ngspice 45 takes a resistor's instance temperature as
+       300.15 K plus the given value, so the generator gave 0.521 uVrms at
+       every corner, not 0.5, and vn_vref_source_uvrms read 1.849 against
+       1.845 at slow_hot.
+     - low
+     - The resistor now sits at the corner's temperature, and a behavioural
+       source scales its noise by the square root of 300.15 K over that
+       temperature, which gives 0.5 uVrms at any temperature.
+     - tests/test_rld_benches.py runs the bench's own generator lines at
+       slow_hot and fast_cold and holds them to 4kTR at 27 C within 0.2%.
+       1.845 uVrms at slow_hot (``signoff run`` at commit 9bf13f6).
+   * - 78
+     - The halved-Cint patch halves Cint in the schematic only, where the
+       plan's fault table names the sizing table, the schematic and the
+       layout.
+     - low
+     - The layout does not exist yet. The patch grows to the layout, and
+       to the sizing table that the layout script reads, with the block's
+       layout (build order 6).
+     - signoff catches the patch at every corner on the schematic, with
+       32.67 to 37.56 degrees (``signoff run`` at commit 9bf13f6).
+       plan:fault:halved_cint stays open.
+   * - 79
+     - A noise sweep of 20 points a decade from 0.5 Hz ends on 99.76 Hz,
+       and on the OTA's open-loop bench the integral also depends on the
+       grid. The ota bench reads 1.446 uVrms at slow_hot, where 100 and
+       200 points a decade and linear sweeps of 200 and 1000 points give
+       1.416 to 1.421.
+     - low
+     - The integrator's noise bench sweeps 200 points linearly from 0.5 to
+       100 Hz. The ota bench is left as it is, because it reads high, on
+       the safe side of ota_input_noise, and the sizing's budget is built
+       on its figure.
+     - noise_grid.py at commit 4892ca3: the integrator's bench gives
+       1.7191 uVrms with 200 and with 1000 linear points, and 1.7178 with
+       every log grid that stops at 99.76 Hz.
+   * - 80
+     - The loop bench reads its second pair of ac runs, with the 12.5 MOhm
+       source, as the plots ac3 and ac4. An analysis added ahead of them
+       would move those names.
+     - low
+     - None. The bench runs one op and four ac analyses in a fixed order.
+     - The passive case prints 4.44 to 5.47 at 50 Hz, as the sizing
+       expects for the source (``signoff run`` at commit 9bf13f6).
+
+The reader found that these held. The loop bench agrees with the sizing's
+model at tt (141.33 against 141.1, 50.73 against 50.47 degrees), and with
+the lcapy model within 0.15%, 0.27 degrees and 0.55%. A wrong-sense loop
+reads -129 degrees, and an all-pass that leaves the loop 90 degrees off at
+the first point gives no pm_deg. A block with Rz shorted misses phase
+margin (41.0 degrees at fast_cold), and one with Ro shorted misses the sat
+row (198 uA at tt). The noise bench's Rin term is 0.9715 uVrms against
+4kTR's 0.9727, and Ro's term is its 0.572 uVrms divided by the loop gain.
+The sat bench reads both directions with the right sign, gives the same
+currents with KLU and the default solver, and is worst at -40 C (9.738 uA at
+ff, 1.32 V and bcs, 9.458 uA at 85 C). The cmrr residual is the same with
+both solvers (5.173 and 5.176e-4 mVpp at tt and 50 Hz), with a 20 us step,
+and in a window from 0.5 to 0.6 s, and a linear ac run of the bench gives
+5.356e-4 mVpp for the body's 2.63 mVpp. With the passives at bcs the phase
+margin is 47.35 degrees at ss, 1.08 V and 85 C, 48.24 at ss and -40 C,
+47.70 at ff, 1.32 V and 85 C and 47.89 at tt, which are crossings for build
+order 7. The reader also saw that every operating point passes through
+gmin stepping at the OTA's Rz string, and that swapped plates of Cint cannot
+be seen on the schematic, because the kit's cap_cmim model is symmetric.
+LVS must catch them once the block is laid out.
+
 Runs
 ----
 
@@ -1164,4 +1255,6 @@ ota_crossings.py      the ota bench at the corner crossings, on the
                       extracted OTA
 ota_parasitics.py     the ota bench on the extracted OTA with groups of its
                       wiring capacitors left out
+noise_grid.py         the ota and noise benches' integrated noise at
+                      slow_hot with five sweep grids
 ===================== =====================================================

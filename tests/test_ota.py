@@ -6,6 +6,9 @@ import pytest
 
 from bhiko import bench, ota, spec, spice
 
+import probe_loops
+from probe_loops import SECOND_POLES, hand_margin
+
 CORNERS = spec.corners()
 DEVICE = {"gm": 2e-6, "gmb": 0.4e-6, "gds": 20e-9, "ids": 100e-9}
 
@@ -263,35 +266,9 @@ def test_committed_tables_hold_this_bench_at_slow_hot(slow_hot):
 
 # the follower's phase margin: the bench's Tian probe on a loop with a known answer
 
-LOOPS = {
-    # two inversions round the loop: its closed output impedance is +1 Ohm at 1 Hz
-    "negative": "g1 a 0 0 fb 1m\ng3 0 x a 0 1m\nr3 x 0 1k\ne4 a2 0 x 0 1\ng2 fout 0 a2 0 1m\n",
-    # one inversion short, the same magnitudes: -1 Ohm at 1 Hz
-    "positive": "g1 0 a 0 fb 1m\ng2 fout 0 a 0 1m\n",
-}
-
-
 def probe_margin(netlists, loop, dominant="1n", second="159p"):
-    bench_text = (netlists / "benches" / "rld_ota_tb.spice").read_text()
-    probe = re.search(r"^let loop = .*?^print pm_deg$.*?^end$", bench_text, re.MULTILINE | re.DOTALL).group(0)
-    deck = (f"* two poles, 1000 at DC, 1 / (2 pi 1meg {dominant}) and 1 / (2 pi 1k {second})\n{LOOPS[loop]}"
-            f"r1 a 0 1meg\nc1 a 0 {dominant}\nr2 fout 0 1k\n"
-            f"c2 fout 0 {second}\nvprobe fout fb dc 0 ac 0\niprobe 0 fout dc 0 ac 0\n.control\nset num_threads=1\n"
-            "alter vprobe ac = 1\nac dec 50 1 100meg\nalter vprobe ac = 0\nalter iprobe ac = 1\n"
-            f"ac dec 50 1 100meg\nlet zout = real(ac2.v(fout)[0])\nprint zout\n{probe}\n.endc\n.end\n")
-    printed = spice.run(deck)
-    return printed, spice.values(printed, ["zout"])
-
-
-def hand_margin(second):
-    f = np.logspace(3, 7, 400001)
-    gain = 1e3 / (1 + 2j * np.pi * f * 1e-3) / (1 + 2j * np.pi * f * second * 1e3)
-    crossing = np.argmin(abs(abs(gain) - 1))
-    return 180 + np.degrees(np.angle(gain[crossing]))
-
-
-# the second pole at 1 MHz, and at 133 kHz for a margin below the row's limit
-SECOND_POLES = {"159p": 159e-12, "1.2n": 1.2e-9}
+    text = (netlists / "benches" / "rld_ota_tb.spice").read_text()
+    return probe_loops.probe_margin(text, "fout", "fb", loop, dominant, second)
 
 
 @pytest.mark.parametrize("second", SECOND_POLES)

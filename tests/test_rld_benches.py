@@ -1,10 +1,12 @@
 import math
 import re
 
-import numpy as np
 import pytest
 
 from bhiko import bench, loop_check, spec, spice
+
+import probe_loops
+from probe_loops import SECOND_POLES, hand_margin
 
 BOLTZMANN = 1.380649e-23
 CORNERS = spec.corners(spec.CONFIG)
@@ -16,34 +18,8 @@ def deck_text(netlists, name):
 
 # the loop bench's Tian probe on a loop with a known answer, named as the bench names its nets
 
-LOOPS = {
-    # two inversions round the loop: its closed output impedance is +1 Ohm at 1 Hz
-    "negative": "g1 a 0 0 rlde 1m\ng3 0 x a 0 1m\nr3 x 0 1k\ne4 a2 0 x 0 1\ng2 rld 0 a2 0 1m\n",
-    # one inversion short, the same magnitudes: -1 Ohm at 1 Hz
-    "positive": "g1 0 a 0 rlde 1m\ng2 rld 0 a 0 1m\n",
-}
-
-
 def probe_margin(netlists, loop, dominant="1n", second="159p"):
-    text = deck_text(netlists, "loop")
-    probe = re.search(r"^let loop = .*?^print pm_deg$.*?^end$", text, re.MULTILINE | re.DOTALL).group(0)
-    deck = (f"* two poles, 1000 at DC, 1 / (2 pi 1meg {dominant}) and 1 / (2 pi 1k {second})\n{LOOPS[loop]}"
-            f"r1 a 0 1meg\nc1 a 0 {dominant}\nr2 rld 0 1k\n"
-            f"c2 rld 0 {second}\nvprobe rld rlde dc 0 ac 0\niprobe 0 rld dc 0 ac 0\n.control\nset num_threads=1\n"
-            "alter vprobe ac = 1\nac dec 50 1 100meg\nalter vprobe ac = 0\nalter iprobe ac = 1\n"
-            f"ac dec 50 1 100meg\nlet zout = real(ac2.v(rld)[0])\nprint zout\n{probe}\n.endc\n.end\n")
-    printed = spice.run(deck)
-    return printed, spice.values(printed, ["zout"])
-
-
-def hand_margin(second):
-    f = np.logspace(3, 7, 400001)
-    gain = 1e3 / (1 + 2j * np.pi * f * 1e-3) / (1 + 2j * np.pi * f * second * 1e3)
-    crossing = np.argmin(abs(abs(gain) - 1))
-    return 180 + np.degrees(np.angle(gain[crossing]))
-
-
-SECOND_POLES = {"159p": 159e-12, "1.2n": 1.2e-9}
+    return probe_loops.probe_margin(deck_text(netlists, "loop"), "rld", "rlde", loop, dominant, second)
 
 
 @pytest.mark.parametrize("second", SECOND_POLES)

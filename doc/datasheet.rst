@@ -217,6 +217,7 @@ The benches are drawn beside the schematic in xschem/ and netlisted by
 ``make``. The cmrr and sat benches use ngspice's KLU solver, which factors
 this circuit about 20 times faster than the default one and gives the same
 figures (the design review's runs of the integrator's benches).
-The figures in this sheet come from ``signoff run --only
-drc,lvs,pex,spec,faults`` at commit 9bf13f6, which also caught the planted
-halved Cint at every corner (32.67 to 37.56 degrees of phase margin).
+The figures in this sheet come from the whole ``signoff run`` of .ci/run at
+commit 36c0822, which also caught the planted halved Cint at every corner
+(32.67 to 37.56 degrees of phase margin). The benches gave the same figures
+in ``signoff run --only drc,lvs,pex,spec,faults`` at commit 9bf13f6.

@@ -1185,7 +1185,8 @@ its own, and findings 79 and 80 came up while its runs were checked.
        100 Hz. The ota bench is left as it is, because it reads high, on
        the safe side of ota_input_noise, and the sizing's budget is built
        on its figure.
-     - noise_grid.py at commit 4892ca3: the integrator's bench gives
+     - noise_grid.py (committed at 36c0822) on the benches of commit
+       4892ca3, which are unchanged since: the integrator's bench gives
        1.7191 uVrms with 200 and with 1000 linear points, and 1.7178 with
        every log grid that stops at 99.76 Hz.
    * - 80

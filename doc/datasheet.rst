@@ -83,19 +83,22 @@ state and drifts toward VDD.
 Specification
 -------------
 
-Every row is judged by ``signoff run`` at each of the four corners, and
-supply_current and ota_dc_gain also over 20 mismatch samples at tt. The
-table below is generated from the values of that run. The integrator's rows
-stand on its schematic, and signoff lists them as open until the block's
-layout exists. The OTA's rows stand on its extracted netlist.
+Every row is judged by ``signoff run`` at each of the four corners, except
+supply_current and ota_dc_gain, which are judged over 20 mismatch samples at
+tt. The own rows supply_current_corners and ota_dc_gain_corners hold those
+two figures at every corner. The table below is generated from the values
+of that run. The integrator's rows stand on its schematic, and signoff lists
+them as open until the block's layout exists. The OTA's rows stand on its
+extracted netlist.
 
 .. include:: datasheet_rows.rst
 
 The supply current at the corners is at most 1.225 uA, at fast_cold
 (supply_current_corners). Stretch rows are printed and gate nothing. The
 phase margin falls under 45 degrees from 300 pF of body at every corner but
-slow_cold, as the sizing study predicted for an integrator with a lead zero.
-loop_gain_passive_vcm shows why VCM needs a stiff source (next section).
+slow_cold. The sizing study expected the miss at 500 pF, where it gave 32.2
+to 36.1 degrees against the bench's 32.4 to 36.2. loop_gain_passive_vcm
+shows why VCM needs a stiff source (next section).
 
 Loop
 ----

@@ -86,8 +86,9 @@ Specification
 Every row is judged by ``signoff run`` at each of the four corners, except
 supply_current and ota_dc_gain, which are judged over 20 mismatch samples at
 tt. The own rows supply_current_corners and ota_dc_gain_corners hold those
-two figures at every corner. The table below is generated from the values
-of that run. The integrator's rows stand on its schematic, and signoff lists
+two figures at every corner. The table below and the two plots of the next
+section are drawn by scripts/datasheet.py (``make datasheet``) from the
+values of that run, the plots with a fresh run of the loop bench. The integrator's rows stand on its schematic, and signoff lists
 them as open until the block's layout exists. The OTA's rows stand on its
 extracted netlist.
 

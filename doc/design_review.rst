@@ -1154,8 +1154,9 @@ its own, and findings 79 and 80 came up while its runs were checked.
      - The VREF source's own noise was a 151.58 kOhm resistor given
        ``temp=27``. ngspice 45 takes a resistor's instance temperature as
        300.15 K plus the given value, so the generator gave 0.521 uVrms at
-       every corner, not 0.5, and vn_vref_source_uvrms read 1.849 against
-       1.845 at slow_hot.
+       every corner, not 0.5, and vn_vref_source_uvrms read 1.849 at
+       slow_hot (``signoff sim noise --schematic`` on the bench of commit
+       0c2688e) against 1.845 once mended.
      - low
      - The resistor now sits at the corner's temperature, and a behavioural
        source scales its noise by the square root of 300.15 K over that

@@ -10,20 +10,22 @@ all: cells netlists
 # klayout and numpy come from the system Python where it has them
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(RUN) -m pip install -q -e ".[test]"
+	$(RUN) -m pip install -e ".[test]"
 	touch $@
 
-# the device and primitive cells, then the OTA laid out from them
+# the device and primitive cells, then the OTA and the usage page's example laid out from them
 cells: $(VENV)/ready
 	$(RUN) -m bhiko.build $(BUILD)
 	$(RUN) blocks/rld_ota/layout.py $(BUILD)/gds/rld_ota.gds
+	$(RUN) examples/mirror_tail.py $(BUILD)
 
 # xschem netlists: the OTA and the integrator as subcircuits, their benches as decks
 XSCHEM = PDK=ihp-sg13g2 xschem --rcfile xschem/xschemrc -n -s -q -x
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 CELLS_SCH = rld_ota rld_integrator
 BENCHES = rld_ota_tb rld_ota_current_tb rld_ota_startup_tb \
-	rld_integrator_loop_tb rld_integrator_noise_tb rld_integrator_sat_tb rld_integrator_cmrr_tb
+	rld_integrator_loop_tb rld_integrator_noise_tb rld_integrator_sat_tb rld_integrator_cmrr_tb \
+	rld_integrator_powerup_tb
 
 netlists: $(CELLS_SCH:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/benches/%.spice)
 

@@ -10,7 +10,13 @@ def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build")
     for device in build_all():
         gds, spice = device.write(out / "gds", out / "spice")
-        value = f" ({device.nominal:.4g} {device.unit} typical at 27 C)" if device.nominal is not None else ""
+        if device.nominal is not None:
+            value = f" ({device.nominal:.4g} {device.unit} typical at 27 C)"
+        elif device.values:
+            value = " (" + ", ".join(f"{port} {farads:.4g} {device.unit}" for port, farads in device.values.items())
+            value += " typical at 27 C)"
+        else:
+            value = ""
         print(f"{device.name}: {gds} {spice}{value}")
     return 0
 

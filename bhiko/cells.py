@@ -3,9 +3,11 @@
 import tomllib
 from pathlib import Path
 
-from bhiko.devices import cmim, nmos, pmos, rppd
+from bhiko import tech as techmod
+from bhiko.devices import Device, cmim, nmos, pmos, rppd
+from bhiko.devices.base import Canvas
 from bhiko.guarded_route import guarded_route
-from bhiko.primitives import cap_array, cascode_mirror, pair, res_string
+from bhiko.primitives import cap_array, cascode_mirror, pair, res_string, tap_ring
 
 GENERATORS = {"nmos": nmos, "pmos": pmos, "cmim": cmim, "rppd": rppd, "pair": pair, "mirror": cascode_mirror,
               "cap_array": cap_array, "res_string": res_string}
@@ -136,8 +138,37 @@ REQUESTS = (BASIC + [(kind, request) for request in RANGE for kind in ("nmos", "
             + ODD_LENGTH + EVEN_LENGTH + STACKS + CAPACITORS + RESISTORS + DUMMIES + PAIRS + MIRRORS
             + BLOCK + ARRAYS + STRINGS + GUARDED)
 
-# whole cells built from several primitives
-COMPOSED = [guarded_route]
+
+def ringed(name, kind, unit):
+    """An untied transistor in a tap ring of just its size, so that LVS finds the ring on the transistor's bulk.
+
+    A ring alone holds no device, and LVS refuses a cell whose schematic holds none.
+    """
+    box = unit.cell.bbox()
+    ring = tap_ring(kind, box.width() / 1000, box.height() / 1000)
+    bulk = ring.ports[0]
+    canvas = Canvas(name, techmod.tech().grid)
+    canvas.place(ring, 0, 0)
+    canvas.place(unit, -box.left, -box.bottom)
+    for port in ("D", "G", "S"):
+        metal, (x1, y1, x2, y2) = unit.terminals[port]
+        canvas.pin(metal, port, (x1 - box.left, y1 - box.bottom, x2 - box.left, y2 - box.bottom))
+    metal, rect = ring.terminals[bulk]
+    canvas.pin(metal, bulk, rect)
+    return Device(name, canvas.layout, canvas.cell, ["D", "G", "S", bulk], [f"XM D G S {bulk} {unit.name}"],
+                  terminals=dict(canvas.pins), parts=[unit])
+
+
+def ringed_nmos():
+    return ringed("tap_ring_ptap_nmos", "ptap", nmos(2, 1, tie=False))
+
+
+def ringed_pmos():
+    return ringed("tap_ring_ntap_pmos", "ntap", pmos(4, 0.5, fingers=2, tie=False))
+
+
+# whole cells built from several primitives, and a tap ring around a transistor of each kind
+COMPOSED = [guarded_route, ringed_nmos, ringed_pmos]
 
 
 def unique(devices):

@@ -1,6 +1,6 @@
 """Wires, vias and via stacks on Metal1 to TopMetal1."""
 
-from bhiko.devices.base import RangeError
+from bhiko.devices.base import RangeError, RequestError, coordinate
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}   # the cut up from each metal
@@ -37,15 +37,27 @@ class Router:
         top_pad = max(t["TM1.a"], t["TV1.a"] + 2 * t["TV1.d"])
         self.cuts["TopVia1"] = (t["TV1.a"], t["TV1.a"] + 2 * t["TV1.c"], top_pad)
 
+    def metal(self, metal, call, metals=METALS):
+        if not isinstance(metal, str) or metal not in metals:
+            raise RequestError(f"{call}: metal {metal!r} is not one the router draws, give one of: {', '.join(metals)}")
+        return metal
+
+    def points(self, call, **values):
+        return [coordinate(value, name, self.t.grid, call) for name, value in values.items()]
+
     def width(self, metal):
-        return self.widths[metal]
+        return self.widths[self.metal(metal, "width")]
 
     def hwire(self, metal, y, x1, x2):
+        self.metal(metal, "hwire")
+        y, x1, x2 = self.points("hwire", y=y, x1=x1, x2=x2)
         x1, x2 = min(x1, x2), max(x1, x2)
         half = self.widths[metal] // 2
         return self.canvas.box(metal, x1 - half, y - half, x2 + half, y + half)
 
     def vwire(self, metal, x, y1, y2):
+        self.metal(metal, "vwire")
+        x, y1, y2 = self.points("vwire", x=x, y1=y1, y2=y2)
         y1, y2 = min(y1, y2), max(y1, y2)
         half = self.widths[metal] // 2
         return self.canvas.box(metal, x - half, y1 - half, x + half, y2 + half)
@@ -55,6 +67,12 @@ class Router:
 
         The pads grow to the cut's enclosure rules where the asked size is too small.
         """
+        self.metal(lower, "via", list(CUTS))
+        x, y, lower_pad, upper_pad = self.points("via", x=x, y=y, lower_pad=lower_pad, upper_pad=upper_pad)
+        for name, pad in (("lower_pad", lower_pad), ("upper_pad", upper_pad)):
+            if pad <= 0 or pad % (2 * self.t.grid):
+                raise RangeError("grid", f"via: {name} = {pad} nm does not centre on the {self.t.grid} nm grid, "
+                                         f"give a positive multiple of {2 * self.t.grid} nm")
         cut_layer = CUTS[lower]
         upper = METALS[METALS.index(lower) + 1]
         cut, least_lower, least_upper = self.cuts[cut_layer]
@@ -66,9 +84,12 @@ class Router:
 
     def stack(self, low, high, x, y):
         """Cuts from metal `low` up to metal `high` at one point, and the pads drawn on each metal."""
+        self.metal(low, "stack: low")
+        self.metal(high, "stack: high")
+        x, y = self.points("stack", x=x, y=y)
         first, last = METALS.index(low), METALS.index(high)
         if last <= first:
-            raise ValueError(f"a stack runs up, not from {low} to {high}")
+            raise RequestError(f"stack: a stack runs up, not from {low} to {high}")
         pads = {}
         for index in range(first, last):
             lower_pad = WIRE if index == first else self.inner_pad

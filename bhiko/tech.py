@@ -44,6 +44,9 @@ LAYERS = {
     "Vmim": (129, 0),
 }
 
+# the kit's devices that the generators instantiate, as subcircuits of its ngspice models
+DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd")
+
 # Sections of the SG13G2 Layout Rules, by rule prefix
 SECTIONS = {
     "grid": "3.1 Off-grid",

@@ -203,6 +203,42 @@ hand. The output sinks the whole injected current, 0.889 uA peak at 50 Hz
 and 1.067 uA at 60 Hz, against the OTA's 74 uA of sink current at its
 weakest corner.
 
+Power-up
+--------
+
+The powerup bench ramps VDD and IBIAS from 0 in 10 us, with VREF at VDD/2,
+and closes the loop through the electrode, body and front-end models of
+the loop bench. It runs for 5 ms. block_startup takes the body's largest
+distance from VREF from 4 to 5 ms, and block_settle the time after which
+the body stays within 20 mV of VREF, which is the later of the last
+crossings of the band's two edges.
+
+After the ramp the output rises to the top of its swing and charges the
+body through Ro. By the time the body reaches VREF, Cint has been wound up
+by VDD/2, and the output can come back only as fast as Rin feeds the body's
+overshoot into Cint. The body therefore overshoots VREF and rings out with
+the loop's damping. It then sits at the OTA's offset, which the loop copies
+onto the body.
+
+========== ============= =========
+corner     body_error_mv settle_ms
+========== ============= =========
+tt         0.952         0.187
+slow_hot   1.074         0.208
+fast_cold  0.801         0.164
+slow_cold  0.572         0.207
+========== ============= =========
+
+The figures come from ``signoff sim signoff/rld_integrator.toml powerup
+--corner NAME --schematic`` at commit 5b9dbd4, one run for each corner.
+Both rows are met with wide margins, 1.074 mV against 20 mV and 0.208 ms
+against 2 ms, at slow_hot. A second-order model of the loop, released
+from the rail when the body reaches VREF, gives 0.210 ms at slow_cold
+against the bench's 0.207 ms, and tests/test_powerup.py holds the two
+within 15%. The overshoot and the first undershoot both leave the band,
+so a change that brings one more lobe out of the band, or one fewer, moves
+the settle time by half a ring period, about 0.1 ms.
+
 Benches
 -------
 
@@ -215,12 +251,14 @@ noise            noise in the closed loop, read at the body     vn_uvrms, vn_vre
                                                                 ro_uvrms, rin_uvrms
 sat              op twice, output at each rail                  body_current_ua
 cmrr             transient, 0.2 s at 50 and at 60 Hz            residual_mvpp, body_mvpp, sink_peak_ua
+powerup          transient, 5 ms from a ramp of VDD and IBIAS   body_error_mv, settle_ms
 ================ ============================================== ==========================================
 
 The benches are drawn beside the schematic in xschem/ and netlisted by
 ``make``. The cmrr and sat benches use ngspice's KLU solver, which factors
 this circuit about 20 times faster than the default one and gives the same
-figures (the design review's runs of the integrator's benches).
+figures (the design review's runs of the integrator's benches). The powerup
+bench uses it too.
 The figures in this sheet come from the whole ``signoff run`` of .ci/run at
 commit 36c0822, which also caught the planted halved Cint at every corner
 (32.67 to 37.56 degrees of phase margin). The benches gave the same figures

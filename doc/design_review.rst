@@ -1220,6 +1220,272 @@ gmin stepping at the OTA's Rz string, and that swapped plates of Cint cannot
 be seen on the schematic, because the kit's cap_cmim model is symmetric.
 LVS must catch them once the block is laid out.
 
+Review of the laid-out OTA, the block's benches and the library's first use
+-----------------------------------------------------------------------------
+
+The plan's review added findings 21 to 24 after one reader ran the block's
+benches with the extracted OTA at the corners and their crossings, and a
+second tried the library from a clean clone as a new user. They stand here
+as 81 to 84. Findings 81 and 82 need the block's layout and the crossing run
+of build order 7, so they stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 81
+     - At ss, 85 C and 1.08 V with rppd and MIM at bcs the loop keeps 47.35
+       degrees on the schematic and 47.00 with the extracted OTA, less than
+       the 48.42 of fast_cold, the least of the four corners.
+     - medium
+     - The crossings run on the extracted block, and every crossing within
+       2 degrees of a limit becomes a corner of the project's configuration.
+     - Open until the crossings table of build order 7
+       (plan:study:corner_crossings).
+   * - 82
+     - The supply current at ff, 85 C and 1.32 V is 1.362 uA, against the
+       1.225 uA that the four corners report. It meets the 2 uA limit.
+     - low
+     - The same crossing run, with the supply at that corner.
+     - Open with finding 81.
+   * - 83
+     - Nothing held the integrator's power-up. Only the OTA's start-up as a
+       follower was a row.
+     - medium
+     - The powerup bench closes the loop through the loop bench's
+       electrode, body and averager models, with VDD and IBIAS ramped from 0
+       in 10 us, and prints body_error_mv and settle_ms. The rows of our own
+       block_startup (at most 20 mV) and block_settle (at most 2 ms) hold it
+       at every corner, on the schematic until the block's layout exists.
+     - block_startup and block_settle in ``signoff run`` (see the datasheet
+       for the figures and their run). tests/test_powerup.py holds the
+       settle time at slow_cold to a hand estimate from the output's slew
+       into Cint and the body's time constant within 15%, and runs the
+       bench's measures on drawn waveforms just inside and just past the
+       band.
+   * - 84
+     - ``canvas.place(device, 10.5, 0.25)`` placed the part at (10, 0) nm,
+       a layer name of ``metal2`` raised a bare KeyError, a netlist that
+       called an undefined subcircuit was written silently, and nothing
+       told a user how to call the library.
+     - medium
+     - "Using the library" documents every generator and the composition
+       calls, with a worked example (mirror_tail) that ``make`` builds and
+       signoff judges. Canvas and Router coordinates must be whole nm on
+       the 5 nm grid, layer and metal names the kit's, and every subcircuit
+       a cell's netlist calls a kit device or one of its parts, each refused
+       with the library's own error naming the parameter. The tap ring is a
+       primitive that returns a Device.
+     - tests/test_refusals.py (0.5 nm against 1 nm and 5 nm, each
+       coordinate off the grid in turn, unknown and garbled layer and metal
+       names, a netlist with and without its part) and tests/test_usage.py
+       (the tap ring's ports, least size and garbled kind, the page's
+       snippets). mirror_tail, tap_ring_ptap_nmos and tap_ring_ntap_pmos
+       in the DRC, LVS and pex of ``signoff run``.
+
+Review of the library's first use
+---------------------------------
+
+A fresh reader received the requirements of the library's repair and the
+plan, and worked cases against the checkout as a new user of a lab would,
+from the README and the usage page to cells of its own. It ran the kit's
+KLayout DRC deck eight times (density rules off) on the cells it drew, and
+did not run signoff, the tests or a fresh-machine install. Findings 85 to
+107 are its own. Those without a fix are marked open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 85
+     - Parts named ``unit`` (2 um) and ``Unit`` (4 um) in one cell were
+       written as two subcircuits. ngspice reads names without case, kept
+       the first and simulated both parts as 2 um (565 uA where distinct
+       names give 867 uA).
+     - high
+     - The Canvas and the netlist compare part names without case and
+       refuse two different parts whose names differ only in case.
+     - test_parts_whose_names_differ_only_in_case_are_refused
+   * - 86
+     - Two different parts of one name, one with a lifted gate bar, were
+       both placed with the first part's layout, without a word, because
+       their netlists are equal.
+     - medium
+     - The Canvas compares a part with the one of the same name it already
+       holds (klayout's LayoutDiff) and refuses a different one. Equal
+       requests still place.
+     - test_two_different_parts_of_one_name_are_refused_and_equal_ones_are_placed
+   * - 87
+     - A cell could be named sg13_lv_nmos, rppd or cap_cmim, and its
+       netlist then called itself and hid the kit's model.
+     - medium
+     - cell_name refuses the kit's device names, without case.
+     - test_a_cell_named_after_a_kit_device_is_refused
+   * - 88
+     - The usage page ran the example as ``python3 examples/mirror_tail.py``,
+       which has no bhiko outside the virtual environment.
+     - medium
+     - The page and the script give ``.venv/bin/python``.
+     - ``make cells`` runs the script with the environment's Python in CI.
+   * - 89
+     - The page said a length in um given where nm belongs is refused, but
+       ``canvas.place(unit, 10, 0)`` draws at 10 nm.
+     - medium
+     - No code can tell 10 um from 10 nm. The page now says that only a
+       fraction of a nm or an off-grid value is refused, and that
+       coordinates are best computed in nm from the parts.
+     - None, as the code cannot see the case.
+   * - 90
+     - ``Canvas("x", 1)`` drew off the 5 nm grid (three Offgrid faults in
+       the kit's DRC), ``Canvas("x", 0)`` raised ZeroDivisionError and
+       ``Canvas("my cell", 5)`` was accepted.
+     - medium
+     - A Canvas takes only the kit's grid and a plain cell name.
+     - test_a_canvas_off_the_kit_grid_is_refused,
+       test_a_canvas_without_a_plain_name_is_refused
+   * - 91
+     - ``Device("my cell", ...)`` wrote ``.subckt my cell ...``, and a port
+       list with a port given twice was accepted.
+     - medium
+     - A Device checks its name and ports, without case for repeats.
+     - test_a_device_with_a_bad_name_or_port_is_refused
+   * - 92
+     - The netlist check read only X lines, so ``M1 D G VSS VSS
+       sg13_lv_nmoss ...`` passed, although no kit device is a model card.
+     - medium
+     - Every line of a cell's netlist must be an X line or a dot line.
+     - test_element_lines_and_m_on_a_part_are_refused
+   * - 93
+     - ``m=2`` on a call of one of our own parts was accepted, although
+       ngspice can drop it.
+     - medium
+     - Refused, naming the instance and the part.
+     - test_element_lines_and_m_on_a_part_are_refused
+   * - 94
+     - driven_guard took a route in um and drew no guard, drew a guard off
+       the grid for a route off the grid (18 Offgrid faults), and gave no
+       valid names for ``M2``.
+     - medium
+     - Every rectangle of the route, driver and keepout is held to whole nm
+       on the grid, and an unknown metal is refused with the valid names.
+     - test_guard_refuses_rectangles_off_the_grid_and_unknown_metals
+   * - 95
+     - An untied transistor 30 um inside a tap ring was accepted, and the
+       kit's DRC found LU.a and LU.b faults.
+     - medium
+     - None in the library. The usage page says that the kit's DRC checks
+       the reach when signoff judges a cell, which it does for every cell
+       that CI lists.
+     - Open as a check of the library's own. The reader's run of the kit's
+       DRC on its cell found both faults.
+   * - 96
+     - ``tap_ring("ptap", 1, 1, net="VDD")`` ties VDD to the substrate, and
+       the usage page did not say so.
+     - medium
+     - The page says that a ptap ring always ties the substrate.
+     - None, a documentation change.
+   * - 97
+     - The run script passive_arrays.py read the removed list
+       ``capacitors`` of a cap_array.
+     - medium
+     - It reads ``values`` by port.
+     - None in CI, as the tests do not run the runs folder's scripts. Run
+       once after the fix, it printed Cint as 49.9995 pF from the generator
+       and from ngspice.
+   * - 98
+     - The netlist check misread ``" + ..."`` continuations, ``w = 2u``
+       and ``params:``, refused upper-case kit names and refused a
+       subcircuit defined in the cell's own lines.
+     - low
+     - Continuations after spaces, spaced parameters and ``params:`` are
+       read as SPICE reads them, names are compared without case, and a
+       ``.subckt`` in the lines counts as defined.
+     - test_lines_that_spice_reads_as_calls_of_the_kit_are_written
+   * - 99
+     - ``place(unit, 10**10, 0)`` and ``1e20`` raised klayout's TypeError
+       or an OverflowError, and a list as a layer name an unhashable
+       TypeError.
+     - low
+     - Coordinates beyond 2^30 nm are refused with a RangeError, and the
+       layer's type is checked first.
+     - test_coordinates_past_what_gds_holds_are_refused,
+       test_the_last_coordinate_gds_holds_on_the_grid_is_placed,
+       test_unknown_layer_is_refused_with_the_kit_layers
+   * - 100
+     - ``box("TopMetal2", ...)`` said TopMetal2 is not a layer of
+       ihp-sg13g2, which it is.
+     - low
+     - The messages say the layer is not one that bhiko draws or labels.
+     - test_unknown_layer_is_refused_with_the_kit_layers,
+       test_pin_on_a_metal_without_pin_layer_is_refused
+   * - 101
+     - Refusals with wrong or no advice: a pattern of the wrong count was
+       told to share one centre, the pattern's positions counted its
+       dummies without saying so, several capacitors without a ring were
+       not told to take one, a unit too short for the array's stubs named
+       no length, and a narrow single finger was named finger_w.
+     - low
+     - Each message now names what to change, and the least length of the
+       array's stubs is found by drawing the units.
+     - test_pattern_of_the_wrong_count_names_units_without_advice_on_centres,
+       test_several_capacitors_without_a_ring_are_told_to_take_one,
+       test_array_stubs_name_the_least_length_that_fits,
+       test_a_finger_too_narrow_names_w
+   * - 102
+     - ``nmos(2, numpy.float32(0.47))`` was refused as off the grid,
+       because the value is 0.4699999988 um.
+     - low
+     - None yet. Lengths are taken as exact binary values.
+     - Open.
+   * - 103
+     - ``cmim(1000.005, 1.14)`` said ``w = 1000 um is above the maximum of
+       1000 um``.
+     - low
+     - Lengths in messages are printed to the nm.
+     - test_a_length_just_past_a_limit_is_printed_to_the_nm and the cmim
+       case of test_garbled_request_names_its_parameter
+   * - 104
+     - A Device took ports that have no pin in its layout and parts that
+       were never placed, and a second pin on one net replaced the first in
+       ``terminals``.
+     - low
+     - None yet. A port of an untied device has no pin by design, so the
+       check must know which ports the cell ties.
+     - Open. LVS in signoff catches a port without its pin on every cell
+       that CI lists.
+   * - 105
+     - The pair's docstring allowed 1000 units with the dummies, where the
+       code allows 500 a side without them, and the usage page gave
+       ``nominal`` for every passive, where a cap_array given a list has
+       none.
+     - low
+     - Both texts now say what the code does.
+     - None, a documentation change.
+   * - 106
+     - The README named no kit release, and Debian's package named netgen
+       is another program than Netgen (netgen-lvs).
+     - low
+     - The README says what the machine's copy of the kit is and names
+       netgen-lvs.
+     - None, a documentation change.
+   * - 107
+     - The README's pointer gives the usage page's title and folder, not
+       its file.
+     - low
+     - None. The project cites its documents by title, and the README's
+       Layout table lists doc/.
+     - None.
+
 Runs
 ----
 

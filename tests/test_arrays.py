@@ -55,7 +55,7 @@ def test_cint_agrees_with_ngspice():
 
 def test_ratio_array_agrees_with_ngspice_on_both_capacitors():
     device = cap_array(5, 5, (100, 1))
-    large, small = device.capacitors
+    large, small = device.values["PLUS1"], device.values["PLUS2"]
     assert large / small == pytest.approx(100, rel=1e-9)
     assert large == pytest.approx(spice.farads(device, 100e-9, port="PLUS1"), rel=0.005)
     assert small == pytest.approx(spice.farads(device, 1e-9, port="PLUS2"), rel=0.005)
@@ -167,7 +167,7 @@ def test_garbled_array_requests_are_refused(request_, message):
 def test_fourth_capacitor_keeps_its_own_plates():
     device = cap_array(5, 5, (2, 2, 2, 2))
     assert device.ports == ["PLUS1", "MINUS1", "PLUS2", "MINUS2", "PLUS3", "MINUS3", "PLUS4", "MINUS4", "VSS"]
-    assert len(device.capacitors) == 4
+    assert list(device.values) == ["PLUS1", "PLUS2", "PLUS3", "PLUS4"]
     assert sum(row.count(DUMMY) for row in device.pattern) == len(device.pattern) ** 2 - 8
 
 

@@ -117,7 +117,7 @@ def test_symmetric_row_takes_one_odd_count_in_the_middle():
 # the pair
 
 def test_aabb_pair_is_refused_as_not_common_centroid():
-    with pytest.raises(RangeError, match="common-centroid: not common-centroid"):
+    with pytest.raises(RangeError, match=r"common-centroid: pattern = \['AABB'\] with its dummies at both ends is not common-centroid"):
         pair("nmos", 4, 1, units=2, pattern=["AABB"])
 
 

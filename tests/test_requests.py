@@ -61,7 +61,7 @@ def test_limit_of_an_unknown_unit_is_refused():
     (pair, dict(kind="nmos", w=2, l=1e300, units=2), RangeError, "l = 1e+300 um is above the maximum of 10 um"),
     (nmos, dict(w=1e306, l=1), RangeError, "w = 1e+306 um is above the maximum of 10 um"),
     (nmos, dict(w=20.005, l=1, fingers=2), RangeError, "w = 20.005 um is above the maximum of 20 um (2 fingers"),
-    (cmim, dict(w=1000.005, l=10), RangeError, "w = 1000 um is above the maximum of 1000 um"),
+    (cmim, dict(w=1000.005, l=10), RangeError, "w = 1000.005 um is above the maximum of 1000 um"),
     (rppd, dict(w=1, l=1e9), RangeError, "l = 1e+09 um is above the maximum of 1000 um"),
     (pair, dict(kind="nmos", w=2, l=1, units=2, stack=10 ** 6), RangeError, "stack = 1000000 is above the maximum"),
     (nmos, dict(w=10, l=1, fingers=10, stack=11), RangeError, "fingers x stack = 110 (10 fingers of 11 in series)"),

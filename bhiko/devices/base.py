@@ -2,6 +2,7 @@
 
 import math
 import numbers
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -38,6 +39,9 @@ def cell_name(name):
         raise RequestError(f"cell name {name!r} is not a plain ASCII identifier")
     if len(name) > MOST_NAME:
         raise RequestError(f"cell name of {len(name)} characters is longer than {MOST_NAME}, give a shorter name")
+    # SPICE reads names without case, so a cell named after a kit device would hide its model
+    if name.casefold() in {model.casefold() for model in techmod.DEVICE_MODELS}:
+        raise RequestError(f"cell name {name!r} is the name of a device of {techmod.KIT}, give another name")
     return name
 
 
@@ -56,7 +60,9 @@ def shown(value):
         digits = str(abs(value))
         return f"{'-' if value < 0 else ''}{digits[0]}.{digits[1:4]}e+{len(digits) - 1}"
     if isinstance(value, float):
-        return f"{value:g}"
+        # short where that is exact, so that 1000.005 is never printed as 1000
+        text = f"{value:g}"
+        return text if float(text) == value else f"{value:.12g}"
     return str(value)
 
 
@@ -138,6 +144,29 @@ class Limit:
             raise RangeError(self.rule_most, f"{parameter} = {text} is above the maximum of {show(self.most)}")
 
 
+# GDS holds 32-bit coordinates, and a box or a moved part must still fit
+MOST_COORDINATE = 2**30
+
+
+def coordinate(value, name, grid, call):
+    """A coordinate in nm, refused unless it is a whole number of nm on the grid."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise RequestError(f"{call}: {name} must be a coordinate in nm, got {value!r}")
+    if isinstance(value, numbers.Integral):
+        value = int(value)
+    elif not math.isfinite(value) or value != int(value):
+        raise RangeError("grid", f"{call}: {name} = {shown(float(value))} nm is not a whole number of nm "
+                                 "(coordinates are in nm, not um)")
+    else:
+        value = int(value)
+    if abs(value) > MOST_COORDINATE:
+        raise RangeError("extent", f"{call}: {name} = {value} nm lies beyond the {MOST_COORDINATE} nm that a "
+                                   "GDS coordinate can hold")
+    if value % grid:
+        raise RangeError("grid", f"{call}: {name} = {value} nm is off the {grid} nm grid ({techmod.section('grid')})")
+    return value
+
+
 def um(nm):
     """nm as a SPICE length in um, exact to the nm."""
     return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
@@ -149,36 +178,58 @@ def tag(nm):
 
 
 class Canvas:
-    """One cell drawn in nm, with the cells of the devices placed in it."""
+    """One cell drawn in nm, with the cells of the devices placed in it.
+
+    Every coordinate given to place, box and pin is a whole number of nm on the kit's grid,
+    and every layer is one of the kit's layers by its name in bhiko.tech.LAYERS.
+    """
 
     def __init__(self, name, grid):
-        self.grid = grid
+        kit_grid = techmod.tech().grid
+        if isinstance(grid, bool) or grid != kit_grid:
+            raise RequestError(f"Canvas: grid must be the kit's grid of {kit_grid} nm, got {grid!r}")
+        self.grid = kit_grid
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
+        self.cell = self.layout.create_cell(cell_name(name))
         self.pins = {}
         self._index = {}
         self._parts = {}
+        self._sources = {}
 
     def layer(self, name):
+        if not isinstance(name, str) or name not in techmod.LAYERS:
+            raise RequestError(f"layer {name!r} is not a layer that bhiko draws on {techmod.KIT}, give one of: "
+                               f"{', '.join(techmod.LAYERS)}")
         if name not in self._index:
             number, datatype = techmod.LAYERS[name]
             self._index[name] = self.layout.layer(number, datatype)
         return self._index[name]
 
     def box(self, layer, x1, y1, x2, y2):
-        assert x2 > x1 and y2 > y1, (layer, x1, y1, x2, y2)
+        self.layer(layer)
+        x1, y1, x2, y2 = (coordinate(value, name, self.grid, "box")
+                          for value, name in zip((x1, y1, x2, y2), ("x1", "y1", "x2", "y2")))
+        if x2 <= x1 or y2 <= y1:
+            raise RequestError(f"box on {layer} from ({x1}, {y1}) to ({x2}, {y2}) nm is empty: "
+                               "x2 must be above x1 and y2 above y1")
         self.cell.shapes(self.layer(layer)).insert(db.Box(x1, y1, x2, y2))
         return (x1, y1, x2, y2)
 
     def pin(self, metal, net, rect):
-        x1, y1, x2, y2 = rect
-        self.box(metal + ".pin", *rect)
+        if not isinstance(metal, str) or metal + ".pin" not in techmod.LAYERS:
+            metals = [name[:-len(".pin")] for name in techmod.LAYERS if name.endswith(".pin")]
+            raise RequestError(f"pin: metal {metal!r} is not a metal that bhiko labels on {techmod.KIT}, give one of: "
+                               f"{', '.join(metals)}")
+        net_name(net, "pin: net")
+        if not isinstance(rect, (list, tuple)) or len(rect) != 4:
+            raise RequestError(f"pin: rect must be (x1, y1, x2, y2) in nm, got {rect!r}")
+        x1, y1, x2, y2 = self.box(metal + ".pin", *rect)
         x = (x1 + x2) // 2 // self.grid * self.grid
         y = (y1 + y2) // 2 // self.grid * self.grid
         text = db.Text(net, db.Trans(x, y))
         self.cell.shapes(self.layer(metal + ".text")).insert(text)
-        self.pins[net] = (metal, tuple(rect))
+        self.pins[net] = (metal, (x1, y1, x2, y2))
 
     def bbox(self, layers):
         box = db.Box()
@@ -192,6 +243,10 @@ class Canvas:
         The device's pin shapes and labels stay behind, because a label in a sub-cell would
         name a net of the top cell. `label` goes into the instance's properties (key 1).
         """
+        x = coordinate(x, "x", self.grid, "place")
+        y = coordinate(y, "y", self.grid, "place")
+        if not isinstance(mirrored, bool):
+            raise RequestError(f"place: mirrored must be True or False, got {mirrored!r}")
         part = self._copy(device.layout, device.cell)
         trans = db.Trans(db.Trans.M90 if mirrored else db.Trans.R0, x, y)
         array = db.CellInstArray(part.cell_index(), trans)
@@ -200,10 +255,18 @@ class Canvas:
         return self.cell.insert(array, self.layout.properties_id({PLACED_LABEL: label}))
 
     def _copy(self, layout, cell):
-        if cell.name in self._parts:
-            return self._parts[cell.name]
+        key = cell.name.casefold()
+        if key in self._parts:
+            held_layout, held_index = self._sources[key]
+            same = held_layout is layout and held_index == cell.cell_index()
+            if not same and (held_layout.cell(held_index).name != cell.name
+                             or not db.LayoutDiff().compare(held_layout.cell(held_index), cell, 0)):
+                raise RequestError(f"two different parts are named {held_layout.cell(held_index).name!r} and "
+                                   f"{cell.name!r}, and SPICE reads names without case: give one of them "
+                                   "another name")
+            return self._parts[key]
         # klayout would rename the part, and the netlist would call the cell from inside itself
-        if self.layout.has_cell(cell.name):
+        if key == self.cell.name.casefold():
             raise RequestError(f"name {cell.name!r} is also the name of a part that the cell holds, give another name")
         part = self.layout.create_cell(cell.name)
         for index in layout.layer_indexes():
@@ -216,7 +279,8 @@ class Canvas:
         for instance in cell.each_inst():
             child = self._copy(layout, layout.cell(instance.cell_index))
             part.insert(db.CellInstArray(child.cell_index(), instance.trans))
-        self._parts[cell.name] = part
+        self._parts[key] = part
+        self._sources[key] = (layout, cell.cell_index())
         return part
 
 
@@ -258,13 +322,16 @@ class Device:
     unit: str = ""
     terminals: dict = field(default_factory=dict)   # port: (metal, rect) of its labelled shape
     parts: list = field(default_factory=list)       # devices whose subcircuits the netlist calls
+    values: dict = field(default_factory=dict)      # top plate's port: capacitance of each capacitor of an array
 
     @property
     def spice(self):
         lines = []
         parts = self._subcircuits({})
-        if self.name in parts:
+        if self.name.casefold() in parts:
             raise RequestError(f"name {self.name!r} is also the name of a part that the cell holds, give another name")
+        for cell in [self] + list(parts.values()):
+            cell.check_calls()
         for part in parts.values():
             lines.append(f".subckt {part.name} {' '.join(part.ports)}")
             lines += part.devices
@@ -275,11 +342,59 @@ class Device:
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
+    def __post_init__(self):
+        cell_name(self.name)
+        if not isinstance(self.ports, (list, tuple)):
+            raise RequestError(f"cell {self.name}: ports must be a list of net names, got {self.ports!r}")
+        seen = set()
+        for port in self.ports:
+            net_name(port, f"cell {self.name}: port")
+            if port.casefold() in seen:
+                raise RequestError(f"cell {self.name}: port {port} is given twice (SPICE reads names without case)")
+            seen.add(port.casefold())
+
+    def check_calls(self):
+        """Every line must call a kit device or a subcircuit of the cell's parts, and never a part with m=."""
+        models = {model.casefold() for model in techmod.DEVICE_MODELS}
+        parts = {part.name.casefold() for part in self.parts}
+        statements = []
+        for line in self.devices:
+            if not isinstance(line, str):
+                raise RequestError(f"cell {self.name}: a netlist line must be a string, got {line!r}")
+            text = line.strip()
+            if text.startswith("+") and statements:
+                statements[-1] += " " + text[1:]
+            elif text and not text.startswith("*"):
+                statements.append(text)
+        defined = {statement.split()[1].casefold() for statement in statements
+                   if statement.split()[0].casefold() == ".subckt" and len(statement.split()) > 1}
+        for statement in statements:
+            words = re.sub(r"\s*=\s*", "=", statement).split()
+            if words[0].startswith("."):
+                continue
+            if words[0][0] not in "Xx":
+                raise RequestError(f"cell {self.name}: line {statement!r} is not a subcircuit call. The kit's "
+                                   "devices are subcircuits, so every element is an X line")
+            called = [word for word in words[1:] if "=" not in word and word.casefold() != "params:"]
+            if not called:
+                raise RequestError(f"cell {self.name}: instance {words[0]} names no subcircuit")
+            name = called[-1].casefold()
+            if name not in models | parts | defined:
+                raise RequestError(f"cell {self.name}: instance {words[0]} calls subcircuit {called[-1]}, which is "
+                                   f"neither a device of {techmod.KIT} ({', '.join(techmod.DEVICE_MODELS)}) nor "
+                                   "one of the parts the cell takes: give its Device in parts=")
+            if name in parts and any(word.casefold().startswith("m=") for word in words[1:]):
+                raise RequestError(f"cell {self.name}: instance {words[0]} gives m= to the part {called[-1]}, which "
+                                   "ngspice can drop: repeat the instance instead")
+
     def _subcircuits(self, found):
         for part in self.parts:
             part._subcircuits(found)
-            if found.setdefault(part.name, part) is not part and found[part.name].devices != part.devices:
-                raise ValueError(f"two different subcircuits are named {part.name}")
+            held = found.setdefault(part.name.casefold(), part)
+            if held is not part and (held.name != part.name or held.devices != part.devices
+                                     or held.ports != part.ports):
+                raise RequestError(f"two different subcircuits are named {held.name} and {part.name}, and SPICE "
+                                   "reads names without case: give one of them another name")
         return found
 
     def write(self, gds_dir, spice_dir):

@@ -29,6 +29,17 @@ def range_table(t=None):
 
 
 def cmim(w, l, name=None, **extra):
+    """A cap_cmim of w x l um, its MIM from (0, 0) to (w, l) in the cell.
+
+    w, l   sides of the MIM in um, 1.14 to 1000 um, with w x l from 1.3 to 5625 um2 (MIM.f, MIM.g)
+    name   the cell name, cmim_wW_lL if not given
+
+    Returns a Device with name, layout, cell, ports, devices (one line on cap_cmim), terminals,
+    nominal (the capacitance in F at the typical corner and 27 C) and unit "F":
+
+    PLUS   TopMetal1 top plate, first in the netlist
+    MINUS  Metal5 bottom plate, labelled on its margin outside the MIM
+    """
     no_extra("cmim", extra)
     t = techmod.tech()
     table = range_table(t)

@@ -47,10 +47,51 @@ def range_table(kind, t=None):
 
 
 def nmos(w, l, fingers=1, dummies=0, stack=1, tie=True, dummy=False, guard_gate=False, name=None, **extra):
+    """An sg13_lv_nmos of total gate width w and gate length l, drawn as fingers that share diffusion.
+
+    w           total gate width in um, split into equal fingers of 0.3 to 10 um each, so
+                nmos(4, 1, fingers=2) has two fingers of 2 um
+    l           gate length in um, 0.13 to 10 um
+    fingers     fingers side by side, 1 to 100
+    dummies     dummy fingers at each end, on the net of their outer column
+    stack       gates in series in every finger; fingers x stack and (fingers + 2 dummies) x stack
+                are each at most 100
+    tie         draw a ptap ring around the device as its bulk B. An untied device (False) is a
+                part for a larger cell that brings the ring, and has no B terminal.
+    dummy       draw fingers + 2 dummies fingers, every one a dummy on S, for the end of a row of
+                matched units. The device then has the ports S and B only.
+    guard_gate  lift the gate bar 1 um above the diffusion, to leave room for a driven guard
+    name        the cell name, nmos_wW_lL_fF and then _sS, _dD, _dummy, _gg, _notie as they apply
+
+    Returns a Device with name, layout and cell (klayout.db, in nm), ports, devices (the netlist
+    lines) and terminals, each port's (metal, (x1, y1, x2, y2)):
+
+    D  Metal2 drain bus across the middle of the fingers
+    G  Metal1 strap on the gate bar above the fingers
+    S  Metal1 source bus under the fingers
+    B  Metal1 bottom strip of the tap ring
+
+    A request outside this range is refused with RangeError, named by the rule it would break,
+    and a parameter of the wrong type with RequestError.
+    """
     return _mos("nmos", w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extra)
 
 
 def pmos(w, l, fingers=1, dummies=0, stack=1, tie=True, dummy=False, guard_gate=False, name=None, **extra):
+    """An sg13_lv_pmos of total gate width w and gate length l, drawn as fingers that share diffusion.
+
+    The parameters, ports and result are those of nmos, with the model sg13_lv_pmos and the cell
+    name pmos_wW_lL_fF. The device lies in pSD 0.2 um beyond its shapes. A tied device gets an
+    ntap ring in an NWell of its own as its bulk B, and an untied one (tie=False) an NWell 0.31 um
+    (NW.c) beyond its shapes, which a larger cell ties.
+
+    w           total gate width in um, split into equal fingers of 0.3 to 10 um each
+    l           gate length in um, 0.13 to 10 um
+    fingers     fingers side by side, 1 to 100
+    dummies     dummy fingers at each end
+    stack       gates in series in every finger
+    tie, dummy, guard_gate, name   as for nmos
+    """
     return _mos("pmos", w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extra)
 
 
@@ -86,7 +127,7 @@ def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extr
         raise RangeError("grid", f"a finger of w/fingers = {finger_nm / 1000} um is off the {t.grid} nm grid")
 
     table["l"].check(l_nm, f"{l} um")
-    table["finger_w"].check(finger_nm, f"{finger_nm / 1000:g} um")
+    table["finger_w"].check(finger_nm, f"{finger_nm / 1000:g} um", "w" if fingers == 1 else "w / fingers")
 
     if name is None:
         name = f"{kind}_w{tag(w_nm)}_l{tag(l_nm)}_f{fingers}"

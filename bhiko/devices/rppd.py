@@ -27,6 +27,21 @@ def range_table(t=None):
 
 
 def rppd(w, l, segments=1, well=False, name=None, **extra):
+    """An rppd of `segments` straight segments of w x l um in series, in a tap ring.
+
+    w         width of every segment in um, 0.5 to 1000 um
+    l         length of every segment in um, 0.5 to 1000 um
+    segments  segments side by side, 1 to 101, joined head to head by Metal1 jumpers
+    well      lay the body over an NWell tied by an ntap ring, not on the substrate in a ptap ring
+    name      the cell name, rppd_wW_lL_sS (and _nw) if not given
+
+    Returns a Device with name, layout, cell, ports, devices (one rppd line a segment), terminals,
+    nominal (the resistance in Ohm at the typical corner and 27 C) and unit "Ohm":
+
+    PLUS   Metal1 head of the first segment
+    MINUS  Metal1 free head of the last segment
+    BN     Metal1 bottom strip of the tap ring, the bulk node of every segment
+    """
     no_extra("rppd", extra)
     t = techmod.tech()
     table = range_table(t)

@@ -78,6 +78,23 @@ def cap_array(w, l, units, ring=None, columns=None, dummy_net="VSS", name=None, 
 
     The dummy ring is on by default for several capacitors and off for one. Dummies have both
     plates on dummy_net, which is then a port.
+
+    w, l       sides of every MIM unit in um, in the range of cmim, and l at least 1.22 um where the
+               units are routed through channels
+    units      a count for one capacitor, or a list of counts with at most one odd, at most 1000
+               units in all with the dummies
+    ring       a ring of dummy units around the array
+    columns    columns of the mesh of one capacitor without a ring, square if not given
+    dummy_net  the net of the dummies' plates
+    name       the cell name, cap_array_wW_lL_uN (one count) or _cN_M (a list), and _colsN, _ring,
+               _NET as they apply, if not given
+
+    Returns a Device with name, layout, cell, ports, devices (one line a unit, calling the unit's
+    subcircuit), parts (the cmim unit), terminals, values (the capacitance in F of each capacitor at
+    the typical corner and 27 C, under its PLUS port), nominal (that of one capacitor, None for a
+    list), unit "F" and pattern (the rows of labels, bottom first, D for a dummy and None for an
+    empty place of a mesh). A mesh has PLUS on a TopMetal1 tab at its left and MINUS on a Metal5 tab
+    at its right. An array with channels has every port on a Metal3 bus under it.
     """
     no_extra("cap_array", extra)
     t = techmod.tech()
@@ -118,7 +135,8 @@ def cap_array(w, l, units, ring=None, columns=None, dummy_net="VSS", name=None, 
             if len(counts) > 1:
                 check(body)
         except PlacementError as err:
-            raise RangeError("common-centroid", str(err)) from None
+            advice = ", so give ring=True" if not ring and "where a dummy belongs" in str(err) else ""
+            raise RangeError("common-centroid", f"units = {counts}: {err}{advice}") from None
         pattern = body
 
     placed = sum(label is not None for row in pattern for label in row)
@@ -172,8 +190,9 @@ def cap_array(w, l, units, ring=None, columns=None, dummy_net="VSS", name=None, 
         lines.append(f"XC{prefix}{seen[label]}_r{row}c{column} {plus} {minus} {unit.name}")
     ports = [net for label in LABELS[:len(counts)] for net in nets[label]] + ([dummy_net] if used_dummy else [])
     device = Device(name, canvas.layout, canvas.cell, ports, lines, terminals=dict(canvas.pins), parts=[unit])
-    device.capacitors = [count * unit.nominal for count in counts]
-    device.nominal = device.capacitors[0]
+    # several capacitors have no one value, so each is given under its top plate's port
+    device.values = {nets[label][0]: count * unit.nominal for label, count in zip(LABELS, counts)}
+    device.nominal = device.values[nets["A"][0]] if single else None
     device.unit = "F"
     device.pattern = pattern
     return device
@@ -256,8 +275,16 @@ def _channels(canvas, router, t, unit, pattern, nets, w, l, top, plate):
     # stubs: the top plate's along its upper edge, the bottom plate's along its lower edge
     top_y = top[3] - half_top
     bottom_y = plate[1] + router.half
-    if (top_y - pad5 // 2) - (bottom_y + router.half) < t["Mn.f"]:
-        raise RangeError("array stubs", f"a unit of l = {l / 1000:g} um leaves no room for both stubs in its channel")
+    def room(top):
+        return (top[3] - half_top - pad5 // 2) - (bottom_y + router.half)
+
+    if room(top) < t["Mn.f"]:
+        said = f"a unit of l = {l / 1000:g} um leaves no room for both stubs in its channel"
+        most = cmim_range(t)["l"].most
+        for length in range(l + grid, most + grid, grid):
+            if room(cmim(w / 1000, length / 1000).terminals["PLUS"][1]) >= t["Mn.f"]:
+                raise RangeError("array stubs", f"{said}, give l = {length / 1000:g} um or more")
+        raise RangeError("array stubs", said)
 
     places = []
     for row, labels in enumerate(pattern):

@@ -18,7 +18,7 @@ from bhiko.devices import mos
 from bhiko.devices.base import PLACED_LABEL, Canvas, Device, RangeError, RequestError
 from bhiko.devices.ring import RING_GAP, RING_WIDTH, check_closed, check_reach, tap_ring
 from bhiko.primitives.placement import DUMMY
-from bhiko.route import Router
+from bhiko.route import WIRE, Router
 from bhiko.tech import LAYERS
 
 UNIT_GAP = 1000       # diffusion to diffusion between neighbouring units of a row
@@ -79,6 +79,50 @@ def extent(device, layers):
         if index is not None:
             box += device.cell.bbox(index)
     return box
+
+
+class StubPitchError(RangeError):
+    """Two Metal2 stubs of one unit closer than the track pitch."""
+
+    def __init__(self, device, gap, pitch):
+        super().__init__("stub pitch", f"two Metal2 stubs of {device.name} would stand {gap / 1000:g} um apart, "
+                                       f"less than {pitch / 1000:g} um")
+        self.device = device
+        self.gap = gap
+        self.pitch = pitch
+
+
+def stub_column(device, port, grid, half):
+    """x of a terminal's stub in the device's own frame.
+
+    A drain leaves from the middle of its bus. A gate leaves from the end of its strap that lies
+    further from the drain, because the middle of the strap can sit right over the drain column.
+    """
+    rect = device.terminals[port][1]
+    cx = _centre(rect, grid)[0]
+    if port == "G" and "D" in device.terminals:
+        drain = _centre(device.terminals["D"][1], grid)[0]
+        cx = rect[0] + half if drain >= cx else rect[2] - half
+    return cx
+
+
+def least_length(err, parameter, l_nm, most_nm, make, grid, fingers=1, stack=1):
+    """The stub-pitch refusal again, naming `parameter` and the least length whose unit fits."""
+    sizes = []
+    if fingers > 1:
+        sizes.append(f"{fingers} fingers")
+    if stack > 1:
+        sizes.append(f"{stack} gates in series")
+    where = f" for units of {' and '.join(sizes)}" if sizes else ""
+    said = (f"{parameter} = {l_nm / 1000:g} um puts two Metal2 stubs of {err.device.name} "
+            f"{err.gap / 1000:g} um apart, less than {err.pitch / 1000:g} um")
+    half = WIRE // 2
+    for length in range(l_nm + grid, most_nm + grid, grid):
+        device = make(length / 1000)
+        if abs(stub_column(device, "G", grid, half) - stub_column(device, "D", grid, half)) >= err.pitch:
+            return RangeError("stub pitch", f"{said}: give {parameter} = {length / 1000:g} um or more{where}")
+    return RangeError("stub pitch", f"{said}, and no {parameter} up to {most_nm / 1000:g} um fits{where}: "
+                                    "change fingers or stack")
 
 
 def _moved(rect, x, y, mirrored):
@@ -144,16 +188,10 @@ def draw(group, t):
         return metal, _moved(rect, x, y, slot.mirrored)
 
     def point(slot, x, y, port):
-        """Where a stub leaves a terminal, found in the device's own frame so that mirrored units keep their spacing.
-
-        A drain leaves from the middle of its bus. A gate leaves from the end of its strap that lies
-        further from the drain, because the middle of the strap can sit right over the drain column.
-        """
+        """Where a stub leaves a terminal, found in the device's own frame so that mirrored units keep their spacing."""
         metal, rect = slot.device.terminals[port]
-        cx, cy = _centre(rect, grid)
-        if port == "G" and "D" in slot.device.terminals:
-            drain = _centre(slot.device.terminals["D"][1], grid)[0]
-            cx = rect[0] + half if drain >= cx else rect[2] - half
+        cy = _centre(rect, grid)[1]
+        cx = stub_column(slot.device, port, grid, half)
         return ((x - cx) if slot.mirrored else (x + cx), y + cy), metal
 
     for spots in placed:
@@ -237,8 +275,7 @@ def draw(group, t):
             columns = sorted(centre[0] for centre, _, _ in rising.values())
             for left, right in zip(columns, columns[1:]):
                 if right - left < pitch_track:
-                    raise RangeError("stub pitch", f"two Metal2 stubs of {slot.device.name} would stand "
-                                                   f"{(right - left) / 1000:g} um apart, less than {pitch_track / 1000:g} um")
+                    raise StubPitchError(slot.device, right - left, pitch_track)
             for port, ((sx, sy), metal, goal) in rising.items():
                 if port == "link":
                     if goal[0] != sx:

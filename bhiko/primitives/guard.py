@@ -11,6 +11,7 @@ which res_string draws.
 
 import klayout.db as db
 
+from bhiko.devices.base import RequestError, coordinate
 from bhiko.devices.ring import holes
 from bhiko.route import CUTS, METALS
 
@@ -85,23 +86,42 @@ def _boxes(rects):
 def driven_guard(canvas, t, route, driver, keepout=None):
     """Draws the guard into the canvas and returns its shapes as {metal: Region}.
 
+    canvas:  the Canvas of the cell being built, which already holds the route and its neighbours
+    t:       the kit's rules, bhiko.tech.tech()
     route:   {metal: [rect]} the guarded route's own wires and pads; every shape of the canvas that
              touches one of them on that metal is guarded with it
     driver:  {metal: [rect]} shapes on the driven net that the guard may touch, at least one
     keepout: {metal: [rect]} where the guard must not be drawn
+
+    Metals are Metal1 to TopMetal1 by name, and every rect is (x1, y1, x2, y2) in nm in the
+    canvas's frame, and so are the returned Regions (klayout.db). Raises GuardError where the guard
+    cannot be closed around the route or tied to a driver shape.
     """
     grid = t.grid
     keepout = keepout or {}
     rules = _rules(t)
     for group, what in ((route, "route"), (driver, "driver"), (keepout, "keepout")):
-        unknown = set(group) - set(METALS)
+        if not isinstance(group, dict):
+            raise RequestError(f"driven_guard: {what} must be {{metal: [rect]}}, got {group!r}")
+        unknown = [metal for metal in group if metal not in METALS]
         if unknown:
-            raise GuardError(f"{what} names metals that the guard does not draw: {', '.join(sorted(unknown))}")
+            raise GuardError(f"{what} names metals that the guard does not draw: "
+                             f"{', '.join(sorted(map(repr, unknown)))}, give them as {', '.join(METALS)}")
     used = [metal for metal in METALS if route.get(metal)]
     if not used:
         raise GuardError("the route has no shapes to guard")
     if not any(driver.values()):
         raise GuardError("no driver shape to tie the guard to")
+    for group, what in ((route, "route"), (driver, "driver"), (keepout, "keepout")):
+        for metal, rects in group.items():
+            for index, rect in enumerate(rects):
+                if not isinstance(rect, (list, tuple)) or len(rect) != 4:
+                    raise RequestError(f"driven_guard: {what}[{metal!r}][{index}] must be (x1, y1, x2, y2) in nm, "
+                                       f"got {rect!r}")
+                for value, corner in zip(rect, ("x1", "y1", "x2", "y2")):
+                    coordinate(value, f"{what}[{metal!r}][{index}] {corner}", grid, "driven_guard")
+                if rect[2] <= rect[0] or rect[3] <= rect[1]:
+                    raise RequestError(f"driven_guard: {what}[{metal!r}][{index}] = {rect!r} is empty")
 
     everything = {metal: db.Region(canvas.cell.begin_shapes_rec(canvas.layer(metal))).merged() for metal in METALS}
     own = {metal: _boxes(route.get(metal, [])) for metal in METALS}

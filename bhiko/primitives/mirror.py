@@ -4,7 +4,7 @@ from bhiko import tech as techmod
 from bhiko.devices import mos
 from bhiko.devices.base import (RangeError, RequestError, cell_name, derived_name, no_extra, shown, tag, to_count,
                                 to_nm)
-from bhiko.primitives.group import Group, Row, Slot, draw, unit_kind
+from bhiko.primitives.group import Group, Row, Slot, StubPitchError, draw, least_length, unit_kind
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, symmetric_row, with_dummies
 
 
@@ -18,6 +18,24 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     two. The mirror gates are tied to IN, the drain of the input's cascodes, and the
     cascode gates come from VC, so the mirror's units keep a drain voltage of
     VC less one gate-source voltage.
+
+    kind           "nmos" (the mirror sinks) or "pmos" (it sources)
+    w, l           width and length of a mirror unit in um, one finger of 0.3 to 10 um by 0.13 to 10 um
+    outputs        the ratio of each output to the input, whole numbers, one output each
+    units          mirror units of the input, so an output of ratio r takes r x units
+    stack          gates in series in every mirror unit
+    cascode_w, cascode_l, cascode_stack   the same for every cascode unit, w, l and 1 if not given
+    ring           draw the guard ring, ptap on VSS for nmos and ntap on VDD for pmos
+    name           the cell name, mirror_KIND_wW_lL_sS_cas_wW_lL_sS_1toR_uU (and _noring) if not given
+
+    Returns a Device with name, layout, cell, ports, devices (one line a unit or dummy, calling its
+    subcircuit), parts (the units and dummies of both rows), terminals and ring (the guard ring in the
+    cell's frame, or None). The Metal4 pins are the top 1 um of trunks outside the ring.
+
+    IN                  Metal4 reference current, and the mirror gates
+    OUT, or OUT1 and on Metal4 outputs, in the order of `outputs`
+    VC                  Metal4 cascode gate bias
+    VSS or VDD          Metal1 bottom strip of the ring, the mirror units' sources and the dummies
     """
     no_extra("cascode_mirror", extra)
     make, bulk = unit_kind("cascode_mirror", kind)
@@ -61,7 +79,7 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
         row = symmetric_row(counts, labels)
         pattern = with_dummies([row], dict(zip(labels, counts)))[0]
     except PlacementError as err:
-        raise RangeError("common-centroid", str(err)) from None
+        raise RangeError("common-centroid", f"units = {units} with outputs = {ratios}: {err}") from None
 
     lower = make(w, l, stack=stack, tie=False)
     lower_dummy = make(w, l, stack=stack, tie=False, dummy=True)
@@ -91,4 +109,14 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     rows = [Row(mirror_slots, ["IN"], "rail", link_up=True),
             Row(cascode_slots, ["VC", "IN"] + outs, "own")]
     group = Group(name, kind, bulk, rows, left=["IN", "VC"], right=outs, ports=["IN"] + outs + ["VC", bulk], ring=ring)
-    return draw(group, t)
+    try:
+        return draw(group, t)
+    except StubPitchError as err:
+        if err.device in (lower, lower_dummy):
+            def unit_of(length):
+                return make(w, length, stack=stack, tie=False)
+            raise least_length(err, "l", l_nm, table["l"].most, unit_of, t.grid, stack=stack) from None
+
+        def cascode_of(length):
+            return make(cascode_w, length, stack=cascode_stack, tie=False)
+        raise least_length(err, "cascode_l", cl_nm, table["l"].most, cascode_of, t.grid, stack=cascode_stack) from None

@@ -4,7 +4,7 @@ from bhiko import tech as techmod
 from bhiko.devices import mos
 from bhiko.devices.base import (RangeError, RequestError, cell_name, derived_name, no_extra, shown, tag, to_count,
                                 to_nm)
-from bhiko.primitives.group import Group, Row, Slot, draw, unit_kind
+from bhiko.primitives.group import Group, Row, Slot, StubPitchError, draw, least_length, unit_kind
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, pair_pattern, with_dummies
 
 SIDES = ("A", "B")
@@ -16,6 +16,29 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
 
     The pattern is built for `rows` rows (one if not given), or given as rows of A and B without dummies.
     With tie_source the sources join the ring's net, as for a load pair at the rail.
+
+    kind        "nmos" or "pmos"
+    w           total gate width of each side in um, so a unit is w / units wide and each of its
+                fingers w / (units x fingers), 0.3 to 10 um
+    l           gate length in um, 0.13 to 10 um
+    units       units a side, an even count, at most 500 (1000 units of A and B, dummies not counted)
+    fingers     fingers of every unit
+    stack       gates in series in every finger
+    rows        rows of the built pattern
+    pattern     rows of A and B, bottom row first, such as ["ABBA", "BAAB"], in place of rows
+    ring        draw the guard ring, ptap on VSS for nmos and ntap on VDD for pmos
+    tie_source  join the sources to the ring's net, and leave out the S port
+    name        the cell name, pair_KIND_wW_lL_fF_sS_uU_rR (or the pattern), and _ts, _noring as they
+                apply, if not given
+
+    Returns a Device with name, layout, cell, ports, devices (one line a unit or dummy, calling its
+    subcircuit), parts (the unit and the dummy), terminals and ring (the guard ring in the cell's
+    frame, or None). The Metal4 pins are the top 1 um of trunks outside the ring.
+
+    DA, DB      Metal4 drains of side A and side B
+    GA, GB      Metal4 gates of side A and side B
+    S           Metal4 joined sources
+    VSS or VDD  Metal1 bottom strip of the ring, the bulk of every unit and dummy
     """
     no_extra("pair", extra)
     make, bulk = unit_kind("pair", kind)
@@ -70,7 +93,14 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
                 raise PlacementError(f"a pattern may hold at most {MOST_UNITS} units")
             layout = with_dummies([list(row) for row in pattern], {side: units for side in SIDES})
     except PlacementError as err:
-        raise RangeError("common-centroid", str(err)) from None
+        if pattern is None:
+            raise RangeError("common-centroid", f"units = {units} with rows = {rows}: {err}") from None
+        if str(err).startswith("not common-centroid"):
+            raise RangeError("common-centroid", f"pattern = {list(pattern)!r} with its dummies at both ends is {err} "
+                                                "(columns counted from the left dummy). Give rows of A and B that "
+                                                "share one centre, such as ['ABBA', 'BAAB'], or leave pattern out "
+                                                "and give rows") from None
+        raise RangeError("common-centroid", f"pattern = {list(pattern)!r} with units = {units}: {err}") from None
 
     unit = make(unit_w, l, fingers=fingers, stack=stack, tie=False)
     dummy = make(unit_w, l, fingers=fingers, stack=stack, tie=False, dummy=True)
@@ -101,4 +131,9 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
     ports = ["DA", "DB", "GA", "GB"] + ([] if tie_source else ["S"]) + [bulk]
     group = Group(name, kind, bulk, built, left=["GA", "DA"] + ([] if tie_source else ["S"]), right=["GB", "DB"],
                   ports=ports, source_port=None if tie_source else "S", ring=ring)
-    return draw(group, t)
+    try:
+        return draw(group, t)
+    except StubPitchError as err:
+        def unit_of(length):
+            return make(unit_w, length, fingers=fingers, stack=stack, tie=False)
+        raise least_length(err, "l", l_nm, table["l"].most, unit_of, t.grid, fingers, stack) from None

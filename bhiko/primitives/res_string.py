@@ -24,6 +24,21 @@ def res_string(w, l, segments, dummies=1, well_net=None, name=None, **extra):
     Without well_net the body lies on the substrate in a ptap ring to VSS. With it, the body lies
     over an NWell that an ntap ring ties to well_net, which is then a port. The dummies sit on the
     ring's net.
+
+    w         width of every segment in um, 0.5 to 1000 um
+    l         length of every segment in um, 0.5 to 1000 um
+    segments  live segments, 1 to 101
+    dummies   dummy segments at each end, 1 to 4
+    well_net  the net of the NWell under the body, neither VSS, PLUS, MINUS nor a node r1, r2 and on
+    name      the cell name, res_string_wW_lL_sS_dD (and _nw_NET) if not given
+
+    Returns a Device with name, layout, cell, ports, devices (one rppd line a segment, dummies
+    included), terminals, nominal (the live segments' resistance in Ohm at the typical corner and
+    27 C), unit "Ohm" and ring (the tap ring in the cell's frame):
+
+    PLUS              Metal1 head of the first live segment
+    MINUS             Metal1 free head of the last live segment
+    VSS or well_net   Metal1 bottom strip of the ring
     """
     no_extra("res_string", extra)
     t = techmod.tech()

@@ -21,7 +21,7 @@ def main():
     cint = cap_array(45.59, 45.59, 16)
     print(f"cint_pf generator = {cint.nominal * 1e12:.4f} ngspice = {spice.farads(cint, 1e-6) * 1e12:.4f}")
     ratio = cap_array(5, 5, (100, 1))
-    large, small = ratio.capacitors
+    large, small = ratio.values["PLUS1"], ratio.values["PLUS2"]
     print(f"ratio_large_pf generator = {large * 1e12:.4f} ngspice = "
           f"{spice.farads(ratio, 100e-9, port='PLUS1') * 1e12:.4f}")
     print(f"ratio_small_ff generator = {small * 1e15:.3f} ngspice = "

@@ -7,9 +7,30 @@ them. The first block laid out whole is the right-leg-drive integrator.
 
 ## Set-up
 
-The project needs Python 3.11 with the klayout module, GNU make, ngspice 45,
-xschem, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. It also needs
-`signoff`, the project's sign-off tool, on PATH.
+The project needs the tools below. The project's machines come with every
+one of them, so a clone there needs only `make`. A fresh machine must install
+them first, from where the last column says. Debian's packages of some of
+them are older than the ones we run, and the project has not been run on
+those.
+
+| tool | on the project's machines | on a fresh machine |
+|---|---|---|
+| Python 3.11 with the klayout module | python3 3.11.7, klayout 0.30.12 | Python 3.11 from python.org or pyenv, then `python3 -m pip install klayout` |
+| GNU make | 4.4.1 | `apt-get install make`, which `.ci/run` does where make is missing |
+| ngspice | 45 | ngspice's own release (Debian 13 has 44.2) |
+| xschem | 3.4.7 | xschem's own release (Debian 13 has 3.4.4) |
+| Magic | 8.3.629 | Magic's own release (Debian 13 has none) |
+| Netgen | 1.5.321 | Netgen's own release (Debian 13's netgen-lvs is 1.5.133, and its package named netgen is another program) |
+| KLayout | 0.30.8 | `apt-get install klayout` on Debian 13 |
+| IHP SG13G2 kit | ihp-sg13g2 under `PDK_ROOT` (/opt/pdk), a copy whose change log ends at an unreleased entry of 2024-10-14 | IHP's open kit (IHP-Open-PDK), with `PDK_ROOT` set to the folder that holds ihp-sg13g2 |
+| signoff | on PATH (/usr/local/bin/signoff) | comes with the project's machines only |
+| lcapy, sympy, matplotlib, pytest | installed by `make` | installed by `make` |
+
+The first `make` creates a virtual environment in .venv that sees the
+system Python's klayout and numpy, and installs the package there with
+lcapy, sympy, matplotlib and pytest from PyPI. pip prints its progress, and
+the step takes a minute or two on a fresh machine. The commands also run
+with an empty HOME, as CI runs them.
 
 Build every device and primitive cell's layout and netlist into build/gds and build/spice,
 lay out the integrator's OTA into build/gds/rld_ota.gds, and netlist the xschem
@@ -49,19 +70,52 @@ of a signoff run, naming that run in the table:
 
     make datasheet RUN_NAME="signoff run at commit abc1234"
 
-All these commands make a virtual environment in .venv that sees the system's
-klayout and numpy, and install the package there with lcapy, sympy and
-matplotlib from PyPI.
 
 ## Sign-off
 
     signoff run signoff/rld_integrator.toml
 
-Only a last line of `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` means
-that everything that failed is on the pending list in signoff/pending, which
-also holds every part of the plan not built yet. CI runs `.ci/run`, which calls
-`make test`, rebuilds every layout and netlist from source, runs `make check-guard` and the
-whole sign-off, and prints the pending list.
+It needs the cells and netlists of `make`, and runs for several minutes, so
+start it in the background. The last line it prints is the verdict:
+
+| last line | meaning | exit |
+|---|---|---|
+| `SIGNOFF PASS` | every check passed, and the design is signed off | 0 |
+| `SIGNOFF OPEN` | everything that failed is on the pending list in signoff/pending, which also holds every part of the plan not built yet | 0 |
+| `SIGNOFF FAIL` | a check failed that no pending row names, or could not run (a missing file or tool, a crash, a time-out); build/signoff/rld_integrator/report.json and the tools' logs beside it say which | 1 |
+| `SIGNOFF PARTIAL` | `--only` left checks out, as while working (`--only drc,lvs`) | 0 |
+| `SIGNOFF ERROR` | the configuration could not be read | 2 |
+
+Only `SIGNOFF PASS` signs the design off, and no release is cut while
+signoff/pending holds a row.
+
+The specification's corners and rows are locked in a folder beside the
+checkout, ../shared/lock. The files signoff/*.limits.toml are copies of it,
+committed unchanged, and `signoff lock` (also part of `signoff run`) compares
+them with it. It prints `LOCK PASS` when they agree and fails on a copy that
+is missing or changed. In a clone with no ../shared beside it, it prints
+`LOCK N/A: there is no ../shared, so nothing was compared`, and the committed
+copies are used as they are.
+
+CI runs `.ci/run`, which calls `make test`, rebuilds every layout and netlist
+from source, runs `make check-guard` and the whole sign-off, and prints the
+pending list. It fails when the sign-off fails, and passes with an empty HOME.
+
+## Using the library
+
+Every generator returns a Device, which writes its layout and its netlist side by side:
+
+```python
+from bhiko.devices import nmos
+
+device = nmos(4, 1, fingers=2)
+device.write("build/gds", "build/spice")
+```
+
+This draws an NMOS of 4 um total width in two 2 um fingers, 1 um long, in its own ptap ring, and
+writes build/gds/nmos_w4_l1_f2.gds and build/spice/nmos_w4_l1_f2.spice. Run it with `.venv/bin/python`,
+which the first `make` sets up. Every generator's parameters, ports and results, how a cell of
+several parts is composed in a Canvas, and a worked example are in "Using the library" in doc/.
 
 ## Layout
 
@@ -69,7 +123,7 @@ whole sign-off, and prints the pending list.
 |---|---|
 | bhiko/tech.py | SG13G2 layers, grid and rules, read from the kit |
 | bhiko/devices/ | device generators and tap rings |
-| bhiko/primitives/ | common-centroid pair, cascode mirror, cap_cmim array, rppd string, driven guard, placement patterns |
+| bhiko/primitives/ | common-centroid pair, cascode mirror, cap_cmim array, rppd string, driven guard, tap ring, placement patterns |
 | bhiko/route.py | wires, vias and via stacks on Metal1 to TopMetal1, and the Metal5 channel between two tiers of parts |
 | bhiko/checks/ | the guard check, and matching measures read back from a built GDS |
 | bhiko/guarded_route.py | the guarded summing-node test cell |
@@ -82,7 +136,8 @@ whole sign-off, and prints the pending list.
 | bhiko/spice.py | ngspice runs against the kit's models |
 | blocks/rld_integrator/ | the integrator's sizing table |
 | blocks/rld_ota/ | the OTA's layout script |
+| examples/ | the usage page's worked example, a cascode mirror feeding a pair's tail |
 | scripts/ | ngspice runner, the layout picture script and the datasheet's table and plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, passive devices, matched primitives, sizing study, design review and the runs behind their figures |
+| doc/ | datasheet, using the library, passive devices, matched primitives, sizing study, design review and the runs behind their figures |
 | tests/ | tests, with their inputs in tests/cases and the planted faults in tests/faults |

@@ -229,8 +229,9 @@ fast_cold  0.801         0.164
 slow_cold  0.572         0.207
 ========== ============= =========
 
-The figures come from ``signoff sim signoff/rld_integrator.toml powerup
---corner NAME --schematic`` at commit 5b9dbd4, one run for each corner.
+The figures come from the whole ``signoff run`` at commit 618f3f2, on the
+schematic, and ``signoff sim ... powerup --schematic`` at each corner gave
+the same figures on the same bench.
 Both rows are met with wide margins, 1.074 mV against 20 mV and 0.208 ms
 against 2 ms, at slow_hot. A second-order model of the loop, released
 from the rail when the body reaches VREF, gives 0.210 ms at slow_cold

@@ -1262,8 +1262,9 @@ of build order 7, so they stay open.
        in 10 us, and prints body_error_mv and settle_ms. The rows of our own
        block_startup (at most 20 mV) and block_settle (at most 2 ms) hold it
        at every corner, on the schematic until the block's layout exists.
-     - block_startup and block_settle in ``signoff run`` (see the datasheet
-       for the figures and their run). tests/test_powerup.py holds the
+     - block_startup and block_settle at every corner, worst at slow_hot
+       with 1.074 mV and 0.208 ms (``signoff run`` at commit 618f3f2, on
+       the schematic). tests/test_powerup.py holds the
        settle time at slow_cold to a hand estimate from the output's slew
        into Cint and the body's time constant within 15%, and runs the
        bench's measures on drawn waveforms just inside and just past the
@@ -1286,7 +1287,7 @@ of build order 7, so they stay open.
        names, a netlist with and without its part) and tests/test_usage.py
        (the tap ring's ports, least size and garbled kind, the page's
        snippets). mirror_tail, tap_ring_ptap_nmos and tap_ring_ntap_pmos
-       in the DRC, LVS and pex of ``signoff run``.
+       pass DRC, LVS and pex (``signoff run`` at commit 618f3f2).
 
 Review of the library's first use
 ---------------------------------

@@ -533,5 +533,6 @@ in the written netlist.
                   parts=[mirror, inputs])
 
 The script writes build/gds/mirror_tail.gds and build/spice/mirror_tail.spice.
-The cell is 59.76 by 12.21 um. In signoff it passes DRC, and its 22
-transistors, dummies included, and 7 ports match in LVS.
+The cell is 59.76 by 12.21 um. In the whole ``signoff run`` at commit 618f3f2
+it passed DRC with no violation, its 22 transistors, dummies included, and 7
+ports matched in LVS, and pex found 62.46 fF of wiring.

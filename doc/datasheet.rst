@@ -263,4 +263,7 @@ bench uses it too.
 The figures in this sheet come from the whole ``signoff run`` of .ci/run at
 commit 36c0822, which also caught the planted halved Cint at every corner
 (32.67 to 37.56 degrees of phase margin). The benches gave the same figures
-in ``signoff run --only drc,lvs,pex,spec,faults`` at commit 9bf13f6.
+in ``signoff run --only drc,lvs,pex,spec,faults`` at commit 9bf13f6. The
+table of rows was written from the whole ``signoff run`` at commit 618f3f2,
+which added the power-up rows and gave the same worst figure for every
+other row.

@@ -1265,10 +1265,15 @@ of build order 7, so they stay open.
      - block_startup and block_settle at every corner, worst at slow_hot
        with 1.074 mV and 0.208 ms (``signoff run`` at commit 618f3f2, on
        the schematic). tests/test_powerup.py holds the
-       settle time at slow_cold to a hand estimate from the output's slew
-       into Cint and the body's time constant within 15%, and runs the
+       settle time at slow_cold within 15% to a hand estimate, and runs the
        bench's measures on drawn waveforms just inside and just past the
-       band.
+       band. An estimate of the output's slew into Cint followed by the
+       body's own time constant falls well short of the bench's 0.207 ms,
+       because the output leaves the rail only as fast as Rin
+       feeds the wound-up Cint and the body then rings with the loop's
+       damping. The test therefore uses a second-order model of the loop
+       released from the rail when the body reaches VREF, which gives
+       0.2097 ms.
    * - 84
      - ``canvas.place(device, 10.5, 0.25)`` placed the part at (10, 0) nm,
        a layer name of ``metal2`` raised a bare KeyError, a netlist that
@@ -1296,8 +1301,11 @@ A fresh reader received the requirements of the library's repair and the
 plan, and worked cases against the checkout as a new user of a lab would,
 from the README and the usage page to cells of its own. It ran the kit's
 KLayout DRC deck eight times (density rules off) on the cells it drew, and
-did not run signoff, the tests or a fresh-machine install. Findings 85 to
-107 are its own. Those without a fix are marked open.
+did not run signoff, the tests or a fresh-machine install. It worked on the
+uncommitted changes on top of commit 5b9dbd4, before its findings were
+fixed, and its case scripts stayed in its scratch folder, so the figures
+below come from those runs. Findings 85 to 107 are its own. Those without a
+fix are marked open.
 
 .. list-table::
    :header-rows: 1

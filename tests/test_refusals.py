@@ -89,7 +89,7 @@ def test_pin_on_a_metal_without_pin_layer_is_refused(canvas, metal):
 def test_pin_checks_its_shape_and_net(canvas):
     canvas.pin("Metal2", "A", (0, 0, 500, 300))
     assert canvas.pins["A"] == ("Metal2", (0, 0, 500, 300))
-    with pytest.raises(RangeError, match="box: x2 = 501 nm is off the 5 nm grid"):
+    with pytest.raises(RangeError, match="pin: x2 = 501 nm is off the 5 nm grid"):
         canvas.pin("Metal2", "B", (0, 0, 501, 300))
     with pytest.raises(RequestError, match="rect must be"):
         canvas.pin("Metal2", "B", (0, 0, 500))

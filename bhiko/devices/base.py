@@ -224,6 +224,8 @@ class Canvas:
         net_name(net, "pin: net")
         if not isinstance(rect, (list, tuple)) or len(rect) != 4:
             raise RequestError(f"pin: rect must be (x1, y1, x2, y2) in nm, got {rect!r}")
+        for value, name in zip(rect, ("x1", "y1", "x2", "y2")):
+            coordinate(value, name, self.grid, "pin")
         x1, y1, x2, y2 = self.box(metal + ".pin", *rect)
         x = (x1 + x2) // 2 // self.grid * self.grid
         y = (y1 + y2) // 2 // self.grid * self.grid

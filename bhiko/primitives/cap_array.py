@@ -282,9 +282,13 @@ def _channels(canvas, router, t, unit, pattern, nets, w, l, top, plate):
         said = f"a unit of l = {l / 1000:g} um leaves no room for both stubs in its channel"
         most = cmim_range(t)["l"].most
         for length in range(l + grid, most + grid, grid):
-            if room(cmim(w / 1000, length / 1000).terminals["PLUS"][1]) >= t["Mn.f"]:
+            try:
+                longer = cmim(w / 1000, length / 1000)
+            except RangeError:
+                break
+            if room(longer.terminals["PLUS"][1]) >= t["Mn.f"]:
                 raise RangeError("array stubs", f"{said}, give l = {length / 1000:g} um or more")
-        raise RangeError("array stubs", said)
+        raise RangeError("array stubs", f"{said}, and no longer unit of w = {w / 1000:g} um fits")
 
     places = []
     for row, labels in enumerate(pattern):

@@ -112,7 +112,7 @@ def cascode_mirror(kind, w, l, outputs=(1,), units=2, stack=1, cascode_w=None, c
     try:
         return draw(group, t)
     except StubPitchError as err:
-        if err.device in (lower, lower_dummy):
+        if err.device is lower:
             def unit_of(length):
                 return make(w, length, stack=stack, tie=False)
             raise least_length(err, "l", l_nm, table["l"].most, unit_of, t.grid, stack=stack) from None

@@ -3,7 +3,7 @@ BUILD ?= build
 VENV ?= .venv
 RUN = $(VENV)/bin/python
 
-.PHONY: all cells netlists ota sizing pictures datasheet test check-guard signoff clean
+.PHONY: all cells netlists rld_integrator ota sizing pictures datasheet test bench check-guard signoff clean
 
 all: cells netlists
 
@@ -13,11 +13,16 @@ $(VENV)/ready: pyproject.toml
 	$(RUN) -m pip install -e ".[test]"
 	touch $@
 
-# the device and primitive cells, then the OTA and the usage page's example laid out from them
+# the device and primitive cells, then the OTA, the integrator and the usage page's example laid out from them
 cells: $(VENV)/ready
 	$(RUN) -m bhiko.build $(BUILD)
 	$(RUN) blocks/rld_ota/layout.py $(BUILD)/gds/rld_ota.gds
+	$(RUN) blocks/rld_integrator/layout.py $(BUILD)/gds/rld_integrator.gds
 	$(RUN) examples/mirror_tail.py $(BUILD)
+
+# the integrator alone: its GDS and its netlist
+rld_integrator: $(VENV)/ready $(BUILD)/spice/rld_integrator.spice
+	$(RUN) blocks/rld_integrator/layout.py $(BUILD)/gds/rld_integrator.gds
 
 # xschem netlists: the OTA and the integrator as subcircuits, their benches as decks
 XSCHEM = PDK=ihp-sg13g2 xschem --rcfile xschem/xschemrc -n -s -q -x
@@ -48,22 +53,29 @@ ota: $(VENV)/ready netlists
 sizing: $(VENV)/ready
 	$(RUN) -m bhiko.sizing blocks/rld_integrator/sizing.toml doc/sizing_tables.rst
 
-# the OTA's floorplan picture, committed
+# the floorplan pictures of the OTA and the integrator, committed
 pictures: cells
 	$(RUN) scripts/layout_picture.py $(BUILD)/gds/rld_ota.gds rld_ota doc/rld_ota_layout.png 1200
+	$(RUN) scripts/layout_picture.py $(BUILD)/gds/rld_integrator.gds rld_integrator doc/rld_integrator_layout.png 1200
 
 # the datasheet's rows and loop plots from a signoff run's values, committed; RUN_NAME names that run
 VALUES ?= $(BUILD)/signoff/rld_integrator/spec/values.csv
 RUN_NAME ?= the signoff run in $(VALUES)
 datasheet: $(VENV)/ready netlists
-	$(RUN) scripts/datasheet.py $(VALUES) "$(RUN_NAME)" doc
+	$(RUN) scripts/datasheet.py $(VALUES) "$(RUN_NAME)" doc $(if $(SCHEMATIC_VALUES),$(SCHEMATIC_VALUES) "$(SCHEMATIC_RUN)")
 
 test: $(VENV)/ready
 	$(RUN) -m pytest -q
 
-# the driven guard around the test cell's summing node
+# five clean builds of the integrator, then its devices drawn by bhiko and by the kit's PCells
+bench: $(VENV)/ready netlists
+	$(RUN) blocks/rld_integrator/bench.py --netlist $(BUILD)/spice/rld_integrator.spice
+
+# the driven guard around the summing node of the test cells and of the integrator
 check-guard: cells
 	$(RUN) -m bhiko.checks.guard $(BUILD)/gds/guarded_route.gds guarded_route SUM VREF
+	$(RUN) -m bhiko.checks.guard $(BUILD)/gds/guarded_pair.gds guarded_pair GA GB
+	$(RUN) -m bhiko.checks.guard $(BUILD)/gds/rld_integrator.gds rld_integrator SUM VREF
 
 signoff: cells
 	signoff run signoff/rld_integrator.toml

@@ -8,6 +8,7 @@ from bhiko.devices import Device, cmim, nmos, pmos, rppd
 from bhiko.devices.base import Canvas
 from bhiko.guarded_route import guarded_route
 from bhiko.primitives import cap_array, cascode_mirror, pair, res_string, tap_ring
+from bhiko.primitives.guard import driven_guard
 
 GENERATORS = {"nmos": nmos, "pmos": pmos, "cmim": cmim, "rppd": rppd, "pair": pair, "mirror": cascode_mirror,
               "cap_array": cap_array, "res_string": res_string}
@@ -167,8 +168,22 @@ def ringed_pmos():
     return ringed("tap_ring_ntap_pmos", "ntap", pmos(4, 0.5, fingers=2, tie=False))
 
 
+def guarded_pair():
+    """A small pair drawn with room around GA, and a driven guard around GA that GB drives."""
+    t = techmod.tech()
+    inner = pair("nmos", 40, 10, units=4, stack=2, rows=2, guard_gate=True)
+    canvas = Canvas("guarded_pair", t.grid)
+    canvas.place(inner, 0, 0)
+    driven_guard(canvas, t, inner.routes["GA"], inner.routes["GB"])
+    for port in inner.ports:
+        metal, rect = inner.terminals[port]
+        canvas.pin(metal, port, rect)
+    return Device("guarded_pair", canvas.layout, canvas.cell, list(inner.ports),
+                  [f"X1 {' '.join(inner.ports)} {inner.name}"], terminals=dict(canvas.pins), parts=[inner])
+
+
 # whole cells built from several primitives, and a tap ring around a transistor of each kind
-COMPOSED = [guarded_route, ringed_nmos, ringed_pmos]
+COMPOSED = [guarded_route, guarded_pair, ringed_nmos, ringed_pmos]
 
 
 def unique(devices):

@@ -54,9 +54,10 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(ota_gds):
     name, found, _ = labels(ota_gds)
     assert name == "rld_ota"
     assert set(found) == set(ota_layout.PORTS)
-    metal5_text = tech.LAYERS["Metal5.text"]
+    # INN rises to its own TopMetal1 pin under the channel, where the integrator's guarded summing node meets it
     for port in ota_layout.PORTS:
-        assert found[port] == [metal5_text]
+        metal = "TopMetal1" if port == "INN" else "Metal5"
+        assert found[port] == [tech.LAYERS[f"{metal}.text"]], port
 
 
 def test_no_part_keeps_a_label(ota_gds):
@@ -74,7 +75,21 @@ def test_every_schematic_net_of_a_part_has_a_track_or_stays_inside():
         mapping = nets or {port: port for port in device.ports}
         for port in device.ports:
             net = mapping[port]
-            assert net in ota_layout.TRACKS or net in ota_layout.LOCAL, (device.name, port, net)
+            assert net in ota_layout.TRACKS or net in ota_layout.LOCAL or net == "INN", (device.name, port, net)
+    assert "INN" not in ota_layout.TRACKS
+
+
+def test_inverting_input_routes_lie_in_the_ota_and_reach_its_pin():
+    ota = ota_layout.layout()
+    box = ota.cell.bbox()
+    route = ota.routes["INN"]
+    assert sorted(route) == ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+    assert route["TopMetal1"][-1] == ota.terminals["INN"][1]
+    for rects in route.values():
+        for x1, y1, x2, y2 in rects:
+            assert box.left <= x1 < x2 <= box.right and box.bottom <= y1 < y2 <= box.top
+    # the pin stands under the channel, clear of its lowest track
+    assert ota.terminals["INN"][1][3] < ota.terminals["VSS"][1][1]
 
 
 # the channel

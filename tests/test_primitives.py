@@ -448,3 +448,25 @@ def test_mirror_measure_refuses_other_cells_and_corners(built):
         spice.mirror_out(device)
     with pytest.raises(spice.SpiceError, match="unknown MOS corner 'zz'"):
         spice.mirror_out(built[MIRROR_1TO5][0], "zz")
+
+
+def test_guarded_pair_leaves_room_around_ga():
+    plain = pair("nmos", 40, 10, units=4, stack=2, rows=2)
+    guarded = pair("nmos", 40, 10, units=4, stack=2, rows=2, guard_gate=True)
+    assert guarded.name == plain.name + "_gg"
+    assert sorted(guarded.routes) == ["DA", "DB", "GA", "GB", "S"]
+    assert sorted(guarded.routes["GA"]) == ["Metal1", "Metal2", "Metal3", "Metal4"]
+    pitch = 510
+
+    def trunk(device, net):
+        x1, _, x2, _ = device.terminals[net][1]
+        return (x1 + x2) // 2
+
+    assert trunk(plain, "GA") - trunk(plain, "DA") == pitch
+    assert trunk(guarded, "GA") - trunk(guarded, "DA") == 3 * pitch
+    # a guarded row keeps an empty track between GA and GB
+    ga = sorted(rect[1] for rect in guarded.routes["GA"]["Metal3"] if rect[2] - rect[0] > 2000)
+    gb = sorted(rect[1] for rect in guarded.routes["GB"]["Metal3"] if rect[2] - rect[0] > 2000)
+    assert [b - a for a, b in zip(ga, gb)] == [2 * pitch] * 2
+    # every unit's gate strap is lifted 1 um off its diffusion
+    assert all("_gg_" in part.name for part in guarded.parts if not part.name.endswith("dummy_notie"))

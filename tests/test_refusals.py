@@ -431,3 +431,40 @@ def test_a_finger_too_narrow_names_w(w, fingers, named):
     with pytest.raises(RangeError, match=re.escape(f"Cnt.c: {named} is below the minimum of 0.3 um")):
         nmos(w, 0.13, fingers=fingers)
     nmos(round(w + 0.005 * fingers, 3), 0.13, fingers=fingers)
+
+
+@pytest.mark.parametrize("metal", ["Metal6", "GatPoly", None])
+def test_label_on_a_metal_without_text_layer_is_refused(canvas, metal):
+    with pytest.raises(RequestError, match="label: metal"):
+        canvas.label(metal, "SUM", (0, 0))
+
+
+@pytest.mark.parametrize("net, point, message", [
+    ("", (0, 0), "label: net"),
+    ("SUM", (0,), "label: point"),
+    ("SUM", "0,0", "label: point"),
+])
+def test_label_checks_its_net_and_point(canvas, net, point, message):
+    with pytest.raises(RequestError, match=message):
+        canvas.label("Metal2", net, point)
+
+
+@pytest.mark.parametrize("point, message", [((2, 0), "label: x = 2 nm is off the 5 nm grid"),
+                                            ((0, 0.5), "label: y = 0.5")])
+def test_label_off_the_grid_is_refused(canvas, point, message):
+    with pytest.raises((RangeError, RequestError), match=message):
+        canvas.label("Metal2", "SUM", point)
+
+
+def test_label_draws_a_text_and_no_pin(canvas):
+    canvas.label("Metal2", "SUM", (100, 200))
+    texts = list(canvas.cell.shapes(canvas.layer("Metal2.text")).each())
+    assert [(shape.text_string, shape.text_pos.x, shape.text_pos.y) for shape in texts] == [("SUM", 100, 200)]
+    assert canvas.cell.shapes(canvas.layer("Metal2.pin")).is_empty()
+    assert "SUM" not in canvas.pins
+
+
+@pytest.mark.parametrize("value", ["yes", 1, None])
+def test_pair_guard_gate_must_be_true_or_false(value):
+    with pytest.raises(RequestError, match="guard_gate must be True or False"):
+        pair("nmos", 4, 1, units=2, guard_gate=value)

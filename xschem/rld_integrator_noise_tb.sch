@@ -136,23 +136,6 @@ noise v(body) vin lin 200 0.5 100 1
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 print vn_uvrms
-* the input-referred terms of Ro and Rin, each the root sum of its segments.
-* ngspice names the total noise of an OSDI device with a trailing space.
-let k = 0
-let ro_square = 0
-while k < 29
-let ro_square = ro_square + \\\"inoise_total_n.xdut.xro[$&k].nr1 \\\"^2
-let k = k + 1
-end
-let k = 0
-let rin_square = 0
-while k < 83
-let rin_square = rin_square + \\\"inoise_total_n.xdut.xrin[$&k].nr1 \\\"^2
-let k = k + 1
-end
-let ro_uvrms = sqrt(ro_square) * 1e6
-let rin_uvrms = sqrt(rin_square) * 1e6
-print ro_uvrms rin_uvrms
 noise v(bodyv) vinv lin 200 0.5 100 1
 setplot noise4
 let vn_vref_source_uvrms = inoise_total * 1e6

@@ -233,6 +233,18 @@ class Canvas:
         self.cell.shapes(self.layer(metal + ".text")).insert(text)
         self.pins[net] = (metal, (x1, y1, x2, y2))
 
+    def label(self, metal, net, point):
+        """Names the net under a point of a metal's shapes, with a text and no pin, for a net that is no port."""
+        if not isinstance(metal, str) or metal + ".text" not in techmod.LAYERS:
+            metals = [name[:-len(".text")] for name in techmod.LAYERS if name.endswith(".text")]
+            raise RequestError(f"label: metal {metal!r} is not a metal that bhiko labels on {techmod.KIT}, give one of: "
+                               f"{', '.join(metals)}")
+        net_name(net, "label: net")
+        if not isinstance(point, (list, tuple)) or len(point) != 2:
+            raise RequestError(f"label: point must be (x, y) in nm, got {point!r}")
+        x, y = (coordinate(value, name, self.grid, "label") for value, name in zip(point, ("x", "y")))
+        self.cell.shapes(self.layer(metal + ".text")).insert(db.Text(net, db.Trans(x, y)))
+
     def bbox(self, layers):
         box = db.Box()
         for name in layers:

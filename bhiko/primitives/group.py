@@ -63,8 +63,8 @@ class Group:
     kind: str                    # "nmos" or "pmos"
     bulk: str                    # the ring's net
     rows: list
-    left: list                   # trunks left of the ring, nearest first
-    right: list                  # trunks right of the ring, nearest first
+    left: list                   # trunks left of the ring, nearest first, None for an empty place
+    right: list                  # trunks right of the ring, nearest first, None for an empty place
     ports: list
     source_port: str | None = None   # a "line" row's sources go to this trunk
     ring: bool = True
@@ -256,6 +256,17 @@ def draw(group, t):
             if row.source == "own" and slot.nets["S"] != group.bulk and (index, slot.name) not in sourced:
                 raise ValueError(f"the source of {slot.name} on {slot.nets['S']} meets neither the ring nor a unit below")
 
+    # every wire, pad and terminal of a net that the group draws, {net: {metal: [rect]}}
+    routes = {}
+
+    def keep(net, metal, rect):
+        routes.setdefault(net, {}).setdefault(metal, []).append(rect)
+
+    def keep_via(net, lower, pads):
+        upper = {"Metal1": "Metal2", "Metal2": "Metal3", "Metal3": "Metal4"}[lower]
+        keep(net, lower, pads[0])
+        keep(net, upper, pads[1])
+
     # stubs from gates and drains to the top of the channel, and drains that rise to the unit above
     reach = {}       # (row, net): x of every via onto that track
     for index, (row, spots) in enumerate(zip(group.rows, placed)):
@@ -277,6 +288,8 @@ def draw(group, t):
                 if right - left < pitch_track:
                     raise StubPitchError(slot.device, right - left, pitch_track)
             for port, ((sx, sy), metal, goal) in rising.items():
+                if port != "link":
+                    keep(goal, metal, terminal(slot, x, y, port)[1])
                 if port == "link":
                     if goal[0] != sx:
                         raise ValueError(f"the drain of {slot.name} and the source above it are not in one column")
@@ -288,9 +301,9 @@ def draw(group, t):
                         reach.setdefault((index, slot.nets["D"]), []).append(sx)
                     continue
                 if metal == "Metal1":
-                    router.via("Metal1", sx, sy)
-                router.vwire("Metal2", sx, sy, top - half)
-                router.via("Metal2", sx, tracks[index][goal])
+                    keep_via(goal, "Metal1", router.via("Metal1", sx, sy))
+                keep(goal, "Metal2", router.vwire("Metal2", sx, sy, top - half))
+                keep_via(goal, "Metal2", router.via("Metal2", sx, tracks[index][goal]))
                 reach.setdefault((index, goal), []).append(sx)
 
     # the ring around every band, a rail between neighbouring bands
@@ -317,10 +330,12 @@ def draw(group, t):
     # trunks outside the ring, and the tracks that reach them
     trunk_x = {}
     for order, net in enumerate(group.left):
-        trunk_x[net] = outer[0] - TRUNK_GAP - order * pitch_track
+        if net is not None:
+            trunk_x[net] = outer[0] - TRUNK_GAP - order * pitch_track
     for order, net in enumerate(group.right):
-        trunk_x[net] = outer[2] + TRUNK_GAP + order * pitch_track
-    if len(trunk_x) != len(group.left) + len(group.right):
+        if net is not None:
+            trunk_x[net] = outer[2] + TRUNK_GAP + order * pitch_track
+    if len(trunk_x) != len([net for net in group.left + group.right if net is not None]):
         raise ValueError("a net has two trunks")
     west = min(trunk_x.values(), default=outer[0])
     east = max(trunk_x.values(), default=outer[2])
@@ -333,18 +348,18 @@ def draw(group, t):
                 xs = reach.get((index, net), []) + ([trunk_x[net]] if net in trunk_x else [])
                 if not xs:
                     raise ValueError(f"the track of {net} in row {index} reaches nothing")
-                router.hwire("Metal3", y, min(xs), max(xs))
+                keep(net, "Metal3", router.hwire("Metal3", y, min(xs), max(xs)))
             else:
-                router.hwire("Metal3", y, west, east)
+                keep(net, "Metal3", router.hwire("Metal3", y, west, east))
             if net in trunk_x:
-                router.via("Metal3", trunk_x[net], y)
+                keep_via(net, "Metal3", router.via("Metal3", trunk_x[net], y))
     for x, y, port in source_stacks:
         if port not in trunk_x:
             raise ValueError(f"the source port {port} has no trunk")
         router.hwire("Metal3", y, trunk_x[port], x)
         router.via("Metal3", trunk_x[port], y)
     for net, x in trunk_x.items():
-        router.vwire("Metal4", x, bottom, summit - half)
+        keep(net, "Metal4", router.vwire("Metal4", x, bottom, summit - half))
         canvas.pin("Metal4", net, (x - half, summit - PIN_ROOM, x + half, summit))
 
     # netlist, one instance a unit
@@ -358,4 +373,5 @@ def draw(group, t):
     device = Device(group.name, canvas.layout, canvas.cell, list(group.ports), lines,
                     terminals=dict(canvas.pins), parts=list(parts.values()))
     device.ring = ring if group.ring else None
+    device.routes = routes
     return device

@@ -157,7 +157,10 @@ def driven_guard(canvas, t, route, driver, keepout=None):
         clear = (guarded[metal].sized(rule["space"]) + others.sized(rule["obstacle"])
                  + _wide(near).sized(rule["wide"]) + _boxes(keepout.get(metal, [])))
 
-        shapes = _clean(band - clear, clear, rule, grid)
+        # A driver's shape next to the band joins it, so that no gap under the least space is left between
+        # them, and only the part of it that lies within that space is drawn again.
+        beside = tied[metal].interacting(band.sized(rule["min_space"]))
+        shapes = _clean(band - clear + beside, clear, rule, grid) & band.sized(rule["min_space"])
         # a guard that is wide itself keeps the wide spacing from everything
         wide_guard = _wide(shapes)
         if not wide_guard.is_empty():

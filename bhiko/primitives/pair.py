@@ -10,8 +10,8 @@ from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, pair_p
 SIDES = ("A", "B")
 
 
-def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=True, tie_source=False, name=None,
-         **extra):
+def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=True, tie_source=False,
+         guard_gate=False, name=None, **extra):
     """Two sides of width w each, as `units` equal units a side, each of `fingers` fingers and `stack` gates in series.
 
     The pattern is built for `rows` rows (one if not given), or given as rows of A and B without dummies.
@@ -28,12 +28,17 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
     pattern     rows of A and B, bottom row first, such as ["ABBA", "BAAB"], in place of rows
     ring        draw the guard ring, ptap on VSS for nmos and ntap on VDD for pmos
     tie_source  join the sources to the ring's net, and leave out the S port
-    name        the cell name, pair_KIND_wW_lL_fF_sS_uU_rR (or the pattern), and _ts, _noring as they
-                apply, if not given
+    guard_gate  leave room for a driven guard around side A's gate net on every metal it uses, with GB
+                as the guard's driver: every unit's gate bar is lifted as by the generators' guard_gate,
+                GA's trunk stands two empty places from DA's, and tracks run only as far as they must
+    name        the cell name, pair_KIND_wW_lL_fF_sS_uU_rR (or the pattern), and _ts, _gg, _noring as
+                they apply, if not given
 
     Returns a Device with name, layout, cell, ports, devices (one line a unit or dummy, calling its
-    subcircuit), parts (the unit and the dummy), terminals and ring (the guard ring in the cell's
-    frame, or None). The Metal4 pins are the top 1 um of trunks outside the ring.
+    subcircuit), parts (the unit and the dummy), terminals, ring (the guard ring in the cell's
+    frame, or None) and routes (every wire, pad and terminal of each net, {net: {metal: [rect]}},
+    which a driven guard takes as its route or driver). The Metal4 pins are the top 1 um of trunks
+    outside the ring.
 
     DA, DB      Metal4 drains of side A and side B
     GA, GB      Metal4 gates of side A and side B
@@ -64,7 +69,7 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
     if pattern is not None and rows is not None:
         raise RequestError("pair: give rows or a pattern, not both")
     rows = to_count(1 if rows is None else rows, "rows", 1)
-    for flag, value in (("ring", ring), ("tie_source", tie_source)):
+    for flag, value in (("ring", ring), ("tie_source", tie_source), ("guard_gate", guard_gate)):
         if not isinstance(value, bool):
             raise RequestError(f"{flag} must be True or False, got {value!r}")
     if pattern is not None:
@@ -102,7 +107,7 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
                                                 "and give rows") from None
         raise RangeError("common-centroid", f"pattern = {list(pattern)!r} with units = {units}: {err}") from None
 
-    unit = make(unit_w, l, fingers=fingers, stack=stack, tie=False)
+    unit = make(unit_w, l, fingers=fingers, stack=stack, tie=False, guard_gate=guard_gate)
     dummy = make(unit_w, l, fingers=fingers, stack=stack, tie=False, dummy=True)
 
     source = bulk if tie_source else "S"
@@ -110,6 +115,7 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
         shape = f"r{rows}" if pattern is None else "_".join(pattern)
         name = f"pair_{kind}_w{tag(w_nm)}_l{tag(l_nm)}_f{fingers}_s{stack}_u{units}_{shape}"
         name += "_ts" if tie_source else ""
+        name += "_gg" if guard_gate else ""
         name += "" if ring else "_noring"
         name = derived_name(name, {"pattern": "_".join(pattern) if pattern is not None else ""})
     name = cell_name(name)
@@ -125,15 +131,19 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
             else:
                 nets = {"D": "D" + label, "G": "G" + label, "S": source}
                 slots.append(Slot(f"{label}{count[label]}", label, unit, nets))
-        # empty tracks hold the drains apart from the gates and from each other
-        built.append(Row(slots, ["GA", "GB", None, "DA", None, "DB"], "rail" if tie_source else "line"))
+        # empty tracks hold the drains apart from the gates and from each other, and a guarded GA from GB,
+        # where the guard's band joins GB's track into a wide line that M3.e keeps 0.24 um from GA
+        tracks = ["GA", None, "GB"] if guard_gate else ["GA", "GB"]
+        built.append(Row(slots, tracks + [None, "DA", None, "DB"], "rail" if tie_source else "line"))
 
     ports = ["DA", "DB", "GA", "GB"] + ([] if tie_source else ["S"]) + [bulk]
-    group = Group(name, kind, bulk, built, left=["GA", "DA"] + ([] if tie_source else ["S"]), right=["GB", "DB"],
-                  ports=ports, source_port=None if tie_source else "S", ring=ring)
+    # a guard band around GA's trunk needs two empty places before DA's
+    left = ["GA", None, None, "DA"] if guard_gate else ["GA", "DA"]
+    group = Group(name, kind, bulk, built, left=left + ([] if tie_source else ["S"]), right=["GB", "DB"],
+                  ports=ports, source_port=None if tie_source else "S", ring=ring, trim=guard_gate)
     try:
         return draw(group, t)
     except StubPitchError as err:
         def unit_of(length):
-            return make(unit_w, length, fingers=fingers, stack=stack, tie=False)
+            return make(unit_w, length, fingers=fingers, stack=stack, tie=False, guard_gate=guard_gate)
         raise least_length(err, "l", l_nm, table["l"].most, unit_of, t.grid, fingers, stack) from None

@@ -3,6 +3,9 @@
 The NMOS groups stand in a lower tier and the PMOS groups in an upper one, with one
 routing channel of Metal5 tracks between them. Every group brings its nets out on
 Metal4 trunks beside its ring, and each trunk runs straight on to its net's track.
+The inverting input stays out of the channel: it rises from the input pair's GA
+trunk to a TopMetal1 pin below the channel, where the integrator's summing node
+meets it, and the pair leaves room around it for the integrator's driven guard.
 """
 
 import sys
@@ -10,7 +13,7 @@ from pathlib import Path
 
 from bhiko import tech as techmod
 from bhiko.devices import cmim, nmos, pmos
-from bhiko.devices.base import Canvas
+from bhiko.devices.base import Canvas, Device
 from bhiko.devices.ring import RING_WIDTH
 from bhiko.primitives import pair, res_string
 from bhiko.primitives.group import Group, Row, Slot, draw
@@ -28,7 +31,7 @@ PIN_LENGTH = 2000
 # costs the most GBW and margin, so they keep to the channel's edges, b beside VSS and a an
 # empty track below VDD, and OUT lies between cz, which moves with it, and an empty track.
 # The drops still cross every track between a part and its own track.
-TRACKS = ["VSS", "b", None, "tail", "INN", "INP", "IBIAS", "vbn", "d1", "cz", "OUT", None, "vbp", "pref", None,
+TRACKS = ["VSS", "b", None, "tail", None, "INP", "IBIAS", "vbn", "d1", "cz", "OUT", None, "vbp", "pref", None,
           "a", None, "VDD"]
 # inner nets of a group, which keep to their trunk
 LOCAL = ["nbm", "pbm"]
@@ -187,7 +190,7 @@ def pmos_output():
 def parts():
     """Each part with the OTA's net on each of its ports, in floorplan order: the lower tier, then the upper."""
     lower = [
-        (pair("nmos", 200, 10, units=20, stack=2, rows=4),
+        (pair("nmos", 200, 10, units=20, stack=2, rows=4, guard_gate=True),
          {"DA": "d1", "GA": "INN", "S": "tail", "DB": "a", "GB": "INP", "VSS": "VSS"}),
         (nmos_bank(), None),
         (res_string(1, 20, 38), {"PLUS": "cz", "MINUS": "a", "VSS": "VSS"}),
@@ -203,6 +206,7 @@ def parts():
 
 
 def layout():
+    """The OTA as a Device, with the routes of INN and INP in its frame for the integrator's guard."""
     t = techmod.tech()
     grid = t.grid
     canvas = Canvas(NAME, grid)
@@ -210,6 +214,7 @@ def layout():
     lower, upper = parts()
 
     # the lower tier hangs from y = 0, the upper tier stands on the channel
+    routes = {"INN": {}, "INP": {}}
     placed = []
     x = 0
     for device, nets in lower:
@@ -237,11 +242,18 @@ def layout():
                 cx, cy = _centre(_moved(device.terminals[port][1], dx, dy), grid)
                 router.stack("Metal1", "Metal4", cx, cy)
                 channel.drop(nets[port], cx, cy)
+        for port, shapes in getattr(device, "routes", {}).items():
+            if nets.get(port) in routes:
+                for metal, rects in shapes.items():
+                    routes[nets[port]].setdefault(metal, []).extend(_moved(rect, dx, dy) for rect in rects)
         # trunks run on to the channel, from the top of the pin down or up
         for port, (metal, rect) in device.terminals.items():
             if metal != "Metal4" or nets.get(port) in LOCAL:
                 continue
             x1, y1, x2, y2 = _moved(rect, dx, dy)
+            if nets[port] == "INN":
+                _inverting_input(router, canvas, routes["INN"], (x1 + x2) // 2, y2 - PIN_LENGTH // 4)
+                continue
             channel.drop(nets[port], (x1 + x2) // 2, y2)
         # the ring's side that faces the channel, tied to its rail's track
         ring = device.ring
@@ -252,7 +264,16 @@ def layout():
 
     channel.check()
     channel.draw(canvas, canvas.cell.bbox().left, PORTS, PIN_LENGTH)
-    return canvas
+    device = Device(NAME, canvas.layout, canvas.cell, list(PORTS), terminals=dict(canvas.pins))
+    device.routes = routes
+    return device
+
+
+def _inverting_input(router, canvas, route, x, y):
+    """INN rises from the top of its trunk to a TopMetal1 pin, under the channel."""
+    for metal, pad in router.stack("Metal4", "TopMetal1", x, y).items():
+        route.setdefault(metal, []).append(pad)
+    canvas.pin("TopMetal1", "INN", route["TopMetal1"][-1])
 
 
 def _capacitor(router, channel, device, nets, dx, dy):
@@ -279,9 +300,9 @@ def _capacitor(router, channel, device, nets, dx, dy):
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else f"build/gds/{NAME}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
-    canvas = layout()
-    canvas.layout.write(str(out))
-    box = canvas.cell.bbox()
+    ota = layout()
+    ota.layout.write(str(out))
+    box = ota.cell.bbox()
     print(f"{NAME}: {out} ({box.width() / 1000:g} x {box.height() / 1000:g} um)")
     return 0
 

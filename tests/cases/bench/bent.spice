@@ -1,0 +1,3 @@
+.subckt rld_integrator A B VREF
+XR A B VREF rppd w=1e-6 l=20e-6 m=1 b=2
+.ends

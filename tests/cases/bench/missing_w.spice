@@ -1,0 +1,3 @@
+.subckt rld_integrator D G S B
+XM1 D G S B sg13_lv_nmos l=10u ng=1 m=1
+.ends

@@ -42,7 +42,14 @@ Run the tests:
 
     make test
 
-Run the guard check on the guarded test cell, which builds the cells first:
+Time five builds of the RLD integrator from source, each into an empty
+folder, and compare how long bhiko and the kit's own PCells take to draw the
+integrator's devices alone, without wiring:
+
+    make bench
+
+Run the guard check on the guarded test cells and on the integrator, which
+builds the cells first:
 
     make check-guard
 

@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from decimal import Decimal
 
 import pytest
@@ -17,6 +19,12 @@ def load(path, name):
 
 
 bench = load(ROOT / "blocks" / "rld_integrator" / "bench.py", "rld_integrator_bench")
+
+
+@pytest.fixture(autouse=True)
+def stub_python(monkeypatch):
+    # the stub Makefile draws its GDS with this Python, which has klayout
+    monkeypatch.setenv("PYTHON", sys.executable)
 
 
 # netlist
@@ -121,9 +129,11 @@ def test_failed_builds_fail(tmp_path, target, message):
         bench.build_once(STUB, tmp_path, target)
 
 
-def test_gds_without_the_cell_fails():
+def test_gds_without_the_cell_fails(tmp_path):
+    other = tmp_path / "other.gds"
+    subprocess.run([sys.executable, str(STUB / "cell.py"), "other", str(other)], check=True)
     with pytest.raises(bench.BenchError, match="holds no cell rld_integrator"):
-        bench.check_gds(STUB / "other.gds")
+        bench.check_gds(other)
 
 
 def test_missing_gds_fails(tmp_path):

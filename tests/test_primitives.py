@@ -11,7 +11,9 @@ from bhiko.cells import MIRRORS, PAIRS, REQUESTS
 from bhiko.checks import matching
 from bhiko.devices import RangeError, RequestError, nmos
 from bhiko.devices.ring import RingError, check_closed, check_reach
+from bhiko.devices.base import Canvas
 from bhiko.primitives import cascode_mirror, pair
+from bhiko.primitives.guard import driven_guard
 from bhiko.primitives.placement import PlacementError, check, pair_pattern, symmetric_row
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
@@ -470,3 +472,29 @@ def test_guarded_pair_leaves_room_around_ga():
     assert [b - a for a, b in zip(ga, gb)] == [2 * pitch] * 2
     # every unit's gate strap is lifted 1 um off its diffusion
     assert all("_gg_" in part.name for part in guarded.parts if not part.name.endswith("dummy_notie"))
+
+
+@pytest.mark.parametrize("kind, fingers", [("nmos", 1), ("pmos", 2)])
+def test_guarded_pair_refuses_a_length_that_leaves_no_room_for_the_guard(kind, fingers):
+    with pytest.raises(RangeError, match=r"with guard_gate, l = 1 um puts two Metal2 stubs .* 1\.04 um apart, "
+                                         r"less than 1\.2 um: give l = 1\.16 um or more"):
+        pair(kind, 4, 1, units=2, fingers=fingers, guard_gate=True)
+    with pytest.raises(RangeError, match="give l = 1.16 um"):
+        pair(kind, 4, 1.155, units=2, fingers=fingers, guard_gate=True)
+    assert pair(kind, 4, 1.16, units=2, fingers=fingers, guard_gate=True).name.endswith("_gg")
+
+
+def test_guard_closes_around_the_least_guarded_length():
+    guarded = pair("nmos", 4, 1.16, units=2, guard_gate=True)
+    canvas = Canvas("least", tech.tech().grid)
+    canvas.place(guarded, 0, 0)
+    shapes = driven_guard(canvas, tech.tech(), guarded.routes["GA"], guarded.routes["GB"])
+    assert sorted(shapes) == ["Metal1", "Metal2", "Metal3", "Metal4"]
+
+
+def test_pair_routes_hold_the_source_line_and_its_way_to_the_trunk():
+    built = pair("nmos", 40, 10, units=4, stack=2, rows=2)
+    source = built.routes["S"]
+    assert sorted(source) == ["Metal1", "Metal2", "Metal3", "Metal4"]
+    trunk = built.terminals["S"][1]
+    assert any(rect[0] <= trunk[0] and rect[2] >= trunk[2] for rect in source["Metal3"])

@@ -122,3 +122,20 @@ def test_sizing_table_with_a_garbled_count_fails(tmp_path, value):
     table.write_text(block_layout.SIZING.read_text().replace("cint_units = 16\n", f"cint_units = {value}\n"))
     with pytest.raises(block_layout.SizingError, match="whole number"):
         block_layout.sizing(table)
+
+
+@pytest.mark.parametrize("old, new", [("cint_pf = 49.999\n", "cint_pf = 25.0\n"),
+                                      ("cint_unit_um = 45.59\n", "cint_unit_um = 30\n")])
+def test_cint_drawn_from_the_table_must_match_its_capacitance(tmp_path, old, new):
+    table = tmp_path / "sizing.toml"
+    table.write_text(block_layout.SIZING.read_text().replace(old, new, 1))
+    with pytest.raises(block_layout.SizingError, match="not the sizing table's Cint"):
+        block_layout.layout(table=table)
+
+
+@pytest.mark.parametrize("value", ["0", "-50", "\"50\"", "true"])
+def test_sizing_table_with_a_garbled_capacitance_fails(tmp_path, value):
+    table = tmp_path / "sizing.toml"
+    table.write_text(block_layout.SIZING.read_text().replace("cint_pf = 49.999\n", f"cint_pf = {value}\n", 1))
+    with pytest.raises(block_layout.SizingError, match="cint_pf must be a positive number"):
+        block_layout.sizing(table)

@@ -198,6 +198,17 @@ def draw(group, t):
         for slot, x, y in spots:
             canvas.place(slot.device, x, y, slot.mirrored, slot.label)
 
+    # every wire, pad and terminal of a net that the group draws, {net: {metal: [rect]}}
+    routes = {}
+
+    def keep(net, metal, rect):
+        routes.setdefault(net, {}).setdefault(metal, []).append(rect)
+
+    def keep_via(net, lower, pads):
+        upper = {"Metal1": "Metal2", "Metal2": "Metal3", "Metal3": "Metal4"}[lower]
+        keep(net, lower, pads[0])
+        keep(net, upper, pads[1])
+
     # sources
     source_stacks = []
     for index, (row, spots) in enumerate(zip(group.rows, placed)):
@@ -227,12 +238,15 @@ def draw(group, t):
                 if not join and rect[2] > line[0] and rect[0] < line[2]:
                     raise ValueError(f"the source line of row {index} would cross the source of {slot.name} "
                                      f"on {slot.nets['S']}")
-        canvas.box("Metal1", *line)
+        source_net = group.bulk if row.source == "rail" else next(slot.nets["S"] for (slot, _, _), join
+                                                                    in zip(spots, joins) if join)
+        keep(source_net, "Metal1", canvas.box("Metal1", *line))
         if row.source == "rail":
             canvas.box("Metal1", line[0], rail_top, line[2], low)
         elif row.source_port or group.source_port:
             x, y = line[0] - half, (low + high) // 2 // grid * grid
-            router.stack("Metal1", "Metal3", x, y)
+            for metal, pad in router.stack("Metal1", "Metal3", x, y).items():
+                keep(source_net, metal, pad)
             source_stacks.append((x, y, row.source_port or group.source_port))
 
     # which units pass their drain straight up to the source of the unit above
@@ -255,17 +269,6 @@ def draw(group, t):
                     raise ValueError(f"{port} of {slot.name} on {slot.nets.get(port)} has no track in row {index}")
             if row.source == "own" and slot.nets["S"] != group.bulk and (index, slot.name) not in sourced:
                 raise ValueError(f"the source of {slot.name} on {slot.nets['S']} meets neither the ring nor a unit below")
-
-    # every wire, pad and terminal of a net that the group draws, {net: {metal: [rect]}}
-    routes = {}
-
-    def keep(net, metal, rect):
-        routes.setdefault(net, {}).setdefault(metal, []).append(rect)
-
-    def keep_via(net, lower, pads):
-        upper = {"Metal1": "Metal2", "Metal2": "Metal3", "Metal3": "Metal4"}[lower]
-        keep(net, lower, pads[0])
-        keep(net, upper, pads[1])
 
     # stubs from gates and drains to the top of the channel, and drains that rise to the unit above
     reach = {}       # (row, net): x of every via onto that track
@@ -293,11 +296,14 @@ def draw(group, t):
                 if port == "link":
                     if goal[0] != sx:
                         raise ValueError(f"the drain of {slot.name} and the source above it are not in one column")
-                    router.vwire("Metal2", sx, sy, goal[1])
-                    router.via("Metal1", sx, goal[1])
+                    upper_slot, ux, uy = upper
+                    keep(slot.nets["D"], "Metal2", terminal(slot, x, y, "D")[1])
+                    keep(slot.nets["D"], "Metal1", terminal(upper_slot, ux, uy, "S")[1])
+                    keep(slot.nets["D"], "Metal2", router.vwire("Metal2", sx, sy, goal[1]))
+                    keep_via(slot.nets["D"], "Metal1", router.via("Metal1", sx, goal[1]))
                     # the link crosses this row's channel, so a shared net takes its track there
                     if slot.nets["D"] in tracks[index]:
-                        router.via("Metal2", sx, tracks[index][slot.nets["D"]])
+                        keep_via(slot.nets["D"], "Metal2", router.via("Metal2", sx, tracks[index][slot.nets["D"]]))
                         reach.setdefault((index, slot.nets["D"]), []).append(sx)
                     continue
                 if metal == "Metal1":
@@ -356,8 +362,8 @@ def draw(group, t):
     for x, y, port in source_stacks:
         if port not in trunk_x:
             raise ValueError(f"the source port {port} has no trunk")
-        router.hwire("Metal3", y, trunk_x[port], x)
-        router.via("Metal3", trunk_x[port], y)
+        keep(port, "Metal3", router.hwire("Metal3", y, trunk_x[port], x))
+        keep_via(port, "Metal3", router.via("Metal3", trunk_x[port], y))
     for net, x in trunk_x.items():
         keep(net, "Metal4", router.vwire("Metal4", x, bottom, summit - half))
         canvas.pin("Metal4", net, (x - half, summit - PIN_ROOM, x + half, summit))

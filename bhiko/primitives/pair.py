@@ -4,10 +4,14 @@ from bhiko import tech as techmod
 from bhiko.devices import mos
 from bhiko.devices.base import (RangeError, RequestError, cell_name, derived_name, no_extra, shown, tag, to_count,
                                 to_nm)
-from bhiko.primitives.group import Group, Row, Slot, StubPitchError, draw, least_length, unit_kind
+from bhiko.primitives.group import Group, Row, Slot, StubPitchError, draw, least_length, stub_column, unit_kind
+from bhiko.primitives.guard import OBSTACLE, SPACE, WIDTH
+from bhiko.route import WIRE
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, pair_pattern, with_dummies
 
 SIDES = ("A", "B")
+# a guarded gate's stub to the drain's: the two wires, and the guard's space, band and room to the drain
+GUARD_STUB_PITCH = WIRE + SPACE["Metal2"] + WIDTH["Metal2"] + OBSTACLE["Metal2"]
 
 
 def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=True, tie_source=False,
@@ -108,6 +112,16 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
         raise RangeError("common-centroid", f"pattern = {list(pattern)!r} with units = {units}: {err}") from None
 
     unit = make(unit_w, l, fingers=fingers, stack=stack, tie=False, guard_gate=guard_gate)
+    if guard_gate:
+        # the guard's band must fit between GA's stub and the drain's, on Metal2
+        half = WIRE // 2
+        gap = abs(stub_column(unit, "G", t.grid, half) - stub_column(unit, "D", t.grid, half))
+        if gap < GUARD_STUB_PITCH:
+            def guarded_unit(length):
+                return make(unit_w, length, fingers=fingers, stack=stack, tie=False, guard_gate=True)
+            refusal = least_length(StubPitchError(unit, gap, GUARD_STUB_PITCH), "l", l_nm, table["l"].most,
+                                   guarded_unit, t.grid, fingers, stack)
+            raise RangeError("stub pitch", f"with guard_gate, {refusal.message}")
     dummy = make(unit_w, l, fingers=fingers, stack=stack, tie=False, dummy=True)
 
     source = bulk if tie_source else "S"

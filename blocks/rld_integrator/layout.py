@@ -40,6 +40,8 @@ PIN_LENGTH = 2000
 CBOT_OUT = 2000        # Cint's bottom-plate wire west of its tab
 TOP_MARGIN = 5000      # the supply columns reach this far above Cint
 
+CINT_MATCH = 0.001     # drawn Cint against the sizing table's, relative
+
 # Metal4 columns from the OTA's pins, nearest the OTA first
 COLUMNS = {"VSS": -1000, "IBIAS": -1510, "VDD": -2020, "VREF": -3030}
 
@@ -59,7 +61,8 @@ def sizing(path=SIZING):
         raise SizingError(f"{path} is not TOML: {err}") from None
     try:
         design = table["design"]
-        found = {"cint_units": design["cint_units"], "cint_unit_um": design["cint_unit_um"]}
+        found = {"cint_units": design["cint_units"], "cint_unit_um": design["cint_unit_um"],
+                 "cint_pf": design["cint_pf"]}
         for name in ("rin", "rz", "ro"):
             string = table["string"][name]
             found[name] = (string["w_um"], string["l_um"], string["segments"])
@@ -67,6 +70,10 @@ def sizing(path=SIZING):
         raise SizingError(f"{path} lacks {err}") from None
     if not isinstance(found["cint_units"], int) or isinstance(found["cint_units"], bool) or found["cint_units"] < 1:
         raise SizingError(f"{path}: cint_units must be a whole number of units, got {found['cint_units']!r}")
+    for name in ("cint_unit_um", "cint_pf"):
+        value = found[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SizingError(f"{path}: {name} must be a positive number, got {value!r}")
     return found
 
 
@@ -112,6 +119,10 @@ def layout(cint_units=None, table=SIZING):
     # Cint, mirrored so that its top plate's tab faces the OTA at the height of INN
     side = sized["cint_unit_um"]
     cint = cap_array(side, side, cint_units)
+    drawn = cint.nominal * 1e12
+    if abs(drawn / sized["cint_pf"] - 1) > CINT_MATCH:
+        raise SizingError(f"{cint_units} units of {side} um make {drawn:.4g} pF, not the sizing table's "
+                          f"Cint of {sized['cint_pf']} pF")
     tab = cint.terminals["PLUS"][1]
     cint_x = TAB_X + tab[0]
     cint_y = sum_y - _centre(tab, grid)[1]

@@ -139,3 +139,25 @@ def test_sizing_table_with_a_garbled_capacitance_fails(tmp_path, value):
     table.write_text(block_layout.SIZING.read_text().replace("cint_pf = 49.999\n", f"cint_pf = {value}\n", 1))
     with pytest.raises(block_layout.SizingError, match="cint_pf must be a positive number"):
         block_layout.sizing(table)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the guard check looks at the guarded net's own metal only, so "
+                                       "another net that crosses under the summing node on the metal below passes")
+def test_output_crossing_under_the_summing_node_fails_the_guard_check(tmp_path):
+    text = LAYOUT.read_text()
+    moved = text.replace('''    router.vwire("Metal4", OUT_X, out_y, out_pin_y)
+    router.via("Metal4", OUT_X, out_pin_y)''', '''    router.via("Metal4", OUT_X, out_y)
+    router.vwire("Metal5", OUT_X, out_y, out_pin_y)''')
+    assert moved != text
+    copy = tmp_path / "layout.py"
+    copy.write_text(moved)
+    spec = importlib.util.spec_from_file_location("moved_output_layout", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.OTA_LAYOUT = block_layout.OTA_LAYOUT
+    built = module.layout(table=block_layout.SIZING)
+    gds = tmp_path / "moved.gds"
+    built.layout.write(str(gds))
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert not guard.check(layout, layout.cell("rld_integrator"), "SUM", "VREF").passed

@@ -4,10 +4,10 @@ RLD integrator datasheet
 The right-leg-drive integrator senses the averaged electrode common mode on
 VCM, integrates its difference from VREF and drives the body through the
 safety resistor Ro on RLD. The patient closes the loop. The block is drawn
-in xschem (xschem/rld_integrator.sch) and is not laid out yet, so every
-figure below comes from its schematic with the transistor-level OTA. The
-OTA inside it is laid out, and its own rows are judged on its extracted
-netlist (the OTA document).
+in xschem (xschem/rld_integrator.sch) and laid out whole from bhiko's
+primitives (blocks/rld_integrator/layout.py). Every figure below comes from
+its extracted netlist unless the text says otherwise, and the table of rows
+gives the schematic's figure beside each one.
 
 Pins
 ----
@@ -80,26 +80,126 @@ The values come from the sizing study (``make sizing`` at commit 2ad5527).
 IBIAS must come up with VDD. Without it the OTA's output has no defined
 state and drifts toward VDD.
 
+Layout
+------
+
+``make cells`` draws the block into ``build/gds/rld_integrator.gds`` with
+``blocks/rld_integrator/layout.py``, and signoff compares it with the
+netlist of ``xschem/rld_integrator.sch``. Every device comes from a
+generator or primitive of bhiko, and only the routing between the parts is
+drawn by the script.
+
+.. image:: rld_integrator_layout.png
+   :width: 100%
+
+The OTA takes the right-hand 825 um. Cint stands west of it, mirrored so
+that its top plate's tab faces the OTA's INN pin, and the three strings lie
+in one row under Cint, Rin nearest the OTA.
+
+=========== ================================================ ===========================================
+part        drawn by                                         where
+=========== ================================================ ===========================================
+OTA         ``blocks/rld_ota/layout.py`` (the OTA document)  east, INN on a TopMetal1 pin under its
+                                                             channel, its other pins at its west edge
+Cint        ``cap_array(45.59, 45.59, 16)``, from the        west of the OTA, 191.7 by 189.0 um, the
+            sizing table                                     top plate's tab at the height of INN
+Rin         ``res_string(1, 20.035, 83, well_net="VREF")``   under Cint, its free head under the
+                                                             summing node's column
+Ro          ``res_string(1, 19.86, 29, well_net="VREF")``    west of Rin
+Rz          ``res_string(1, 19.645, 17, well_net="VREF")``   west of Ro, under Cint's bottom-plate tab
+guard       ``driven_guard`` on the summing node, VREF       Metal1 to TopMetal1 around every shape of
+                                                             the summing node
+=========== ================================================ ===========================================
+
+The summing node leaves Rin's free head on Metal2, rises through a stack
+to TopMetal1 in the 12 um gap between Cint and the OTA, and runs across to
+the tab and to the OTA's INN pin. Inside the OTA it continues down the
+input pair's GA trunk, tracks, stubs and gate straps. One driven guard at
+VREF surrounds all of it on every metal it uses, with the input pair's GB
+shapes (on VREF through the OTA's INP) and Rin's ntap ring as its drivers.
+Cint's bottom plates go through a Metal5 wire west of Cint to Rz's first
+head, so their capacitance to the substrate stays on the low-impedance
+side. Rz's other head and Ro's first head join on a Metal4 bus above the
+row, which rises to the OTA's OUT pin. Each string's ntap ring is tied to a
+VREF bus under the row, and VREF rises in the gap to the OTA's INP pin and
+on to the block's top edge. The OTA's NMOS groups sit in ptap rings to VSS
+and its PMOS groups in ntap rings to VDD.
+
+=========== ========= =============================================
+pin         metal     where
+=========== ========= =============================================
+VDD         Metal4    top edge, x = -2.02 um
+VSS         Metal4    top edge, x = -1.00 um
+IBIAS       Metal4    top edge, x = -1.51 um
+VREF        Metal4    top edge, x = -3.03 um
+VCM         Metal3    bottom edge, x = -121.80 um
+RLD         Metal3    bottom edge, x = -127.50 um
+=========== ========= =============================================
+
+The coordinates are the pins' centres in the cell's frame, whose origin is
+the OTA's. The summing node is labelled SUM on TopMetal1 and the output
+``out`` on Metal4, without pins, so that the guard check and the benches'
+probes find them. The block is 1034.48 by 231.37 um, 239,342 um2 by
+signoff's figure rld_integrator.area_um2, and it is clean in DRC, LVS and
+pex in the whole ``signoff run`` at commit 27a56fb.
+
+The guard check (``make check-guard``) passes on the block in CI. With
+``tests/faults/missing_guard.patch``, which leaves the guard out of the
+layout script, it finds the summing node outside every VREF ring on every
+metal and prints GUARD FAIL with 75 faults. With
+``tests/faults/halved_cint.patch``, which sets the sizing table's Cint to 8
+units and the schematic's to 8 capacitors, the layout draws 8 units and
+signoff finds spec:phase_margin failing. Both faults are caught in the same
+run. The check looks only at the summing node's own metals, so another net
+that crosses under it on the metal below goes unnoticed (the design
+review's finding 114).
+
+``make bench`` builds the block's GDS and netlist from source five times,
+each into an empty folder, and then draws its 664 devices alone with bhiko
+and with the kit's own PCells. At commit 92e9cc6 the median build took
+1.66 s, and the kit's PCells took 0.94 times as long as bhiko to draw the
+devices (1.74 against 1.84 s). Both figures move by about 20% from run to
+run on a loaded machine.
+
 Specification
 -------------
 
-Every row is judged by ``signoff run`` at each of the four corners, except
-supply_current and ota_dc_gain, which are judged over 20 mismatch samples at
-tt. The own rows supply_current_corners and ota_dc_gain_corners hold those
-two figures at every corner. The table below and the two plots of the next
-section are drawn by scripts/datasheet.py (``make datasheet``) from the
-values of that run, the plots with a fresh run of the loop bench. The integrator's rows stand on its schematic, and signoff lists
-them as open until the block's layout exists. The OTA's rows stand on its
-extracted netlist.
+Every row is judged by ``signoff run`` on the extracted netlist at each of
+the four corners, except supply_current and ota_dc_gain, which are judged
+over 20 mismatch samples at tt. The own rows supply_current_corners and
+ota_dc_gain_corners hold those two figures at every corner. The table below
+and the phase margin plot of the next section are drawn by
+scripts/datasheet.py (``make datasheet``) from the values of the whole
+``signoff run`` at commit 27a56fb, which signed the block off. The schematic
+column comes from ``signoff run --only spec`` at commit 92e9cc6 with the
+block's layout left out of a scratch copy of the configuration, so the
+integrator's benches ran on its xschem netlist there. The OTA's rows stand
+on its extracted netlist in both.
 
 .. include:: datasheet_rows.rst
 
-The supply current at the corners is at most 1.225 uA, at fast_cold
-(supply_current_corners). Stretch rows are printed and gate nothing. The
-phase margin falls under 45 degrees from 300 pF of body at every corner but
-slow_cold. The sizing study expected the miss at 500 pF, where it gave 32.2
-to 36.1 degrees against the bench's 32.4 to 36.2. loop_gain_passive_vcm
-shows why VCM needs a stiff source (next section).
+Extraction moves no binding row by more than 0.2%, and the body's settled
+error after power-up, which is the OTA's offset, by 0.8%. The least phase
+margin is 48.34
+degrees at fast_cold against 48.42 on the schematic, and the least loop
+gain 115.25 at slow_hot against 115.43. The summing node's wiring, the
+guard around it and Cint's bottom plate add capacitance at nodes where the
+integrator's 50 pF and the body's 200 pF dominate, and the OTA's own
+extraction was already in both columns. The supply current at the corners
+is at most 1.225 uA, at fast_cold (supply_current_corners).
+
+signoff extracts the wiring's capacitance and not its resistance. The
+block's wires carry a few microamperes at most, 10 uA in the sat bench, and
+VREF only its NWells' leakage. By hand, at the kit's 0.103 Ohm a square
+for Metal3 and Metal4 at their highest (the kit's Magic extraction rules),
+the 125 um VDD column drops about 0.05 mV at 1.23 uA and RLD's 35 um of
+wire 0.12 mV at 10 uA.
+
+Stretch rows are printed and gate nothing. The phase margin falls under 45
+degrees from 300 pF of body at every corner but slow_cold, down to 32.34
+degrees at fast_cold with 500 pF. The sizing study expected the miss at
+500 pF, where it gave 32.2 to 36.1 degrees. loop_gain_passive_vcm shows why
+VCM needs a stiff source (next section).
 
 Loop
 ----
@@ -114,7 +214,8 @@ margin is 180 degrees plus the loop's phase where its gain crosses one.
 .. figure:: loop_bode.png
    :width: 70%
 
-   Loop gain and phase at tt and slow_hot, 200 pF of body.
+   Loop gain and phase at tt and slow_hot, 200 pF of body, from a fresh run
+   of the loop bench on the schematic.
 
 .. figure:: loop_pm_body.png
    :width: 70%
@@ -123,16 +224,28 @@ margin is 180 degrees plus the loop's phase where its gain crosses one.
    45 degree limit.
 
 The lcapy model of the sizing study, with the OTA's measured A0, GBW and
-output resistance at tt, agrees with the probe (``python -m
-bhiko.loop_check tt`` at commit 9bf13f6, held by tests/test_loop_check.py).
+output resistance at tt, agrees with the probe. On the schematic
+(``python -m bhiko.loop_check tt`` at commit 9bf13f6, held by
+tests/test_loop_check.py) and on the extracted block, where the model takes
+the extracted OTA's figures and the probe's come from the same run
+(blocks/rld_integrator/extracted_tt.toml, written by
+``blocks/rld_integrator/lcapy_extracted.py`` from the whole ``signoff run``
+at commit 27a56fb and held by tests/test_lcapy_extracted.py):
 
-================== ======= ======= ================ =========
-figure at tt       lcapy   probe   difference       tolerance
-================== ======= ======= ================ =========
-gain at 50 Hz      141.1   141.3   -0.15%           5%
-phase margin (deg) 50.47   50.73   -0.27 deg        2 deg
-crossover (kHz)    5.126   5.154   -0.55%           5%
-================== ======= ======= ================ =========
+============================ ======= ======= ================ =========
+figure at tt                 lcapy   probe   difference       tolerance
+============================ ======= ======= ================ =========
+gain at 50 Hz, schematic     141.1   141.3   -0.15%           5%
+phase margin, schematic      50.47   50.73   -0.27 deg        2 deg
+crossover, schematic (kHz)   5.126   5.154   -0.55%           5%
+gain at 50 Hz, extracted     140.8   141.1   -0.21%           5%
+phase margin, extracted      50.17   50.63   -0.46 deg        2 deg
+crossover, extracted (kHz)   5.119   5.153   -0.66%           5%
+============================ ======= ======= ================ =========
+
+The extracted OTA has 258.9 kHz of GBW at tt against 281.0 kHz on its
+schematic, and the model, which knows nothing of the block's wiring, still
+lands within half a degree of the probe.
 
 Rin sits in series with whatever drives VCM. A passive averager that keeps
 200 MOhm of common-mode input impedance has 12.5 MOhm or more of source
@@ -153,16 +266,16 @@ The band is 0.5 to 100 Hz.
 term at slow_hot               uVrms       sizing budget
 ============================== =========== ==================
 block, VREF stiff              1.719       1.742
-block, VREF through 100 kOhm   1.845       1.866
-Rin                            0.971       0.971
-Ro, read at the body           0.0057      0.0057
+block, VREF through 100 kOhm   1.844       1.866
 ============================== =========== ==================
 
 The second case drives VREF through 100 kOhm at the corner's temperature,
 then adds 0.5 uVrms of flat noise from 0.5 to 100 Hz at any temperature.
-The bench prints the Rin and Ro terms as the root sum of their segments'
-shares. Ro follows the integrator's gain, so at the body it is divided by
-that gain and is negligible.
+Of the budget, Rin gives 0.971 uVrms and Ro, read at the body, 0.0057 uVrms
+(the sizing study). Ro follows the integrator's gain, so at the body it is
+divided by that gain and is negligible. The bench no longer prints the two
+terms, because it found them by the schematic's instance names, which the
+extracted netlist renumbers.
 
 Saturated body current
 ----------------------
@@ -186,14 +299,14 @@ peak-to-peak voltage between the front end's two inputs over the last
 ========== ========= ============ ============ ================
 corner     mains     residual     body swing   peak sunk at RLD
 ========== ========= ============ ============ ================
-tt         50 Hz     0.00052 mVpp 2.58 mVpp    0.889 uA
-tt         60 Hz     0.00066 mVpp 3.55 mVpp    1.067 uA
-slow_hot   50 Hz     0.00071 mVpp 3.57 mVpp    0.889 uA
-slow_hot   60 Hz     0.00090 mVpp 4.89 mVpp    1.067 uA
-fast_cold  50 Hz     0.00037 mVpp 1.84 mVpp    0.889 uA
-fast_cold  60 Hz     0.00047 mVpp 2.53 mVpp    1.067 uA
-slow_cold  50 Hz     0.00063 mVpp 3.13 mVpp    0.889 uA
-slow_cold  60 Hz     0.00081 mVpp 4.36 mVpp    1.067 uA
+tt         50 Hz     0.00052 mVpp 2.62 mVpp    0.889 uA
+tt         60 Hz     0.00066 mVpp 3.62 mVpp    1.067 uA
+slow_hot   50 Hz     0.00071 mVpp 3.58 mVpp    0.889 uA
+slow_hot   60 Hz     0.00090 mVpp 4.92 mVpp    1.067 uA
+fast_cold  50 Hz     0.00037 mVpp 1.88 mVpp    0.889 uA
+fast_cold  60 Hz     0.00047 mVpp 2.57 mVpp    1.067 uA
+slow_cold  50 Hz     0.00063 mVpp 3.14 mVpp    0.889 uA
+slow_cold  60 Hz     0.00082 mVpp 4.39 mVpp    1.067 uA
 ========== ========= ============ ============ ================
 
 The residual is at most 0.0009 mVpp against the 1 mVpp of the stretch row,
@@ -223,17 +336,16 @@ onto the body.
 ========== ============= =========
 corner     body_error_mv settle_ms
 ========== ============= =========
-tt         0.952         0.187
-slow_hot   1.074         0.208
-fast_cold  0.801         0.164
-slow_cold  0.572         0.207
+tt         0.934         0.187
+slow_hot   1.065         0.208
+fast_cold  0.769         0.164
+slow_cold  0.569         0.207
 ========== ============= =========
 
-The figures come from the whole ``signoff run`` at commit 618f3f2, on the
-schematic, and ``signoff sim ... powerup --schematic`` at each corner gave
-the same figures on the same bench.
-Both rows are met with wide margins, 1.074 mV against 20 mV and 0.208 ms
-against 2 ms, at slow_hot. A second-order model of the loop, released
+Both rows are met with wide margins, 1.065 mV against 20 mV and 0.208 ms
+against 2 ms, at slow_hot. On the schematic (the whole ``signoff run`` at
+commit 618f3f2) the body settled to 0.572 to 1.074 mV in the same times
+within 0.001 ms. A second-order model of the loop, released
 from the rail when the body reaches VREF, gives 0.210 ms at slow_cold
 against the bench's 0.207 ms, and tests/test_powerup.py holds the two
 within 15%. The overshoot and the first undershoot both leave the band,
@@ -248,8 +360,7 @@ bench            analysis                                       figures
 ================ ============================================== ==========================================
 loop             op, then ac with a Tian probe at RLD           gain_50hz, pm_deg, crossover_khz,
                                                                 supply_ua, and the same with 12.5 MOhm
-noise            noise in the closed loop, read at the body     vn_uvrms, vn_vref_source_uvrms,
-                                                                ro_uvrms, rin_uvrms
+noise            noise in the closed loop, read at the body     vn_uvrms, vn_vref_source_uvrms
 sat              op twice, output at each rail                  body_current_ua
 cmrr             transient, 0.2 s at 50 and at 60 Hz            residual_mvpp, body_mvpp, sink_peak_ua
 powerup          transient, 5 ms from a ramp of VDD and IBIAS   body_error_mv, settle_ms
@@ -260,10 +371,7 @@ The benches are drawn beside the schematic in xschem/ and netlisted by
 this circuit about 20 times faster than the default one and gives the same
 figures (the design review's runs of the integrator's benches). The powerup
 bench uses it too.
-The figures in this sheet come from the whole ``signoff run`` of .ci/run at
-commit 36c0822, which also caught the planted halved Cint at every corner
-(32.67 to 37.56 degrees of phase margin). The benches gave the same figures
-in ``signoff run --only drc,lvs,pex,spec,faults`` at commit 9bf13f6. The
-table of rows was written from the whole ``signoff run`` at commit 618f3f2,
-which added the power-up rows and gave the same worst figure for every
-other row.
+The figures in this sheet come from the whole ``signoff run`` at commit
+27a56fb on the extracted block, unless they say otherwise. The block's GDS
+and the OTA's are the same, shape for shape, at commit 92e9cc6 (KLayout's
+LayoutDiff on both builds).

@@ -33,8 +33,10 @@ are given there in full, and the plan carries each fix.
        (``make sizing``, tests/test_sizing.py). The loop bench on the
        schematic, with the transistor-level OTA, gives 115.4 at slow_hot,
        its least corner (``signoff run`` at commit 9bf13f6), and tests/test_loop_check.py holds the lcapy
-       model to it at tt. The same bench on the extracted block comes with
-       the block's layout (build order 6).
+       model to it at tt. On the extracted block it gives 115.25 at
+       slow_hot (the whole ``signoff run`` at commit 27a56fb), and
+       tests/test_lcapy_extracted.py holds the lcapy model to the extracted
+       block at tt.
    * - 2
      - The noise budget used 27 C figures and missed the pair's white noise,
        so it came to 2.10 to 2.26 uVrms at slow_hot.
@@ -46,7 +48,8 @@ are given there in full, and the plan carries each fix.
        within 2.5%, and the budget is 1.72 uVrms with the second stage
        still an estimate (tests/test_sizing.py). The noise bench on the
        schematic gives 1.719 uVrms at slow_hot, against the budget's 1.742
-       (``signoff run`` at commit 9bf13f6). The extracted block comes with build order 6.
+       (``signoff run`` at commit 9bf13f6). The extracted block gives 1.719
+       uVrms at slow_hot (the whole ``signoff run`` at commit 27a56fb).
    * - 3
      - A passive VCM source of 12.5 MOhm cuts the loop gain from 133 to about 5.
      - high
@@ -54,8 +57,9 @@ are given there in full, and the plan carries each fix.
      - The sizing's loop model contains the 6 kOhm source with its 200 kHz
        pole at every corner. The loop bench runs the block with the
        buffered source and again with 12.5 MOhm, which gives a loop gain
-       of 4.44 to 5.47 at 50 Hz on the schematic. The stretch row
-       loop_gain_passive_vcm prints that miss (``signoff run`` at commit 9bf13f6).
+       of 4.44 to 5.47 at 50 Hz on the schematic, and 4.43 to 5.46 on the
+       extracted block. The stretch row loop_gain_passive_vcm prints that
+       miss (``signoff run`` at commit 9bf13f6 and the whole ``signoff run`` at commit 27a56fb).
    * - 4
      - A 0.6 uA class-A sink saturates in the CMRR test.
      - high
@@ -63,7 +67,9 @@ are given there in full, and the plan carries each fix.
      - The cmrr bench on the schematic drives 10 Vrms through 200 pF at 50
        and 60 Hz. The output sinks 0.889 and 1.067 uA at its peak, within
        0.1% of the injected current, and the residual is at most
-       0.0009 mVpp (``signoff run`` at commit 9bf13f6). tests/test_rld_benches.py holds the peak to the
+       0.0009 mVpp (``signoff run`` at commit 9bf13f6). The extracted block
+       gives the same peaks and 0.00090 mVpp (the whole ``signoff run`` at commit 27a56fb).
+       tests/test_rld_benches.py holds the peak to the
        injected current and the residual to the body voltage times the
        lead's imbalance over 200 MOhm.
    * - 5
@@ -77,9 +83,8 @@ are given there in full, and the plan carries each fix.
        draws the finding's 0.5 um resistor, which gives 10.10 uA and fails
        (tests/test_sizing.py). The sat bench on the schematic gives
        9.74 uA at fast_cold (``signoff run`` at commit 9bf13f6), and tests/test_rld_benches.py holds it to
-       VDD less the output's distance from its rail, over Ro. The sat bench
-       on the extracted netlist comes with the block's layout (build
-       order 6).
+       VDD less the output's distance from its rail, over Ro. The extracted
+       block gives 9.74 uA at fast_cold (the whole ``signoff run`` at commit 27a56fb).
    * - 6
      - The planned guard check fails the clean block on MIM, poly and rppd
        shapes.
@@ -90,9 +95,11 @@ are given there in full, and the plan carries each fix.
        its exempt footprints and passes the guarded test cell in CI.
        tests/test_guard.py makes it fail on a one-grid gap in the ring on
        Metal2, Metal3 and TopMetal1, a TopMetal1 ring taken away, a missing
-       label and the other cases of doc/primitives.rst (Guard check). The
-       run on the clean block and on the block's planted patch comes with
-       the block's layout (build order 6).
+       label and the other cases of doc/primitives.rst (Guard check).
+       ``make check-guard`` passes the integrator in CI, and with
+       tests/faults/missing_guard.patch it prints GUARD FAIL with 75 faults
+       on every metal (the fault missing_guard of the whole ``signoff run`` at commit 27a56fb,
+       and the design review of the block's layout).
    * - 7
      - Generators that check only minimum rules accept cells the full deck
        rejects.
@@ -109,7 +116,10 @@ are given there in full, and the plan carries each fix.
      - Cint is ``cap_array(45.59, 45.59, 16)``, one mesh without dummies,
        191.7 by 189.0 um. tests/test_arrays.py requires it within 200 by
        200 um and each unit within MIM.g, and signoff prints its area
-       (36222 um2 at commit 6a2ed93).
+       (36222 um2 at commit 6a2ed93). The block draws it from the sizing
+       table and refuses a Cint that differs from the table's by more than
+       0.1% (tests/test_rld_layout.py), and it passes DRC, LVS and pex in
+       the block (the whole ``signoff run`` at commit 27a56fb).
 
 Second review of the plan
 -------------------------
@@ -139,7 +149,9 @@ were run at one corner, and both held.
        them, must hold there on the extracted netlist.
      - The corner is in the configuration, and every bench runs there. On
        the schematic the block keeps a loop gain of 118.8, 53.5 degrees of
-       phase margin and 1.29 uVrms of input noise at slow_cold (``signoff run`` at commit 9bf13f6). The
+       phase margin and 1.29 uVrms of input noise at slow_cold (``signoff run`` at commit 9bf13f6), and
+       the extracted block 118.6, 53.4 degrees and 1.29 uVrms (the whole
+       ``signoff run`` at commit 27a56fb). The
        VGS figures come from the headroom run in the runs folder.
    * - 10
      - VREF drives the OTA's non-inverting input, so its source noise adds
@@ -156,7 +168,8 @@ were run at one corner, and both held.
        686 kOhm (the most the budget leaves room for) and 3.13 uVrms for
        5 MOhm. These agree with 4kTR over 99.5 Hz within 0.2%. On the
        schematic the noise bench gives 1.845 uVrms at slow_hot with VREF
-       through 100 kOhm and 0.5 uVrms of its own (``signoff run`` at commit 9bf13f6).
+       through 100 kOhm and 0.5 uVrms of its own (``signoff run`` at commit 9bf13f6), and the
+       extracted block 1.844 uVrms (the whole ``signoff run`` at commit 27a56fb).
 
 Findings of the device steps
 ----------------------------
@@ -507,12 +520,17 @@ the guard check were built. Each failing case was seen in a build or a test.
        GB stubs and tracks stand at the least pitch beside the drains, so
        no ring fits round the inverting input inside the OTA's input pair.
      - high
-     - Open. The OTA's layout (build order 4) must route the inverting
-       input out of the pair inside its own guard, for example with
-       guard_gate units and VREF tracks beside the GA track.
-     - Not written yet. The laid-out OTA of step 7 still routes INN through
-       the plain pair, and the guard check on it fails (finding 71). The
-       block's layout (build order 6) must bring INN out inside the guard.
+     - ``pair(..., guard_gate=True)`` draws every unit with its gate bar
+       lifted 1 um, puts two empty places between GA's trunk and DA's and
+       an empty track between GA and GB in every row, runs the tracks only
+       as far as they must, and returns every net's routes. A driven guard
+       with GB as its driver then closes around GA on every metal, and the
+       pair refuses a length whose GA stub stands under 1.2 um from its
+       drain's (finding 111).
+     - tests/test_primitives.py (the guarded pair's trunks, tracks and
+       routes, the least length and just under it). The cell guarded_pair
+       passes DRC, LVS and pex and the guard check in CI (the whole
+       ``signoff run`` at commit 27a56fb).
 
 Findings 33 to 41 came from a fresh probe of the new primitives at commit
 6a2ed93. It drew 93 random and fixed requests of the array and the string
@@ -1078,8 +1096,14 @@ start-up bench or the current bench.
        Metal3, the trunk and the pin's track. This is finding 32 on the
        built OTA.
      - high
-     - Open. It belongs with the block's driven guard (build order 6).
-     - Not written yet. plan:doc:design_review lists it.
+     - The OTA draws its input pair with guard_gate, and INN rises from
+       the GA trunk to a TopMetal1 pin under the channel. The integrator's
+       driven guard at VREF takes the OTA's INN routes into the summing
+       node's route and its INP routes (GB) as drivers. The OTA alone
+       carries no guard, so the check is run on the block.
+     - ``make check-guard`` prints GUARD PASS for the block in CI, on
+       every metal from Metal1 to TopMetal1 (the whole ``signoff run`` at commit 27a56fb),
+       and tests/test_rld_layout.py runs the check on the built block.
    * - 72
      - The class-AB loop's translinear partners lay far apart: MPC 180 um
        from the centre of MPB2, in another ntap ring, and MNC 116 um and
@@ -1169,12 +1193,14 @@ its own, and findings 79 and 80 came up while its runs were checked.
        plan's fault table names the sizing table, the schematic and the
        layout.
      - low
-     - The layout does not exist yet. The patch grows to the layout, and
-       to the sizing table that the layout script reads, with the block's
-       layout (build order 6).
+     - The patch sets the sizing table's Cint to 8 units and 25 pF and the
+       schematic's to 8 capacitors, and the layout script draws Cint from
+       the table. Its header says that the table's corner figures are left
+       as they were (finding 113).
      - signoff catches the patch at every corner on the schematic, with
-       32.67 to 37.56 degrees (``signoff run`` at commit 9bf13f6).
-       plan:fault:halved_cint stays open.
+       32.67 to 37.56 degrees (``signoff run`` at commit 9bf13f6), and on
+       the extracted block in the fault halved_cint of the whole
+       ``signoff run`` at commit 27a56fb.
    * - 79
      - A noise sweep of 20 points a decade from 0.5 Hz ends on 99.76 Hz,
        and on the OTA's open-loop bench the integral also depends on the
@@ -1494,6 +1520,117 @@ fix are marked open.
      - None. The project cites its documents by title, and the README's
        Layout table lists doc/.
      - None.
+
+Findings of the block's layout
+------------------------------
+
+Findings 108 to 110 came up while the integrator was laid out and signed
+off. The first layout's DRC run was of uncommitted changes on top of commit
+2787d2b, so its figures are not in the history. Findings 111 to 114 come
+from a fresh review of the block's layout. The reviewer received the step's
+requirements and the plan, worked in its own clone of commit 27a56fb,
+judged its probe cells with ``signoff run --only drc,lvs,pex`` and ran the
+guard check, and ran no simulation. Its scripts stayed in its scratch
+folder, so the figures below come from those runs. Its installation of the
+clone into the project's virtual environment also pointed that environment
+at its clone for a while, which was found and undone before the runs named
+below were repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 108
+     - The block's first DRC run failed M3.b in 18 places and M3.e in 14,
+       all in the input pair's channels. The guard's band stood 120 nm
+       from the GB track that it was meant to join, and where it did join
+       GB the pair made a line wider than 0.39 um at 0.21 um from GA.
+     - high
+     - driven_guard takes a driver's shape next to its band into the band
+       before it closes gaps under the least space, and draws again only
+       the part within that space. A guarded pair keeps an empty track
+       between GA and GB.
+     - The block, guarded_pair and guarded_route pass DRC (the whole
+       ``signoff run`` at commit 27a56fb).
+   * - 109
+     - The noise bench read Ro's and Rin's terms by the schematic's
+       instance names. The extracted netlist renumbers its devices, so
+       those lines would have voided every noise run on the block.
+     - medium
+     - The two terms are left out of the bench. The sizing study's noise
+       run gives them.
+     - The noise bench runs at every corner on the extracted block (the
+       whole ``signoff run`` at commit 27a56fb).
+   * - 110
+     - The build benchmark's tests drew on two small GDS files that
+       .gitignore keeps out of the repository, so a fresh clone would have
+       failed them.
+     - low
+     - The tests' stand-in Makefile draws both files at test time.
+     - tests/test_bench.py in CI from a fresh clone.
+   * - 111
+     - ``pair("nmos", 4, 1, units=2, guard_gate=True)`` drew a cell around
+       whose GA no guard could close ("the guard on Metal2 is open"), and
+       so did 12 of 96 requests of l from 0.47 to 1.0 um. The GA stub stood
+       1.04 um from the drain's stub, and at l = 0.13 um the pair's refusal
+       asked for 0.47 um, which is still too short.
+     - medium
+     - With guard_gate, the pair refuses a unit whose GA stub stands under
+       1.2 um from its drain's (two wires, the guard's space and band and
+       its room to the drain) and names the least length, 1.16 um for one
+       finger.
+     - tests/test_primitives.py refuses 1 and 1.155 um, draws 1.16 um and
+       closes a guard around it.
+   * - 112
+     - ``routes["S"]`` of a pair held only the Metal4 trunk. The source
+       line, its stacks and its Metal3 wire were missing, and so were the
+       links of stacked units, so a guard built from the routes was refused
+       as open.
+     - low
+     - The group keeps the source line, its stack and wire to the trunk,
+       and each link with its terminals.
+     - tests/test_primitives.py finds every metal of the source's route
+       and its wire to the trunk.
+   * - 113
+     - A sizing table that said 25 pF with 16 units, or 30 um units, drew
+       a Cint of 50 or 21.7 pF without complaint. The halved-Cint patch also
+       halved the typical corner's cint_pf and left the other corners.
+     - low
+     - The layout refuses a Cint whose drawn capacitance differs from the
+       table's by more than 0.1%. The patch changes only the table's design
+       and says that the rest is left as it was.
+     - tests/test_rld_layout.py (25 pF and 30 um units refused, garbled
+       capacitances).
+   * - 114
+     - Moving the output's column from Metal4 to Metal5 puts 0.49 um2 of
+       the output under the summing node's TopMetal1, and the guard check
+       still passes. The same edit with VDD or IBIAS would couple them onto
+       the summing node unseen.
+     - low
+     - Open. The check looks only at the guarded net's own metals. A check
+       of other nets under or over it must leave out Cint's bottom plate
+       under its own top-plate straps (71.8 um2 in the clean block).
+     - tests/test_rld_layout.py draws the case and holds it as an expected
+       failure.
+
+The reviewer found that these held. The clean block passes the guard
+check on every metal, and Rin's head on the summing node lies over the
+VREF NWell. The missing-guard patch gives GUARD FAIL with 75 faults. The
+halved block passes DRC, LVS and pex and the guard check. 84 of 96 guarded
+pair requests closed their guard, and ten drawn probe cells over nmos and
+pmos, rows 1 to 4, a pattern, tie_source, 1 to 3 fingers and stacks of 1
+to 8 passed DRC and LVS. By its own extraction every ptap of the block is
+on VSS and every ntap on VDD or VREF, the VDD NWells hold every PMOS gate,
+the VREF NWells hold only the strings, and the summing node's only Metal5
+shapes are two via pads. A second gate labelled with ``Canvas.label`` and
+left unconnected was caught by LVS. It did not run the spec group, the
+lcapy comparison, ``make bench``, the picture script's refusals or the
+whole test suite.
 
 Runs
 ----

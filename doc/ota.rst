@@ -180,7 +180,7 @@ tracks between them. The input pair lies under its load pair.
 part            drawn by                                         holds
 =============== ================================================ ==========================================
 input pair      ``pair("nmos", 200, 10, units=20, stack=2,       XPAIRA and XPAIRB, a dummy unit at each
-                rows=4)``                                        end of the four rows
+                rows=4, guard_gate=True)``                       end of the four rows
 NMOS bank       ``bank`` of six rows in a ptap ring              the IBIAS diode, tail, vbp and PMOS
                                                                  reference units, the sink from B, MNC,
                                                                  MNB2, the output units and XNB1
@@ -205,9 +205,17 @@ units of two 1 um fingers in the layout, which LVS merges.
 
 Every part brings its nets out on Metal4 trunks beside its ring, and every
 trunk runs straight on to its net's track. Each ring reaches the VSS or VDD
-track through a via stack. INP, INN, OUT, IBIAS, VDD and VSS are labelled
-on their Metal5 tracks at the cell's west edge, where the integrator's
-wiring will meet them.
+track through a via stack. INP, OUT, IBIAS, VDD and VSS are labelled on
+their Metal5 tracks at the cell's west edge, where the integrator's wiring
+meets them.
+
+INN is the integrator's summing node, so it stays out of the channel. Its
+trunk rises through a via stack to a TopMetal1 pin under the channel, and
+the input pair is drawn with ``guard_gate``. Every unit's gate bar is then
+lifted 1 um off its diffusion, GA's trunk stands two empty places from DA's,
+and an empty track lies between GA and GB in every row. That leaves room on
+every metal for the integrator's driven guard, which GB (on VREF in the
+integrator) drives. The OTA alone carries no guard.
 
 The end dummies of the stacked units have inner diffusions that connect to
 nothing, so they are not shorted devices, and LVS would count them. The
@@ -215,11 +223,9 @@ schematic therefore lists them as dummy units (XDPAIR, XDLOAD, XDNB, XDPB)
 with every pin on the ring's rail. The single-gate dummies of the MNC and
 MPC rows and of the PMOS output bank are shorted and dropped.
 
-The cell is 825.23 by 145.29 um, 119,898 um2 by signoff's figure
-rld_ota.area_um2 at commit 040eea2. The inverting input is not yet inside a
-driven guard (see the design review's finding 32). The guard check,
-``python -m bhiko.checks.guard build/gds/rld_ota.gds rld_ota INN INP``,
-reports it open at the gate straps, stubs and tracks of the pair's side A.
+The cell is 825.23 by 150.37 um, 124,090 um2 by signoff's figure
+rld_ota.area_um2 at commit 27a56fb. The guard around INN is drawn by the
+integrator's layout and checked there (the datasheet's Layout section).
 
 Parasitics
 ~~~~~~~~~~
@@ -285,9 +291,9 @@ signoff judges every row on the extracted netlist at tt, slow_hot,
 fast_cold and slow_cold, and ota_dc_gain also over 20 mismatch samples at
 tt. The locked ota_dc_gain row is judged over its samples at tt only, so
 the project's row ota_dc_gain_corners holds the same figure at every
-corner. The extracted figures are the worst of ``signoff run
-signoff/rld_integrator.toml --only drc,lvs,pex,spec`` at commit 040eea2,
-and the schematic's those of ``signoff sim signoff/rld_integrator.toml
+corner. The extracted figures are the worst of the whole ``signoff run
+signoff/rld_integrator.toml`` at commit 27a56fb, whose input pair is drawn
+with ``guard_gate``, and the schematic's those of ``signoff sim signoff/rld_integrator.toml
 BENCH --schematic`` for the benches ota, current and startup at commit
 036afed, whose schematic differs from 040eea2's by one dummy unit of each
 kind.
@@ -295,23 +301,26 @@ kind.
 ========================== ================= ========== ========== ====================
 row                        limit             schematic  extracted  worst corner
 ========================== ================= ========== ========== ====================
-ota_dc_gain                at least 70 dB    84.96 dB   85.27 dB   tt, mismatch samples
+ota_dc_gain                at least 70 dB    84.96 dB   85.16 dB   tt, mismatch samples
 ota_dc_gain_corners        at least 70 dB    80.90 dB   80.91 dB   slow_hot
-ota_gbw                    at least 150 kHz  203.4 kHz  189.0 kHz  slow_hot
+ota_gbw                    at least 150 kHz  203.4 kHz  189.2 kHz  slow_hot
 ota_supply_current         at most 1.5 uA    1.225 uA   1.225 uA   fast_cold
 ota_output_quiescent       at most 0.6 uA    0.425 uA   0.426 uA   fast_cold
 ota_sink_current           at least 1.5 uA   74.2 uA    74.2 uA    slow_hot
 ota_source_current         at least 1.5 uA   14.0 uA    14.0 uA    slow_hot
-ota_follower_phase_margin  at least 60 deg   71.41 deg  65.57 deg  fast_cold
+ota_follower_phase_margin  at least 60 deg   71.41 deg  66.32 deg  fast_cold
 ota_input_noise            at most 1.6 uVrms 1.446      1.446      slow_hot
 ota_startup                at most 20 mV     0.79 mV    0.75 mV    fast_cold
 ========================== ================= ========== ========== ====================
 
-The 20 mismatch samples gave 84.96 to 86.06 dB on the schematic and 85.27 to
-86.07 dB on the extracted netlist. The samples differ between the two,
+The 20 mismatch samples gave 84.96 to 86.06 dB on the schematic and 85.16 to
+86.04 dB on the extracted netlist. The samples differ between the two,
 because extraction orders the devices differently. Extraction costs
-14 kHz of GBW at slow_hot and 6 degrees of the follower's margin at
-fast_cold. It leaves the DC figures and the noise as they were.
+14 kHz of GBW at slow_hot and 5 degrees of the follower's margin at
+fast_cold. The guarded input pair, whose lifted gate bars and extra empty
+tracks came with the integrator's layout, moved the extracted figures from
+those of commit 040eea2 by 0.2 kHz of GBW and 0.75 degrees of margin, both
+for the better. It leaves the DC figures and the noise as they were.
 
 Each figure of the ota bench at each corner, without mismatch, and the hand
 calculation below are in the tables that ``make ota`` writes

@@ -101,6 +101,18 @@ join the ring's net instead, as for the OTA's load pair at VDD. The dummies
 always sit on the ring's net, off and out of the signal path, so the input
 pair's tail node does not carry them.
 
+With ``guard_gate`` the pair leaves room for a driven guard around GA on
+every metal that GA uses, with GB as the guard's driver, as in an OTA whose
+inverting input is a summing node and whose other input sits at the same
+potential. Every unit's gate bar is lifted 1 um off its diffusion, as by
+the generators' own ``guard_gate``, GA's trunk stands two empty places from
+DA's, an empty track lies between GA and GB in every row, and tracks run
+only from their trunk to their last stub. The guard's band must also fit
+between GA's stub and the drain's on Metal2, so the pair refuses a unit
+whose two stubs stand under 1.2 um apart and names the least length, for
+example 1.16 um for units of one finger and one gate. The cell
+``guarded_pair`` holds such a pair with its guard.
+
 Cascode mirror
 --------------
 

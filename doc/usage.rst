@@ -235,6 +235,10 @@ Metal1.
    * - tie_source
      - False
      - join the sources to the ring's net, which leaves out S
+   * - guard_gate
+     - False
+     - leave room for a driven guard around GA that GB drives, with l of
+       1.16 um or more for one finger
 
 .. list-table:: cascode_mirror, ports IN, OUT (or OUT1 and on), VC and VSS or VDD
    :header-rows: 1
@@ -349,7 +353,10 @@ transistor each, and in the worked example.
 primitive that returns no Device. It draws a guard into a cell being built,
 around the route's shapes given by metal as ``{metal: [rect]}`` in nm, tied
 to the ``driver`` shapes, and returns the guard's shapes as
-``{metal: klayout.db.Region}``.
+``{metal: klayout.db.Region}``. A pair's ``routes`` give every wire, pad
+and terminal of each of its nets as ``{net: {metal: [rect]}}`` in its own
+frame, ready to serve as a guard's route or driver once moved to where the
+pair is placed.
 
 Composing a cell
 ----------------

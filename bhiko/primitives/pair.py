@@ -34,7 +34,9 @@ def pair(kind, w, l, units, fingers=1, stack=1, rows=None, pattern=None, ring=Tr
     tie_source  join the sources to the ring's net, and leave out the S port
     guard_gate  leave room for a driven guard around side A's gate net on every metal it uses, with GB
                 as the guard's driver: every unit's gate bar is lifted as by the generators' guard_gate,
-                GA's trunk stands two empty places from DA's, and tracks run only as far as they must
+                GA's trunk stands two empty places from DA's, an empty track lies between GA and GB, and
+                tracks run only as far as they must. A unit whose GA stub stands under 1.2 um from its
+                drain's leaves no room for the guard and is refused.
     name        the cell name, pair_KIND_wW_lL_fF_sS_uU_rR (or the pattern), and _ts, _gg, _noring as
                 they apply, if not given
 

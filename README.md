@@ -33,8 +33,9 @@ the step takes a minute or two on a fresh machine. The commands also run
 with an empty HOME, as CI runs them.
 
 Build every device and primitive cell's layout and netlist into build/gds and build/spice,
-lay out the integrator's OTA into build/gds/rld_ota.gds, and netlist the xschem
-schematics and benches into build/spice and build/benches (the main job):
+lay out the integrator's OTA and the integrator itself into build/gds/rld_ota.gds and
+build/gds/rld_integrator.gds, and netlist the xschem schematics and benches into
+build/spice and build/benches (the main job):
 
     make
 
@@ -47,6 +48,10 @@ folder, and compare how long bhiko and the kit's own PCells take to draw the
 integrator's devices alone, without wiring:
 
     make bench
+
+At commit 92e9cc6 the median of five builds was 1.66 s, and the kit's PCells
+took 0.94 times as long as bhiko to draw the 664 devices. Both figures move
+by about 20% from run to run.
 
 Run the guard check on the guarded test cells and on the integrator, which
 builds the cells first:
@@ -82,7 +87,7 @@ of a signoff run, naming that run in the table:
 
     signoff run signoff/rld_integrator.toml
 
-It needs the cells and netlists of `make`, and runs for several minutes, so
+It needs the cells and netlists of `make`, and runs for about 25 minutes on eight cores, so
 start it in the background. The last line it prints is the verdict:
 
 | last line | meaning | exit |
@@ -141,7 +146,7 @@ several parts is composed in a Canvas, and a worked example are in "Using the li
 | bhiko/loop_check.py | the lcapy loop against the loop bench's probe |
 | xschem/ | schematics of the OTA, its units and the RLD integrator, with their benches |
 | bhiko/spice.py | ngspice runs against the kit's models |
-| blocks/rld_integrator/ | the integrator's sizing table |
+| blocks/rld_integrator/ | the integrator's layout script, sizing table, build-time benchmark and lcapy check on its extracted figures |
 | blocks/rld_ota/ | the OTA's layout script |
 | examples/ | the usage page's worked example, a cascode mirror feeding a pair's tail |
 | scripts/ | ngspice runner, the layout picture script and the datasheet's table and plots |

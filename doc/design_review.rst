@@ -98,7 +98,7 @@ are given there in full, and the plan carries each fix.
        label and the other cases of doc/primitives.rst (Guard check).
        ``make check-guard`` passes the integrator in CI, and with
        tests/faults/missing_guard.patch it prints GUARD FAIL with 75 faults
-       on every metal (the fault missing_guard of the whole ``signoff run`` at commit 27a56fb,
+       on every metal (the fault missing_guard of the whole ``signoff run`` of .ci/run at commit 48fade6,
        and the design review of the block's layout).
    * - 7
      - Generators that check only minimum rules accept cells the full deck
@@ -298,8 +298,9 @@ sizing was written.
      - low
      - None. The budget uses the run, and both noise rows still hold with
        the second stage at its estimate.
-     - ``make sizing``. The noise bench on the extracted block comes with
-       the integrator (build order 6).
+     - ``make sizing``. The noise bench on the extracted block gives
+       1.719 uVrms at slow_hot (the whole ``signoff run`` at commit
+       27a56fb).
 
 The reader also checked the following and found that each held. Its runs
 for these stayed in its scratch folder and are not in the repository, so no
@@ -1200,7 +1201,7 @@ its own, and findings 79 and 80 came up while its runs were checked.
      - signoff catches the patch at every corner on the schematic, with
        32.67 to 37.56 degrees (``signoff run`` at commit 9bf13f6), and on
        the extracted block in the fault halved_cint of the whole
-       ``signoff run`` at commit 27a56fb.
+       ``signoff run`` of .ci/run at commit 48fade6, from a fresh clone.
    * - 79
      - A noise sweep of 20 points a decade from 0.5 Hz ends on 99.76 Hz,
        and on the OTA's open-loop bench the integral also depends on the
@@ -1287,10 +1288,11 @@ of build order 7, so they stay open.
        electrode, body and averager models, with VDD and IBIAS ramped from 0
        in 10 us, and prints body_error_mv and settle_ms. The rows of our own
        block_startup (at most 20 mV) and block_settle (at most 2 ms) hold it
-       at every corner, on the schematic until the block's layout exists.
+       at every corner.
      - block_startup and block_settle at every corner, worst at slow_hot
        with 1.074 mV and 0.208 ms (``signoff run`` at commit 618f3f2, on
-       the schematic). tests/test_powerup.py holds the
+       the schematic) and 1.065 mV and 0.208 ms on the extracted block
+       (the whole ``signoff run`` at commit 27a56fb). tests/test_powerup.py holds the
        settle time at slow_cold within 15% to a hand estimate, and runs the
        bench's measures on drawn waveforms just inside and just past the
        band. An estimate of the output's slew into Cint followed by the
@@ -1533,8 +1535,10 @@ judged its probe cells with ``signoff run --only drc,lvs,pex`` and ran the
 guard check, and ran no simulation. Its scripts stayed in its scratch
 folder, so the figures below come from those runs. Its installation of the
 clone into the project's virtual environment also pointed that environment
-at its clone for a while, which was found and undone before the runs named
-below were repeated.
+at its clone from about halfway through the run at commit 27a56fb, after
+that run's layouts and netlists were built. The faults of that run are
+therefore cited from the CI run at commit 48fade6, made after the
+environment was set back.
 
 .. list-table::
    :header-rows: 1

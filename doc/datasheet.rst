@@ -158,9 +158,9 @@ review's finding 114).
 ``make bench`` builds the block's GDS and netlist from source five times,
 each into an empty folder, and then draws its 664 devices alone with bhiko
 and with the kit's own PCells. At commit 92e9cc6 the median build took
-1.66 s, and the kit's PCells took 0.94 times as long as bhiko to draw the
-devices (1.74 against 1.84 s). Both figures move by about 20% from run to
-run on a loaded machine.
+1.66 s (the five took 1.58 to 2.41 s), and the kit's PCells took 0.94 times
+as long as bhiko to draw the devices (1.74 against 1.84 s). That was one
+run, so the ratio's spread from run to run is not known.
 
 Specification
 -------------
@@ -244,8 +244,8 @@ phase margin, extracted      50.17   50.63   -0.46 deg        2 deg
 crossover, extracted (kHz)   5.119   5.153   -0.66%           5%
 ============================ ======= ======= ================ =========
 
-The extracted OTA has 258.9 kHz of GBW at tt against 281.0 kHz on its
-schematic, and the model, which knows nothing of the block's wiring, still
+The extracted OTA has 258.9 kHz of GBW at tt against the sizing table's
+281.0 kHz from its schematic, and the model, which knows nothing of the block's wiring, still
 lands within half a degree of the probe.
 
 Rin sits in series with whatever drives VCM. A passive averager that keeps

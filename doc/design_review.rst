@@ -1632,7 +1632,10 @@ to 8 passed DRC and LVS. By its own extraction every ptap of the block is
 on VSS and every ntap on VDD or VREF, the VDD NWells hold every PMOS gate,
 the VREF NWells hold only the strings, and the summing node's only Metal5
 shapes are two via pads. A second gate labelled with ``Canvas.label`` and
-left unconnected was caught by LVS. It did not run the spec group, the
+left unconnected was caught by LVS. ``Canvas.label`` itself accepts a point
+with no metal under it and the name of a port, which only LVS and the guard
+check catch later, and a guard that cannot close names neither the net that
+cuts its band nor a remedy. Neither has a fix yet. It did not run the spec group, the
 lcapy comparison, ``make bench``, the picture script's refusals or the
 whole test suite.
 

@@ -120,8 +120,8 @@ def test_every_build_gets_a_fresh_folder():
 @pytest.mark.parametrize("target, message", [
     ("broken", "failed with exit code 2:\n(.|\n)*xschem: cannot open"),
     ("no_gds", "left no GDS at"),
-    ("wrong_cell", "holds no cell rld_integrator"),
-    ("garbled_gds", "cannot read the GDS"),
+    ("wrong_cell", "the build's GDS: .*rld_integrator.gds has no cell rld_integrator"),
+    ("garbled_gds", "the build's GDS: cannot read .*rld_integrator.gds"),
     ("empty_netlist", "empty netlist"),
 ])
 def test_failed_builds_fail(tmp_path, target, message):
@@ -132,7 +132,7 @@ def test_failed_builds_fail(tmp_path, target, message):
 def test_gds_without_the_cell_fails(tmp_path):
     other = tmp_path / "other.gds"
     subprocess.run([sys.executable, str(STUB / "cell.py"), "other", str(other)], check=True)
-    with pytest.raises(bench.BenchError, match="holds no cell rld_integrator"):
+    with pytest.raises(bench.BenchError, match="other.gds has no cell rld_integrator"):
         bench.check_gds(other)
 
 

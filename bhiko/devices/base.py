@@ -216,11 +216,15 @@ class Canvas:
         self.cell.shapes(self.layer(layer)).insert(db.Box(x1, y1, x2, y2))
         return (x1, y1, x2, y2)
 
+    @staticmethod
+    def _labelled_metal(metal, kind, call):
+        if not isinstance(metal, str) or f"{metal}.{kind}" not in techmod.LAYERS:
+            metals = [name[:-len(kind) - 1] for name in techmod.LAYERS if name.endswith(f".{kind}")]
+            raise RequestError(f"{call}: metal {metal!r} is not a metal that bhiko labels on {techmod.KIT}, give one "
+                               f"of: {', '.join(metals)}")
+
     def pin(self, metal, net, rect):
-        if not isinstance(metal, str) or metal + ".pin" not in techmod.LAYERS:
-            metals = [name[:-len(".pin")] for name in techmod.LAYERS if name.endswith(".pin")]
-            raise RequestError(f"pin: metal {metal!r} is not a metal that bhiko labels on {techmod.KIT}, give one of: "
-                               f"{', '.join(metals)}")
+        self._labelled_metal(metal, "pin", "pin")
         net_name(net, "pin: net")
         if not isinstance(rect, (list, tuple)) or len(rect) != 4:
             raise RequestError(f"pin: rect must be (x1, y1, x2, y2) in nm, got {rect!r}")
@@ -235,10 +239,7 @@ class Canvas:
 
     def label(self, metal, net, point):
         """Names the net under a point of a metal's shapes, with a text and no pin, for a net that is no port."""
-        if not isinstance(metal, str) or metal + ".text" not in techmod.LAYERS:
-            metals = [name[:-len(".text")] for name in techmod.LAYERS if name.endswith(".text")]
-            raise RequestError(f"label: metal {metal!r} is not a metal that bhiko labels on {techmod.KIT}, give one of: "
-                               f"{', '.join(metals)}")
+        self._labelled_metal(metal, "text", "label")
         net_name(net, "label: net")
         if not isinstance(point, (list, tuple)) or len(point) != 2:
             raise RequestError(f"label: point must be (x, y) in nm, got {point!r}")

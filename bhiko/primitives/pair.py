@@ -6,8 +6,8 @@ from bhiko.devices.base import (RangeError, RequestError, cell_name, derived_nam
                                 to_nm)
 from bhiko.primitives.group import Group, Row, Slot, StubPitchError, draw, least_length, stub_column, unit_kind
 from bhiko.primitives.guard import OBSTACLE, SPACE, WIDTH
-from bhiko.route import WIRE
 from bhiko.primitives.placement import DUMMY, MOST_UNITS, PlacementError, pair_pattern, with_dummies
+from bhiko.route import WIRE
 
 SIDES = ("A", "B")
 # a guarded gate's stub to the drain's: the two wires, and the guard's space, band and room to the drain

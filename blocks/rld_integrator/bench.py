@@ -19,6 +19,8 @@ from pathlib import Path
 import klayout.db as db
 
 from bhiko import models
+from bhiko.checks.matching import LayoutError
+from bhiko.checks.matching import load as load_layout
 from bhiko import tech as techmod
 from bhiko.devices import RangeError, RequestError, cmim, nmos, pmos, rppd
 
@@ -204,13 +206,10 @@ def check_gds(path, cell=TOP):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"the build left no GDS at {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise BenchError(f"cannot read the GDS at {path}: {err}") from None
-    if not layout.has_cell(cell):
-        raise BenchError(f"the GDS at {path} holds no cell {cell}")
+        load_layout(path, cell)
+    except LayoutError as err:
+        raise BenchError(f"the build's GDS: {err}") from None
 
 
 def check_build(folder):

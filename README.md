@@ -49,9 +49,9 @@ integrator's devices alone, without wiring:
 
     make bench
 
-At commit 92e9cc6 the median of five builds was 1.66 s, and the kit's PCells
-took 0.94 times as long as bhiko to draw the 664 devices. Both figures move
-by about 20% from run to run.
+At commit 92e9cc6 the median of five builds was 1.66 s (the five took 1.58
+to 2.41 s), and the kit's PCells took 0.94 times as long as bhiko to draw the
+664 devices. That was one run, so the ratio's spread is not known.
 
 Run the guard check on the guarded test cells and on the integrator, which
 builds the cells first:

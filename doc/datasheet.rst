@@ -200,7 +200,10 @@ Stretch rows are printed and gate nothing. The phase margin falls under 45
 degrees from 300 pF of body at every corner but slow_cold, down to 32.34
 degrees at fast_cold with 500 pF. The sizing study expected the miss at
 500 pF, where it gave 32.2 to 36.1 degrees. loop_gain_passive_vcm shows why
-VCM needs a stiff source (next section).
+VCM needs a stiff source (next section). signoff prints its miss on every
+run. It has no row in signoff/pending: the locked pending list names no key
+for it, and signoff refuses a pending row under which nothing fails, which a
+stretch row never does.
 
 Loop
 ----

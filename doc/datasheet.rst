@@ -247,9 +247,10 @@ phase margin, extracted      50.17   50.63   -0.46 deg        2 deg
 crossover, extracted (kHz)   5.119   5.153   -0.66%           5%
 ============================ ======= ======= ================ =========
 
-The extracted OTA has 258.9 kHz of GBW at tt against the sizing table's
-281.0 kHz from its schematic, and the model, which knows nothing of the block's wiring, still
-lands within half a degree of the probe.
+In the whole ``signoff run`` at commit 27a56fb the extracted OTA has
+258.9 kHz of GBW at tt, against the 281.0 kHz that the sizing table holds
+from its schematic, and the model, which knows nothing of the block's
+wiring, still lands within half a degree of the probe.
 
 Rin sits in series with whatever drives VCM. A passive averager that keeps
 200 MOhm of common-mode input impedance has 12.5 MOhm or more of source

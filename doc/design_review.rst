@@ -1528,7 +1528,7 @@ Findings of the block's layout
 
 Findings 108 to 110 came up while the integrator was laid out and signed
 off. The first layout's DRC run was of uncommitted changes on top of commit
-2787d2b, so its figures are not in the history. Findings 111 to 114 come
+2787d2b, so its figures are not in the history. Findings 111 to 116 come
 from a fresh review of the block's layout. The reviewer received the step's
 requirements and the plan, worked in its own clone of commit 27a56fb,
 judged its probe cells with ``signoff run --only drc,lvs,pex`` and ran the
@@ -1621,6 +1621,30 @@ environment was set back.
        under its own top-plate straps (71.8 um2 in the clean block).
      - tests/test_rld_layout.py draws the case and holds it as an expected
        failure.
+   * - 115
+     - ``Canvas.label`` put a text at a point with no metal under it, and
+       took the name of a port. The first names no net, and the second
+       gives a port a second text. Only LVS or the guard check caught
+       either, later and far from the call.
+     - low
+     - ``label`` refuses a point with no shape of its metal under it, in
+       the cell or in a part placed in it, and a port's name; ``pin``
+       refuses a net that already has a label. Names are compared without
+       case, as LVS reads them.
+     - tests/test_refusals.py (a point on the shape's edge taken, one grid
+       step past it and on another metal refused, a placed part's metal
+       found, the port and label clash in both orders and cases).
+   * - 116
+     - A guard that could not close said only that other shapes or a
+       keep-out cut it, with the place of the route, and named neither
+       what cut it nor a remedy.
+     - low
+     - The refusal names the shape of another net or the keep-out nearest
+       the opening by its box, and says how far to move the shape (0.9 um,
+       more from wide metal) or that the keep-out must shrink. It cannot
+       name the shape's net, because the canvas holds no nets.
+     - tests/test_guard.py (a shape, a keep-out, both at unequal distances
+       in both orders, and a wide shape's spacing).
 
 The reviewer found that these held. The clean block passes the guard
 check on every metal, and Rin's head on the summing node lies over the
@@ -1632,12 +1656,10 @@ to 8 passed DRC and LVS. By its own extraction every ptap of the block is
 on VSS and every ntap on VDD or VREF, the VDD NWells hold every PMOS gate,
 the VREF NWells hold only the strings, and the summing node's only Metal5
 shapes are two via pads. A second gate labelled with ``Canvas.label`` and
-left unconnected was caught by LVS. ``Canvas.label`` itself accepts a point
-with no metal under it and the name of a port, which only LVS and the guard
-check catch later, and a guard that cannot close names neither the net that
-cuts its band nor a remedy. Neither has a fix yet. It did not run the spec group, the
+left unconnected was caught by LVS. It did not run the spec group, the
 lcapy comparison, ``make bench``, the picture script's refusals or the
-whole test suite.
+whole test suite. Its two notes on ``Canvas.label`` and on the refusal of a
+guard that cannot close are findings 115 and 116.
 
 Runs
 ----

@@ -515,7 +515,12 @@ draws with ``well_net``.
 After drawing, the guard checks itself. Every guarded shape outside the
 keep-outs must lie in a hole of the guard on its metal, and every piece of
 the guard must reach a driver shape through the guard's own metals and
-cuts. Otherwise it refuses the route with the metal and place.
+cuts. Otherwise it refuses the route with the metal and place. An open
+guard also names, by its box, the shape of another net or the keep-out
+nearest the opening, and says how far to move the shape (the band's 600 nm
+and the 300 nm cut, or 600 nm where the shape is wide) or that the keep-out
+must shrink. The canvas holds no nets, so the refusal cannot name the
+shape's net.
 
 A transistor whose gate is guarded needs room for the Metal1 ring between
 its diffusion and its gate bar. ``nmos`` and ``pmos`` take ``guard_gate=True``

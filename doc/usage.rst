@@ -366,7 +366,11 @@ Device's cell in as an instance, ``box`` draws a rectangle on a layer named
 as in ``bhiko.tech.LAYERS``, and ``pin`` draws a port's pin shape and label
 on a metal. The parts' own labels stay behind when they are placed, because
 a label in a sub-cell would name a net of the top cell, so the top cell
-labels each of its ports itself. The ``Router`` draws on the canvas.
+labels each of its ports itself. ``label`` names a net that is no port
+with a text alone, at a point where its metal is drawn in the cell or in a
+part placed in it. It refuses a point with no such metal under it and the
+name of a port, and ``pin`` refuses a net that already has a label, in
+either case without regard to case, as LVS reads names. The ``Router`` draws on the canvas.
 ``hwire`` and ``vwire`` draw a wire between two points on one metal, 300 nm
 wide on Metal1 to Metal5 and TM1.a wide on TopMetal1, ``via`` draws one cut
 from a metal to the one above with a pad on each, and ``stack`` draws cuts

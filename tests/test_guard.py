@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -208,13 +209,31 @@ def test_guard_out_of_reach_of_its_driver_is_refused():
 
 
 def test_guard_cut_open_by_another_net_is_refused():
-    with pytest.raises(GuardError, match="open around the route"):
+    with pytest.raises(GuardError, match=re.escape("open around the route at (-0.15, -0.15) um, where a shape that is "
+                                                   "neither the route nor a driver, (10, 0.4) to (10.3, 3) um, cuts "
+                                                   "its band") + ".*move it 0.9 um or more from the route"):
         small((0, 600, 2000, 2000), obstacle=(10000, 400, 10300, 3000))
 
 
 def test_guard_cut_open_by_a_keepout_is_refused():
-    with pytest.raises(GuardError, match="open around the route"):
+    with pytest.raises(GuardError, match=re.escape("open around the route at (-0.15, -0.15) um, where the keep-out "
+                                                   "(10, 0.4) to (10.3, 3) um cuts its band")):
         small((0, 600, 2000, 2000), keepout={"Metal2": [(10000, 400, 10300, 3000)]})
+
+
+@pytest.mark.parametrize("obstacle_y, keepout_y, named", [(400, 600, "a shape that is neither"),
+                                                          (600, 400, "the keep-out")])
+def test_guard_open_names_the_nearer_of_a_shape_and_a_keepout(obstacle_y, keepout_y, named):
+    with pytest.raises(GuardError, match=f"where {named}"):
+        small((0, 600, 2000, 2000), obstacle=(10000, obstacle_y, 10300, 3000),
+              keepout={"Metal2": [(14000, keepout_y, 14300, 3000)]})
+
+
+def test_guard_open_by_wide_metal_asks_for_the_wide_space():
+    t = techmod.tech()
+    reach = (300 + 300 + t["Mn.f"]) / 1000
+    with pytest.raises(GuardError, match=re.escape(f"move it {reach:g} um or more")):
+        small((0, 600, 2000, 2000), obstacle=(4000, 400, 16000, 12000))
 
 
 def test_driver_touching_the_route_is_refused():

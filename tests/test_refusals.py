@@ -457,11 +457,49 @@ def test_label_off_the_grid_is_refused(canvas, point, message):
 
 
 def test_label_draws_a_text_and_no_pin(canvas):
+    canvas.box("Metal2", 0, 0, 1000, 400)
     canvas.label("Metal2", "SUM", (100, 200))
     texts = list(canvas.cell.shapes(canvas.layer("Metal2.text")).each())
     assert [(shape.text_string, shape.text_pos.x, shape.text_pos.y) for shape in texts] == [("SUM", 100, 200)]
     assert canvas.cell.shapes(canvas.layer("Metal2.pin")).is_empty()
     assert "SUM" not in canvas.pins
+    assert canvas.labels == {"SUM": ("Metal2", (100, 200))}
+
+
+@pytest.mark.parametrize("point, drawn", [((1000, 400), True), ((1005, 200), False), ((500, 405), False),
+                                          ((500, 200), False)])
+def test_label_needs_its_metal_under_the_point(canvas, point, drawn):
+    # the edge of the shape still names it, one grid step past the edge does not, nor another metal
+    canvas.box("Metal2" if point != (500, 200) else "Metal3", 0, 0, 1000, 400)
+    if drawn:
+        canvas.label("Metal2", "SUM", point)
+        return
+    with pytest.raises(RequestError, match=re.escape(f"label: no Metal2 shape lies under ({point[0] / 1000:g}, "
+                                                     f"{point[1] / 1000:g}) um")):
+        canvas.label("Metal2", "SUM", point)
+    assert canvas.cell.shapes(canvas.layer("Metal2.text")).is_empty()
+
+
+def test_label_finds_the_metal_of_a_placed_cell(canvas, unit):
+    canvas.place(unit, 10000, 20000)
+    metal, (x1, y1, x2, y2) = unit.terminals["S"]
+    canvas.label(metal, "S", (x1 + 10000, y1 + 20000))
+    with pytest.raises(RequestError, match=f"label: no {metal} shape"):
+        canvas.label(metal, "S", (x1, y1))
+
+
+@pytest.mark.parametrize("first, second", [("SUM", "SUM"), ("SUM", "sum"), ("sum", "SUM")])
+def test_a_port_and_a_label_never_share_a_net(first, second):
+    canvas = Canvas("both", GRID)
+    canvas.box("Metal2", 0, 0, 1000, 400)
+    canvas.pin("Metal2", first, (0, 0, 1000, 400))
+    with pytest.raises(RequestError, match=f"label: net '{second}' is the port '{first}'"):
+        canvas.label("Metal2", second, (100, 200))
+    other = Canvas("other", GRID)
+    other.box("Metal2", 0, 0, 1000, 400)
+    other.label("Metal2", first, (100, 200))
+    with pytest.raises(RequestError, match=f"pin: net '{second}' already has a label without a pin \\('{first}'\\)"):
+        other.pin("Metal2", second, (0, 0, 1000, 400))
 
 
 @pytest.mark.parametrize("value", ["yes", 1, None])

@@ -193,6 +193,7 @@ class Canvas:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(cell_name(name))
         self.pins = {}
+        self.labels = {}
         self._index = {}
         self._parts = {}
         self._sources = {}
@@ -230,6 +231,10 @@ class Canvas:
             raise RequestError(f"pin: rect must be (x1, y1, x2, y2) in nm, got {rect!r}")
         for value, name in zip(rect, ("x1", "y1", "x2", "y2")):
             coordinate(value, name, self.grid, "pin")
+        labelled = [name for name in self.labels if name.lower() == net.lower()]
+        if labelled:
+            raise RequestError(f"pin: net {net!r} already has a label without a pin ({labelled[0]!r}); a port is "
+                               f"named by its pin alone")
         x1, y1, x2, y2 = self.box(metal + ".pin", *rect)
         x = (x1 + x2) // 2 // self.grid * self.grid
         y = (y1 + y2) // 2 // self.grid * self.grid
@@ -244,7 +249,17 @@ class Canvas:
         if not isinstance(point, (list, tuple)) or len(point) != 2:
             raise RequestError(f"label: point must be (x, y) in nm, got {point!r}")
         x, y = (coordinate(value, name, self.grid, "label") for value, name in zip(point, ("x", "y")))
+        ports = [name for name in self.pins if name.lower() == net.lower()]
+        if ports:
+            raise RequestError(f"label: net {net!r} is the port {ports[0]!r}, which its pin names already; label "
+                               f"only a net that is no port")
+        # LVS takes the net of the shape under the text, on this cell or any placed below it
+        touched = db.Region(self.cell.begin_shapes_rec_touching(self.layer(metal), db.Box(x, y, x, y)))
+        if touched.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty():
+            raise RequestError(f"label: no {metal} shape lies under ({x / 1000:g}, {y / 1000:g}) um, so the text "
+                               f"{net!r} would name no net; draw the metal first or move the point onto it")
         self.cell.shapes(self.layer(metal + ".text")).insert(db.Text(net, db.Trans(x, y)))
+        self.labels[net] = (metal, (x, y))
 
     def bbox(self, layers):
         box = db.Box()

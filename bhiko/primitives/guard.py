@@ -135,7 +135,7 @@ def driven_guard(canvas, t, route, driver, keepout=None):
             raise GuardError(f"the driver touches the route on {metal} at ({box.left / 1000:g}, "
                              f"{box.bottom / 1000:g}) um, so the guard would short the route to its net")
 
-    guard = {}
+    guard, cutters = {}, {}
     for index, metal in enumerate(METALS):
         if metal not in used:
             continue
@@ -166,6 +166,9 @@ def driven_guard(canvas, t, route, driver, keepout=None):
         if not wide_guard.is_empty():
             shapes = _clean(shapes - (near.sized(rule["wide"]) & wide_guard.sized(rule["wide"])), clear, rule, grid)
         guard[metal] = shapes
+        # what may cut the band open, to name it if the guard does not close
+        cutters[metal] = (others.interacting(band.sized(rule["obstacle"] + rule["wide"])),
+                          _boxes(keepout.get(metal, [])).interacting(band))
 
     # vias wherever two guard metals overlap
     cuts = {}
@@ -196,10 +199,39 @@ def driven_guard(canvas, t, route, driver, keepout=None):
         if not outside.is_empty():
             box = outside.bbox()
             raise GuardError(f"the guard on {metal} is open around the route at ({box.left / 1000:g}, "
-                             f"{box.bottom / 1000:g}) um, where other shapes or a keep-out cut it")
+                             f"{box.bottom / 1000:g}) um, {_cut_by(box, *cutters[metal], rules[metal])}")
 
     _check_tied(guard, tied, cuts, t)
     return guard
+
+
+def _cut_by(opening, others, keepouts, rule):
+    """Names the shape or keep-out nearest an opening of the guard, and what would close it."""
+    def nearest(region):
+        boxes = [polygon.bbox() for polygon in region.each()]
+        return min(boxes, key=lambda box: (_gap(box, opening), box.left, box.bottom), default=None)
+
+    def um(box):
+        return f"({box.left / 1000:g}, {box.bottom / 1000:g}) to ({box.right / 1000:g}, {box.top / 1000:g}) um"
+
+    shape, kept = nearest(others), nearest(keepouts)
+    if shape is not None and (kept is None or _gap(shape, opening) <= _gap(kept, opening)):
+        wide = not _wide(db.Region(shape)).is_empty()
+        reach = (rule["space"] + rule["width"] + rule["wide" if wide else "obstacle"]) / 1000
+        return (f"where a shape that is neither the route nor a driver, {um(shape)}, cuts its band (the canvas "
+                f"knows no nets, so the shape is named by its box): move it {reach:g} um or more from the route, "
+                f"or give it as a driver shape if it is on the guard's net")
+    if kept is not None:
+        return (f"where the keep-out {um(kept)} cuts its band: shrink the keep-out, or move the route so that "
+                f"the band passes it")
+    return "where the band is too narrow to draw between the shapes around it: give the route more room"
+
+
+def _gap(box, other):
+    """Distance in nm between two boxes, 0 where they touch or overlap."""
+    dx = max(other.left - box.right, box.left - other.right, 0)
+    dy = max(other.bottom - box.top, box.bottom - other.top, 0)
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def _points(room, grid, pitch):

@@ -3,7 +3,7 @@ BUILD ?= build
 VENV ?= .venv
 RUN = $(VENV)/bin/python
 
-.PHONY: all cells netlists rld_integrator ota sizing pictures datasheet test bench check-guard signoff clean
+.PHONY: all cells netlists rld_integrator ota sizing pictures datasheet crossings mismatch test bench check-guard signoff clean
 
 all: cells netlists
 
@@ -63,6 +63,18 @@ VALUES ?= $(BUILD)/signoff/rld_integrator/spec/values.csv
 RUN_NAME ?= the signoff run in $(VALUES)
 datasheet: $(VENV)/ready netlists
 	$(RUN) scripts/datasheet.py $(VALUES) "$(RUN_NAME)" doc $(if $(SCHEMATIC_VALUES),$(SCHEMATIC_VALUES) "$(SCHEMATIC_RUN)")
+
+# the extracted block and its OTA at the corner crossings, then the loop over 200 mismatch samples, both
+# outside CI and committed; each compares itself with the signoff run in $(VALUES)
+JOBS ?= 6
+MISMATCH_CORNERS ?= tt,slow_hot_res_bcs_cap_bcs
+crossings: $(VENV)/ready cells netlists
+	signoff extract signoff/rld_integrator.toml rld_integrator rld_ota
+	$(RUN) blocks/rld_integrator/crossings.py $(VALUES) doc -j $(JOBS)
+
+mismatch: $(VENV)/ready cells netlists
+	signoff extract signoff/rld_integrator.toml rld_integrator
+	$(RUN) blocks/rld_integrator/mismatch.py $(VALUES) doc $(MISMATCH_CORNERS) -j $(JOBS)
 
 test: $(VENV)/ready
 	$(RUN) -m pytest -q

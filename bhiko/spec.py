@@ -1,5 +1,7 @@
 """Corners and limits of a block, read from its sign-off configuration, and the worst corner of a figure."""
 
+import csv
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "rld_integrator.toml"
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 class SpecError(RuntimeError):
@@ -30,6 +33,7 @@ class Row:
     low: float | None
     high: float | None
     stretch: bool
+    unit: str = ""
 
 
 def _load(path):
@@ -79,7 +83,8 @@ def rows(path=CONFIG):
             low, high = entry.get("min"), entry.get("max")
             if not name or "figure" not in entry or (low is None and high is None):
                 raise SpecError(f"spec row {name or '?'} in {path} has no figure or no limit")
-            found[name] = Row(name, entry["figure"], low, high, bool(entry.get("stretch", False)))
+            found[name] = Row(name, entry["figure"], low, high, bool(entry.get("stretch", False)),
+                              str(entry.get("unit", "")))
     return found
 
 
@@ -102,3 +107,29 @@ def worst(values, sense):
     pick = min if sense == "least" else max
     name = pick(values, key=lambda key: values[key])
     return name, values[name]
+
+
+def read_values(path):
+    """Rows of a signoff values file (spec/values.csv) as (row, where, value, unit, netlist)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"no signoff values file at {path}")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise SpecError(f"{path} does not begin with the header {','.join(VALUES_HEADER)}")
+    found = []
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise SpecError(f"{path} line {number} has {len(line)} fields, not {len(VALUES_HEADER)}")
+        row, where, value, unit, netlist = line
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise SpecError(f"{path} line {number}: {value!r} is not a number") from None
+        if not math.isfinite(number_value):
+            raise SpecError(f"{path} line {number}: {value!r} is not a finite number")
+        found.append((row, where, number_value, unit, netlist))
+    if not found:
+        raise SpecError(f"{path} holds no values")
+    return found

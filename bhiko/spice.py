@@ -68,6 +68,20 @@ def values(printed, names):
     return found
 
 
+def every_value(printed, names):
+    """Each scalar that a deck printed as 'name = value', in order, for names that it may print more than once."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", printed, re.MULTILINE | re.IGNORECASE)
+        if not hits:
+            raise SpiceError(f"ngspice printed no {name}")
+        garbled = [hit for hit in hits if not re.fullmatch(_NUMBER, hit)]
+        if garbled:
+            raise SpiceError(f"ngspice printed {name} = {garbled[0]}, which is not a number")
+        found[name] = [float(hit) for hit in hits]
+    return found
+
+
 def ohms(device, corner="typ", temp=models.TNOM):
     """A resistor cell's resistance at 1 V from PLUS to MINUS, from its own netlist, with every other port at 0."""
     _needs(device, ["PLUS", "MINUS"])

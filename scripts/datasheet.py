@@ -5,8 +5,6 @@ SCHEMATIC_VALUES.csv, from an earlier run on the schematic, puts each row's wors
 The Bode plot reruns the loop bench at tt and slow_hot in ngspice.
 """
 
-import csv
-import math
 import re
 import sys
 from pathlib import Path
@@ -20,7 +18,6 @@ from bhiko import bench, spec, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOP_BENCH = ROOT / "build" / "benches" / "rld_integrator_loop_tb.spice"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 SWEEP_ROW = "phase_margin_body_sweep"
 MARGIN_ROW = "phase_margin"
 BODE_CORNERS = ("tt", "slow_hot")
@@ -35,28 +32,10 @@ class DatasheetError(RuntimeError):
 
 def read_values(path):
     """Rows of a signoff values file as (row, where, value, unit, netlist)."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"no signoff values file at {path}")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != HEADER:
-        raise DatasheetError(f"{path} does not begin with the header {','.join(HEADER)}")
-    found = []
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != len(HEADER):
-            raise DatasheetError(f"{path} line {number} has {len(line)} fields, not {len(HEADER)}")
-        row, where, value, unit, netlist = line
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise DatasheetError(f"{path} line {number}: {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise DatasheetError(f"{path} line {number}: {value!r} is not a finite number")
-        found.append((row, where, number_value, unit, netlist))
-    if not found:
-        raise DatasheetError(f"{path} holds no values")
-    return found
+    try:
+        return spec.read_values(path)
+    except spec.SpecError as err:
+        raise DatasheetError(str(err)) from None
 
 
 def worst_rows(values, rows):

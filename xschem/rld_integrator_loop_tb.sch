@@ -77,6 +77,9 @@ set num_threads=1
 op
 let supply_ua = -i(vdd) * 1e6
 print supply_ua
+* the OTA's offset, which the loop copies onto the body
+let offset_mv = (v(body) - v(ref)) * 1e3
+print offset_mv
 alter vprobe ac = 1
 ac dec 50 1m 10meg
 alter vprobe ac = 0

@@ -302,6 +302,7 @@ def study(values_path, out, names=None, jobs=1, runner=run_bench, config=spec.CO
     configured = spec.corners(config)
     gating = rows_by_figure(rows)
     corners = pick(names, crossings()) if names is not None else crossings()
+    at = commit()
 
     figures = run_all(corners, gating, jobs, runner)
     compared = compare(figures, corners, configured, values, gating)
@@ -312,7 +313,7 @@ def study(values_path, out, names=None, jobs=1, runner=run_bench, config=spec.CO
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     write_csv(figures, corners, out / "crossings.csv")
-    (out / "crossings_table.rst").write_text(table(figures, corners, configured, judged, commit()))
+    (out / "crossings_table.rst").write_text(table(figures, corners, configured, judged, at))
     return judged, compared
 
 

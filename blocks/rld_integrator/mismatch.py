@@ -181,6 +181,7 @@ def study(values_path, out, names, samples=SAMPLES, jobs=1, runner=run_sample, c
     if unknown or not names:
         raise MismatchError(f"no corner named {', '.join(unknown) or 'at all'}: give one of {', '.join(configured)}")
     corners = {name: configured[name] for name in names}
+    at = commit()
 
     found = run_all(corners, samples, jobs, runner)
     compared = compare(found, values)
@@ -190,7 +191,7 @@ def study(values_path, out, names, samples=SAMPLES, jobs=1, runner=run_sample, c
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     write_csv(found, out / "mismatch.csv")
-    (out / "mismatch_table.rst").write_text(table(spreads, judged, samples, commit()))
+    (out / "mismatch_table.rst").write_text(table(spreads, judged, samples, at))
     return judged, compared
 
 

@@ -97,6 +97,14 @@ def test_failing_run_fails_the_study(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
+def test_figures_that_differ_are_kept_without_a_table(tmp_path):
+    values = values_file(tmp_path, ["loop_gain_50hz,tt,141.0,V/V,extracted"])
+    with pytest.raises(crossings.CrossingsError, match="do not reproduce"):
+        crossings.study(values, tmp_path / "out", ["tt"], runner=fake_runner({"tt": {"loop.gain_50hz": 150.0}}))
+    assert crossings.read_csv(tmp_path / "out" / "crossings.csv")[0]["tt"]["loop.gain_50hz"] == 150.0
+    assert not (tmp_path / "out" / "crossings_table.rst").exists()
+
+
 def test_study_writes_the_table_and_the_figures(tmp_path):
     values = values_file(tmp_path, ["loop_gain_50hz,tt,141.0,V/V,extracted", "phase_margin,tt,50.6,deg,extracted"])
     runner = fake_runner({"slow_hot_res_bcs_cap_bcs": {"loop.pm_deg": 46.3}})
@@ -116,6 +124,14 @@ def test_figures_that_differ_from_signoff_fail(tmp_path):
     values = values_file(tmp_path, ["loop_gain_50hz,tt,141.0,V/V,extracted"])
     with pytest.raises(crossings.CrossingsError, match="loop_gain_50hz at tt: 141.4 here, 141 in signoff's run"):
         crossings.study(values, tmp_path / "out", ["tt"], runner=fake_runner({"tt": {"loop.gain_50hz": 141.4}}))
+
+
+@pytest.mark.parametrize("order", [(29.0, 31.1), (31.1, 29.0)])
+def test_a_row_with_two_values_is_compared_by_its_worst_in_either_order(tmp_path, order):
+    values = values_file(tmp_path, [f"ota_source_current,tt,{value},uA,extracted" for value in order])
+    _, compared = crossings.study(values, tmp_path / "out", ["tt"],
+                                  runner=fake_runner({"tt": {"current.source_ua": 29.0}}))
+    assert compared == 1
 
 
 def test_figures_within_the_agreement_pass(tmp_path):

@@ -178,21 +178,26 @@ def worst(judged):
 
 
 def compare(figures, corners, configured, values, gating):
-    """Each crossing that is a configured corner must give signoff's figures there, within 0.2%."""
+    """Each crossing that is a configured corner must give signoff's figures there, within 0.2%. Where a row
+    holds several values at a corner, its worst is compared, as the crossing keeps only its worst."""
+    figure_of = {row.name: (figure, row) for figure, rows in gating.items() for row in rows}
+    theirs = {}
+    for row, where, value, _, _ in values:
+        if row in figure_of:
+            theirs.setdefault((row, where), []).append(value)
     compared, differ = 0, []
     for name, found in figures.items():
         corner_name = held_by(corners[name], configured)
         if corner_name is None:
             continue
-        for row, where, value, _, _ in values:
-            if where != corner_name:
+        for (row_name, where), listed in theirs.items():
+            figure, row = figure_of[row_name]
+            if where != corner_name or figure not in found:
                 continue
-            figure = next((figure for figure, rows in gating.items() if any(r.name == row for r in rows)), None)
-            if figure is None or figure not in found:
-                continue
+            value = min(listed) if row.low is not None else max(listed)
             compared += 1
             if abs(found[figure] - value) > max(AGREE_ABSOLUTE, AGREE_FRACTION * abs(value)):
-                differ.append(f"{row} at {corner_name}: {found[figure]:.5g} here, {value:.5g} in signoff's run")
+                differ.append(f"{row_name} at {corner_name}: {found[figure]:.5g} here, {value:.5g} in signoff's run")
     if differ:
         raise CrossingsError("the crossings do not reproduce signoff's figures:\n" + "\n".join(differ))
     return compared
@@ -305,14 +310,15 @@ def study(values_path, out, names=None, jobs=1, runner=run_bench, config=spec.CO
     at = commit()
 
     figures = run_all(corners, gating, jobs, runner)
+
+    # the figures are kept even where they disagree with signoff, to find why
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    write_csv(figures, corners, out / "crossings.csv")
     compared = compare(figures, corners, configured, values, gating)
     if names is None and not compared:
         raise CrossingsError("no crossing is a configured corner with figures in signoff's run, so none was compared")
     judged = judge(figures, gating)
-
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    write_csv(figures, corners, out / "crossings.csv")
     (out / "crossings_table.rst").write_text(table(figures, corners, configured, judged, at))
     return judged, compared
 

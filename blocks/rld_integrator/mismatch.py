@@ -15,10 +15,13 @@ from bhiko import bench, spec, spice  # noqa: E402
 
 LOOP_BENCH = ROOT / "build" / "benches" / "rld_integrator_loop_tb.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "rld_integrator.spice"
+SHORT_BENCH = ROOT / "build" / "mismatch" / "rld_integrator_loop_tb.spice"
 FIGURES = ("gain_50hz", "pm_deg", "supply_ua", "offset_mv")
 # the rows that gate each figure; the offset has none
 ROWS = {"gain_50hz": "loop_gain_50hz", "pm_deg": "phase_margin", "supply_ua": "supply_current"}
 SAMPLES = 200
+# the loop bench's second half reruns the loop with a passive averager, which no row of a sample needs
+PASSIVE_HALF = "* the passive averager of 12.5 MOhm"
 # signoff's own samples at tt, which the same seeds here must give again
 SIGNOFF_ROW = "supply_current"
 AGREE_FRACTION = 0.002
@@ -29,7 +32,21 @@ class MismatchError(RuntimeError):
     pass
 
 
-def run_sample(corner, seed, deck=LOOP_BENCH, netlist=EXTRACTED):
+def without_passive_half(text):
+    """The loop bench with its passive-averager half left out, which halves its run time."""
+    start = text.find(PASSIVE_HALF)
+    end = text.find(".endc", start)
+    if start < 0 or end < 0:
+        raise MismatchError(f"the loop bench has no '{PASSIVE_HALF}' section before .endc to leave out")
+    return text[:start] + text[end:]
+
+
+def prepare(deck=LOOP_BENCH, short=SHORT_BENCH):
+    short.parent.mkdir(parents=True, exist_ok=True)
+    short.write_text(without_passive_half(bench.read_deck(deck, "loop bench")))
+
+
+def run_sample(corner, seed, deck=SHORT_BENCH, netlist=EXTRACTED):
     text = bench.printed(deck, corner, "loop bench", netlist=netlist, cell="rld_integrator", seed=seed)
     try:
         return spice.values(text, FIGURES)
@@ -182,6 +199,8 @@ def study(values_path, out, names, samples=SAMPLES, jobs=1, runner=run_sample, c
         raise MismatchError(f"no corner named {', '.join(unknown) or 'at all'}: give one of {', '.join(configured)}")
     corners = {name: configured[name] for name in names}
     at = commit()
+    if runner is run_sample:
+        prepare()
 
     found = run_all(corners, samples, jobs, runner)
     compared = compare(found, values)

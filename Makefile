@@ -3,7 +3,7 @@ BUILD ?= build
 VENV ?= .venv
 RUN = $(VENV)/bin/python
 
-.PHONY: all cells netlists rld_integrator ota sizing pictures datasheet crossings mismatch test bench check-guard signoff clean
+.PHONY: all cells netlists rld_integrator ota sizing pictures datasheet cmrr-sweep crossings mismatch test bench check-guard signoff clean
 
 all: cells netlists
 
@@ -58,11 +58,21 @@ pictures: cells
 	$(RUN) scripts/layout_picture.py $(BUILD)/gds/rld_ota.gds rld_ota doc/rld_ota_layout.png 1200
 	$(RUN) scripts/layout_picture.py $(BUILD)/gds/rld_integrator.gds rld_integrator doc/rld_integrator_layout.png 1200
 
-# the datasheet's rows and loop plots from a signoff run's values, committed; RUN_NAME names that run
+# the datasheet's rows and plots from a signoff run's values, committed; RUN_NAME names that run. The Bode
+# plot reruns the loop bench on the extracted block, and the residual plot reads the sweep of cmrr-sweep.
 VALUES ?= $(BUILD)/signoff/rld_integrator/spec/values.csv
 RUN_NAME ?= the signoff run in $(VALUES)
+BODE ?= tt,slow_hot_res_bcs_cap_bcs
+SWEEP_VALUES ?= $(BUILD)/signoff/rvcm_sweep/spec/values.csv
 datasheet: $(VENV)/ready netlists
-	$(RUN) scripts/datasheet.py $(VALUES) "$(RUN_NAME)" doc $(if $(SCHEMATIC_VALUES),$(SCHEMATIC_VALUES) "$(SCHEMATIC_RUN)")
+	signoff extract signoff/rld_integrator.toml rld_integrator
+	$(RUN) scripts/datasheet.py $(VALUES) "$(RUN_NAME)" doc --bode $(BODE) --sweep $(SWEEP_VALUES) $(if $(SCHEMATIC_VALUES),$(SCHEMATIC_VALUES) "$(SCHEMATIC_RUN)")
+
+# the loop and cmrr benches on the extracted block at tt, over the VCM source's resistance
+RVCM ?= 6k,25k,100k,400k,1.6meg,6.4meg,12.5meg
+cmrr-sweep: cells netlists
+	signoff sim signoff/rld_integrator.toml loop cmrr --corner tt --samples 0 --at rvcm=$(RVCM) \
+		--out $(BUILD)/signoff/rvcm_sweep -j $(JOBS)
 
 # the extracted block and its OTA at the corner crossings, then the loop over 200 mismatch samples, both
 # outside CI and committed; each compares itself with the signoff run in $(VALUES)

@@ -1,8 +1,9 @@
-"""Datasheet rows and loop plots: python3 scripts/datasheet.py VALUES.csv RUN OUTDIR [SCHEMATIC_VALUES.csv SCHEMATIC_RUN]
+"""Datasheet rows and loop plots: python3 scripts/datasheet.py VALUES.csv RUN OUTDIR --bode CORNER,CORNER --sweep SWEEP.csv [SCHEMATIC_VALUES.csv SCHEMATIC_RUN]
 
 VALUES.csv is the spec/values.csv of a signoff run, and RUN names that run in the generated table.
 SCHEMATIC_VALUES.csv, from an earlier run on the schematic, puts each row's worst schematic figure beside it.
-The Bode plot reruns the loop bench at tt and slow_hot in ngspice.
+The Bode plot reruns the loop bench on the extracted block at the corners given. SWEEP.csv is the
+values file of the loop and cmrr benches swept over the VCM source's resistance (make cmrr-sweep).
 """
 
 import re
@@ -21,6 +22,9 @@ LOOP_BENCH = ROOT / "build" / "benches" / "rld_integrator_loop_tb.spice"
 SWEEP_ROW = "phase_margin_body_sweep"
 MARGIN_ROW = "phase_margin"
 BODE_CORNERS = ("tt", "slow_hot")
+EXTRACTED = ROOT / "build" / "extracted" / "rld_integrator.spice"
+GAIN_ROW = "loop_gain_50hz"
+RESIDUAL_ROW = "cmrr_residual"
 BODE_FILE = "loop_bode.txt"
 # the probe's loop vectors, written once the bench has formed them
 BODE_AFTER = re.compile(r"^let loop_phase = .*$", re.MULTILINE)
@@ -95,11 +99,49 @@ def read_bode(text):
     return points
 
 
-def bode(corner, deck=LOOP_BENCH):
+def bode(corner, deck=LOOP_BENCH, netlist=None):
     text = bench.read_deck(deck, "loop bench")
+    if netlist is not None:
+        text = bench.with_netlist(text, bench.read_deck(netlist, "rld_integrator netlist"), "rld_integrator")
     title, _, body = bode_deck(text).partition("\n")
     _, written = spice.run_writing(f"{title}\n{bench.header(corner)}{body}", [BODE_FILE])
     return read_bode(written[BODE_FILE])
+
+
+def pick_corners(names, corners):
+    unknown = [name for name in names if name not in corners]
+    if unknown or not names:
+        raise DatasheetError(f"no corner named {', '.join(unknown) or 'at all'} for the Bode plot: "
+                             f"give one of {', '.join(corners)}")
+    return {name: corners[name] for name in names}
+
+
+def residual_sweep(values):
+    """The CMRR test's residual at 50 Hz in uVpp against the loop gain at 50 Hz, a point for each VCM source
+    resistance, ordered by gain. The cmrr bench prints its 50 Hz residual first and its 60 Hz residual second."""
+    gains, residuals = {}, {}
+    for name, where, value, _, _ in values:
+        if name not in (GAIN_ROW, RESIDUAL_ROW):
+            continue
+        if not re.fullmatch(r"\w+ rvcm=\S+", where):
+            raise DatasheetError(f"{name} at {where!r} is not a point of the sweep over rvcm")
+        if name == GAIN_ROW:
+            if where in gains:
+                raise DatasheetError(f"{GAIN_ROW} has two values at {where}")
+            gains[where] = value
+        else:
+            residuals.setdefault(where, []).append(value)
+    points = []
+    for where in gains.keys() | residuals.keys():
+        if where not in gains:
+            raise DatasheetError(f"the sweep has a residual and no loop gain at {where}")
+        if len(residuals.get(where, [])) != 2:
+            raise DatasheetError(f"the sweep has {len(residuals.get(where, []))} residuals at {where}, "
+                                 "not one at 50 Hz and one at 60 Hz")
+        points.append((gains[where], residuals[where][0] * 1e3, where))
+    if len(points) < 2:
+        raise DatasheetError("the sweep holds fewer than two points of loop gain and residual")
+    return sorted(points)
 
 
 def table(picked, run, schematic=None, schematic_run=None):
@@ -151,6 +193,23 @@ def plot_body(sweep, limit, out):
     plt.close(figure)
 
 
+def plot_residual(points, out):
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    gains = [gain for gain, _, _ in points]
+    axes.loglog(gains, [residual for _, residual, _ in points], marker="o", label="cmrr bench, 50 Hz")
+    # the residual falls as one over the loop gain, drawn through the stiffest point
+    gain, residual, _ = points[-1]
+    axes.loglog(gains, [residual * gain / g for g in gains], color="black", linestyle="--", linewidth=0.8,
+                label="1 / loop gain")
+    axes.set_xlabel("loop gain at 50 Hz (V/V)")
+    axes.set_ylabel("residual (uVpp)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def plot_bode(curves, out):
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 5.0), dpi=100)
     for corner, points in curves.items():
@@ -170,9 +229,17 @@ def plot_bode(curves, out):
     plt.close(figure)
 
 
-def make(values_path, run, out, deck=LOOP_BENCH, schematic_path=None, schematic_run=None):
+def make(values_path, run, out, deck=LOOP_BENCH, schematic_path=None, schematic_run=None,
+         bode_corners=BODE_CORNERS, sweep_path=None, netlist=EXTRACTED):
     rows = spec.rows(spec.CONFIG)
     values = read_values(values_path)
+    corners = pick_corners(bode_corners, spec.corners(spec.CONFIG))
+    points = None
+    if sweep_path is not None:
+        try:
+            points = residual_sweep(read_values(sweep_path))
+        except DatasheetError as err:
+            raise DatasheetError(f"sweep values: {err}") from None
     picked = worst_rows(values, rows)
     schematic = None
     if schematic_path is not None:
@@ -183,24 +250,35 @@ def make(values_path, run, out, deck=LOOP_BENCH, schematic_path=None, schematic_
     text = table(picked, run, schematic, schematic_run)
     sweep = body_sweep(values)
 
-    corners = spec.corners(spec.CONFIG)
-    curves = {name: bode(corners[name], deck) for name in BODE_CORNERS}
+    curves = {name: bode(corner, deck, netlist) for name, corner in corners.items()}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "datasheet_rows.rst").write_text(text)
     plot_body(sweep, spec.limit(MARGIN_ROW), out / "loop_pm_body.png")
     plot_bode(curves, out / "loop_bode.png")
+    if points is not None:
+        plot_residual(points, out / "cmrr_residual_gain.png")
     return picked, schematic
 
 
 def main(argv):
+    args, options = [], {}
+    rest = iter(argv[1:])
+    for arg in rest:
+        if arg in ("--bode", "--sweep"):
+            options[arg] = next(rest, "")
+        else:
+            args.append(arg)
     # an unset SCHEMATIC_RUN reaches us from make as an empty name
-    if len(argv) not in (4, 6) or (len(argv) == 6 and not argv[5].strip()):
+    if len(args) not in (3, 5) or (len(args) == 5 and not args[4].strip()) or \
+            not options.get("--bode") or not options.get("--sweep"):
         print(__doc__.splitlines()[0], file=sys.stderr)
         return 2
-    schematic_path, schematic_run = argv[4:6] if len(argv) == 6 else (None, None)
+    schematic_path, schematic_run = args[3:5] if len(args) == 5 else (None, None)
     try:
-        picked, schematic = make(argv[1], argv[2], argv[3], schematic_path=schematic_path, schematic_run=schematic_run)
+        picked, schematic = make(args[0], args[1], args[2], schematic_path=schematic_path, schematic_run=schematic_run,
+                                 bode_corners=[name for name in options["--bode"].split(",") if name],
+                                 sweep_path=options["--sweep"])
     except (DatasheetError, spec.SpecError, bench.BenchError, spice.SpiceError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1

@@ -223,16 +223,20 @@ def test_missing_or_garbled_schematic_values_fail(tmp_path, name, message):
 
 def test_main_reports_a_garbled_schematic_file(tmp_path, capsys):
     code = datasheet.main(["datasheet.py", str(VALUES / "good.csv"), "nokit01", str(tmp_path),
-                           str(VALUES / "schematic_short_line.csv"), "nokit00"])
+                           str(VALUES / "schematic_short_line.csv"), "nokit00", "--bode", "tt",
+                           "--sweep", str(VALUES / "rvcm_sweep.csv")])
     assert code == 1
     assert "datasheet: schematic values:" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("arguments", [
-    ["good.csv", "nokit01", "out", "schematic.csv"],
-    ["good.csv", "nokit01", "out", "schematic.csv", ""],
-    ["good.csv", "nokit01", "out", "schematic.csv", "nokit00", "extra"],
-    ["good.csv", "nokit01"],
+    ["good.csv", "nokit01", "out", "schematic.csv", "--bode", "tt", "--sweep", "rvcm_sweep.csv"],
+    ["good.csv", "nokit01", "out", "schematic.csv", "", "--bode", "tt", "--sweep", "rvcm_sweep.csv"],
+    ["good.csv", "nokit01", "out", "schematic.csv", "nokit00", "extra", "--bode", "tt", "--sweep", "rvcm_sweep.csv"],
+    ["good.csv", "nokit01", "--bode", "tt", "--sweep", "rvcm_sweep.csv"],
+    ["good.csv", "nokit01", "out", "--sweep", "rvcm_sweep.csv"],
+    ["good.csv", "nokit01", "out", "--bode", "tt"],
+    ["good.csv", "nokit01", "out", "--bode", "tt", "--sweep"],
 ])
 def test_wrong_arguments_give_the_usage(arguments, capsys):
     assert datasheet.main(["datasheet.py", *arguments]) == 2
@@ -243,9 +247,44 @@ def test_wrong_arguments_give_the_usage(arguments, capsys):
 def test_datasheet_with_both_runs(netlists, tmp_path):
     deck = netlists / "benches" / "rld_integrator_loop_tb.spice"
     picked, schematic = datasheet.make(VALUES / "good.csv", "nokit01", tmp_path, deck=deck,
-                                       schematic_path=VALUES / "schematic.csv", schematic_run="nokit00")
+                                       schematic_path=VALUES / "schematic.csv", schematic_run="nokit00",
+                                       sweep_path=VALUES / "rvcm_sweep.csv", netlist=None)
     text = (tmp_path / "datasheet_rows.rst").read_text()
     assert "from the values of nokit01 beside the schematic values of nokit00" in text
     assert schematic_cells(text, "loop_gain_50hz") == ["124.9", "slow_hot"]
     assert set(picked) - set(schematic) == {"phase_margin_body_sweep"}
     assert (tmp_path / "loop_bode.png").is_file() and (tmp_path / "loop_pm_body.png").is_file()
+    assert (tmp_path / "cmrr_residual_gain.png").is_file()
+
+
+def test_unknown_bode_corner_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no corner named nokit_corner for the Bode plot"):
+        datasheet.make(VALUES / "good.csv", "nokit01", tmp_path, bode_corners=["tt", "nokit_corner"])
+    assert not (tmp_path / "datasheet_rows.rst").exists()
+
+
+def test_residual_sweep_is_ordered_by_gain_with_the_50hz_residual():
+    points = datasheet.residual_sweep(datasheet.read_values(VALUES / "rvcm_sweep.csv"))
+    assert [(gain, round(residual, 6), where) for gain, residual, where in points] == [
+        (4.89, 15.0, "tt rvcm=12.5meg"), (29.8, 2.5, "tt rvcm=1.6meg"), (141.1, 0.52, "tt rvcm=6k")]
+
+
+# the sweep file is read before ngspice runs, so these need no netlists
+@pytest.mark.parametrize("name, message", [
+    ("absent.csv", "sweep values: no signoff values file"),
+    ("word_value.csv", "sweep values: .* not a number"),
+    ("good.csv", "sweep values: .* is not a point of the sweep over rvcm"),
+    ("rvcm_sweep_one_residual.csv", "sweep values: the sweep has 1 residuals at tt rvcm=6k"),
+])
+def test_missing_or_garbled_sweep_values_fail(tmp_path, name, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.make(VALUES / "good.csv", "nokit01", tmp_path, deck=tmp_path / "absent.spice",
+                       sweep_path=VALUES / name)
+    assert not (tmp_path / "datasheet_rows.rst").exists()
+
+
+def test_sweep_with_a_residual_and_no_gain_fails():
+    values = [("cmrr_residual", "tt rvcm=6k", 0.0005, "mVpp", "layout"),
+              ("cmrr_residual", "tt rvcm=6k", 0.0006, "mVpp", "layout")]
+    with pytest.raises(datasheet.DatasheetError, match="a residual and no loop gain at tt rvcm=6k"):
+        datasheet.residual_sweep(values)

@@ -122,3 +122,19 @@ def test_garbled_mismatch_file_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(mismatch.MismatchError, match=message):
         mismatch.read_csv(path)
+
+
+def test_the_passive_half_is_left_out():
+    text = "* loop\n.control\nop\nprint pm_deg\n* the passive averager of 12.5 MOhm in place\nalter rvcm 12.5meg\n.endc\n.end\n"
+    assert mismatch.without_passive_half(text) == "* loop\n.control\nop\nprint pm_deg\n.endc\n.end\n"
+
+
+def test_a_bench_without_the_passive_half_fails():
+    with pytest.raises(mismatch.MismatchError, match="no '\\* the passive averager"):
+        mismatch.without_passive_half("* loop\n.control\nop\n.endc\n")
+
+
+def test_the_built_loop_bench_has_the_passive_half(netlists):
+    text = (netlists / "benches" / "rld_integrator_loop_tb.spice").read_text()
+    short = mismatch.without_passive_half(text)
+    assert "print pm_deg" in short and "print offset_mv" in short and "12.5meg" not in short

@@ -75,10 +75,12 @@ C {lab_pin.sym} 1650 620 0 1 {name=l45 lab=buf}
 C {lab_pin.sym} 1650 680 0 1 {name=l46 lab=0}
 C {lab_pin.sym} 1610 630 0 0 {name=l47 lab=pole}
 C {lab_pin.sym} 1610 670 0 0 {name=l48 lab=0}
-C {res.sym} 1800 650 0 0 {name=RVCM value="6k" m=1}
+C {res.sym} 1800 650 0 0 {name=RVCM value="\{rvcm\}" m=1}
 C {lab_pin.sym} 1800 620 0 1 {name=l49 lab=buf}
 C {lab_pin.sym} 1800 680 0 1 {name=l50 lab=vcm}
 C {code_shown.sym} -200 900 0 0 {name=control only_toplevel=false value="
+* the VCM source's resistance, swept to show the residual against loop gain
+.param rvcm=6k
 * KLU factors this circuit about 20 times faster than the default solver
 .options klu
 .control

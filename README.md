@@ -3,7 +3,17 @@
 Bhiko is a Python library of layout primitives for IHP SG13G2 at 1.2 V, aimed at
 ECG and EEG front ends. It draws its own devices with klayout.db and builds
 matched pairs, mirrors, capacitor arrays, resistor strings and guard rings on
-them. The first block laid out whole is the right-leg-drive integrator.
+them.
+
+The first block laid out whole is the right-leg-drive (RLD) integrator. It
+senses the averaged electrode common mode on VCM, integrates its difference
+from VREF with a two-stage OTA, Rin, Cint and a lead zero, and drives the body
+through a 150 kOhm safety resistor on RLD, so the patient closes the loop. It
+takes under 1.3 uA from 1.08 to 1.32 V and holds a loop gain above 100 at
+50 Hz with 45 degrees of phase margin on 200 pF of body. Its datasheet,
+doc/datasheet.rst, gives the pins, every row of the specification after
+extraction, the corner crossings, the mismatch spread and the loop's plots.
+The lead-off current sources and the shield driver come next.
 
 ## Set-up
 
@@ -77,10 +87,21 @@ Compare the lcapy model of the RLD loop with the loop bench's probe at tt
 
     .venv/bin/python -m bhiko.loop_check tt
 
-Regenerate the datasheet's table of rows and its loop plots from the values
-of a signoff run, naming that run in the table:
+Regenerate the datasheet's table of rows and its plots from the values of a
+signoff run, naming that run in the table. The residual plot reads the
+sweep of the VCM source's resistance that `make cmrr-sweep` runs first:
 
+    make cmrr-sweep
     make datasheet RUN_NAME="signoff run at commit abc1234"
+
+Run the extracted block and its OTA at the corner crossings (about 40
+minutes on six cores), and the loop bench over 200 mismatch samples at tt and
+at the least-margin crossing (about an hour). Both run outside CI, compare
+themselves with the signoff run in `VALUES`, and write their committed tables
+into doc/:
+
+    make crossings VALUES=build/signoff/rld_integrator/spec/values.csv
+    make mismatch VALUES=build/signoff/rld_integrator/spec/values.csv
 
 
 ## Sign-off
@@ -146,7 +167,7 @@ several parts is composed in a Canvas, and a worked example are in "Using the li
 | bhiko/loop_check.py | the lcapy loop against the loop bench's probe |
 | xschem/ | schematics of the OTA, its units and the RLD integrator, with their benches |
 | bhiko/spice.py | ngspice runs against the kit's models |
-| blocks/rld_integrator/ | the integrator's layout script, sizing table, build-time benchmark and lcapy check on its extracted figures |
+| blocks/rld_integrator/ | the integrator's layout script, sizing table, build-time benchmark, lcapy check on its extracted figures, and its crossings and mismatch studies |
 | blocks/rld_ota/ | the OTA's layout script |
 | examples/ | the usage page's worked example, a cascode mirror feeding a pair's tail |
 | scripts/ | ngspice runner, the layout picture script and the datasheet's table and plots |

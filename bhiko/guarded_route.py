@@ -63,10 +63,14 @@ def guarded_route():
     head_x, head_y = _centre(string.terminals["MINUS"][1], grid)
     route["Metal2"].append(router.via("Metal1", head_x, head_y)[1])
     route["Metal2"].append(router.vwire("Metal2", head_x, head_y, route_y))
+    # The gate leaves the transistor's ring on Metal3, because on Metal2 it would cross over the ring's VSS.
     gate_x, gate_y = _centre(_moved(mos.terminals["G"][1], mos_x, 0), grid)
-    low, high = router.via("Metal1", gate_x, gate_y)
-    route["Metal1"].append(low)
-    route["Metal2"] += [high, router.vwire("Metal2", gate_x, gate_y, route_y)]
+    for metal, pad in router.stack("Metal1", "Metal3", gate_x, gate_y).items():
+        route[metal].append(pad)
+    route["Metal3"].append(router.vwire("Metal3", gate_x, gate_y, route_y))
+    low, high = router.via("Metal2", gate_x, route_y)
+    route["Metal2"].append(low)
+    route["Metal3"].append(high)
     stack_x = tab[0] - STACK_OUT
     route["Metal2"].append(router.hwire("Metal2", route_y, head_x, stack_x))
     for metal, pad in router.stack("Metal2", "TopMetal1", stack_x, route_y).items():
@@ -85,7 +89,6 @@ def guarded_route():
     canvas.pin("Metal5", "OUT", _moved(array.terminals["MINUS"][1], array_x, array_y))
     canvas.pin("Metal2", "D", _moved(mos.terminals["D"][1], mos_x, 0))
     canvas.pin("Metal1", "VREF", string_ring.taps[0])
-    canvas.pin("Metal1", "VSS", ring.taps[0])
 
     lines = [
         f"XR IN SUM VREF {string.name}",

@@ -146,14 +146,17 @@ pex in the whole ``signoff run`` at commit 27a56fb.
 The guard check (``make check-guard``) passes on the block in CI. With
 ``tests/faults/missing_guard.patch``, which leaves the guard out of the
 layout script, it finds the summing node outside every VREF ring on every
-metal and prints GUARD FAIL with 75 faults. With
+metal and on its 20 gate bars, and prints GUARD FAIL with 95 faults. With
 ``tests/faults/halved_cint.patch``, which sets the sizing table's Cint to 8
 units and the schematic's to 8 capacitors, the layout draws 8 units and
 signoff finds spec:phase_margin failing. Both faults are caught in the
 whole ``signoff run`` of .ci/run at commit 48fade6, from a fresh clone with
-an empty HOME, which passed in 24 minutes and ended on SIGNOFF PASS. The check looks only at the summing node's own metals, so another net
-that crosses under it on the metal below goes unnoticed (the design
-review's finding 114).
+an empty HOME, which passed in 24 minutes and ended on SIGNOFF PASS. The check also fails another net's metal on the next metal
+up or down from the summing node. It spares two kinds in the block. Cint's
+bottom plate lies 71.8 um2 under its own top-plate straps, and inside the
+OTA the input pair's tracks cross its own GA stubs and trunk over 7.2 um2.
+The output's column moved from Metal4 to Metal5 puts 0.49 um2 of the output
+under the summing node's TopMetal1 and fails (tests/test_rld_layout.py).
 
 ``make bench`` builds the block's GDS and netlist from source five times,
 each into an empty folder, and then draws its 664 devices alone with bhiko

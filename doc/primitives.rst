@@ -541,6 +541,16 @@ driving net's NWell. Labels are matched without case, as LVS matches them.
 The check exits 0 with GUARD PASS, and 1 with GUARD FAIL and the faults or
 GUARD ERROR when it cannot run.
 
+Two more rules cover what a ring on one metal does not see. The guarded
+net's GatPoly, with the poly beyond each of its gates, must lie in a hole of
+the driving net's Metal1 that holds no other net's Metal1 or poly, or within
+1 um of one of its own gates. The 1 um is the lift of a guarded gate's bar,
+so a gate's own poly passes and a poly route of the guarded net fails with
+its place. No other net's metal may lie over or under the guarded net on the
+next metal up or down, because a crossing couples that net straight onto
+the guarded net past every ring. The driving net is no other net here, so a
+shield of the guard passes.
+
 Device bodies are cut out of the connectivity, so that no device joins two
 nets, and some device shapes need no ring. The report prints this list:
 
@@ -558,9 +568,20 @@ nets, and some device shapes need no ring. The report prints this list:
    * - rppd head
      - Metal1 over an rppd head (GatPoly inside EXTBlock and off PolyRes)
        needs no ring
+   * - gate end
+     - GatPoly within 1 um of its own gate needs no Metal1 ring
    * - MIM
      - TopMetal1 over MIM needs no ring, and MIM is left out of the
        connectivity, so the plates stay apart
+   * - MIM plates
+     - the bottom plate (Metal5) of a MIM whose top plate is the guarded net
+       may lie under the guarded net's TopMetal1. The capacitor is found by
+       the Vmim on its top plate over the MIM, and the plate by its Metal5
+       over that MIM, so the straps between the plates are spared too
+   * - placed part
+     - a part placed in the cell may run another net over or under the
+       guarded net where it draws both shapes itself, as the pair's tracks
+       cross its GA stubs. The report gives the area spared
 
 A missing label, a label with no shape under it, two unjoined nets of one
 label, the same net for both labels, and a missing or unreadable GDS all
@@ -575,10 +596,11 @@ Guarded test cell
 5 um segments over an NWell on VREF has its MINUS end on the net SUM. SUM
 rises on Metal2, runs to the gate of ``nmos(2, 1, guard_gate=True)`` in its
 own ptap ring, and climbs a via stack to a TopMetal1 wire into the PLUS tab
-of a 2 by 2 mesh of 10 um MIM units. The guard on VREF rings SUM on Metal1
-(at the gate), Metal2 to Metal5 (the route and the stack) and TopMetal1
-(round the whole array), and it is tied to VREF where its Metal1 shield
-meets the string's ntap ring. The string's inside is kept out of the Metal1
+of a 2 by 2 mesh of 10 um MIM units. The gate leaves its ring on Metal3,
+because on Metal2 it would cross over the ring's VSS. The guard on VREF
+rings SUM on Metal1 (at the gate), Metal2 to Metal5 (the route and the
+stacks) and TopMetal1 (round the whole array), and it is tied to VREF where
+its Metal1 shield meets the string's ntap ring. The string's inside is kept out of the Metal1
 guard.
 
 .. list-table::
@@ -621,7 +643,13 @@ from VREF, VSS asked for as the driving net, the string's NWell taken away or
 cut from under the guarded segment's body, SUM shorted to the guard, a Metal1
 shape one grid step past an rppd head, the SUM or VREF label taken away or
 moved off every shape, and a missing or garbled GDS. The same Metal1 shape
-that ends exactly at the head's edge passes.
+that ends exactly at the head's edge passes. For the poly rule, a poly
+route from the gate's end 5 um up beside the transistor fails, and the
+gate's poly run on to 1 um past the diffusion passes while one grid step
+more fails. The gate bar fails once the Metal1 ring round its strap is
+opened. A small cell of a Metal2 wire in its guard holds the crossing
+rule's cases, where a Metal1 or Metal3 box of another net that overlaps the
+wire by one grid step fails and the same box that only touches it passes.
 
 New cells
 ---------

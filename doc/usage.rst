@@ -49,7 +49,10 @@ with ``RequestError``. Both are ValueErrors.
         print(err)
 
 This prints ``grid: w = 4.001 um is off the 5 nm grid (SG13G2 Layout Rules,
-section 3.1 Off-grid)``.
+section 3.1 Off-grid)``. A length within 0.05 nm of a whole nm is taken as that
+nm, so a float32 such as ``numpy.float32(0.47)``, which holds 0.4699999988 um,
+is drawn as 0.47 um. The 0.05 nm covers a float32 up to 1000 um, the longest
+side of any single device, and 0.47006 um is still refused.
 
 Every cell is named from its request unless a ``name`` is given, so equal
 requests give equal cells. A name must be a plain ASCII identifier of at most
@@ -88,10 +91,17 @@ The Device
    * - ring
      - for primitives drawn in a tap ring, the ring (``ring.outer``, the outer
        box of its Activ, and ``ring.taps``, every strip) in nm
+   * - untied
+     - the bulk ports that have no pin, because the cell that places this one
+       brings the tie (B of ``tie=False``, the ring's net of ``ring=False``)
 
 Pins are labelled on metal in the cell's own frame, with the layer's pin
 shape and a text label. A port of an untied transistor (B) has no terminal,
-because the cell that places it brings the tie.
+because the cell that places it brings the tie. A Device checks this when it
+is made. Every port but those in ``untied`` must have its pin shape and label
+in the top cell where ``terminals`` puts it, every pin must name a port, and
+every Device in ``parts`` must be placed in the layout. Each is refused with
+``RequestError``.
 
 Devices
 -------
@@ -341,7 +351,11 @@ area. The ring then keeps every rule against it, however small the area,
 because the gap alone holds the ring's hole open past Act.b, Act.e, pSD.b
 and pSD.l. A part with no tie of its own must lie within 20 um (LU.a, LU.b)
 of the ring. The library does not check that reach in a composed cell, and
-the kit's DRC does (rules LU.a and LU.b) when signoff judges the cell. A
+the kit's DRC does (rules LU.a and LU.b) when signoff judges the cell. For
+example, doc/runs/tap_reach.py draws an untied transistor of each kind 30 um
+inside its ring, and ``signoff run doc/runs/tap_reach.toml --only drc`` fails
+it on LU.a (the PMOS) and LU.b (the NMOS). Drawn at 19 um
+(``doc/runs/tap_reach.py build 19``), the same cell passes. A
 ptap ring always ties the substrate, so one on another net than VSS joins
 that net to the substrate. A ring holds no device, so its netlist is empty and the kit's
 LVS reads it as a wire. Signoff's LVS refuses a cell whose schematic holds
@@ -369,8 +383,10 @@ a label in a sub-cell would name a net of the top cell, so the top cell
 labels each of its ports itself. ``label`` names a net that is no port
 with a text alone, at a point where its metal is drawn in the cell or in a
 part placed in it. It refuses a point with no such metal under it and the
-name of a port, and ``pin`` refuses a net that already has a label, in
-either case without regard to case, as LVS reads names. The ``Router`` draws on the canvas.
+name of a port, and ``pin`` refuses a net that already has a label or a
+pin, in either case without regard to case, as LVS reads names. A port takes
+one pin, so two shapes of one port are joined with metal and one is pinned.
+The ``Router`` draws on the canvas.
 ``hwire`` and ``vwire`` draw a wire between two points on one metal, 300 nm
 wide on Metal1 to Metal5 and TM1.a wide on TopMetal1, ``via`` draws one cut
 from a metal to the one above with a pad on each, and ``stack`` draws cuts

@@ -53,6 +53,9 @@ def test_exempt_areas_agree_with_a_hand_count(clean):
     assert any(line.startswith("Metal1: ") and line.endswith(f", {0.94 * 0.30:g} um2 exempt") for line in lines)
     # four MIM units of 10 by 10 um under the top plates
     assert any(line.startswith("TopMetal1: ") and line.endswith(", 400 um2 exempt") for line in lines)
+    # the bottom plates' Metal5 straps under the top plates' TopMetal1 straps, outside the MIM
+    assert any(line.startswith("TopMetal1 and Metal5: other nets under SUM: ") and "of the bottom plates" in line
+               for line in lines)
 
 
 @pytest.mark.parametrize("metal", ["Metal2", "Metal3", "TopMetal1"])
@@ -132,6 +135,46 @@ def test_metal1_inside_the_rppd_head_is_exempt_and_a_grid_past_it_is_not(clean, 
     assert faults_on(run(past), "Metal1: SUM")
 
 
+def gate_box(gds):
+    layout, top = check.load(gds, NAME)
+    region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*techmod.LAYERS[name])))
+    gates = (region("GatPoly") & region("Activ")).merged()
+    assert gates.count() == 1, "the cell holds one transistor"
+    return gates.bbox()
+
+
+def poly_boxes(gds, boxes, out):
+    for box in boxes:
+        gds = edit.metal_box(gds, NAME, "GatPoly", box, out)
+    return gds
+
+
+def test_poly_route_of_the_guarded_net_fails(clean, tmp_path):
+    gate = gate_box(clean)
+    # down from the gate's end, across under the source bus and 5 um up beside the transistor
+    route = [(gate.left - 1740, gate.bottom - 480, gate.right, gate.bottom - 100),
+             (gate.left - 1740, gate.bottom - 480, gate.left - 1540, gate.bottom + 4520)]
+    result = run(poly_boxes(clean, route, tmp_path / "route.gds"))
+    assert faults_on(result, "poly: SUM at"), result.lines
+    assert "more than 1 um from its gate" in faults_on(result, "poly: SUM at")[0]
+    assert faults_on(result, "poly") == result.faults
+
+
+def test_gate_end_of_the_guarded_net_passes_to_1_um_and_fails_a_grid_past(clean, tmp_path):
+    gate = gate_box(clean)
+    inside = poly_boxes(clean, [(gate.left, gate.bottom - 1000, gate.right, gate.bottom)], tmp_path / "in.gds")
+    assert run(inside).passed
+    past = poly_boxes(clean, [(gate.left, gate.bottom - 1000 - GRID, gate.right, gate.bottom)], tmp_path / "past.gds")
+    assert faults_on(run(past), "poly: SUM at")
+
+
+def test_gate_bar_with_its_metal1_ring_opened_fails(clean, tmp_path):
+    # the bar lies 1 um above the diffusion, so only the closed ring round its strap guards it
+    opened = edit.gap(clean, NAME, "Metal1", GRID, tmp_path / "open.gds")
+    result = run(opened)
+    assert faults_on(result, "poly: SUM at"), result.lines
+
+
 def test_missing_label_fails(clean, tmp_path):
     with pytest.raises(check.GuardCheckError, match="no label SUM"):
         run(edit.relabelled(clean, NAME, "SUM", tmp_path / "nolabel.gds"))
@@ -199,6 +242,21 @@ def test_small_guard_passes_the_check(tmp_path):
     canvas, guard = small((0, 600, 2000, 2000))
     assert set(guard) == {"Metal2"}
     gds = tmp_path / "small.gds"
+    canvas.layout.write(str(gds))
+    assert run(gds, cell="small").passed
+
+
+@pytest.mark.parametrize("metal, side", [("Metal1", "under"), ("Metal3", "over")])
+def test_another_net_crossing_the_guarded_net_fails_by_one_grid_and_passes_touching(tmp_path, metal, side):
+    canvas, _ = small((0, 600, 2000, 2000))
+    canvas.box(metal, 10000, -3000, 10300, -150 + GRID)
+    gds = tmp_path / "crossing.gds"
+    canvas.layout.write(str(gds))
+    result = run(gds, cell="small")
+    assert result.faults == [f"Metal2: another net on {metal} at (10, -0.15) to (10.3, -0.145) um lies {side} SUM"]
+
+    canvas, _ = small((0, 600, 2000, 2000))
+    canvas.box(metal, 10000, -3000, 10300, -150)
     canvas.layout.write(str(gds))
     assert run(gds, cell="small").passed
 

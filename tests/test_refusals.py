@@ -3,7 +3,7 @@ import re
 import pytest
 
 from bhiko import tech
-from bhiko.devices import cmim, nmos
+from bhiko.devices import cmim, nmos, pmos
 from bhiko.devices.base import Canvas, Device, RangeError, RequestError
 from bhiko.primitives import cap_array, cascode_mirror, pair
 from bhiko.route import Router
@@ -148,9 +148,17 @@ def test_stack_that_runs_down_is_refused(router):
 
 # a cell's netlist and its parts
 
+def pinned(canvas, ports):
+    """A Metal2 pin for each port, in a column left of the parts."""
+    for index, port in enumerate(ports):
+        canvas.pin("Metal2", port, (-20000, index * 2000, -19000, index * 2000 + 1000))
+    return dict(canvas.pins)
+
+
 def composed(canvas, part, lines, parts):
     canvas.place(part, 0, 0)
-    return Device("composed", canvas.layout, canvas.cell, ["A", "B"], lines, parts=parts)
+    return Device("composed", canvas.layout, canvas.cell, ["A", "B"], lines, parts=parts,
+                  terminals=pinned(canvas, ["A", "B"]))
 
 
 def test_netlist_calling_a_part_left_out_is_refused(canvas, unit):
@@ -186,8 +194,9 @@ def test_garbled_netlist_lines_are_refused(canvas, unit, lines, message):
 def test_a_part_calling_what_it_does_not_hold_is_refused(canvas, unit):
     inner = Canvas("inner", GRID)
     inner.place(unit, 0, 0)
-    middle = Device("inner", inner.layout, inner.cell, ["A"], [f"X1 A A A A {unit.name}"])
-    cell = composed(canvas, unit, ["X1 A B inner"], [middle])
+    middle = Device("inner", inner.layout, inner.cell, ["A"], [f"X1 A A A A {unit.name}"],
+                    terminals=pinned(inner, ["A"]))
+    cell = composed(canvas, middle, ["X1 A B inner"], [middle])
     with pytest.raises(RequestError, match=f"cell inner: instance X1 calls subcircuit {unit.name}"):
         cell.spice
 
@@ -197,6 +206,91 @@ def test_write_refuses_before_it_writes(tmp_path, canvas, unit):
     with pytest.raises(RequestError, match="give its Device in parts="):
         cell.write(tmp_path, tmp_path)
     assert not (tmp_path / "composed.spice").exists()
+
+
+# ports, pins and parts of a Device
+
+def test_port_without_a_pin_is_refused(canvas, unit):
+    canvas.place(unit, 0, 0)
+    terminals = pinned(canvas, ["A"])
+    with pytest.raises(RequestError, match=re.escape("cell composed: port B has no pin in its layout. Draw one with "
+                                                     "Canvas.pin, or give the port in untied=")):
+        Device("composed", canvas.layout, canvas.cell, ["A", "B"], [], terminals=terminals)
+
+
+def test_terminal_with_no_pin_drawn_is_refused(canvas, unit):
+    canvas.place(unit, 0, 0)
+    terminals = dict(pinned(canvas, ["A"]), B=("Metal2", (0, 0, 1000, 1000)))
+    with pytest.raises(RequestError, match=re.escape("cell composed: the layout holds no Metal2 pin labelled B at "
+                                                     "(0, 0, 1000, 1000) nm")):
+        Device("composed", canvas.layout, canvas.cell, ["A", "B"], [], terminals=terminals)
+
+
+def test_garbled_terminal_is_refused(canvas, unit):
+    canvas.place(unit, 0, 0)
+    terminals = dict(pinned(canvas, ["A"]), B="Metal2")
+    with pytest.raises(RequestError, match=re.escape("terminal B must be (metal, (x1, y1, x2, y2)), got 'Metal2'")):
+        Device("composed", canvas.layout, canvas.cell, ["A", "B"], [], terminals=terminals)
+
+
+def test_pin_on_a_net_that_is_no_port_is_refused(canvas, unit):
+    canvas.place(unit, 0, 0)
+    with pytest.raises(RequestError, match="a pin names 'C', which is not one of its ports"):
+        Device("composed", canvas.layout, canvas.cell, ["A", "B"], [], terminals=pinned(canvas, ["A", "B", "C"]))
+
+
+@pytest.mark.parametrize("net", ["A", "a"])
+def test_second_pin_on_one_net_is_refused(canvas, net):
+    canvas.pin("Metal2", "A", (0, 0, 1000, 1000))
+    with pytest.raises(RequestError, match=re.escape(f"pin: net '{net}' already has a pin ('A' on Metal2 at "
+                                                     "(0, 0, 1000, 1000) nm)")):
+        canvas.pin("Metal1", net, (5000, 0, 6000, 1000))
+    assert canvas.pins == {"A": ("Metal2", (0, 0, 1000, 1000))}
+
+
+def test_part_never_placed_is_refused(canvas, unit):
+    with pytest.raises(RequestError, match=re.escape(f"cell composed: part {unit.name} is in parts= but never placed "
+                                                     "in the layout")):
+        Device("composed", canvas.layout, canvas.cell, ["A", "B"], [f"X1 A B B B {unit.name}"], parts=[unit],
+               terminals=pinned(canvas, ["A", "B"]))
+
+
+def test_placed_part_and_pinned_ports_make_a_device(canvas, unit):
+    cell = composed(canvas, unit, [f"X1 A B B B {unit.name}"], [unit])
+    assert set(cell.terminals) == {"A", "B"}
+    assert cell.untied == []
+
+
+@pytest.mark.parametrize("make", [nmos, pmos])
+def test_untied_transistor_leaves_its_bulk_without_a_pin(make):
+    tied, untied = make(2, 1), make(2, 1, tie=False)
+    assert tied.untied == [] and "B" in tied.terminals
+    assert untied.untied == ["B"] and "B" not in untied.terminals
+    assert make(2, 1, tie=False, dummy=True).untied == ["B"]
+
+
+def test_pair_without_its_ring_leaves_its_bulk_without_a_pin():
+    assert pair("nmos", 4, 1, units=2).untied == []
+    bare = pair("nmos", 4, 1, units=2, ring=False)
+    assert bare.untied == ["VSS"] and "VSS" not in bare.terminals
+
+
+@pytest.mark.parametrize("untied, message", [
+    (["C"], "untied port 'C' is not one of its ports"),
+    (["A"], "port A has a pin, so it is not untied"),
+])
+def test_untied_port_that_is_no_bare_port_is_refused(canvas, unit, untied, message):
+    canvas.place(unit, 0, 0)
+    with pytest.raises(RequestError, match=re.escape(message)):
+        Device("composed", canvas.layout, canvas.cell, ["A", "B"], [], terminals=pinned(canvas, ["A"]),
+               untied=untied)
+
+
+def test_untied_bulk_of_a_composed_cell_is_taken(canvas, unit):
+    canvas.place(unit, 0, 0)
+    cell = Device("composed", canvas.layout, canvas.cell, ["A", "B"], [], terminals=pinned(canvas, ["A"]),
+                  untied=["B"])
+    assert cell.untied == ["B"]
 
 
 # stub pitch: the least length that fits is named
@@ -291,10 +385,9 @@ def test_parts_whose_names_differ_only_in_case_are_refused(canvas):
     canvas.place(small, 0, 0)
     with pytest.raises(RequestError, match="two different parts are named 'unit' and 'Unit'"):
         canvas.place(large, 20000, 0)
-    cell = Device("composed", canvas.layout, canvas.cell, ["A"], ["X1 A A A A unit", "X2 A A A A Unit"],
-                  parts=[small, large])
-    with pytest.raises(RequestError, match="two different subcircuits are named unit and Unit"):
-        cell.spice
+    with pytest.raises(RequestError, match="part Unit is in parts= but never placed"):
+        Device("composed", canvas.layout, canvas.cell, ["A"], ["X1 A A A A unit", "X2 A A A A Unit"],
+               parts=[small, large], terminals=pinned(canvas, ["A"]))
 
 
 def test_two_different_parts_of_one_name_are_refused_and_equal_ones_are_placed(canvas):

@@ -1,5 +1,8 @@
 import math
+import re
 
+import klayout.db as db
+import numpy as np
 import pytest
 
 from bhiko.devices import RangeError, RequestError, cmim, nmos, pmos, rppd
@@ -212,3 +215,45 @@ def test_net_names_of_the_limit_are_kept():
 def test_numpy_numbers_are_taken():
     import numpy as np
     assert nmos(np.float64(1), np.float32(0.5), fingers=np.int64(2)).name == "nmos_w1_l0p5_f2"
+
+
+
+# lengths a hair off their nm, such as float32 values
+
+def test_float32_length_is_drawn_as_the_length_it_stands_for():
+    assert float(np.float32(0.47)) * 1000 != 470
+    given, exact = nmos(2, np.float32(0.47)), nmos(2, 0.47)
+    assert given.name == exact.name == "nmos_w2_l0p47_f1"
+    assert given.spice == exact.spice
+    assert db.LayoutDiff().compare(given.layout, exact.layout, 0)
+
+
+@pytest.mark.parametrize("make, request_, name", [
+    (rppd, dict(w=0.5, l=999.995), "rppd_w0p5_l999p995_s1"),
+    (cmim, dict(w=1000, l=1.145), "cmim_w1000_l1p145"),
+    (nmos, dict(w=4.325, l=8.125), "nmos_w4p325_l8p125_f1"),
+])
+def test_float32_lengths_up_to_1000_um_are_taken(make, request_, name):
+    assert make(**{key: np.float32(value) for key, value in request_.items()}).name == name
+
+
+# 0.06 nm either side of 0.47 um, then a length between two grid steps
+@pytest.mark.parametrize("l", [0.47006, 0.46994, 0.4725])
+def test_length_past_the_snap_is_off_the_grid(l):
+    with pytest.raises(RangeError, match=re.escape(f"grid: l = {l} um is off the 5 nm grid")):
+        nmos(2, l)
+
+
+def test_length_within_the_snap_is_taken():
+    assert nmos(2, 0.47004).name == "nmos_w2_l0p47_f1"
+
+
+@pytest.mark.parametrize("value, message", [
+    ("0.47", "l must be a length in um, got '0.47'"),
+    (math.nan, "l = nan is not a finite length in um"),
+    (np.float32("nan"), "l = nan is not a finite length in um"),
+    (np.float32("inf"), "l = inf is not a finite length in um"),
+])
+def test_garbled_length_is_refused_by_name(value, message):
+    with pytest.raises(RequestError, match=re.escape(message)):
+        nmos(2, value)

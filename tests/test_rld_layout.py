@@ -83,6 +83,9 @@ def test_guard_check_passes_with_vref_driving_the_summing_node(block):
     result = guard.check(layout, cell, "SUM", "VREF")
     assert result.passed, result.faults
     assert any(line.startswith("rppd: 1 heads of SUM") for line in result.lines)
+    # Cint's bottom-plate straps under its top-plate straps, outside the MIM
+    assert ("TopMetal1 and Metal5: other nets under SUM: 71.832 um2 of the bottom plates of SUM's MIM capacitors, "
+            "exempt") in result.lines
 
 
 def test_cint_must_be_the_sizing_tables(block):
@@ -141,8 +144,6 @@ def test_sizing_table_with_a_garbled_capacitance_fails(tmp_path, value):
         block_layout.sizing(table)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the guard check looks at the guarded net's own metal only, so "
-                                       "another net that crosses under the summing node on the metal below passes")
 def test_output_crossing_under_the_summing_node_fails_the_guard_check(tmp_path):
     text = LAYOUT.read_text()
     moved = text.replace('''    router.vwire("Metal4", OUT_X, out_y, out_pin_y)
@@ -160,4 +161,7 @@ def test_output_crossing_under_the_summing_node_fails_the_guard_check(tmp_path):
     built.layout.write(str(gds))
     layout = db.Layout()
     layout.read(str(gds))
-    assert not guard.check(layout, layout.cell("rld_integrator"), "SUM", "VREF").passed
+    faults = guard.check(layout, layout.cell("rld_integrator"), "SUM", "VREF").faults
+    # one crossing, the 0.3 um Metal5 column under the 1.64 um TopMetal1 wire
+    assert [fault.split(" at ")[0] for fault in faults] == ["TopMetal1: another net on Metal5"]
+    assert faults[0].endswith(" lies under SUM")

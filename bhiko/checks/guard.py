@@ -5,7 +5,10 @@ dielectric cut out so that no device joins two nets, and find both nets by their
 labels. On each metal from Metal1 to TopMetal1, every shape of the guarded net
 outside the exempt device footprints must lie in a hole of the driving net's
 shapes on that metal, and the guarded net's rppd heads and bodies must lie over
-the driving net's NWell.
+the driving net's NWell. The guarded net's GatPoly must lie in a hole of the
+driving net's Metal1 or near its own gate, and no other net's metal may lie
+over or under the guarded net on the next metal up or down, except where a MIM
+capacitor's plates face each other or a placed part draws both nets itself.
 
     python -m bhiko.checks.guard GDS CELL NET DRIVER
 """
@@ -17,6 +20,7 @@ import klayout.db as db
 
 from bhiko.checks.matching import LayoutError
 from bhiko.checks.matching import load as load_layout
+from bhiko.devices.mos import GUARDED_BAR_GAP
 from bhiko.devices.ring import holes
 from bhiko.tech import LAYERS
 
@@ -24,12 +28,20 @@ ROUTING = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 # the cut between each metal and the next one up
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
+# the guarded net's GatPoly may leave the Metal1 guard this far from its gate, the lift of a guarded gate's bar
+GATE_REACH = GUARDED_BAR_GAP
+
 # Device footprints, each with what it exempts. The report prints this list.
 EXEMPT = [
     ("gate over Activ", "GatPoly over Activ is cut from the connectivity, so a gate joins nothing"),
+    ("gate end", f"GatPoly within {GATE_REACH / 1000:g} um of its own gate needs no Metal1 ring"),
     ("rppd body", "PolyRes, and GatPoly under it, conducts nothing in the connectivity, so an rppd joins nothing"),
     ("rppd head", "Metal1 over an rppd head (GatPoly inside EXTBlock and off PolyRes) needs no ring"),
     ("MIM", "TopMetal1 over MIM needs no ring; MIM is left out of the connectivity, so the plates stay apart"),
+    ("MIM plates", "the bottom plate (Metal5) of a MIM whose top plate is the guarded net, found by the Vmim on "
+                   "the top plate over the MIM, may lie under the guarded net's TopMetal1"),
+    ("placed part", "a part placed in the cell may run another net over or under the guarded net where it draws "
+                    "both itself"),
 ]
 
 
@@ -212,6 +224,59 @@ def check(layout, cell, net_label, driver_label):
         if outside.is_empty() and not crowded:
             say(f"{metal}: {own.count()} shapes of {net_label} inside closed {driver_label} rings{note}")
 
+    # the guarded net's poly inside the Metal1 guard or near its gate
+    own_poly = shapes(guarded, conductor)
+    own_gates = gate.interacting(own_poly.sized(1))
+    # poly beyond a gate is the gate's net too, though the gate is cut from the connectivity
+    own_poly = (own_poly + conductor.merged().interacting(own_gates.sized(1))).merged() - heads
+    if own_poly.is_empty():
+        say(f"poly: no GatPoly of {net_label} outside rppd heads")
+    else:
+        own_metal1 = shapes(guarded, metals["Metal1"])
+        ring = shapes(driving, metals["Metal1"])
+        strangers = (metals["Metal1"].merged() - own_metal1 - ring) + (conductor.merged() - own_poly - heads)
+        guarded_holes = holes(ring).not_overlapping(strangers)
+        ends = own_gates.sized(GATE_REACH)
+        loose = own_poly - guarded_holes - ends
+        if loose.is_empty():
+            say(f"poly: {own_poly.count()} pieces of {net_label} inside closed {driver_label} rings on Metal1 "
+                f"or within {GATE_REACH / 1000:g} um of a gate")
+        for piece in loose.each():
+            result.faults.append(f"poly: {net_label} at {_where(db.Region(piece))} runs outside every closed "
+                                 f"{driver_label} ring on Metal1, more than {GATE_REACH / 1000:g} um from its gate")
+
+    # other nets over and under the guarded net
+    capacitors = mim.interacting(shapes(guarded, vmim))
+    for lower, upper in zip(ROUTING, ROUTING[1:]):
+        for metal, neighbour, side in ((lower, upper, "over"), (upper, lower, "under")):
+            own = shapes(guarded, metals[metal])
+            if own.is_empty():
+                continue
+            others = (metals[neighbour].merged() - shapes(guarded, metals[neighbour])
+                      - shapes(driving, metals[neighbour]))
+            facing = own & others
+            if (metal, neighbour) == ("TopMetal1", "Metal5"):
+                facing -= mim
+            if facing.is_empty():
+                continue
+            notes = []
+            if (metal, neighbour) == ("TopMetal1", "Metal5"):
+                plates = facing & others.interacting(capacitors)
+                if not plates.is_empty():
+                    facing -= plates
+                    notes.append(f"{plates.area() / 1e6:g} um2 of the bottom plates of {net_label}'s MIM "
+                                 "capacitors, exempt")
+            drawn = _drawn_by_parts(layout, cell, metal, neighbour, own, others)
+            spared = facing & drawn
+            if not spared.is_empty():
+                facing -= spared
+                notes.append(f"{spared.area() / 1e6:g} um2 inside placed parts, exempt")
+            for piece in facing.each():
+                result.faults.append(f"{metal}: another net on {neighbour} at {_where(db.Region(piece))} lies "
+                                     f"{side} {net_label}")
+            if notes:
+                say(f"{metal} and {neighbour}: other nets {side} {net_label}: {', '.join(notes)}")
+
     # rppd heads and bodies of the guarded net over the driving net's NWell
     own_poly = shapes(guarded, conductor) & extblock
     if own_poly.is_empty():
@@ -227,6 +292,21 @@ def check(layout, cell, net_label, driver_label):
                 result.faults.append(f"rppd: {net_label} at {_where(db.Region(piece))} is not over the "
                                      f"{driver_label} NWell")
     return result
+
+
+def _drawn_by_parts(layout, cell, metal, neighbour, own, others):
+    """Where a placed part itself draws both a shape of the guarded net and one of another net on the metal beside."""
+    drawn = db.Region()
+    metal_index = layout.find_layer(*LAYERS[metal])
+    neighbour_index = layout.find_layer(*LAYERS[neighbour])
+    if metal_index is None or neighbour_index is None:
+        return drawn
+    for instance in cell.each_inst():
+        for trans in instance.cell_inst.each_cplx_trans():
+            mine = db.Region(instance.cell.begin_shapes_rec(metal_index)).transformed(trans)
+            theirs = db.Region(instance.cell.begin_shapes_rec(neighbour_index)).transformed(trans)
+            drawn += (own & mine) & (others & theirs)
+    return drawn.merged()
 
 
 def main(argv):

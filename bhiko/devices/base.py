@@ -78,6 +78,11 @@ def derived_name(name, parts):
                        f"more than {MOST_NAME}: shorten {culprit} or give a name")
 
 
+# A float32 length is taken as the whole nm it stands for (0.47 um reads 469.9999988 nm). Half a float32 step
+# at 1000 um, the longest side of a single device, is 0.03 nm, so we snap within 0.05 nm and refuse the rest.
+SNAP_NM = 0.05
+
+
 def to_nm(value, name, grid, limit=None, scale=1, note=""):
     """A length in um as whole nm, refused above scale times the limit's maximum or off the grid.
 
@@ -91,13 +96,13 @@ def to_nm(value, name, grid, limit=None, scale=1, note=""):
         raise RequestError(f"{name} = {value!r} is not a finite length in um")
     if value <= 0:
         raise RequestError(f"{name} must be a positive length in um, got {shown(value)}")
-    if limit is not None and limit.most is not None and value * 1000 > limit.most * scale:
+    if limit is not None and limit.most is not None and value * 1000 > limit.most * scale + SNAP_NM:
         raise RangeError(limit.rule_most, f"{name} = {shown(value)} um is above the maximum of "
                                           f"{limit.most * scale / 1000:g} um{note}")
     nm = round(value * 1000)
     if nm == 0:
         raise RangeError("grid", f"{name} = {value} um is less than one {grid} nm grid step ({techmod.section('grid')})")
-    if abs(value * 1000 - nm) > 1e-6 or nm % grid:
+    if abs(value * 1000 - nm) > SNAP_NM or nm % grid:
         raise RangeError("grid", f"{name} = {value} um is off the {grid} nm grid ({techmod.section('grid')})")
     return nm
 
@@ -235,6 +240,11 @@ class Canvas:
         if labelled:
             raise RequestError(f"pin: net {net!r} already has a label without a pin ({labelled[0]!r}); a port is "
                                f"named by its pin alone")
+        pinned = [name for name in self.pins if name.lower() == net.lower()]
+        if pinned:
+            metal_before, rect_before = self.pins[pinned[0]]
+            raise RequestError(f"pin: net {net!r} already has a pin ({pinned[0]!r} on {metal_before} at "
+                               f"{rect_before!r} nm); a port takes one pin, so join the two shapes with metal")
         x1, y1, x2, y2 = self.box(metal + ".pin", *rect)
         x = (x1 + x2) // 2 // self.grid * self.grid
         y = (y1 + y2) // 2 // self.grid * self.grid
@@ -353,6 +363,7 @@ class Device:
     terminals: dict = field(default_factory=dict)   # port: (metal, rect) of its labelled shape
     parts: list = field(default_factory=list)       # devices whose subcircuits the netlist calls
     values: dict = field(default_factory=dict)      # top plate's port: capacitance of each capacitor of an array
+    untied: list = field(default_factory=list)      # bulk ports without a pin, which the placing cell's ring ties
 
     @property
     def spice(self):
@@ -382,6 +393,65 @@ class Device:
             if port.casefold() in seen:
                 raise RequestError(f"cell {self.name}: port {port} is given twice (SPICE reads names without case)")
             seen.add(port.casefold())
+        self._check_pins()
+        self._check_parts()
+
+    def _check_pins(self):
+        """Every port but an untied bulk has its pin and label in the top cell, and every pin is a port."""
+        if not isinstance(self.untied, (list, tuple)) or not isinstance(self.terminals, dict):
+            raise RequestError(f"cell {self.name}: untied must be a list of ports and terminals a dict, got "
+                               f"{self.untied!r} and {type(self.terminals).__name__}")
+        for port in self.untied:
+            if port not in self.ports:
+                raise RequestError(f"cell {self.name}: untied port {port!r} is not one of its ports "
+                                   f"({', '.join(self.ports)})")
+            if port in self.terminals:
+                raise RequestError(f"cell {self.name}: port {port} has a pin, so it is not untied")
+        for net in self.terminals:
+            if net not in self.ports:
+                raise RequestError(f"cell {self.name}: a pin names {net!r}, which is not one of its ports "
+                                   f"({', '.join(self.ports)})")
+        for port in self.ports:
+            if port in self.untied:
+                continue
+            if port not in self.terminals:
+                raise RequestError(f"cell {self.name}: port {port} has no pin in its layout. Draw one with "
+                                   "Canvas.pin, or give the port in untied= if it is the bulk of a cell drawn "
+                                   "without its tap ring")
+            terminal = self.terminals[port]
+            if (not isinstance(terminal, (list, tuple)) or len(terminal) != 2
+                    or not isinstance(terminal[1], (list, tuple)) or len(terminal[1]) != 4):
+                raise RequestError(f"cell {self.name}: terminal {port} must be (metal, (x1, y1, x2, y2)), got "
+                                   f"{terminal!r}")
+            metal, rect = terminal
+            if not self._pinned(metal, rect, port):
+                raise RequestError(f"cell {self.name}: the layout holds no {metal} pin labelled {port} at "
+                                   f"{rect!r} nm, where terminals puts it")
+
+    def _pinned(self, metal, rect, port):
+        if f"{metal}.pin" not in techmod.LAYERS:
+            return False
+        pins = self.layout.find_layer(*techmod.LAYERS[f"{metal}.pin"])
+        texts = self.layout.find_layer(*techmod.LAYERS[f"{metal}.text"])
+        if pins is None or texts is None:
+            return False
+        box = db.Box(*rect)
+        if not any(shape.bbox() == box for shape in self.cell.shapes(pins).each()):
+            return False
+        return any(shape.is_text() and shape.text_string == port and box.contains(shape.text_pos)
+                   for shape in self.cell.shapes(texts).each())
+
+    def _check_parts(self):
+        """Every part that the netlist may call is placed in the layout."""
+        if not isinstance(self.parts, (list, tuple)):
+            raise RequestError(f"cell {self.name}: parts must be a list of Devices, got {self.parts!r}")
+        placed = {self.layout.cell(index).name for index in self.cell.called_cells()}
+        for part in self.parts:
+            if not isinstance(part, Device):
+                raise RequestError(f"cell {self.name}: parts must be Devices, got {part!r}")
+            if part.name not in placed:
+                raise RequestError(f"cell {self.name}: part {part.name} is in parts= but never placed in the "
+                                   "layout. Place it with Canvas.place, or leave it out of parts=")
 
     def check_calls(self):
         """Every line must call a kit device or a subcircuit of the cell's parts, and never a part with m=."""

@@ -57,7 +57,8 @@ def nmos(w, l, fingers=1, dummies=0, stack=1, tie=True, dummy=False, guard_gate=
     stack       gates in series in every finger; fingers x stack and (fingers + 2 dummies) x stack
                 are each at most 100
     tie         draw a ptap ring around the device as its bulk B. An untied device (False) is a
-                part for a larger cell that brings the ring, and has no B terminal.
+                part for a larger cell that brings the ring, and has no B terminal, so
+                device.untied is ["B"].
     dummy       draw fingers + 2 dummies fingers, every one a dummy on S, for the end of a row of
                 matched units. The device then has the ports S and B only.
     guard_gate  lift the gate bar 1 um above the diffusion, to leave room for a driven guard
@@ -151,7 +152,8 @@ def _mos(kind, w, l, fingers, dummies, stack, tie, dummy, guard_gate, name, extr
     else:
         lines = _netlist(MODELS[kind], finger_nm, l_nm, fingers, dummies, stack)
         ports = list(PORTS)
-    return Device(name, canvas.layout, canvas.cell, ports, lines, terminals=dict(canvas.pins))
+    return Device(name, canvas.layout, canvas.cell, ports, lines, terminals=dict(canvas.pins),
+                  untied=[] if tie else ["B"])
 
 
 def _column_net(k, fingers, dummy=False):

@@ -377,7 +377,8 @@ def draw(group, t):
             lines.append(f"X{slot.name} {' '.join(nets[port] for port in slot.device.ports)} {slot.device.name}")
             parts.setdefault(slot.device.name, slot.device)
     device = Device(group.name, canvas.layout, canvas.cell, list(group.ports), lines,
-                    terminals=dict(canvas.pins), parts=list(parts.values()))
+                    terminals=dict(canvas.pins), parts=list(parts.values()),
+                    untied=[] if group.ring or group.bulk not in group.ports else [group.bulk])
     device.ring = ring if group.ring else None
     device.routes = routes
     return device

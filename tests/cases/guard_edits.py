@@ -52,9 +52,11 @@ def no_rings(gds, cell_name, metal, out):
 
 
 def untied(gds, cell_name, instance_cell, out):
-    """The guard's Metal1 cut back 300 nm from every Metal1 shape of one placed part, which holds its only tie."""
+    """The guard's Metal1 cut back 300 nm from every Metal1 shape of one placed part, and the Via1 cuts onto the
+    part's ring taken away, so that the part holds no tie of the guard."""
     layout, cell = _open(gds, cell_name)
     metal1 = _layer(layout, "Metal1")
+    via1 = _layer(layout, "Via1")
     part = db.Region()
     for instance in cell.each_inst():
         if instance.cell.name == instance_cell:
@@ -63,6 +65,8 @@ def untied(gds, cell_name, instance_cell, out):
         raise LookupError(f"no instance of {instance_cell}")
     shapes = db.Region(cell.shapes(metal1)).merged()
     _replace(cell, metal1, shapes - part.sized(300))
+    ring = db.Region([polygon for polygon in part.merged().each() if polygon.holes()])
+    _replace(cell, via1, db.Region(cell.shapes(via1)).not_interacting(ring))
     layout.write(str(out))
     return out
 

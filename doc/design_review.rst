@@ -803,11 +803,17 @@ Findings
        only in a sub-cell gave an unclear message, and labels were matched
        with case.
      - low
-     - Labels are matched without case. The rest is open. A poly route of
-       the guarded net has no guard on any metal, and the check does not
-       find it.
-     - tests/test_guard.py runs the check with lower-case labels. The poly
-       route stays a listed miss.
+     - Labels are matched without case. The guard check now fails the guarded
+       net's GatPoly, with the poly beyond its gates, where it lies outside a
+       Metal1 hole of the driving net that holds no other net and more than 1
+       um from its own gate. The message gives the poly's place. A ptap under
+       the VREF shield and a string without its EXTBlock are left to LVS, which
+       catches both.
+     - tests/test_guard.py:
+       ``test_labels_are_matched_without_case_as_lvs_does``,
+       ``test_poly_route_of_the_guarded_net_fails``,
+       ``test_gate_end_of_the_guarded_net_passes_to_1_um_and_fails_a_grid_past``
+       and ``test_gate_bar_with_its_metal1_ring_opened_fails``.
    * - 42
      - `OTA step`_
      - The first class-AB control ran at 100 nA, fed by a source into A
@@ -1434,11 +1440,14 @@ Findings
      - An untied transistor 30 um inside a tap ring was accepted, and the
        kit's DRC found LU.a and LU.b faults.
      - medium
-     - None in the library. The usage page says that the kit's DRC checks
-       the reach when signoff judges a cell, which it does for every cell
-       that CI lists.
-     - Open as a check of the library's own. The reader's run of the kit's
-       DRC on its cell found both faults.
+     - None in the library, because the reach is the kit's rule and signoff
+       runs the kit's DRC on every cell that CI lists. doc/runs/tap_reach.py
+       draws an untied transistor of each kind 30 um inside its ring as the
+       cell tap_reach, for signoff to judge.
+     - ``signoff run doc/runs/tap_reach.toml --only drc -j 1`` at commit
+       11a6aee fails tap_reach on LU.a at (102.67, 30.55) and LU.b at (30.39,
+       30.55). Drawn at 19 um (``doc/runs/tap_reach.py build 19``) the cell
+       passes.
    * - 96
      - `first use`_
      - ``tap_ring("ptap", 1, 1, net="VDD")`` ties VDD to the substrate, and
@@ -1503,8 +1512,15 @@ Findings
      - ``nmos(2, numpy.float32(0.47))`` was refused as off the grid,
        because the value is 0.4699999988 um.
      - low
-     - None yet. Lengths are taken as exact binary values.
-     - Open.
+     - A length within 0.05 nm of a whole nanometre is taken as that nanometre,
+       which covers a float32 up to 1000 um. 0.47006 um and 0.4725 um are still
+       refused as off the grid.
+     - tests/test_requests.py:
+       ``test_float32_length_is_drawn_as_the_length_it_stands_for``,
+       ``test_float32_lengths_up_to_1000_um_are_taken``,
+       ``test_length_past_the_snap_is_off_the_grid``,
+       ``test_length_within_the_snap_is_taken`` and
+       ``test_garbled_length_is_refused_by_name``.
    * - 103
      - `first use`_
      - ``cmim(1000.005, 1.14)`` said ``w = 1000 um is above the maximum of
@@ -1519,10 +1535,23 @@ Findings
        were never placed, and a second pin on one net replaced the first in
        ``terminals``.
      - low
-     - None yet. A port of an untied device has no pin by design, so the
-       check must know which ports the cell ties.
-     - Open. LVS in signoff catches a port without its pin on every cell
-       that CI lists.
+     - A Device refuses a port with no pin and label in its top cell, a pin on
+       a net that is no port, a garbled terminal and a part never placed, and
+       Canvas.pin refuses a second pin on one net. The bulk that a cell leaves
+       to the ring of the cell that places it stands in Device.untied and needs
+       no pin. That bulk is B with tie=False, or the ring's net with
+       ring=False.
+     - tests/test_refusals.py: ``test_port_without_a_pin_is_refused``,
+       ``test_terminal_with_no_pin_drawn_is_refused``,
+       ``test_garbled_terminal_is_refused``,
+       ``test_pin_on_a_net_that_is_no_port_is_refused``,
+       ``test_second_pin_on_one_net_is_refused``,
+       ``test_part_never_placed_is_refused``,
+       ``test_placed_part_and_pinned_ports_make_a_device``,
+       ``test_untied_transistor_leaves_its_bulk_without_a_pin``,
+       ``test_pair_without_its_ring_leaves_its_bulk_without_a_pin``,
+       ``test_untied_port_that_is_no_bare_port_is_refused`` and
+       ``test_untied_bulk_of_a_composed_cell_is_taken``.
    * - 105
      - `first use`_
      - The pair's docstring allowed 1000 units with the dummies, where the
@@ -1622,11 +1651,22 @@ Findings
        still passes. The same edit with VDD or IBIAS would couple them onto
        the summing node unseen.
      - low
-     - Open. The check looks only at the guarded net's own metals. A check
-       of other nets under or over it must leave out Cint's bottom plate
-       under its own top-plate straps (71.8 um2 in the clean block).
-     - tests/test_rld_layout.py draws the case and holds it as an expected
-       failure.
+     - The guard check fails another net's metal on the next metal up or down
+       from the guarded net. It spares two cases and prints their area: the
+       Metal5 bottom plate of a MIM whose top plate is the guarded net, found
+       by its Vmim (71.8 um2 in the clean block), and a crossing that a placed
+       part draws on both sides itself (7.2 um2 inside the OTA's input pair,
+       where its drain and source tracks cross GA's stubs and trunk).
+       guarded_route's gate now leaves its ring on Metal3, because on Metal2 it
+       crossed over the ring's VSS. The part's own crossings stay unchecked by
+       design.
+     - tests/test_rld_layout.py:
+       ``test_output_crossing_under_the_summing_node_fails_the_guard_check``
+       (no longer an expected failure) and
+       ``test_guard_check_passes_with_vref_driving_the_summing_node``.
+       tests/test_guard.py:
+       ``test_another_net_crossing_the_guarded_net_fails_by_one_grid_and_passes_touching``
+       and ``test_exempt_areas_agree_with_a_hand_count``.
    * - 115
      - `block layout`_
      - ``Canvas.label`` put a text at a point with no metal under it, and

@@ -377,7 +377,9 @@ def test_corner_with_an_unknown_passive_corner_fails(tmp_path):
 
 def test_corners_come_from_the_configuration():
     corners = spec.corners()
-    assert set(corners) == {"tt", "slow_hot", "fast_cold", "slow_cold"}
+    assert set(corners) == {"tt", "slow_hot", "fast_cold", "slow_cold", "slow_hot_res_bcs_cap_bcs",
+                            "fast_cold_res_bcs_cap_wcs"}
+    assert set(rld.SIZED_CORNERS) < set(corners)
     assert corners["slow_hot"] == spec.Corner("slow_hot", "ss", 1.08, 85.0, "wcs", "wcs")
     assert spec.limit("phase_margin") == 45
 

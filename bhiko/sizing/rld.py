@@ -220,10 +220,17 @@ class Sizing:
     ota_figures: dict
 
 
+# The sizing stands on these corners. Corners that the crossings study added later are held by
+# signoff, and moving Rin for them would redo the block.
+SIZED_CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold")
+
+
 def size(config=spec.CONFIG, deck=bench.OTA_BENCH):
-    corners = spec.corners(config)
-    if "tt" not in corners:
-        raise SizingError(f"{config} has no tt corner")
+    configured = spec.corners(config)
+    missing = [name for name in SIZED_CORNERS if name not in configured]
+    if missing:
+        raise SizingError(f"{config} has no {', '.join(missing)} corner")
+    corners = {name: configured[name] for name in SIZED_CORNERS}
     limits = {name: spec.limit(name, config) for name in
               ("loop_gain_50hz", "phase_margin", "saturated_body_current", "input_noise", "input_noise_vref_source",
                "ota_input_noise")}

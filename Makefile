@@ -68,11 +68,14 @@ datasheet: $(VENV)/ready netlists
 	signoff extract signoff/rld_integrator.toml rld_integrator
 	$(RUN) scripts/datasheet.py $(VALUES) "$(RUN_NAME)" doc --bode $(BODE) --sweep $(SWEEP_VALUES) $(if $(SCHEMATIC_VALUES),$(SCHEMATIC_VALUES) "$(SCHEMATIC_RUN)")
 
-# the loop and cmrr benches on the extracted block at tt, over the VCM source's resistance
+# the loop and cmrr benches on the extracted block at tt, over the VCM source's resistance. Past the VCM
+# pin's 6 kOhm the loop gain row fails by design, so signoff's exit 1 is taken where it wrote the values;
+# the datasheet script then requires a gain and both residuals at every point.
 RVCM ?= 6k,25k,100k,400k,1.6meg,6.4meg,12.5meg
 cmrr-sweep: cells netlists
-	signoff sim signoff/rld_integrator.toml loop cmrr --corner tt --samples 0 --at rvcm=$(RVCM) \
-		--out $(BUILD)/signoff/rvcm_sweep -j $(JOBS)
+	status=0; signoff sim signoff/rld_integrator.toml loop cmrr --corner tt --samples 0 --at rvcm=$(RVCM) \
+		--out $(BUILD)/signoff/rvcm_sweep -j $(JOBS) || status=$$?; \
+	test $$status -le 1 && test -s $(SWEEP_VALUES)
 
 # the extracted block and its OTA at the corner crossings, then the loop over 200 mismatch samples, both
 # outside CI and committed; each compares itself with the signoff run in $(VALUES)

@@ -52,9 +52,38 @@ Conditions
 ----------
 
 The specification holds from 1.08 to 1.32 V and from -40 to 85 C, with rppd
-and MIM at their bcs and wcs spread. The sign-off runs the corners tt,
-slow_hot and fast_cold of the specification and slow_cold (ss, 1.08 V, -40 C,
-wcs), where the transistors have the least headroom.
+and MIM at their bcs and wcs spread. The sign-off runs the specification's
+corners tt, slow_hot and fast_cold, and three corners of our own:
+
+========================== ======= ======= ====== ===== ===== ==================================
+corner                     process VDD (V) T (C)  rppd  MIM   why
+========================== ======= ======= ====== ===== ===== ==================================
+tt                         tt      1.2     27     typ   typ   specification
+slow_hot                   ss      1.08    85     wcs   wcs   specification, least loop gain
+fast_cold                  ff      1.32    -40    bcs   bcs   specification, most sat current
+slow_cold                  ss      1.08    -40    wcs   wcs   least headroom of the transistors
+slow_hot_res_bcs_cap_bcs   ss      1.08    85     bcs   bcs   least phase margin of the crossings
+fast_cold_res_bcs_cap_wcs  ff      1.32    -40    bcs   wcs   sat current within 5% of its limit
+========================== ======= ======= ====== ===== ===== ==================================
+
+The last two come from the crossings study below.
+
+Using the block
+---------------
+
+VDD and IBIAS must come up together. IBIAS is a 100 nA current sunk by the
+block. Without it the OTA's output has no defined state and drifts toward
+VDD. With both ramped from 0 in 10 us the body is within 20 mV of VREF after at most 0.21 ms.
+
+VREF sits at VDD/2 and also drives the guard around the summing node, so
+its source sees the guard's capacitance as well as the OTA's input. Its
+Thevenin resistance must be at most 100 kOhm and its own noise at most
+0.5 uVrms from 0.5 to 100 Hz, because that noise reaches the input one for
+one. VCM must come from a buffer with at most 6 kOhm of output resistance and
+at least 200 kHz of bandwidth, because Rin (433 kOhm) sits in series with
+it. A passive averager of 12.5 MOhm leaves a loop gain of about 5 (see
+Loop). RLD goes to the right-leg electrode, and Ro inside the block keeps
+the body current under 10 uA with the output at either rail.
 
 Circuit
 -------
@@ -76,9 +105,8 @@ Ro       29 rppd segments, 1 x 19.86 um     150.0 kOhm   134.05 kOhm at fast_col
 Cint     16 cap_cmim, 45.59 x 45.59 um      50.0 pF
 ======== ================================== ============ ==========================
 
-The values come from the sizing study (``make sizing`` at commit 2ad5527).
-IBIAS must come up with VDD. Without it the OTA's output has no defined
-state and drifts toward VDD.
+The values come from the sizing study (``make sizing`` at commit 2ad5527),
+which sized the block at the first four corners.
 
 Layout
 ------
@@ -221,14 +249,14 @@ margin is 180 degrees plus the loop's phase where its gain crosses one.
 .. figure:: loop_bode.png
    :width: 70%
 
-   Loop gain and phase at tt and slow_hot, 200 pF of body, from a fresh run
-   of the loop bench on the schematic.
+   Loop gain and phase of the extracted block at tt and at
+   slow_hot_res_bcs_cap_bcs, the least-margin crossing, with 200 pF of body.
 
 .. figure:: loop_pm_body.png
    :width: 70%
 
-   Phase margin against body capacitance at the four corners, with the
-   45 degree limit.
+   Phase margin against body capacitance at every corner, with the 45 degree
+   limit.
 
 The lcapy model of the sizing study, with the OTA's measured A0, GBW and
 output resistance at tt, agrees with the probe. On the schematic
@@ -261,6 +289,20 @@ resistance, and the loop bench run with it gives a loop gain of only 4.44
 (slow_hot) to 5.47 (fast_cold) at 50 Hz. VCM must therefore come from a
 buffer with at most 6 kOhm of output resistance, such as the shield
 driver's VCM output planned for the next release.
+
+The CMRR test's residual follows the loop gain. ``make cmrr-sweep`` runs the
+loop and cmrr benches on the extracted block at tt with the VCM source's
+resistance stepped from 6 kOhm to 12.5 MOhm (the run at commit 5ecaf92),
+which takes the loop gain at 50 Hz from 141.1 down to
+4.89. The 50 Hz residual rises from 0.518 to 13.4 uVpp, 25.9 times for a
+gain 28.8 times lower, close to the one-over-gain line, because the body's
+swing is the injected mains divided by one plus the loop gain.
+
+.. figure:: cmrr_residual_gain.png
+   :width: 70%
+
+   The CMRR test's residual at 50 Hz against the loop gain at 50 Hz, the
+   VCM source's resistance stepped from 6 kOhm to 12.5 MOhm, at tt.
 
 Noise
 -----
@@ -359,6 +401,44 @@ against the bench's 0.207 ms, and tests/test_powerup.py holds the two
 within 15%. The overshoot and the first undershoot both leave the band,
 so a change that brings one more lobe out of the band, or one fewer, moves
 the settle time by half a ring period, about 0.1 ms.
+
+Corner crossings
+----------------
+
+The specification's corners pair slow transistors with high passives and
+fast ones with low passives, and its ranges allow every other pairing too.
+``make crossings`` runs the loop, noise and sat benches on the extracted
+block and the ota, current and startup benches on the extracted OTA at 25
+points: tt, and six transistor points against four pairings of the
+passives. The points are tt, slow_hot, slow_cold, fast_cold, fast_hot_low
+(ff, 1.08 V, 85 C) and fast_hot_high (ff, 1.32 V, 85 C). The pairings are
+rppd and MIM both at bcs, both at wcs, rppd at wcs with MIM at bcs, and rppd
+at bcs with MIM at wcs. Each of the 150 runs takes one ngspice thread. At the
+four points that signoff's own corners hold, the study's 58 figures agree
+with the whole ``signoff run`` at commit 3314e48 within 0.2%, which the
+script checks before it writes its table.
+
+No crossing misses a row. A crossing within 2 degrees, 0.1 uVrms or 5% of a
+limit becomes a corner that CI holds, and two do so:
+
+- The sat current is 9.738 uA at fast_cold with rppd at bcs whatever the
+  MIM corner, so fast_cold_res_bcs_cap_wcs joins fast_cold.
+- The least phase margin is 47.08 degrees at slow_hot with both passives at
+  bcs, 2.08 degrees from the limit. That is just outside the 2 degrees, and
+  we hold it as a corner anyway, because no other crossing leaves less
+  margin on the row that the design is balanced on. rppd at wcs with MIM at
+  bcs gives 48.17 degrees at the same point, so the least margin is not
+  where only Cint is low, as the plan expected (Loop and first sizing), but
+  where both passives are low.
+
+The other rows keep more room than the margins. The follower's phase
+margin is 62.14 degrees at slow_cold with both passives at bcs (limit 60),
+the OTA's noise 1.446 uVrms at slow_hot (limit 1.6), and the supply current
+1.362 uA at fast_hot_high (limit 2), which is the design review's finding
+82. The body's offset is the OTA's systematic offset, from 0.56 mV at
+slow_cold to 1.89 mV at fast_hot_low.
+
+.. include:: crossings_table.rst
 
 Benches
 -------

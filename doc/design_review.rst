@@ -283,6 +283,15 @@ lcapy comparison, ``make bench``, the picture script's refusals or the
 whole test suite. Its two notes on ``Canvas.label`` and on the refusal of a
 guard that cannot close are findings 115 and 116.
 
+.. _crossings step:
+
+Findings of the crossings step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Findings 117 and 118 came up in the crossings study (``make crossings`` at
+commit c1ca0fc) and in the sizing's loop model with the OTA as the ota
+bench measures it (``doc/runs/body_sweep_attempts.py`` at commit c5380a0).
+
 Findings
 --------
 
@@ -859,10 +868,17 @@ Findings
        bcs and -40 C, the loop model gives 46.32 degrees of phase margin,
        less than fast_cold's 48.39.
      - low
-     - None yet. The margin is 1.3 degrees, and the block's loop bench must
-       be run at that crossing.
-     - passive_crossings.py at commit 2ad5527. The block's crossing run is
-       open (plan:study:corner_crossings).
+     - The crossings study runs the block at that pairing and every other one.
+       Slow transistors with both passives at bcs leave the least margin of the
+       25 crossings, 47.08 degrees at 85 C on the extracted block, and that
+       crossing is now a corner of the configuration
+       (slow_hot_res_bcs_cap_bcs).
+     - passive_crossings.py at commit 2ad5527 for the model. ``make crossings``
+       at commit c1ca0fc on the extracted block (the datasheet's Corner
+       crossings). The whole ``signoff run`` in CI holds phase_margin at
+       slow_hot_res_bcs_cap_bcs, and tests/test_crossings.py fails when a
+       crossing of the committed study that comes near a limit is not a
+       configured corner.
    * - 46
      - `OTA step`_
      - The ota bench reads the output stage's quiescent current as the
@@ -1299,17 +1315,26 @@ Findings
        degrees on the schematic and 47.00 with the extracted OTA, less than
        the 48.42 of fast_cold, the least of the four corners.
      - medium
-     - The crossings run on the extracted block, and every crossing within
-       2 degrees of a limit becomes a corner of the project's configuration.
-     - Open until the crossings table of build order 7
-       (plan:study:corner_crossings).
+     - The crossings run on the extracted block at 25 points, and a crossing
+       within 2 degrees, 0.1 uVrms or 5% of a limit becomes a corner of the
+       project's configuration. The least phase margin is 47.08 degrees at
+       slow_hot with both passives at bcs, which is held as a corner although
+       it is 2.08 degrees from the limit, and the sat current of 9.738 uA at
+       fast_cold with MIM at wcs is held as fast_cold_res_bcs_cap_wcs.
+     - ``make crossings`` at commit c1ca0fc (doc/crossings.csv and the
+       datasheet's Corner crossings), the whole ``signoff run`` at both new
+       corners in CI, and
+       ``test_every_near_or_missed_crossing_of_the_committed_study_is_a_corner_of_the_configuration``
+       in tests/test_crossings.py.
    * - 82
      - `laid-out OTA`_
      - The supply current at ff, 85 C and 1.32 V is 1.362 uA, against the
        1.225 uA that the four corners report. It meets the 2 uA limit.
      - low
-     - The same crossing run, with the supply at that corner.
-     - Open with finding 81.
+     - The same crossing run, with the supply at that corner. It gives 1.362 uA
+       at fast_hot_high with rppd and MIM at bcs on the extracted block, 32%
+       inside the 2 uA limit, so it needs no corner of its own.
+     - ``make crossings`` at commit c1ca0fc (the datasheet's Corner crossings).
    * - 83
      - `laid-out OTA`_
      - Nothing held the integrator's power-up. Only the OTA's start-up as a
@@ -1693,6 +1718,33 @@ Findings
        name the shape's net, because the canvas holds no nets.
      - tests/test_guard.py (a shape, a keep-out, both at unequal distances
        in both orders, and a wide shape's spacing).
+   * - 117
+     - `crossings step`_
+     - The plan places the least phase margin where only Cint is low, but
+       on the extracted block slow transistors at 85 C with rppd and MIM
+       both at bcs leave 47.08 degrees, against 48.17 with rppd at wcs and
+       MIM at bcs.
+     - low
+     - The crossing is a corner of the configuration
+       (slow_hot_res_bcs_cap_bcs), so CI holds every row there, and the
+       mismatch study runs its 200 samples there.
+     - ``make crossings`` at commit c1ca0fc, the whole ``signoff run`` in
+       CI, and ``make mismatch`` (the datasheet's Mismatch).
+   * - 118
+     - `crossings step`_
+     - The 500 pF stretch row is not out of reach. In the sizing's model
+       the lead zero at fc in place of 5 fc gives 48.79 degrees at 500 pF
+       with the loop gain unchanged at 115.3, where the built zero gives
+       31.00 and a zero at 2 fc 38.01.
+     - low
+     - None in this step. Rz would grow from 87 to 433 kOhm, the
+       integrator's gain would flatten to one above fc, so more common mode
+       above 7 kHz reaches the body, and the halved-Cint fault would keep
+       55.80 degrees and no longer fail phase margin. The choice belongs to
+       the next revision of the block, and the row stays in signoff/pending
+       with its best figure.
+     - ``doc/runs/body_sweep_attempts.py`` at commit c5380a0, and the
+       stretch row printed by every ``signoff run``.
 
 Runs
 ----
@@ -1733,4 +1785,11 @@ ota_parasitics.py     the ota bench on the extracted OTA with groups of its
                       wiring capacitors left out
 noise_grid.py         the ota and noise benches' integrated noise at
                       slow_hot with five sweep grids
+tap_reach.py          an untied transistor of each kind 30 um inside its
+                      tap ring, as the cell tap_reach of tap_reach.toml,
+                      for ``signoff run doc/runs/tap_reach.toml --only drc``
 ===================== =====================================================
+
+The crossings and mismatch studies of the block are not in the runs folder.
+They are ``make crossings`` and ``make mismatch``, whose scripts lie with the
+block's own code, and their tables are in the datasheet.

@@ -104,6 +104,9 @@ def worst(values, sense):
         raise SpecError("no figures to pick the worst from")
     if sense not in ("least", "greatest"):
         raise SpecError(f"sense must be 'least' or 'greatest', got {sense!r}")
+    garbled = [key for key, value in values.items() if not isinstance(value, (int, float)) or math.isnan(value)]
+    if garbled:
+        raise SpecError(f"no worst can be picked with {garbled[0]} = {values[garbled[0]]!r}")
     pick = min if sense == "least" else max
     name = pick(values, key=lambda key: values[key])
     return name, values[name]

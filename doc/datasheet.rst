@@ -169,22 +169,25 @@ the OTA's. The summing node is labelled SUM on TopMetal1 and the output
 ``out`` on Metal4, without pins, so that the guard check and the benches'
 probes find them. The block is 1034.48 by 231.37 um, 239,342 um2 by
 signoff's figure rld_integrator.area_um2, and it is clean in DRC, LVS and
-pex in the whole ``signoff run`` at commit 27a56fb.
+pex in the whole ``signoff run`` at commit c5380a0.
 
 The guard check (``make check-guard``) passes on the block in CI. With
 ``tests/faults/missing_guard.patch``, which leaves the guard out of the
 layout script, it finds the summing node outside every VREF ring on every
-metal and on its 20 gate bars, and prints GUARD FAIL with 95 faults. With
+metal and on its gate bars, and prints GUARD FAIL. With
 ``tests/faults/halved_cint.patch``, which sets the sizing table's Cint to 8
 units and the schematic's to 8 capacitors, the layout draws 8 units and
-signoff finds spec:phase_margin failing. Both faults are caught in the
-whole ``signoff run`` of .ci/run at commit 48fade6, from a fresh clone with
-an empty HOME, which passed in 24 minutes and ended on SIGNOFF PASS. The check also fails another net's metal on the next metal
-up or down from the summing node. It spares two kinds in the block. Cint's
-bottom plate lies 71.8 um2 under its own top-plate straps, and inside the
-OTA the input pair's tracks cross its own GA stubs and trunk over 7.2 um2.
-The output's column moved from Metal4 to Metal5 puts 0.49 um2 of the output
-under the summing node's TopMetal1 and fails (tests/test_rld_layout.py).
+signoff finds spec:phase_margin failing. The three faults of the
+configuration are caught in the whole ``signoff run`` at commit c5380a0.
+The check also fails another net's metal on the next metal up or down from
+the summing node. In the block it spares Cint's bottom plates within the
+MIM's enclosure (48.2 um2), and crossings that a placed part draws itself:
+the array's own bottom-plate straps under its top-plate straps (23.6 um2)
+and, inside the OTA, the input pair's tracks over its GA stubs and trunk
+(7.2 um2). That second exemption spares any net a part draws, which the
+design review lists as finding 119. Moving the output's column from Metal4
+to Metal5 puts 0.49 um2 of the output under the summing node's TopMetal1,
+and the check fails it (tests/test_rld_layout.py).
 
 ``make bench`` builds the block's GDS and netlist from source five times,
 each into an empty folder, and then draws its 664 devices alone with bhiko
@@ -197,24 +200,27 @@ Specification
 -------------
 
 Every row is judged by ``signoff run`` on the extracted netlist at each of
-the four corners, except supply_current and ota_dc_gain, which are judged
-over 20 mismatch samples at tt. The own rows supply_current_corners and
-ota_dc_gain_corners hold those two figures at every corner. The table below
-and the phase margin plot of the next section are drawn by
-scripts/datasheet.py (``make datasheet``) from the values of the whole
-``signoff run`` at commit 27a56fb, which signed the block off. The schematic
-column comes from ``signoff run --only spec`` at commit 92e9cc6 with the
-block's layout left out of a scratch copy of the configuration, so the
-integrator's benches ran on its xschem netlist there. The OTA's rows stand
-on its extracted netlist in both.
+the six corners, except supply_current and ota_dc_gain, which are judged
+over 20 mismatch samples at tt, and ota_startup, which runs at slow_cold and
+fast_cold. The own rows supply_current_corners and ota_dc_gain_corners hold
+those two figures at every corner. The table below and the plots of the
+next section are drawn by scripts/datasheet.py (``make datasheet``) from the
+values of the whole ``signoff run`` at commit c5380a0, which ended on
+SIGNOFF PASS. Its values file is committed as doc/signoff_values.csv. The
+schematic column is each row's worst from ``signoff run --only spec`` at
+commit 92e9cc6 with the block's layout left out of a scratch copy of the
+configuration, so the integrator's benches ran on its xschem netlist there
+and at the first four corners only. The OTA's rows stand on its extracted
+netlist in both.
 
 .. include:: datasheet_rows.rst
 
-Extraction moves no binding row by more than 0.2%, and the body's settled
-error after power-up, which is the OTA's offset, by 0.8%. The least phase
-margin is 48.34
-degrees at fast_cold against 48.42 on the schematic, and the least loop
-gain 115.25 at slow_hot against 115.43. The summing node's wiring, the
+Extraction moves no binding row by more than 0.2% at the four corners that
+both runs hold, and the body's settled error after power-up, which is the
+OTA's offset, by 0.8%. The least loop gain is 115.25 at slow_hot against
+115.43 on the schematic. The least phase margin is 47.08 degrees at
+slow_hot_res_bcs_cap_bcs, a corner that the schematic run did not hold. At
+fast_cold it is 48.34 against 48.42 on the schematic. The summing node's wiring, the
 guard around it and Cint's bottom plate add capacitance at nodes where the
 integrator's 50 pF and the body's 200 pF dominate, and the OTA's own
 extraction was already in both columns. The supply current at the corners
@@ -228,13 +234,18 @@ the 125 um VDD column drops about 0.05 mV at 1.23 uA and RLD's 35 um of
 wire 0.12 mV at 10 uA.
 
 Stretch rows are printed and gate nothing. The phase margin falls under 45
-degrees from 300 pF of body at every corner but slow_cold, down to 32.34
-degrees at fast_cold with 500 pF. The sizing study expected the miss at
-500 pF, where it gave 32.2 to 36.1 degrees. loop_gain_passive_vcm shows why
-VCM needs a stiff source (next section). signoff prints its miss on every
-run. It has no row in signoff/pending: the locked pending list names no key
-for it, and signoff refuses a pending row under which nothing fails, which a
-stretch row never does.
+degrees from 300 pF of body at every corner but slow_cold, down to 31.68
+degrees at slow_hot_res_bcs_cap_bcs with 500 pF. The sizing study expected
+the miss at 500 pF, where it gave 32.2 to 36.1 degrees at the first four
+corners. In the sizing's model a lead zero at fc in place of 5 fc would
+meet 45 degrees at 500 pF with the loop gain unchanged, but Rz would grow
+to 433 kOhm and a halved Cint would no longer fail phase margin (the
+design review's finding 118), so the row stays in signoff/pending with its
+figure. loop_gain_passive_vcm shows why VCM needs a stiff source (next
+section). signoff prints its miss on every run. It has no row in
+signoff/pending, because the locked pending list names no key for it, and
+signoff refuses a pending row under which nothing fails, which a stretch
+row never does.
 
 Loop
 ----
@@ -383,14 +394,16 @@ overshoot into Cint. The body therefore overshoots VREF and rings out with
 the loop's damping. It then sits at the OTA's offset, which the loop copies
 onto the body.
 
-========== ============= =========
-corner     body_error_mv settle_ms
-========== ============= =========
-tt         0.934         0.187
-slow_hot   1.065         0.208
-fast_cold  0.769         0.164
-slow_cold  0.569         0.207
-========== ============= =========
+========================== ============= =========
+corner                     body_error_mv settle_ms
+========================== ============= =========
+tt                         0.934         0.187
+slow_hot                   1.065         0.208
+fast_cold                  0.769         0.164
+slow_cold                  0.569         0.207
+slow_hot_res_bcs_cap_bcs   1.063         0.165
+fast_cold_res_bcs_cap_wcs  0.770         0.175
+========================== ============= =========
 
 Both rows are met with wide margins, 1.065 mV against 20 mV and 0.208 ms
 against 2 ms, at slow_hot. On the schematic (the whole ``signoff run`` at
@@ -436,9 +449,30 @@ margin is 62.14 degrees at slow_cold with both passives at bcs (limit 60),
 the OTA's noise 1.446 uVrms at slow_hot (limit 1.6), and the supply current
 1.362 uA at fast_hot_high (limit 2), which is the design review's finding
 82. The body's offset is the OTA's systematic offset, from 0.56 mV at
-slow_cold to 1.89 mV at fast_hot_low.
+slow_cold to 1.89 mV at fast_hot_low. The powerup bench's rows
+(block_startup and block_settle) are not run at the crossings.
 
 .. include:: crossings_table.rst
+
+Mismatch
+--------
+
+``make mismatch`` runs the loop bench on the extracted block over 200
+mismatch samples, with seeds 1 to 200, at tt and at
+slow_hot_res_bcs_cap_bcs, the least-margin crossing. The run at commit
+c5380a0 gave the table below. It leaves out the bench's second half, the
+passive averager, which no row of a sample needs. The same seeds give the
+supply figures of signoff's own 20 samples at tt within 0.2%, which the
+script checks, and their body offsets agree with the offsets that the whole
+``signoff run`` at commit c5380a0 printed in its sample logs within 4 nV.
+
+Every row holds at its worst sample. The phase margin spreads by 0.03 to
+0.04 degrees (one sigma), so the least sample at the least-margin crossing keeps
+46.92 degrees. The body's offset is the OTA's systematic offset of about
+0.9 mV with a sigma of 0.1 mV, because the input pair and its loads are
+large.
+
+.. include:: mismatch_table.rst
 
 Benches
 -------
@@ -460,6 +494,6 @@ this circuit about 20 times faster than the default one and gives the same
 figures (the design review's runs of the integrator's benches). The powerup
 bench uses it too.
 The figures in this sheet come from the whole ``signoff run`` at commit
-27a56fb on the extracted block, unless they say otherwise. The block's GDS
+c5380a0 on the extracted block, unless they say otherwise. The block's GDS
 and the OTA's are the same, shape for shape, at commit 92e9cc6 (KLayout's
 LayoutDiff on both builds).

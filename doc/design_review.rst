@@ -290,7 +290,15 @@ Findings of the crossings step
 
 Findings 117 and 118 came up in the crossings study (``make crossings`` at
 commit c1ca0fc) and in the sizing's loop model with the OTA as the ota
-bench measures it (``doc/runs/body_sweep_attempts.py`` at commit c5380a0).
+bench measures it (``doc/runs/body_sweep_attempts.py`` at commit 1ffd84e).
+Findings 119 to 128 come from a fresh review of the step's changes. The
+reviewer received the step's requirements, the plan and the code at commit
+1ffd84e in its own clone, drew small cells around a guarded route and edits
+of the built block for the guard check, fed garbled files to the scripts,
+and ran no simulation, DRC or LVS. Its scripts stayed in its scratch
+folder. The cells of findings 119 to 123 are now tests/cases/guard_probes.py,
+held by tests/test_guard.py. It did not check the benches' runs, the plots,
+the whole test suite or the documents' prose.
 
 Findings
 --------
@@ -1743,8 +1751,117 @@ Findings
        55.80 degrees and no longer fail phase margin. The choice belongs to
        the next revision of the block, and the row stays in signoff/pending
        with its best figure.
-     - ``doc/runs/body_sweep_attempts.py`` at commit c5380a0, and the
+     - ``doc/runs/body_sweep_attempts.py`` at commit 1ffd84e, and the
        stretch row printed by every ``signoff run``.
+   * - 119
+     - `crossings step`_
+     - The guard check spares a crossing that one placed part draws on both
+       sides, whatever the other net is. A part that draws SUM on Metal1 and
+       its own VDD strap on Metal2 across it passes, and a d1 strap of the OTA
+       widened over a SUM stub inside rld_ota passes where the same box in the
+       top cell fails.
+     - high
+     - None yet. The spared crossings of the clean block are the input pair's
+       own d1 and output nets over its GA stubs (3.42 um2 and less on each
+       metal pair), which the check prints as an area without their nets. A
+       part must declare the crossings it draws, with their nets, for the check
+       to hold it to them.
+     - ``test_a_part_that_draws_vdd_across_the_guarded_net_fails`` in
+       tests/test_guard.py, an expected failure and a listed miss, beside
+       ``test_a_strap_across_the_guarded_net_in_the_top_cell_fails``.
+   * - 120
+     - `crossings step`_
+     - The exemption of SUM's bottom plates spared the whole Metal5 net joined
+       to a plate, so an OUT strip 35 um long under SUM's TopMetal1 route
+       passed when it touched the plate.
+     - medium
+     - Only the plate within 0.6 um of its MIM (MIM.c) is spared as a plate.
+       The clean block now spares 48.216 um2 as plates and 23.616 um2 of the
+       array's own bottom-plate straps as drawn by the array.
+     - ``test_the_bottom_plates_net_beyond_its_plate_fails_joined_or_apart`` in
+       tests/test_guard.py and
+       ``test_guard_check_passes_with_vref_driving_the_summing_node`` in
+       tests/test_rld_layout.py.
+   * - 121
+     - `crossings step`_
+     - Every MIM of the cell was spared under SUM's TopMetal1, so another
+       capacitor passed there. With the fix below, one whose bottom plate is
+       the driving net VREF and whose top plate is IBIAS still passes.
+     - medium
+     - Only SUM's own capacitors are spared. A capacitor whose bottom plate is
+       the driving net stays open, because the check does not treat the MIM top
+       plate as a conductor of its own.
+     - ``test_another_capacitor_under_the_guarded_net_fails`` in
+       tests/test_guard.py, an expected failure and a listed miss.
+   * - 122
+     - `crossings step`_
+     - An IBIAS GatPoly line with its own contact under SUM's Metal1 inside the
+       VREF ring passes, because poly is not taken as the layer below Metal1.
+     - medium
+     - None yet. The clean block has no such overlap.
+     - ``test_another_nets_poly_under_the_guarded_net_fails`` in
+       tests/test_guard.py, an expected failure and a listed miss.
+   * - 123
+     - `crossings step`_
+     - SUM on Activ far outside every ring passes, and IBIAS on Metal3 over
+       SUM's Metal1 with nothing on Metal2 between passes, because the rule
+       looks at the next metal only.
+     - low
+     - None yet. Both stand as known limits of the rule.
+     - ``test_the_guarded_net_on_diffusion_outside_the_ring_fails`` (an
+       expected failure) and
+       ``test_another_net_two_metals_away_passes_as_the_rule_is_written`` in
+       tests/test_guard.py.
+   * - 124
+     - `crossings step`_
+     - The crossings table, written again from a crossings file, took nan as a
+       figure and judged it held, so the least-margin crossing moved, and
+       spec.worst picked a different corner past a nan in either order.
+     - medium
+     - read_csv refuses a figure that is not finite, and spec.worst refuses
+       nan.
+     - ``test_garbled_crossings_file_fails`` and
+       ``test_no_worst_is_picked_past_a_nan_in_either_order`` in
+       tests/test_crossings.py.
+   * - 125
+     - `crossings step`_
+     - The crossings file took a crossing the study does not run (bogus_corner
+       at process zz), and one whose name and point disagree.
+     - low
+     - read_csv refuses a crossing whose name and point are not one of the
+       study's.
+     - ``test_garbled_crossings_file_fails`` in tests/test_crossings.py.
+   * - 126
+     - `crossings step`_
+     - The 5% margin was taken on a figure in dB, which lets 3.5 dB of the
+       OTA's 70 dB through, about 50% of the gain.
+     - low
+     - A row in dB is near within 20 log10(1.05), 0.42 dB.
+     - ``test_states_just_either_side_of_each_tolerance`` in
+       tests/test_crossings.py (70.43 and 70.41 dB).
+   * - 127
+     - `crossings step`_
+     - The crossings table credits a CI corner with holding a row that signoff
+       runs only at named corners. ota_startup runs at slow_cold and fast_cold
+       only, so a start-up error near 20 mV at slow_hot_res_bcs_cap_bcs would
+       show as held by that corner.
+     - low
+     - None yet. No crossing comes near the start-up limit (1.87 mV at most).
+       The rows' corner lists are not read by the crossings script.
+     - ``make crossings`` at commit c1ca0fc gives the start-up figures. The
+       miss is listed here.
+   * - 128
+     - `crossings step`_
+     - Smaller gaps: Device.untied takes a port other than the bulk, pins drawn
+       without Canvas.pin are not compared with the ports, cmrr-sweep takes any
+       exit 1 of signoff with a values file, the residual sweep takes the 50 Hz
+       residual as the first printed, and the crossings skip the powerup rows
+       without saying so.
+     - low
+     - None yet. The sweep folder is emptied by signoff at each run, and the
+       cmrr bench prints its 50 Hz residual first.
+     - Listed here. The datasheet names the powerup rows as not run at the
+       crossings.
 
 Runs
 ----
@@ -1755,40 +1872,44 @@ models under PDK_ROOT, and the Python runs with ``.venv/bin/python RUN``
 from the project's root. The figures of findings 13 to 16 come from the runs
 at commit 818435e, those of finding 22 from the run at commit b436a11, and
 those of finding 36 and the MIM.gR note from passive_arrays.py on the library at commit
-dbc795d. The OTA's runs below are at commit 2ad5527.
+dbc795d. The OTA's runs below are at commit 2ad5527, body_sweep_attempts.py ran
+at commit 1ffd84e and tap_reach.py at commit 11a6aee.
 
-===================== =====================================================
-run                   what it gives
-===================== =====================================================
-headroom.sp           VGS of the pair device and VSG of the load at 250 nA,
-                      ss, 85 C and -40 C
-vref_source.sp        noise of a VREF source resistance, 0.5 to 100 Hz at
-                      85 C
-ota_output.py         loop gain and phase margin against the OTA output's
-                      quiescent current, at slow_hot and fast_cold
-second_stage.sp       gate-referred noise of 1/1 and 2/1 um devices at
-                      0.3 uA, ss, 85 C
-zero_ratio.py         Rin window against the place of the lead zero
-passive_crossings.py  loop gain and phase margin at every rppd and MIM
-                      corner from -40 to 85 C
-mirror_ratio.py       ratio, input voltage and output resistance of the 1:1
-                      and 1:5 cascode mirror cells at four corners
-passive_arrays.py     Cint, the 100:1 array and Rin against ngspice, the MIM
-                      area of every built cell, and the Metal5 guard's
-                      spacing to the bottom plates in guarded_route
-pair_gates.py         the ota bench with two and with four gates per pair
-                      finger at every corner
-ota_crossings.py      the ota bench at the corner crossings, on the
-                      schematic or with ``extracted`` on signoff's
-                      extracted OTA
-ota_parasitics.py     the ota bench on the extracted OTA with groups of its
-                      wiring capacitors left out
-noise_grid.py         the ota and noise benches' integrated noise at
-                      slow_hot with five sweep grids
-tap_reach.py          an untied transistor of each kind 30 um inside its
-                      tap ring, as the cell tap_reach of tap_reach.toml,
-                      for ``signoff run doc/runs/tap_reach.toml --only drc``
-===================== =====================================================
+====================== ====================================================
+run                    what it gives
+====================== ====================================================
+headroom.sp            VGS of the pair device and VSG of the load at 250 nA,
+                       ss, 85 C and -40 C
+vref_source.sp         noise of a VREF source resistance, 0.5 to 100 Hz at
+                       85 C
+ota_output.py          loop gain and phase margin against the OTA output's
+                       quiescent current, at slow_hot and fast_cold
+second_stage.sp        gate-referred noise of 1/1 and 2/1 um devices at
+                       0.3 uA, ss, 85 C
+zero_ratio.py          Rin window against the place of the lead zero
+passive_crossings.py   loop gain and phase margin at every rppd and MIM
+                       corner from -40 to 85 C
+mirror_ratio.py        ratio, input voltage and output resistance of the 1:1
+                       and 1:5 cascode mirror cells at four corners
+passive_arrays.py      Cint, the 100:1 array and Rin against ngspice, the MIM
+                       area of every built cell, and the Metal5 guard's
+                       spacing to the bottom plates in guarded_route
+pair_gates.py          the ota bench with two and with four gates per pair
+                       finger at every corner
+ota_crossings.py       the ota bench at the corner crossings, on the
+                       schematic or with ``extracted`` on signoff's
+                       extracted OTA
+ota_parasitics.py      the ota bench on the extracted OTA with groups of its
+                       wiring capacitors left out
+noise_grid.py          the ota and noise benches' integrated noise at
+                       slow_hot with five sweep grids
+body_sweep_attempts.py phase margin at 500 and 200 pF and loop gain with
+                       the lead zero moved and Rin raised, and the
+                       halved-Cint margin with the zero moved
+tap_reach.py           an untied transistor of each kind 30 um inside its
+                       tap ring, as the cell tap_reach of tap_reach.toml,
+                       for ``signoff run doc/runs/tap_reach.toml --only drc``
+====================== ====================================================
 
 The crossings and mismatch studies of the block are not in the runs folder.
 They are ``make crossings`` and ``make mismatch``, whose scripts lie with the

@@ -154,6 +154,8 @@ def test_a_whole_study_with_nothing_to_compare_fails(tmp_path):
     ("saturated_body_current", 9.49, "held"), ("saturated_body_current", 9.51, "near"),
     ("saturated_body_current", 10.01, "miss"),
     ("loop_gain_50hz", 105.1, "held"), ("loop_gain_50hz", 104.9, "near"), ("loop_gain_50hz", 99.9, "miss"),
+    ("ota_dc_gain_corners", 70.43, "held"), ("ota_dc_gain_corners", 70.41, "near"),
+    ("ota_dc_gain_corners", 69.99, "miss"),
 ])
 def test_states_just_either_side_of_each_tolerance(row, value, state):
     figure = ROWS[row].figure
@@ -198,7 +200,10 @@ HEAD = "crossing,process,vdd,temp,res,cap,figure,value\n"
     (RUN + HEAD + "tt,tt,1.2,27,typ,typ,loop.pm_deg\n", "fields"),
     (RUN + HEAD + "tt,tt,1.2,27,typ,typ,loop.pm_deg,fifty\n", "not a number"),
     (RUN + HEAD, "holds no figures"),
-    (RUN + HEAD + "tt,tt,1.2,27,typ,typ,loop.pm_deg,50\ntt,ss,1.2,27,typ,typ,loop.gain_50hz,141\n", "second corner"),
+    (RUN + HEAD + "tt,tt,1.2,27,typ,typ,loop.pm_deg,nan\n", "not a finite number"),
+    (RUN + HEAD + "bogus_corner,zz,1.2,27,bcs,bcs,loop.pm_deg,50\n", "not one of the study's"),
+    (RUN + HEAD + "tt_res_bcs_cap_bcs,tt,1.2,27,wcs,bcs,loop.pm_deg,50\n", "not one of the study's"),
+    (RUN + HEAD + "tt,tt,1.2,27,typ,typ,loop.pm_deg,50\ntt,ss,1.2,27,typ,typ,loop.gain_50hz,141\n", "not one of the study.s"),
 ])
 def test_garbled_crossings_file_fails(tmp_path, text, message):
     path = tmp_path / "crossings.csv"
@@ -225,3 +230,23 @@ def test_every_near_or_missed_crossing_of_the_committed_study_is_a_corner_of_the
     loose = sorted({crossing for _, crossing, _, state in judged
                     if state != "held" and crossings.held_by(corners[crossing], CORNERS) is None})
     assert not loose, f"crossings near or past a limit that CI does not run: {', '.join(loose)}"
+
+
+def test_the_loop_bench_offset_agrees_with_the_settled_power_up_error():
+    # the loop bench's op and the powerup bench's transient both end at the OTA's offset on the body
+    figures, corners, _ = crossings.read_csv(ROOT / "doc" / "crossings.csv")
+    settled = {where: value for row, where, value, _, _ in spec.read_values(ROOT / "doc" / "signoff_values.csv")
+               if row == "block_startup"}
+    compared = 0
+    for name, found in figures.items():
+        corner = crossings.held_by(corners[name], CORNERS)
+        if corner in settled:
+            assert abs(found["loop.offset_mv"]) == pytest.approx(settled[corner], rel=0.02), corner
+            compared += 1
+    assert compared >= 4
+
+
+@pytest.mark.parametrize("values", [{"a": float("nan"), "b": 1.0}, {"b": 1.0, "a": float("nan")}])
+def test_no_worst_is_picked_past_a_nan_in_either_order(values):
+    with pytest.raises(spec.SpecError, match="no worst can be picked with a = nan"):
+        spec.worst(values, "least")

@@ -324,3 +324,50 @@ def test_guard_requests_without_a_route_or_driver_are_refused(route, driver, mes
     t = techmod.tech()
     with pytest.raises(GuardError, match=message):
         driven_guard(Canvas("bad", t.grid), t, route, driver)
+
+
+# cells of the fresh review of the guard check's next-metal rule (findings 119 to 123)
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import guard_probes as probes  # noqa: E402
+
+
+def passes(built):
+    layout, top = built
+    return check.check(layout, top, "SUM", "VREF").passed
+
+
+def test_a_strap_across_the_guarded_net_in_the_top_cell_fails():
+    assert not passes(probes.part_strap("top"))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a crossing that one placed part draws on both sides is spared "
+                                       "whatever its net (finding 119)")
+def test_a_part_that_draws_vdd_across_the_guarded_net_fails():
+    assert not passes(probes.part_strap("part"))
+
+
+@pytest.mark.parametrize("gap", [0, 5])
+def test_the_bottom_plates_net_beyond_its_plate_fails_joined_or_apart(gap):
+    assert not passes(probes.plate_net(gap))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: another capacitor whose bottom plate is the driving net is "
+                                       "not seen under the guarded net (finding 121)")
+def test_another_capacitor_under_the_guarded_net_fails():
+    assert not passes(probes.foreign_mim())
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: GatPoly of another net is not the layer below Metal1 "
+                                       "(finding 122)")
+def test_another_nets_poly_under_the_guarded_net_fails():
+    assert not passes(probes.foreign_poly())
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the guarded net is not checked on Activ (finding 123)")
+def test_the_guarded_net_on_diffusion_outside_the_ring_fails():
+    assert not passes(probes.sum_on_activ())
+
+
+def test_another_net_two_metals_away_passes_as_the_rule_is_written():
+    # the rule looks at the next metal only, so Metal2 between them is taken as a shield that is not there
+    assert passes(probes.two_metals_up())

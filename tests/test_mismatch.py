@@ -111,11 +111,15 @@ def test_one_sample_has_no_spread(tmp_path):
         mismatch.study(values, tmp_path / "out", ["tt"], samples=1, runner=fake_runner())
 
 
+RUN = "# blocks/rld_integrator/mismatch.py (make mismatch) at commit abc1234\n"
+
+
 @pytest.mark.parametrize("text, message", [
-    ("corner,seed\n", "header"), ("corner,seed,figure,value\ntt,1,pm_deg\n", "fields"),
-    ("corner,seed,figure,value\ntt,one,pm_deg,50\n", "not a number"),
-    ("corner,seed,figure,value\ntt,1,pm_deg,nan\n", "not a finite number"),
-    ("corner,seed,figure,value\n", "holds no samples"),
+    ("corner,seed,figure,value\ntt,1,pm_deg,50\n", "does not begin with the line"),
+    (RUN + "corner,seed\n", "header"), (RUN + "corner,seed,figure,value\ntt,1,pm_deg\n", "fields"),
+    (RUN + "corner,seed,figure,value\ntt,one,pm_deg,50\n", "not a number"),
+    (RUN + "corner,seed,figure,value\ntt,1,pm_deg,nan\n", "not a finite number"),
+    (RUN + "corner,seed,figure,value\n", "holds no samples"),
 ])
 def test_garbled_mismatch_file_fails(tmp_path, text, message):
     path = tmp_path / "mismatch.csv"
@@ -138,3 +142,12 @@ def test_the_built_loop_bench_has_the_passive_half(netlists):
     text = (netlists / "benches" / "rld_integrator_loop_tb.spice").read_text()
     short = mismatch.without_passive_half(text)
     assert "print pm_deg" in short and "print offset_mv" in short and "12.5meg" not in short
+
+
+def test_the_committed_study_holds_200_samples_at_both_corners_and_every_row():
+    found = mismatch.read_csv(ROOT / "doc" / "mismatch.csv")
+    assert set(found) == {"tt", "slow_hot_res_bcs_cap_bcs"}
+    for corner, samples in found.items():
+        assert sorted(samples) == list(range(1, 201))
+        spreads = {figure: mismatch.spread(samples, figure) for figure in mismatch.FIGURES}
+        assert all(state == "held" for *_, state in mismatch.judge({corner: spreads}, ROWS))

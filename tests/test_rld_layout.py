@@ -83,9 +83,10 @@ def test_guard_check_passes_with_vref_driving_the_summing_node(block):
     result = guard.check(layout, cell, "SUM", "VREF")
     assert result.passed, result.faults
     assert any(line.startswith("rppd: 1 heads of SUM") for line in result.lines)
-    # Cint's bottom-plate straps under its top-plate straps, outside the MIM
-    assert ("TopMetal1 and Metal5: other nets under SUM: 71.832 um2 of the bottom plates of SUM's MIM capacitors, "
-            "exempt") in result.lines
+    # Cint's bottom plates within the MIM's enclosure, then the array's own bottom-plate straps under its
+    # top-plate straps, 71.832 um2 in all
+    assert ("TopMetal1 and Metal5: other nets under SUM: 48.216 um2 of the bottom plates of SUM's MIM capacitors, "
+            "exempt, 23.616 um2 inside placed parts, exempt") in result.lines
 
 
 def test_cint_must_be_the_sizing_tables(block):

@@ -59,6 +59,10 @@ class Result:
         return not self.faults
 
 
+# MIM.c, the bottom plate's least enclosure of the MIM, in nm
+PLATE_ENCLOSURE = 600
+
+
 def _um(value):
     return f"{value / 1000:g}"
 
@@ -256,12 +260,13 @@ def check(layout, cell, net_label, driver_label):
                       - shapes(driving, metals[neighbour]))
             facing = own & others
             if (metal, neighbour) == ("TopMetal1", "Metal5"):
-                facing -= mim
+                facing -= capacitors
             if facing.is_empty():
                 continue
             notes = []
             if (metal, neighbour) == ("TopMetal1", "Metal5"):
-                plates = facing & others.interacting(capacitors)
+                # only the plate itself, within the kit's Metal5 enclosure of its MIM
+                plates = facing & others.interacting(capacitors) & capacitors.sized(PLATE_ENCLOSURE)
                 if not plates.is_empty():
                     facing -= plates
                     notes.append(f"{plates.area() / 1e6:g} um2 of the bottom plates of {net_label}'s MIM "

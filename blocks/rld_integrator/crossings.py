@@ -6,6 +6,7 @@ judged against the configuration as it stands, so that corners added after the r
 
 import csv
 import itertools
+import math
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -154,6 +155,9 @@ def near(row, value):
         return distance <= NEAR_DEG
     if row.unit == "uVrms":
         return distance <= NEAR_UVRMS
+    # 5% of a gain in dB is 5% of the gain itself
+    if row.unit == "dB":
+        return distance <= 20 * math.log10(1 + NEAR_FRACTION)
     limit = row.low if row.low is not None else row.high
     return distance <= NEAR_FRACTION * abs(limit)
 
@@ -244,7 +248,7 @@ def read_csv(path):
     at = first[len(RUN_LINE):].strip()
     if not lines or lines[0] != CSV_HEADER:
         raise CrossingsError(f"{path} does not begin with the header {','.join(CSV_HEADER)}")
-    figures, corners = {}, {}
+    figures, corners, known = {}, {}, crossings()
     for number, line in enumerate(lines[1:], start=2):
         if len(line) != len(CSV_HEADER):
             raise CrossingsError(f"{path} line {number} has {len(line)} fields, not {len(CSV_HEADER)}")
@@ -254,8 +258,11 @@ def read_csv(path):
             number_value = float(value)
         except ValueError:
             raise CrossingsError(f"{path} line {number} holds a field that is not a number") from None
-        if corners.setdefault(name, corner) != corner:
-            raise CrossingsError(f"{path} line {number} gives crossing {name} a second corner")
+        if not math.isfinite(number_value):
+            raise CrossingsError(f"{path} line {number}: {value} is not a finite number")
+        if name not in known or not same_point(known[name], corner):
+            raise CrossingsError(f"{path} line {number} gives crossing {name} at a point that is not one of the study's")
+        corners[name] = corner
         figures.setdefault(name, {})[figure] = number_value
     if not figures:
         raise CrossingsError(f"{path} holds no figures")

@@ -26,6 +26,7 @@ PASSIVE_HALF = "* the passive averager of 12.5 MOhm"
 SIGNOFF_ROW = "supply_current"
 AGREE_FRACTION = 0.002
 CSV_HEADER = ["corner", "seed", "figure", "value"]
+RUN_LINE = "# blocks/rld_integrator/mismatch.py (make mismatch) at commit "
 
 
 class MismatchError(RuntimeError):
@@ -155,8 +156,9 @@ def table(spreads, judged, samples, at):
     return "\n".join(text) + "\n"
 
 
-def write_csv(found, path):
+def write_csv(found, path, at):
     with Path(path).open("w", newline="") as handle:
+        handle.write(f"{RUN_LINE}{at}\n")
         writer = csv.writer(handle)
         writer.writerow(CSV_HEADER)
         for corner, samples in found.items():
@@ -170,7 +172,10 @@ def read_csv(path):
     if not path.is_file():
         raise MismatchError(f"no mismatch file at {path}")
     with path.open(newline="") as handle:
+        first = handle.readline()
         lines = list(csv.reader(handle))
+    if not first.startswith(RUN_LINE) or not first[len(RUN_LINE):].strip():
+        raise MismatchError(f"{path} does not begin with the line '{RUN_LINE}COMMIT'")
     if not lines or lines[0] != CSV_HEADER:
         raise MismatchError(f"{path} does not begin with the header {','.join(CSV_HEADER)}")
     found = {}
@@ -209,7 +214,7 @@ def study(values_path, out, names, samples=SAMPLES, jobs=1, runner=run_sample, c
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    write_csv(found, out / "mismatch.csv")
+    write_csv(found, out / "mismatch.csv", at)
     (out / "mismatch_table.rst").write_text(table(spreads, judged, samples, at))
     return judged, compared
 

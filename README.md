@@ -108,8 +108,9 @@ into doc/:
 
     signoff run signoff/rld_integrator.toml
 
-It needs the cells and netlists of `make`, and runs for about 25 minutes on eight cores, so
-start it in the background. The last line it prints is the verdict:
+It needs the cells and netlists of `make`. It judges the block at six corners, and the whole
+run at commit c5380a0 took 60 minutes with `-j 4`, so start it in the background. The
+datasheet's figures come from that run, which ended on `SIGNOFF PASS`. The last line it prints is the verdict:
 
 | last line | meaning | exit |
 |---|---|---|

@@ -2,6 +2,7 @@
 
 import csv
 import math
+import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -136,3 +137,15 @@ def read_values(path):
     if not found:
         raise SpecError(f"{path} holds no values")
     return found
+
+
+def commit(root=ROOT):
+    """The commit a study runs at, marked where tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as err:
+        raise SpecError(f"cannot read the commit: {err}") from None
+    return f"{head} with uncommitted changes" if dirty else head

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import subprocess
 from pathlib import Path
@@ -34,3 +35,11 @@ def netlists(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     subprocess.run(["make", "-s", "netlists", f"BUILD={build}"], cwd=ROOT, check=True, capture_output=True)
     return build
+
+
+def load_script(path, name):
+    """A script of the project that is not a package, as a module."""
+    module_spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    return module

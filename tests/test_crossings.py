@@ -1,23 +1,15 @@
-import importlib.util
 from dataclasses import replace
 
 import pytest
 
 from bhiko import bench, spec
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, load_script
 
 VALUES = CASES / "values"
 
 
-def load(path, name):
-    module_spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(module_spec)
-    module_spec.loader.exec_module(module)
-    return module
-
-
-crossings = load(ROOT / "blocks" / "rld_integrator" / "crossings.py", "crossings")
+crossings = load_script(ROOT / "blocks" / "rld_integrator" / "crossings.py", "crossings")
 ROWS = spec.rows(spec.CONFIG)
 GATING = crossings.rows_by_figure(ROWS)
 CORNERS = spec.corners(spec.CONFIG)

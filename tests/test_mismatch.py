@@ -1,22 +1,13 @@
-import importlib.util
-
 import pytest
 
 from bhiko import bench, spec
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, load_script
 
 VALUES = CASES / "values"
 
 
-def load(path, name):
-    module_spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(module_spec)
-    module_spec.loader.exec_module(module)
-    return module
-
-
-mismatch = load(ROOT / "blocks" / "rld_integrator" / "mismatch.py", "mismatch")
+mismatch = load_script(ROOT / "blocks" / "rld_integrator" / "mismatch.py", "mismatch")
 ROWS = spec.rows(spec.CONFIG)
 
 

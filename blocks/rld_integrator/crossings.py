@@ -7,7 +7,6 @@ judged against the configuration as it stands, so that corners added after the r
 import csv
 import itertools
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -212,17 +211,6 @@ def compare(figures, corners, configured, values, gating):
     return compared
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as err:
-        raise CrossingsError(f"cannot read the commit: {err}") from None
-    return f"{head} with uncommitted changes" if dirty else head
-
-
 def write_csv(figures, corners, path, at):
     with Path(path).open("w", newline="") as handle:
         handle.write(f"{RUN_LINE}{at}\n")
@@ -327,7 +315,7 @@ def study(values_path, out, names=None, jobs=1, runner=run_bench, config=spec.CO
     configured = spec.corners(config)
     gating = rows_by_figure(rows)
     corners = pick(names, crossings()) if names is not None else crossings()
-    at = commit()
+    at = spec.commit()
 
     figures = run_all(corners, gating, jobs, runner)
 
@@ -350,7 +338,7 @@ def render(csv_path, out, config=spec.CONFIG):
     judged = judge(figures, gating)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "crossings_table.rst").write_text(table(figures, corners, spec.corners(config), judged, at, commit()))
+    (out / "crossings_table.rst").write_text(table(figures, corners, spec.corners(config), judged, at, spec.commit()))
     return judged
 
 

@@ -3,7 +3,6 @@
 import csv
 import math
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -121,17 +120,6 @@ def judge(spreads, rows):
     return judged
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as err:
-        raise MismatchError(f"cannot read the commit: {err}") from None
-    return f"{head} with uncommitted changes" if dirty else head
-
-
 UNITS = {"gain_50hz": "V/V", "pm_deg": "deg", "supply_ua": "uA", "offset_mv": "mV"}
 
 
@@ -203,7 +191,7 @@ def study(values_path, out, names, samples=SAMPLES, jobs=1, runner=run_sample, c
     if unknown or not names:
         raise MismatchError(f"no corner named {', '.join(unknown) or 'at all'}: give one of {', '.join(configured)}")
     corners = {name: configured[name] for name in names}
-    at = commit()
+    at = spec.commit()
     if runner is run_sample:
         prepare()
 
